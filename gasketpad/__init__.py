@@ -1,0 +1,1 @@
+"""Layout primitives, cells and hand analysis of the gasketpad ESD input pad."""

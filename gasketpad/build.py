@@ -1,0 +1,41 @@
+"""Build every layout and schematic: python -m gasketpad.build [BUILD_DIR]."""
+
+import sys
+from pathlib import Path
+
+from . import magic, netlist, sizing
+from .cells import clamp
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def layouts():
+    size = sizing.clamp()
+    fet, _, _ = clamp.clamp_fet(size)
+    return [fet]
+
+
+def schematics():
+    size = sizing.clamp()
+    return {"gp_clamp_fet": netlist.clamp_fet(size)}
+
+
+def main(argv):
+    build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
+    for folder in ("tcl", "mag", "gds", "log"):
+        (build / folder).mkdir(parents=True, exist_ok=True)
+    (build / "sizing.txt").write_text(sizing.report())
+    for layout in layouts():
+        script = build / "tcl" / f"{layout.name}.tcl"
+        script.write_text(layout.tcl())
+        magic.run_batch(script.resolve(), build / "mag", (build / "log" / f"{layout.name}.log").resolve(),
+                        done_marker=f"{magic.DONE} {layout.name}")
+        if not (build / "gds" / f"{layout.name}.gds").is_file():
+            raise RuntimeError(f"Magic wrote no GDS for {layout.name}")
+    for name, text in schematics().items():
+        (ROOT / "cells" / f"{name}.spice").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,169 @@
+"""Hand analysis of gasketpad, the single source of every drawn size.
+
+The clamp must sink the 2 kV human-body-model peak with its drain voltage
+inside its share of the 5.0 V budget. Its gate sees a fraction of the VDD rise
+set by the timer capacitor, so the width follows from the drain current per um
+at that gate voltage, in the slowest corner and with the timer capacitor at
+its low end. Metal and contacts along the clamp's path are sized from a stated
+current density for each layer. Generators read the Clamp record; nothing in
+the layout code picks a size of its own.
+"""
+
+import math
+from dataclasses import dataclass
+
+from . import tech
+
+# HBM stress
+HBM_KV = 2.0
+HBM_OHMS = 1500.0
+HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
+
+# voltage budget, PAD to VSS at ss and 85 C
+PAD_LIMIT_V = 5.0
+CLAMP_SHARE_V = 2.5
+
+# gate coupling: Ctimer against the gate's own load at the nominal ratio
+CTIMER_PF = 10.8
+COUPLING_NOMINAL = 2.0 / 3.0
+CTIMER_SPREAD = 0.10
+
+# the 1.8 V NMOS for hand analysis at 27 C
+OXIDE_NM = 4.15
+EPS_OX = 3.9 * 8.854e-12
+VTH_V = 0.45
+VTH_TEMPCO = -0.7e-3
+MOBILITY = 0.025
+MOBILITY_EXPONENT = -1.5
+VSAT = 8.0e4
+VSAT_TEMPCO = -5.0e-4
+
+# the kit's corner files shift these parameters of nfet_01v8
+PROCESS = {
+    "tt": {"vth": 0.0, "mobility": 1.0, "vsat": 1.0},
+    "ss": {"vth": 0.015, "mobility": 0.98, "vsat": 0.90},
+    "ff": {"vth": -0.015, "mobility": 1.02, "vsat": 1.10},
+}
+
+# clamp array drawing
+FINGER_W_NM = 7000
+FINGER_L_NM = 180
+SLOT_WIDTH_NM = 75000
+ARRAY_MARGIN_NM = 10000
+
+# HBM current density in metal, A per um2 of cross-section. The common rule of
+# thumb of 20 um of ESD metal for a 2 kV zap, on a 0.845 um thick layer.
+METAL_HBM_A_PER_UM2 = HBM_PEAK_A / (20.0 * tech.THICKNESS_UM[tech.MET3])
+
+
+def oxide_capacitance():
+    """Gate oxide capacitance, F per m2."""
+    return EPS_OX / (OXIDE_NM * 1e-9)
+
+
+def drain_current_per_um(vgs, temp_c=27.0, process="tt", length_um=FINGER_L_NM / 1000):
+    """Saturated drain current per um of width, A, velocity-saturated square law.
+
+    Id/W = vsat Cox (Vgs - Vth)^2 / (Vgs - Vth + Ec L), with Ec = 2 vsat / mu.
+    """
+    if process not in PROCESS:
+        raise ValueError(f"unknown process corner {process!r}")
+    shift = PROCESS[process]
+    kelvin = temp_c + 273.15
+    vth = VTH_V + shift["vth"] + VTH_TEMPCO * (temp_c - 27.0)
+    mobility = MOBILITY * shift["mobility"] * (kelvin / 300.15) ** MOBILITY_EXPONENT
+    vsat = VSAT * shift["vsat"] * (1.0 + VSAT_TEMPCO * (temp_c - 27.0))
+    overdrive = vgs - vth
+    if overdrive <= 0:
+        return 0.0
+    field_length = 2.0 * vsat / mobility * length_um * 1e-6
+    per_m = vsat * oxide_capacitance() * overdrive ** 2 / (overdrive + field_length)
+    return per_m * 1e-6
+
+
+def coupling(ctimer_pf):
+    """Fraction of the VDD rise that reaches the clamp gate."""
+    gate_load_pf = CTIMER_PF * (1.0 / COUPLING_NOMINAL - 1.0)
+    return ctimer_pf / (ctimer_pf + gate_load_pf)
+
+
+@dataclass(frozen=True)
+class Clamp:
+    vds: float
+    vgs: float
+    coupling_low: float
+    current_per_um: float
+    width_needed_um: float
+    rows: int
+    fingers_per_row: int
+    finger_w_nm: int
+    finger_l_nm: int
+
+    @property
+    def fingers(self):
+        return self.rows * self.fingers_per_row
+
+    @property
+    def width_um(self):
+        return self.fingers * self.finger_w_nm / 1000
+
+    @property
+    def drain_strips(self):
+        return self.rows * self.fingers_per_row // 2
+
+    @property
+    def strip_current_a(self):
+        return HBM_PEAK_A / self.drain_strips
+
+    @property
+    def bus_current_a(self):
+        """Current into one drain bus, which serves two half rows."""
+        return 2 * HBM_PEAK_A / self.rows
+
+
+def metal_capacity_a_per_um(layer):
+    return METAL_HBM_A_PER_UM2 * tech.THICKNESS_UM[layer]
+
+
+def finger_pitch_nm():
+    from .primitives.clamp_nmos import SD_NM
+    return FINGER_L_NM + SD_NM
+
+
+def clamp(process="ss", temp_c=85.0):
+    """Clamp size at the weakest gate drive: slow, hot, low Ctimer."""
+    k_low = coupling(CTIMER_PF * (1.0 - CTIMER_SPREAD))
+    vds = CLAMP_SHARE_V
+    vgs = k_low * vds
+    per_um = drain_current_per_um(vgs, temp_c, process)
+    needed = HBM_PEAK_A / per_um
+    fingers = math.ceil(needed * 1000 / FINGER_W_NM)
+    widest_row = (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
+    rows = math.ceil(fingers / widest_row)
+    rows += rows % 2
+    per_row = math.ceil(fingers / rows)
+    per_row += per_row % 2
+    return Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
+
+
+def report():
+    size = clamp()
+    lines = [
+        f"hbm_peak_a = {HBM_PEAK_A:.4f}",
+        f"clamp_vds_v = {size.vds:.3f}",
+        f"clamp_coupling_low = {size.coupling_low:.4f}",
+        f"clamp_vgs_v = {size.vgs:.4f}",
+        f"clamp_current_ma_per_um = {size.current_per_um * 1e3:.4f}",
+        f"clamp_width_needed_um = {size.width_needed_um:.1f}",
+        f"clamp_rows = {size.rows}",
+        f"clamp_fingers_per_row = {size.fingers_per_row}",
+        f"clamp_width_um = {size.width_um:.1f}",
+        f"strip_current_ma = {size.strip_current_a * 1e3:.3f}",
+        f"met1_capacity_ma_per_um = {metal_capacity_a_per_um(tech.MET1) * 1e3:.2f}",
+        f"bus_current_a = {size.bus_current_a:.4f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    print(report(), end="")

@@ -1,0 +1,144 @@
+"""sky130A layers and the design rules that the generators use.
+
+Rules are in integer nm and carry the names of the kit's periphery rule
+manual. Layers are Magic's type names from the kit's Magic technology, which
+writes the implants, NPC and contact cuts itself when it streams out GDS.
+"""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+GRID = 5
+
+# Magic types
+NDIFF = "ndiff"
+NDIFF_CONTACT = "ndc"
+PTAP = "psd"
+PTAP_CONTACT = "psc"
+POLY = "poly"
+POLY_CONTACT = "pc"
+LI = "li"
+MCON = "mcon"
+MET1 = "m1"
+VIA1 = "via1"
+MET2 = "m2"
+VIA2 = "via2"
+MET3 = "m3"
+
+LAYERS = (NDIFF, NDIFF_CONTACT, PTAP, PTAP_CONTACT, POLY, POLY_CONTACT,
+          LI, MCON, MET1, VIA1, MET2, VIA2, MET3)
+
+# design rules, nm
+RULES = {
+    "difftap.1": 150,    # diffusion and tap width
+    "difftap.2": 420,    # transistor width, nfet_01v8
+    "difftap.3": 270,    # diffusion to diffusion or tap spacing
+    "poly.1a": 150,      # poly width
+    "poly.2": 210,       # poly spacing
+    "poly.4": 75,        # field poly to diffusion spacing
+    "poly.5": 55,        # field poly to tap spacing
+    "poly.7": 250,       # diffusion beyond the gate
+    "poly.8": 130,       # poly beyond the diffusion
+    "licon.1": 170,      # contact cut size
+    "licon.2": 170,      # contact cut spacing
+    "licon.5a": 40,      # diffusion around a contact
+    "licon.5c": 60,      # the same, in one direction
+    "licon.7": 120,      # tap around a contact, in one direction
+    "licon.8": 50,       # poly around a poly contact
+    "licon.8a": 80,      # the same, in one direction
+    "licon.11": 55,      # diffusion contact to gate
+    "licon.14": 190,     # poly contact to diffusion
+    "li.1": 170,         # local interconnect width
+    "li.3": 170,         # local interconnect spacing
+    "li.5": 80,          # li beyond a contact, in one direction
+    "ct.1": 170,         # mcon size
+    "ct.2": 190,         # mcon spacing
+    "m1.1": 140,         # met1 width
+    "m1.2": 140,         # met1 spacing
+    "m1.3b": 280,        # spacing of met1 wider than 3 um
+    "m1.4": 30,          # met1 around mcon
+    "m1.5": 60,          # the same, in one direction
+    "via.1a": 150,       # via1 size
+    "via.2": 170,        # via1 spacing
+    "via.4a": 55,        # met1 around via1
+    "via.5a": 85,        # the same, in one direction
+    "m2.1": 140,         # met2 width
+    "m2.2": 140,         # met2 spacing
+    "m2.3b": 280,        # spacing of met2 wider than 3 um
+    "m2.4": 55,          # met2 around via1
+    "m2.5": 85,          # the same, in one direction
+    "via2.1a": 200,      # via2 size
+    "via2.2": 200,       # via2 spacing
+    "via2.4": 40,        # met2 around via2
+    "via2.4a": 85,       # the same, in one direction
+    "m3.1": 300,         # met3 width
+    "m3.2": 300,         # met3 spacing
+    "m3.4": 65,          # met3 around via2
+    "lu.2": 15000,       # n+ diffusion to the nearest p+ tap
+}
+
+WIDE_METAL = 3000
+
+# cut arrays that Magic writes inside a drawn contact area: border, size, space
+CUTS = {
+    NDIFF_CONTACT: (0, 170, 170),
+    PTAP_CONTACT: (0, 170, 170),
+    POLY_CONTACT: (0, 170, 170),
+    MCON: (0, 170, 190),
+    VIA1: (55, 150, 170),
+    VIA2: (40, 200, 200),
+}
+
+# layer thickness, um, from the kit's process stack
+THICKNESS_UM = {LI: 0.1, MET1: 0.36, MET2: 0.36, MET3: 0.845}
+
+# contact resistance per cut, Ohm, as the kit's Magic extraction counts it
+CUT_OHMS = {NDIFF_CONTACT: 185.0, PTAP_CONTACT: 585.0, POLY_CONTACT: 152.0,
+            MCON: 9.3, VIA1: 4.5, VIA2: 3.41}
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def kit_path(name=KIT):
+    """Folder of the named kit under PDK_ROOT; only sky130A serves."""
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported, only {KIT}")
+    path = pdk_root() / name
+    if not path.is_dir():
+        raise KitError(f"kit {name} not found under {path.parent}")
+    return path
+
+
+def magicrc(name=KIT):
+    path = kit_path(name) / "libs.tech" / "magic" / f"{name}.magicrc"
+    if not path.is_file():
+        raise KitError(f"Magic set-up {path} not found")
+    return path
+
+
+def model_library(name=KIT):
+    path = kit_path(name) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"model library {path} not found")
+    return path
+
+
+def cut_count(length, layer):
+    """Cuts that Magic places along one side of a contact area of this length."""
+    border, size, space = CUTS[layer]
+    usable = length - 2 * border
+    if usable < size:
+        return 0
+    return (usable - size) // (size + space) + 1

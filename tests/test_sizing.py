@@ -1,0 +1,77 @@
+from pathlib import Path
+
+import pytest
+
+from gasketpad import drain, sizing
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_drain_current_matches_kit_model():
+    hand, simulated, ratio = drain.compare("tt", 27.0)
+    assert 0.8 <= ratio <= 1.2
+    assert 1e-4 < simulated < 1e-3
+
+
+def test_drain_current_matches_kit_model_at_sizing_corner():
+    hand, simulated, ratio = drain.compare("ss", 85.0)
+    assert 0.8 <= ratio <= 1.2
+
+
+@pytest.mark.parametrize("name", ["ngspice_garbled.txt", "ngspice_no_figure.txt",
+                                  "ngspice_error.txt", "ngspice_two_figures.txt"])
+def test_bad_ngspice_output_fails(name):
+    with pytest.raises(drain.SimulationError):
+        drain.parse((CASES / name).read_text())
+
+
+def test_good_ngspice_output_is_read():
+    assert drain.parse((CASES / "ngspice_good.txt").read_text()) == pytest.approx(3.619004e-4)
+
+
+@pytest.mark.parametrize("hand, simulated", [(1.2002, 1.0), (0.7998, 1.0), (1.0, 0.8333), (1.0, 1.2503)])
+def test_agreement_just_past_tolerance_fails(hand, simulated):
+    with pytest.raises(drain.SimulationError):
+        drain.agree(hand, simulated)
+
+
+@pytest.mark.parametrize("hand, simulated", [(1.1998, 1.0), (0.8002, 1.0)])
+def test_agreement_just_inside_tolerance_passes(hand, simulated):
+    drain.agree(hand, simulated)
+
+
+def test_nominal_coupling_is_two_thirds():
+    assert sizing.coupling(sizing.CTIMER_PF) == pytest.approx(2 / 3)
+
+
+def test_clamp_carries_the_hbm_peak_at_its_hand_bias():
+    size = sizing.clamp()
+    carried = size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss")
+    assert carried >= sizing.HBM_PEAK_A
+    assert size.width_um < 1.1 * size.width_needed_um
+
+
+def test_hand_current_hand_check():
+    # vsat Cox Vov^2 / (Vov + Ec L) at 27 C, tt, Vgs 1.6 V, worked with a calculator
+    cox = 3.9 * 8.854e-12 / 4.15e-9
+    overdrive = 1.6 - 0.45
+    field_length = 2 * 8.0e4 / 0.025 * 0.18e-6
+    expected = 8.0e4 * cox * overdrive ** 2 / (overdrive + field_length) * 1e-6
+    assert sizing.drain_current_per_um(1.6, 27.0, "tt") == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(3.825e-4, rel=0.01)
+
+
+def test_slow_hot_corner_gives_less_current():
+    assert sizing.drain_current_per_um(1.6, 85.0, "ss") < sizing.drain_current_per_um(1.6, 27.0, "tt")
+    assert sizing.drain_current_per_um(1.6, 27.0, "ff") > sizing.drain_current_per_um(1.6, 27.0, "tt")
+
+
+def test_unknown_process_is_refused():
+    with pytest.raises(ValueError):
+        sizing.drain_current_per_um(1.6, 27.0, "nokit")
+
+
+def test_finger_strips_carry_their_current():
+    size = sizing.clamp()
+    strip_width_um = 0.26
+    assert size.strip_current_a <= strip_width_um * sizing.metal_capacity_a_per_um("m1")

@@ -1,0 +1,39 @@
+# gasketpad
+
+gasketpad is an ESD-protected analog input pad with its RC-triggered rail clamp for the sky130A process, on the 1.8 V core supply. Its layouts are drawn by a Python library of layout primitives that writes Magic Tcl, and its schematics and benches are rendered from Jinja2 templates.
+
+The first cell is `gp_clamp_fet`, the clamp's 600-finger nfet_01v8 array (4200 um) inside a closed p+ guard ring tied to VSS, with ports VDD, GATE and VSS on met2. Its size comes from the hand analysis in `gasketpad/sizing.py`. The timer, the pad cell and the benches follow.
+
+## Use
+
+Two commands do all set-up (they install the Python packages on first use) and the work:
+
+```
+make signoff    # builds every layout and netlist, then runs the sign-off
+make test       # builds, then runs the tests
+```
+
+`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, and renders the schematics into `cells/`. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.drain` compares its drain current per um with the kit model at tt.
+
+## What the project needs
+
+| tool | used for |
+|---|---|
+| Python 3.11 with Jinja2, the klayout module and pytest | generators, templates, tests (`make` installs them) |
+| Magic 8.3 and the sky130A kit under `PDK_ROOT` | layouts, GDS |
+| ngspice | device and bench simulation |
+| Netgen and KLayout | used by the sign-off run |
+| `signoff` | the project's sign-off |
+
+`signoff run signoff/gasketpad.toml` is the sign-off. Its last line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the list of figures, cells and checks not met or not built yet. CI prints that list on every run.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `gasketpad/` | technology rules, Magic writer, primitives, cells, sizing |
+| `templates/` | Jinja2 templates of schematics and probes |
+| `cells/` | rendered schematics, committed with a generated-by line |
+| `signoff/` | the sign-off configuration, the copied specification and the pending list |
+| `doc/` | design review and hand analysis notes |
+| `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files taken from elsewhere |
