@@ -51,7 +51,7 @@ Findings on the first plan
      - sizing.py budgets the whole PAD to VSS path resistance (contact cuts,
        metal squares and well spreading) against 5.0 V at ss_hot, solved
        together with pad_cap at the high capacitance corner. The clamp doubles
-       to 4200 um, and the diodes grow with tap fingers between the strips.
+       to about 4200 um (sizing.py now sets 4144 um), and the diodes grow with tap fingers between the strips.
        The HBM benches add the junction and well part of the on-resistance per
        um of edge. gp_ain_top is extracted with "rc", and if Magic fails there
        the HBM rows are listed in ``signoff/pending`` and never signed off on a
@@ -183,6 +183,9 @@ columns as above, with their status added.
      - No HBM zap runs with slow transistors and a low Ctimer, where the
        clamp is weakest. The locked corners pair ss with high capacitors, so
        the slow clamp is always simulated with its strongest gate coupling.
+       The case holds for the clamp transistor. In the kit model at ss and
+       85 C the drawn clamp carries 1.41 A at 2.5 V with Ctimer 10 % high and
+       1.23 A with it 10 % low (``python3 -m gasketpad.probes``).
      - high
      - The clamp is sized at ss, 85 C and the low end of its coupling
        (Ctimer 10 % low, about 0.64 of the VDD rise on the gate), with 2.5 V

@@ -20,18 +20,29 @@ def schematics():
     return {"gp_clamp_fet": netlist.clamp_fet(size)}
 
 
-def main(argv):
-    build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
+def write_cell(layout, build):
+    """Run the cell's Tcl in Magic; the GDS goes to build/gds, the view to build/mag."""
     for folder in ("tcl", "mag", "gds", "log"):
         (build / folder).mkdir(parents=True, exist_ok=True)
+    script = build / "tcl" / f"{layout.name}.tcl"
+    script.write_text(layout.tcl())
+    # Magic loads an old view of the same name and paints over it
+    gds = build / "gds" / f"{layout.name}.gds"
+    for stale in (build / "mag" / f"{layout.name}.mag", gds):
+        stale.unlink(missing_ok=True)
+    magic.run_batch(script.resolve(), build / "mag", (build / "log" / f"{layout.name}.log").resolve(),
+                    done_marker=f"{magic.DONE} {layout.name}")
+    if not gds.is_file():
+        raise RuntimeError(f"Magic wrote no GDS for {layout.name}")
+    return gds
+
+
+def main(argv):
+    build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
+    build.mkdir(parents=True, exist_ok=True)
     (build / "sizing.txt").write_text(sizing.report())
     for layout in layouts():
-        script = build / "tcl" / f"{layout.name}.tcl"
-        script.write_text(layout.tcl())
-        magic.run_batch(script.resolve(), build / "mag", (build / "log" / f"{layout.name}.log").resolve(),
-                        done_marker=f"{magic.DONE} {layout.name}")
-        if not (build / "gds" / f"{layout.name}.gds").is_file():
-            raise RuntimeError(f"Magic wrote no GDS for {layout.name}")
+        write_cell(layout, build)
     for name, text in schematics().items():
         (ROOT / "cells" / f"{name}.spice").write_text(text)
     return 0

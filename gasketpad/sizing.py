@@ -13,6 +13,7 @@ import math
 from dataclasses import dataclass
 
 from . import tech
+from .primitives import clamp_nmos
 
 # HBM stress
 HBM_KV = 2.0
@@ -50,6 +51,10 @@ FINGER_W_NM = 7000
 FINGER_L_NM = 180
 SLOT_WIDTH_NM = 75000
 ARRAY_MARGIN_NM = 10000
+
+# the far finger's gate may lag its pad by a tenth of the fastest HBM rise
+HBM_RISE_NS = 2.0
+GATE_TAU_LIMIT_NS = 0.1 * HBM_RISE_NS
 
 # HBM current density in metal, A per um2 of cross-section. The common rule of
 # thumb of 20 um of ESD metal for a 2 kV zap, on a 0.845 um thick layer.
@@ -126,12 +131,63 @@ def metal_capacity_a_per_um(layer):
 
 
 def finger_pitch_nm():
-    from .primitives.clamp_nmos import SD_NM
-    return FINGER_L_NM + SD_NM
+    return FINGER_L_NM + clamp_nmos.SD_NM
+
+
+@dataclass(frozen=True)
+class ClampPath:
+    licon_per_strip: int
+    mcon_per_strip: int
+    via1_per_drain_bus: int
+    drain_contact_ohms: float
+    source_contact_ohms: float
+    strip_metal_ohms: float
+    strip_width_um: float
+    bar_ohms: float
+    row_gate_pf: float
+    gate_tau_ns: float
+
+
+def clamp_path(size):
+    """Contacts, strip metal and gate distribution of the drawn array.
+
+    A strip's current enters evenly along its length, so its met1 counts a
+    third of its end-to-end resistance. Each bar is fed from both ends, and a
+    distributed line fed so has an Elmore delay of R C / 8 at its middle.
+    """
+    contact_nm = size.finger_w_nm - 2 * clamp_nmos.CONTACT_INSET_NM
+    licon = tech.cut_count(contact_nm, tech.NDIFF_CONTACT)
+    mcon = tech.cut_count(contact_nm, tech.MCON)
+    row_nm = size.fingers_per_row * finger_pitch_nm() + clamp_nmos.SD_NM
+    inset = 2 * clamp_nmos.VIA_INSET_NM
+    bus_h = clamp_nmos.DRAIN_ZONE_NM - 2 * clamp_nmos.BUS_CLEARANCE_NM - inset
+    via1 = tech.cut_count(row_nm - inset, tech.VIA1) * tech.cut_count(bus_h, tech.VIA1)
+    drains = size.drain_strips
+    sources = size.rows * (size.fingers_per_row // 2 + 1)
+
+    def contacts(strips):
+        return (tech.CUT_OHMS[tech.NDIFF_CONTACT] / (licon * strips)
+                + tech.CUT_OHMS[tech.MCON] / (mcon * strips))
+
+    strip_um = (clamp_nmos.SD_NM - 2 * clamp_nmos.STRIP_METAL_INSET_NM) / 1000
+    strip_ohms = tech.SHEET_OHMS[tech.MET1] * size.finger_w_nm / 1000 / strip_um / 3
+    bar_nm = row_nm + 2 * clamp_nmos.GATE_OVERHANG_NM
+    poly = tech.SHEET_OHMS[tech.POLY] * bar_nm / clamp_nmos.BAR_NM
+    strap_nm = clamp_nmos.BAR_NM - 2 * clamp_nmos.BAR_CONTACT_INSET_NM
+    li = tech.SHEET_OHMS[tech.LI] * bar_nm / strap_nm
+    bar = poly * li / (poly + li)
+    gate_pf = (size.fingers_per_row * size.finger_w_nm * size.finger_l_nm * 1e-18
+               * oxide_capacitance() * 1e12)
+    return ClampPath(licon, mcon, via1, contacts(drains), contacts(sources),
+                     strip_ohms / drains, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
 
 
 def clamp(process="ss", temp_c=85.0):
-    """Clamp size at the weakest gate drive: slow, hot, low Ctimer."""
+    """Clamp size at the weakest gate drive: slow, hot, low Ctimer.
+
+    The finger count follows from the width. Rows are added in pairs until a
+    row fits the slot and its gate bar meets the delay limit.
+    """
     k_low = coupling(CTIMER_PF * (1.0 - CTIMER_SPREAD))
     vds = CLAMP_SHARE_V
     vgs = k_low * vds
@@ -139,15 +195,18 @@ def clamp(process="ss", temp_c=85.0):
     needed = HBM_PEAK_A / per_um
     fingers = math.ceil(needed * 1000 / FINGER_W_NM)
     widest_row = (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
-    rows = math.ceil(fingers / widest_row)
-    rows += rows % 2
-    per_row = math.ceil(fingers / rows)
-    per_row += per_row % 2
-    return Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
+    for rows in range(2, fingers + 2, 2):
+        per_row = math.ceil(fingers / rows)
+        per_row += per_row % 2
+        size = Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
+        if per_row <= widest_row and clamp_path(size).gate_tau_ns <= GATE_TAU_LIMIT_NS:
+            return size
+    raise ValueError("no row count meets the slot width and the gate delay limit")
 
 
 def report():
     size = clamp()
+    path = clamp_path(size)
     lines = [
         f"hbm_peak_a = {HBM_PEAK_A:.4f}",
         f"clamp_vds_v = {size.vds:.3f}",
@@ -160,7 +219,17 @@ def report():
         f"clamp_width_um = {size.width_um:.1f}",
         f"strip_current_ma = {size.strip_current_a * 1e3:.3f}",
         f"met1_capacity_ma_per_um = {metal_capacity_a_per_um(tech.MET1) * 1e3:.2f}",
+        f"strip_capacity_ma = {path.strip_width_um * metal_capacity_a_per_um(tech.MET1) * 1e3:.3f}",
         f"bus_current_a = {size.bus_current_a:.4f}",
+        f"licon_per_strip = {path.licon_per_strip}",
+        f"mcon_per_strip = {path.mcon_per_strip}",
+        f"via1_per_drain_bus = {path.via1_per_drain_bus}",
+        f"drain_contact_ohms = {path.drain_contact_ohms:.4f}",
+        f"source_contact_ohms = {path.source_contact_ohms:.4f}",
+        f"strip_metal_ohms = {path.strip_metal_ohms:.4f}",
+        f"gate_bar_ohms = {path.bar_ohms:.0f}",
+        f"row_gate_pf = {path.row_gate_pf:.3f}",
+        f"gate_tau_ns = {path.gate_tau_ns:.3f}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -97,6 +97,9 @@ THICKNESS_UM = {LI: 0.1, MET1: 0.36, MET2: 0.36, MET3: 0.845}
 CUT_OHMS = {NDIFF_CONTACT: 185.0, PTAP_CONTACT: 585.0, POLY_CONTACT: 152.0,
             MCON: 9.3, VIA1: 4.5, VIA2: 3.41}
 
+# sheet resistance, Ohm per square, as the kit's Magic extraction counts it
+SHEET_OHMS = {POLY: 48.2, LI: 12.8, MET1: 0.125, MET2: 0.125}
+
 NFET = "sky130_fd_pr__nfet_01v8"
 
 

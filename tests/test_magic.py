@@ -96,3 +96,38 @@ def test_script_cut_short_fails(tmp_path):
     script.write_text("load short -silent\nquit -noprompt\n")
     with pytest.raises(RuntimeError, match="did not finish"):
         magic.run_batch(script, tmp_path / "mag", tmp_path / "magic.log", done_marker="gasketpad: wrote short")
+
+
+def test_rebuild_leaves_no_old_shapes(tmp_path):
+    import klayout.db as db
+
+    from gasketpad.build import write_cell
+
+    first = Layout("again")
+    first.paint("m1", Rect(0, 0, 1000, 1000))
+    write_cell(first, tmp_path)
+    second = Layout("again")
+    second.paint("m1", Rect(5000, 0, 6000, 1000))
+    gds = write_cell(second, tmp_path)
+    layout = db.Layout()
+    layout.read(str(gds))
+    metal = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(68, 20)))
+    assert metal.bbox() == db.Box(5000, 0, 6000, 1000)
+
+
+def test_instance_is_placed(tmp_path):
+    import klayout.db as db
+
+    from gasketpad.build import write_cell
+
+    child = Layout("kid")
+    child.paint("m1", Rect(0, 0, 1000, 500))
+    write_cell(child, tmp_path)
+    parent = Layout("mom")
+    parent.place("kid", "xkid", 2000, 3000)
+    parent.paint("m2", Rect(0, 0, 500, 500))
+    layout = db.Layout()
+    layout.read(str(write_cell(parent, tmp_path)))
+    assert sorted(cell.name for cell in layout.each_cell()) == ["kid", "mom"]
+    metal = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(68, 20)))
+    assert metal.bbox() == db.Box(2000, 3000, 3000, 3500)

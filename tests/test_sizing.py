@@ -2,42 +2,42 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import drain, sizing
+from gasketpad import probes, sizing
 
 CASES = Path(__file__).parent / "cases"
 
 
 def test_drain_current_matches_kit_model():
-    hand, simulated, ratio = drain.compare("tt", 27.0)
+    hand, simulated, ratio = probes.compare_drain("tt", 27.0)
     assert 0.8 <= ratio <= 1.2
     assert 1e-4 < simulated < 1e-3
 
 
 def test_drain_current_matches_kit_model_at_sizing_corner():
-    hand, simulated, ratio = drain.compare("ss", 85.0)
+    hand, simulated, ratio = probes.compare_drain("ss", 85.0)
     assert 0.8 <= ratio <= 1.2
 
 
 @pytest.mark.parametrize("name", ["ngspice_garbled.txt", "ngspice_no_figure.txt",
                                   "ngspice_error.txt", "ngspice_two_figures.txt"])
 def test_bad_ngspice_output_fails(name):
-    with pytest.raises(drain.SimulationError):
-        drain.parse((CASES / name).read_text())
+    with pytest.raises(probes.SimulationError):
+        probes.parse((CASES / name).read_text(), "id_per_um")
 
 
 def test_good_ngspice_output_is_read():
-    assert drain.parse((CASES / "ngspice_good.txt").read_text()) == pytest.approx(3.619004e-4)
+    assert probes.parse((CASES / "ngspice_good.txt").read_text(), "id_per_um") == pytest.approx(3.619004e-4)
 
 
 @pytest.mark.parametrize("hand, simulated", [(1.2002, 1.0), (0.7998, 1.0), (1.0, 0.8333), (1.0, 1.2503)])
 def test_agreement_just_past_tolerance_fails(hand, simulated):
-    with pytest.raises(drain.SimulationError):
-        drain.agree(hand, simulated)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(hand, simulated)
 
 
 @pytest.mark.parametrize("hand, simulated", [(1.1998, 1.0), (0.8002, 1.0)])
 def test_agreement_just_inside_tolerance_passes(hand, simulated):
-    drain.agree(hand, simulated)
+    probes.agree(hand, simulated)
 
 
 def test_nominal_coupling_is_two_thirds():
@@ -75,3 +75,24 @@ def test_finger_strips_carry_their_current():
     size = sizing.clamp()
     strip_width_um = 0.26
     assert size.strip_current_a <= strip_width_um * sizing.metal_capacity_a_per_um("m1")
+
+
+def test_gate_delay_matches_ladder():
+    hand, simulated, ratio = probes.compare_gate()
+    assert 0.9 <= ratio <= 1.1
+    assert hand < 0.1 * 2e-9
+
+
+def test_gate_delay_of_a_single_fed_bar_is_caught():
+    # a bar fed from one end has four times the delay at its far end
+    path = sizing.clamp_path(sizing.clamp())
+    with pytest.raises(probes.SimulationError):
+        probes.agree(path.gate_tau_ns * 4e-9, probes.simulate_gate(path.bar_ohms, path.row_gate_pf * 1e-12))
+
+
+def test_strip_contacts_fit_the_strip():
+    size = sizing.clamp()
+    path = sizing.clamp_path(size)
+    assert path.licon_per_strip == 20
+    assert path.mcon_per_strip == 19
+    assert path.drain_contact_ohms < 0.05

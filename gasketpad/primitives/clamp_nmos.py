@@ -25,8 +25,8 @@ BAR_CONTACT_INSET_NM = 65
 BAR_GAP_NM = 175
 TAP_NM = 410
 DRAIN_ZONE_NM = 3000
-GATE_OVERHANG_NM = 440
-TRUNK_NM = 170
+GATE_OVERHANG_NM = 600
+TRUNK_NM = 400
 CONTACT_INSET_NM = 60
 STRIP_METAL_INSET_NM = 15
 BUS_CLEARANCE_NM = 140
@@ -137,7 +137,8 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
     for index, (zone0, zone1) in enumerate(source_zones):
         bus0 = zone0 if index == 0 else zone0 + BUS_CLEARANCE_NM
         bus1 = zone1 if index == len(source_zones) - 1 else zone1 - BUS_CLEARANCE_NM
-        array.source_buses.append(Rect(left, bus0, right, bus1))
+        array.source_buses.append(Rect(left + TRUNK_NM + BUS_CLEARANCE_NM, bus0,
+                                       right - TRUNK_NM - BUS_CLEARANCE_NM, bus1))
     for bus in array.drain_buses + array.source_buses:
         layout.paint(tech.MET1, bus)
         layout.paint(tech.MET2, bus)
@@ -167,17 +168,14 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
                 array.drain_strip_count += 1
 
     # gate trunks at both ends of the bars, joined by a line across the top
-    join0 = top + R["li.3"]
-    join = Rect(left, join0, right, join0 + TRUNK_NM)
-    first_strap = straps[0]
-    layout.paint(tech.LI, Rect(left, first_strap.y0, left + TRUNK_NM, join.y1))
-    layout.paint(tech.LI, Rect(right - TRUNK_NM, first_strap.y0, right, join.y1))
-    layout.paint(tech.LI, join)
+    join = Rect(left, top + BUS_CLEARANCE_NM, right, top + BUS_CLEARANCE_NM + 2 * TRUNK_NM)
+    for x0 in (left, right - TRUNK_NM):
+        layout.paint(tech.MET1, Rect(x0, straps[0].y0 - 60, x0 + TRUNK_NM, join.y1))
+        for strap in straps:
+            layout.paint(tech.MCON, Rect(x0 + 115, strap.y0, x0 + TRUNK_NM - 115, strap.y1))
+    layout.paint(tech.MET1, join)
     middle = width // 2 // tech.GRID * tech.GRID
-    contact = Rect(middle - 600, join.y0, middle + 600, join.y1)
-    layout.paint(tech.MCON, contact)
-    pad = Rect(contact.x0 - 60, top + BUS_CLEARANCE_NM, contact.x1 + 60, join.y1 + 300)
-    layout.paint(tech.MET1, pad)
+    pad = Rect(middle - 600, join.y0, middle + 600, join.y1)
     layout.paint(tech.MET2, pad)
     layout.paint(tech.VIA1, pad.grown(-VIA_INSET_NM))
     array.gate_pad = pad

@@ -1,0 +1,131 @@
+"""Small ngspice probes that check figures of the hand analysis.
+
+Each probe renders a deck from templates/probes, runs ngspice on one thread in
+a folder of its own, and reads exactly one printed figure.
+"""
+
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+from . import netlist, sizing, tech
+
+LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
+FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
+TOLERANCE = 0.20
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def parse(text, figure):
+    """The one value printed as 'figure = number'; anything else fails."""
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise SimulationError(f"ngspice reported a failure: {line.strip()}")
+    values = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith(f"{figure} ") or stripped.startswith(f"{figure}="):
+            match = LINE.match(stripped)
+            if not match or match["name"] != figure:
+                raise SimulationError(f"unparsed figure line: {stripped!r}")
+            values.append(float(match["value"]))
+    if len(values) != 1:
+        raise SimulationError(f"expected one {figure} line, found {len(values)}")
+    return values[0]
+
+
+def run(text, figure, timeout=120):
+    """Run one deck and return its one figure; any failure raises."""
+    binary = shutil.which("ngspice")
+    if not binary:
+        raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
+    with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as folder:
+        path = Path(folder) / "probe.spice"
+        path.write_text(text)
+        done = subprocess.run([binary, "-b", str(path)], cwd=folder, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=timeout)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    return parse(done.stdout + "\n" + done.stderr, figure)
+
+
+def drain_deck(vgs, vds, temp_c=27.0, process="tt", w_nm=sizing.FINGER_W_NM,
+               l_nm=sizing.FINGER_L_NM):
+    return netlist.render("probes/drain_current.spice.j2", models=tech.model_library(),
+                          process=process, temp=temp_c, vgs=f"{vgs:.4f}", vds=f"{vds:.4f}",
+                          w_um=netlist.microns(w_nm), l_um=netlist.microns(l_nm))
+
+
+def simulate_drain(vgs, vds, temp_c=27.0, process="tt"):
+    return run(drain_deck(vgs, vds, temp_c, process), "id_per_um")
+
+
+def gate_deck(bar_ohms, row_farads, sections=40):
+    tau = bar_ohms * row_farads
+    return netlist.render("probes/gate_ladder.spice.j2", sections=sections,
+                          section_ohms=f"{bar_ohms / sections:.6g}",
+                          section_farads=f"{row_farads / sections:.6g}",
+                          step=f"{tau / 2000:.4g}", stop=f"{tau * 4:.4g}")
+
+
+def simulate_gate(bar_ohms, row_farads):
+    return run(gate_deck(bar_ohms, row_farads), "elmore_ns") * 1e-9
+
+
+def agree(hand, simulated, tolerance=TOLERANCE):
+    """Hand over simulated; fails when they differ by more than the tolerance."""
+    if simulated <= 0 or hand <= 0:
+        raise SimulationError(f"non-positive figure: hand {hand}, simulated {simulated}")
+    ratio = hand / simulated
+    if abs(ratio - 1.0) > tolerance:
+        raise SimulationError(f"hand {hand:.4e} and simulated {simulated:.4e} "
+                              f"differ by {100 * (ratio - 1):+.1f} %")
+    return ratio
+
+
+def compare_drain(process="tt", temp_c=27.0):
+    """The hand analysis's bias point, simulated at one corner."""
+    size = sizing.clamp()
+    hand = sizing.drain_current_per_um(size.vgs, temp_c, process)
+    simulated = simulate_drain(size.vgs, size.vds, temp_c, process)
+    return hand, simulated, agree(hand, simulated)
+
+
+def compare_gate():
+    """Elmore delay of one row's gate bar: hand R C / 8 against a ladder."""
+    path = sizing.clamp_path(sizing.clamp())
+    hand = path.gate_tau_ns * 1e-9
+    simulated = simulate_gate(path.bar_ohms, path.row_gate_pf * 1e-12)
+    return hand, simulated, agree(hand, simulated)
+
+
+def clamp_current(vds, coupling=None, process="ss", temp_c=85.0):
+    """Current of the whole drawn clamp in the kit model; the gate at the low coupling by default."""
+    size = sizing.clamp()
+    coupling = size.coupling_low if coupling is None else coupling
+    return size.width_um * simulate_drain(coupling * vds, vds, temp_c, process)
+
+
+def main():
+    for process, temp_c in (("tt", 27.0), ("ss", 85.0)):
+        hand, simulated, ratio = compare_drain(process, temp_c)
+        print(f"{process}_{temp_c:.0f}c_hand_ma_per_um = {hand * 1e3:.4f}")
+        print(f"{process}_{temp_c:.0f}c_kit_ma_per_um = {simulated * 1e3:.4f}")
+        print(f"{process}_{temp_c:.0f}c_ratio = {ratio:.3f}")
+    for vds in (sizing.CLAMP_SHARE_V, sizing.CLAMP_SHARE_V + 0.1):
+        print(f"ss_85c_clamp_a_at_{round(vds * 1000)}mv = {clamp_current(vds):.4f}")
+    high = sizing.coupling(sizing.CTIMER_PF * (1.0 + sizing.CTIMER_SPREAD))
+    print(f"ss_85c_clamp_a_at_2500mv_high_ctimer = {clamp_current(sizing.CLAMP_SHARE_V, high):.4f}")
+    hand, simulated, ratio = compare_gate()
+    print(f"hand_gate_tau_ns = {hand * 1e9:.4f}")
+    print(f"ladder_gate_tau_ns = {simulated * 1e9:.4f}")
+    print(f"gate_ratio = {ratio:.3f}")
+
+
+if __name__ == "__main__":
+    main()
