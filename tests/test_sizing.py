@@ -96,3 +96,18 @@ def test_strip_contacts_fit_the_strip():
     assert path.licon_per_strip == 20
     assert path.mcon_per_strip == 19
     assert path.drain_contact_ohms < 0.05
+
+
+def test_missing_ngspice_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="ngspice is not on PATH"):
+        probes.simulate_drain(1.6, 2.5)
+
+
+def test_ngspice_nonzero_exit_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'id_per_um = 3.6e-04'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
+    with pytest.raises(probes.SimulationError, match="exited 1"):
+        probes.simulate_drain(1.6, 2.5)

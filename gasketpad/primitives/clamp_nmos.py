@@ -5,7 +5,7 @@ Rows of fingers are stacked with every other row mirrored, so that a drain bus
 p+ tap strip lies between their gate sides. Each source and drain diffusion
 strip is contacted along its length and carries a met1 strip to its bus. The
 gates of a row hang from a poly bar strapped with li and fed from both ends by
-li trunks, which meet in a line across the top that carries the GATE pad.
+met1 trunks, which meet in a line across the top that carries the GATE pad.
 
 The origin is the lower left corner of the first diffusion row's x range at
 the bottom of the bottom tap strip.
@@ -151,13 +151,14 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
             contact = Rect(x + CONTACT_INSET_NM, y0 + CONTACT_INSET_NM,
                            x + SD_NM - CONTACT_INSET_NM, y1 - CONTACT_INSET_NM)
             layout.paint(tech.NDIFF_CONTACT, contact)
-            layout.paint(tech.LI, Rect(contact.x0, y0 - 20, contact.x1, y1 + 20))
+            layout.paint(tech.LI, Rect(contact.x0, contact.y0 - R["li.5"], contact.x1,
+                                       contact.y1 + R["li.5"]))
             layout.paint(tech.MCON, contact)
             metal_x0 = x + STRIP_METAL_INSET_NM
             metal_x1 = x + SD_NM - STRIP_METAL_INSET_NM
             is_source = strip % 2 == 0
-            toward_bar = is_source
-            if toward_bar == bar_below:
+            # sources run to the bus on the bar's side, drains to the other
+            if is_source == bar_below:
                 metal = Rect(metal_x0, y0 - BUS_CLEARANCE_NM - 10, metal_x1, y1)
             else:
                 metal = Rect(metal_x0, y0, metal_x1, y1 + BUS_CLEARANCE_NM + 10)
@@ -170,9 +171,10 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
     # gate trunks at both ends of the bars, joined by a line across the top
     join = Rect(left, top + BUS_CLEARANCE_NM, right, top + BUS_CLEARANCE_NM + 2 * TRUNK_NM)
     for x0 in (left, right - TRUNK_NM):
-        layout.paint(tech.MET1, Rect(x0, straps[0].y0 - 60, x0 + TRUNK_NM, join.y1))
+        layout.paint(tech.MET1, Rect(x0, straps[0].y0 - R["m1.5"], x0 + TRUNK_NM, join.y1))
+        inset = (TRUNK_NM - R["ct.1"]) // 2
         for strap in straps:
-            layout.paint(tech.MCON, Rect(x0 + 115, strap.y0, x0 + TRUNK_NM - 115, strap.y1))
+            layout.paint(tech.MCON, Rect(x0 + inset, strap.y0, x0 + TRUNK_NM - inset, strap.y1))
     layout.paint(tech.MET1, join)
     middle = width // 2 // tech.GRID * tech.GRID
     pad = Rect(middle - 600, join.y0, middle + 600, join.y1)
