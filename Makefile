@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build test signoff clean
+.PHONY: all setup build views test signoff clean
 
 all: signoff
 
@@ -15,6 +15,10 @@ setup: $(STAMP)
 
 build: $(STAMP)
 	$(PYTHON) -m gasketpad.build $(BUILD)
+
+# renew the committed schematics from the build
+views: build
+	cp $(BUILD)/cells/*.spice cells/
 
 test: build
 	$(PYTHON) -m pytest -q

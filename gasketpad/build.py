@@ -1,4 +1,8 @@
-"""Build every layout and schematic: python -m gasketpad.build [BUILD_DIR]."""
+"""Build every layout and schematic: python -m gasketpad.build [BUILD_DIR].
+
+Schematics go to BUILD_DIR/cells; the committed copies in cells/ are renewed
+by `make views` and held equal to the built ones by the sign-off run.
+"""
 
 import sys
 from pathlib import Path
@@ -43,8 +47,9 @@ def main(argv):
     (build / "sizing.txt").write_text(sizing.report())
     for layout in layouts():
         write_cell(layout, build)
+    (build / "cells").mkdir(exist_ok=True)
     for name, text in schematics().items():
-        (ROOT / "cells" / f"{name}.spice").write_text(text)
+        (build / "cells" / f"{name}.spice").write_text(text)
     return 0
 
 

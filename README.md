@@ -13,7 +13,7 @@ make signoff    # builds every layout and netlist, then runs the sign-off
 make test       # builds, then runs the tests
 ```
 
-`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, and renders the schematics into `cells/`. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.probes` compares its drain current per um with the kit model at tt.
+`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, and renders the schematics into `build/cells/`. `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.probes` compares its drain current per um with the kit model at tt.
 
 ## What the project needs
 
