@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build views test signoff clean
+.PHONY: all setup build views extract test signoff clean
 
 all: signoff
 
@@ -20,7 +20,11 @@ build: $(STAMP)
 views: build
 	cp $(BUILD)/cells/*.spice cells/
 
-test: build
+# the rc netlist of the clamp cell, for the tests that simulate it
+extract: build
+	signoff extract signoff/gasketpad.toml gp_clamp_fet
+
+test: build extract
 	$(PYTHON) -m pytest -q
 
 signoff: build

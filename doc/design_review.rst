@@ -51,7 +51,7 @@ Findings on the first plan
      - sizing.py budgets the whole PAD to VSS path resistance (contact cuts,
        metal squares and well spreading) against 5.0 V at ss_hot, solved
        together with pad_cap at the high capacitance corner. The clamp doubles
-       to about 4200 um (sizing.py now sets 4144 um), and the diodes grow with tap fingers between the strips.
+       to about 4200 um (sizing.py now sets 5740 um), and the diodes grow with tap fingers between the strips.
        The HBM benches add the junction and well part of the on-resistance per
        um of edge. gp_ain_top is extracted with "rc", and if Magic fails there
        the HBM rows are listed in ``signoff/pending`` and never signed off on a
@@ -184,17 +184,21 @@ columns as above, with their status added.
        clamp is weakest. The locked corners pair ss with high capacitors, so
        the slow clamp is always simulated with its strongest gate coupling.
        The case holds for the clamp transistor. In the kit model at ss and
-       85 C the drawn clamp carries 1.41 A at 2.5 V with Ctimer 10 % high and
-       1.23 A with it 10 % low (``python3 -m gasketpad.probes``).
+       85 C the clamp's devices carry 1.96 A at 2.5 V with Ctimer 10 % high
+       and 1.70 A with it 10 % low (``python3 -m gasketpad.probes``).
      - high
      - The clamp is sized at ss, 85 C and the low end of its coupling
        (Ctimer 10 % low, about 0.64 of the VDD rise on the gate), with 2.5 V
-       of drain voltage allowed at 1.33 A. hbm_ps and hbm_nd run at the
+       of drain voltage allowed at 1.33 A and the drop across its drawn
+       source resistance counted against the gate drive. hbm_ps and hbm_nd run at the
        corner crossings, not only each block's shortest bench.
      - ``tests/test_sizing.py::test_drain_current_matches_kit_model`` compares
        the drain current per um of the sizing model with an ngspice run of
-       the kit model at tt within 20 %. gp_clamp_fet passes drc, lvs and pex
-       in the sign-off run. The crossing runs come with the HBM benches.
+       the kit model at tt within 20 %.
+       ``tests/test_sizing.py::test_extracted_clamp_carries_the_hbm_peak``
+       holds the extracted gp_clamp_fet to 1.33 A at 2.5 V at ss, 85 C and
+       the low coupling. gp_clamp_fet passes drc, lvs and pex in the sign-off
+       run. The crossing runs come with the HBM benches.
      - The sizing part is fixed in this change. The crossing runs are not
        built yet, as the reason of the pending row for the crossings states.
    * - C3

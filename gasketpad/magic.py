@@ -63,6 +63,17 @@ class Rect:
         return f"{um(self.x0)} {um(self.y0)} {um(self.x1)} {um(self.y1)}"
 
 
+def block_spans(low, high, block, gap):
+    """Spans of blocks of `block` nm, `gap` nm apart, centred in low..high."""
+    size = high - low
+    if size <= block:
+        return [(low, high)]
+    pitch = block + gap
+    count = (size + gap) // pitch
+    start = low + (size - (count * pitch - gap)) // 2 // tech.GRID * tech.GRID
+    return [(start + k * pitch, start + k * pitch + block) for k in range(count)]
+
+
 @dataclass(frozen=True)
 class Port:
     name: str
@@ -103,6 +114,18 @@ class Layout:
     def place(self, cell, name, x, y):
         Rect(x, y, x + tech.GRID, y + tech.GRID)
         self.instances.append(Instance(cell, name, x, y))
+
+    def via_blocks(self, layer, rect, block, gap):
+        """Paint a contact area as separate square blocks, centred in `rect`.
+
+        Magic's resistance extraction joins each drawn contact area at one
+        node, so one long via area forces the current along its metal to that
+        node. Blocks of `block` nm with `gap` nm between them keep the
+        extracted network close to the real, spread array.
+        """
+        for x0, x1 in block_spans(rect.x0, rect.x1, block, gap):
+            for y0, y1 in block_spans(rect.y0, rect.y1, block, gap):
+                self.paint(layer, Rect(x0, y0, x1, y1))
 
     def merge(self, other, dx=0, dy=0):
         """Copy another layout's shapes into this one, moved by (dx, dy)."""

@@ -15,6 +15,7 @@ from . import netlist, sizing, tech
 LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 0.20
+EXTRACTED = netlist.ROOT / "build" / "extracted" / "gp_clamp_fet.spice"
 
 
 class SimulationError(RuntimeError):
@@ -39,8 +40,8 @@ def parse(text, figure):
     return values[0]
 
 
-def run(text, figure, timeout=120):
-    """Run one deck and return its one figure; any failure raises."""
+def run(text, figure, *more, timeout=300):
+    """Run one deck and return its figure, or a tuple for several; any failure raises."""
     binary = shutil.which("ngspice")
     if not binary:
         raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
@@ -51,7 +52,10 @@ def run(text, figure, timeout=120):
                               capture_output=True, text=True, timeout=timeout)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode}: {done.stderr.strip()[-400:]}")
-    return parse(done.stdout + "\n" + done.stderr, figure)
+    output = done.stdout + "\n" + done.stderr
+    if more:
+        return tuple(parse(output, name) for name in (figure,) + more)
+    return parse(output, figure)
 
 
 def drain_deck(vgs, vds, temp_c=27.0, process="tt", w_nm=sizing.FINGER_W_NM,
@@ -104,6 +108,32 @@ def compare_gate():
     return hand, simulated, agree(hand, simulated)
 
 
+def extracted_deck(netlist_path, vds, vgs, process="ss", temp_c=85.0):
+    size = sizing.clamp()
+    return netlist.render("probes/clamp_extracted.spice.j2", models=tech.model_library(),
+                          extracted=Path(netlist_path).resolve(), process=process, temp=temp_c,
+                          vds=f"{vds:.4f}", vgs=f"{vgs:.4f}", fingers=size.fingers,
+                          w_um=netlist.microns(size.finger_w_nm),
+                          l_um=netlist.microns(size.finger_l_nm))
+
+
+def extracted_current(netlist_path, process="ss", temp_c=85.0):
+    """Extracted and schematic clamp currents at the sizing bias."""
+    size = sizing.clamp()
+    if not Path(netlist_path).is_file():
+        raise FileNotFoundError(f"no extracted netlist at {netlist_path}; run make extract first")
+    return run(extracted_deck(netlist_path, size.vds, size.vgs, process, temp_c),
+               "extracted_a", "schematic_a")
+
+
+def compare_extracted(netlist_path=EXTRACTED, process="ss", temp_c=85.0):
+    """Hand clamp current with its drawn resistance against the extracted cell."""
+    size = sizing.clamp()
+    hand = sizing.clamp_current(size, size.vds, size.vgs, process, temp_c)
+    extracted, schematic = extracted_current(netlist_path, process, temp_c)
+    return hand, extracted, schematic, agree(hand, extracted)
+
+
 def clamp_current(vds, coupling=None, process="ss", temp_c=85.0):
     """Current of the whole drawn clamp in the kit model; the gate at the low coupling by default."""
     size = sizing.clamp()
@@ -121,6 +151,11 @@ def main():
         print(f"ss_85c_clamp_a_at_{round(vds * 1000)}mv = {clamp_current(vds):.4f}")
     high = sizing.coupling(sizing.CTIMER_PF * (1.0 + sizing.CTIMER_SPREAD))
     print(f"ss_85c_clamp_a_at_2500mv_high_ctimer = {clamp_current(sizing.CLAMP_SHARE_V, high):.4f}")
+    hand, extracted, schematic, ratio = compare_extracted()
+    print(f"ss_85c_hand_clamp_a = {hand:.4f}")
+    print(f"ss_85c_extracted_clamp_a = {extracted:.4f}")
+    print(f"ss_85c_device_only_clamp_a = {schematic:.4f}")
+    print(f"extracted_ratio = {ratio:.3f}")
     hand, simulated, ratio = compare_gate()
     print(f"hand_gate_tau_ns = {hand * 1e9:.4f}")
     print(f"ladder_gate_tau_ns = {simulated * 1e9:.4f}")

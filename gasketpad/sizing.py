@@ -4,7 +4,8 @@ The clamp must sink the 2 kV human-body-model peak with its drain voltage
 inside its share of the 5.0 V budget. Its gate sees a fraction of the VDD rise
 set by the timer capacitor, so the width follows from the drain current per um
 at that gate voltage, in the slowest corner and with the timer capacitor at
-its low end. Metal and contacts along the clamp's path are sized from a stated
+its low end. The drawn contacts and wiring on the source side lower the gate
+drive by their drop, so they enter the solution. Metal and contacts along the clamp's path are sized from a stated
 current density for each layer. Generators read the Clamp record; nothing in
 the layout code picks a size of its own.
 """
@@ -13,6 +14,7 @@ import math
 from dataclasses import dataclass
 
 from . import tech
+from .magic import block_spans
 from .primitives import clamp_nmos
 
 # HBM stress
@@ -24,10 +26,19 @@ HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 PAD_LIMIT_V = 5.0
 CLAMP_SHARE_V = 2.5
 
-# gate coupling: Ctimer against the gate's own load at the nominal ratio
+# gate coupling: Ctimer against the gate's own load at the nominal ratio, which
+# the timer keeps by scaling Ctimer with the clamp's gate load
 CTIMER_PF = 10.8
 COUPLING_NOMINAL = 2.0 / 3.0
 CTIMER_SPREAD = 0.10
+
+# wiring of gp_clamp_fet outside its strips, Ohm: rail, trunks and source sheets
+# with the VSS port at the rail; met3 plate and drain buses for VDD
+SOURCE_WIRING_OHMS = 0.08
+DRAIN_WIRING_OHMS = 0.03
+
+# the hand model runs up to 9 % above the kit model (tt and ss at 85 C)
+MODEL_MARGIN = 1.10
 
 # the 1.8 V NMOS for hand analysis at 27 C
 OXIDE_NM = 4.15
@@ -90,6 +101,10 @@ def coupling(ctimer_pf):
     """Fraction of the VDD rise that reaches the clamp gate."""
     gate_load_pf = CTIMER_PF * (1.0 / COUPLING_NOMINAL - 1.0)
     return ctimer_pf / (ctimer_pf + gate_load_pf)
+
+
+class SizingError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -161,7 +176,9 @@ def clamp_path(size):
     row_nm = size.fingers_per_row * finger_pitch_nm() + clamp_nmos.SD_NM
     inset = 2 * clamp_nmos.VIA_INSET_NM
     bus_h = clamp_nmos.DRAIN_ZONE_NM - 2 * clamp_nmos.BUS_CLEARANCE_NM - inset
-    via1 = tech.cut_count(row_nm - inset, tech.VIA1) * tech.cut_count(bus_h, tech.VIA1)
+    via1 = sum(tech.cut_count(x1 - x0, tech.VIA1) * tech.cut_count(y1 - y0, tech.VIA1)
+               for x0, x1 in block_spans(0, row_nm - inset, clamp_nmos.VIA_BLOCK_NM, clamp_nmos.VIA_GAP_NM)
+               for y0, y1 in block_spans(0, bus_h, clamp_nmos.VIA_BLOCK_NM, clamp_nmos.VIA_GAP_NM))
     drains = size.drain_strips
     sources = size.rows * (size.fingers_per_row // 2 + 1)
 
@@ -182,26 +199,59 @@ def clamp_path(size):
                      strip_ohms / drains, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
 
 
+def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
+    """Whole clamp current with its drawn source and drain resistance, A.
+
+    Solves I = W f(Vg - I Rs) by bisection, f being the saturated current per
+    um, and refuses a bias that leaves the device out of saturation.
+    """
+    path = clamp_path(size)
+    source = path.source_contact_ohms + path.strip_metal_ohms + SOURCE_WIRING_OHMS
+    drain = path.drain_contact_ohms + path.strip_metal_ohms + DRAIN_WIRING_OHMS
+    low, high = 0.0, size.width_um * drain_current_per_um(vg, temp_c, process)
+    for _ in range(60):
+        current = (low + high) / 2
+        if size.width_um * drain_current_per_um(vg - current * source, temp_c, process) > current:
+            low = current
+        else:
+            high = current
+    current = (low + high) / 2
+    shift = PROCESS[process]
+    vth = VTH_V + shift["vth"] + VTH_TEMPCO * (temp_c - 27.0)
+    if vd - current * (source + drain) < vg - current * source - vth:
+        raise SizingError(f"the clamp leaves saturation at {vd} V on its drain")
+    return current
+
+
 def clamp(process="ss", temp_c=85.0):
     """Clamp size at the weakest gate drive: slow, hot, low Ctimer.
 
-    The finger count follows from the width. Rows are added in pairs until a
-    row fits the slot and its gate bar meets the delay limit.
+    Rows are added in pairs until a row fits the slot and its gate bar meets
+    the delay limit. For each row count the fingers grow until the clamp,
+    with its drawn series resistance, carries the HBM peak times the model
+    margin at its share of the budget.
     """
     k_low = coupling(CTIMER_PF * (1.0 - CTIMER_SPREAD))
     vds = CLAMP_SHARE_V
     vgs = k_low * vds
     per_um = drain_current_per_um(vgs, temp_c, process)
     needed = HBM_PEAK_A / per_um
-    fingers = math.ceil(needed * 1000 / FINGER_W_NM)
+    target = HBM_PEAK_A * MODEL_MARGIN
     widest_row = (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
-    for rows in range(2, fingers + 2, 2):
-        per_row = math.ceil(fingers / rows)
+    start = math.ceil(needed * 1000 / FINGER_W_NM)
+    for rows in range(2, start + 2, 2):
+        per_row = math.ceil(start / rows)
         per_row += per_row % 2
-        size = Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
-        if per_row <= widest_row and clamp_path(size).gate_tau_ns <= GATE_TAU_LIMIT_NS:
+        while per_row <= widest_row:
+            size = Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
+            if clamp_current(size, vds, vgs, process, temp_c) >= target:
+                break
+            per_row += 2
+        else:
+            continue
+        if clamp_path(size).gate_tau_ns <= GATE_TAU_LIMIT_NS:
             return size
-    raise ValueError("no row count meets the slot width and the gate delay limit")
+    raise SizingError("no row count meets the current, the slot width and the gate delay limit")
 
 
 def report():
@@ -213,10 +263,12 @@ def report():
         f"clamp_coupling_low = {size.coupling_low:.4f}",
         f"clamp_vgs_v = {size.vgs:.4f}",
         f"clamp_current_ma_per_um = {size.current_per_um * 1e3:.4f}",
-        f"clamp_width_needed_um = {size.width_needed_um:.1f}",
+        f"clamp_width_without_wiring_um = {size.width_needed_um:.1f}",
         f"clamp_rows = {size.rows}",
         f"clamp_fingers_per_row = {size.fingers_per_row}",
         f"clamp_width_um = {size.width_um:.1f}",
+        f"clamp_current_a = {clamp_current(size, size.vds, size.vgs):.4f}",
+        f"clamp_target_a = {HBM_PEAK_A * MODEL_MARGIN:.4f}",
         f"strip_current_ma = {size.strip_current_a * 1e3:.3f}",
         f"met1_capacity_ma_per_um = {metal_capacity_a_per_um(tech.MET1) * 1e3:.2f}",
         f"strip_capacity_ma = {path.strip_width_um * metal_capacity_a_per_um(tech.MET1) * 1e3:.3f}",

@@ -1,3 +1,4 @@
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -46,9 +47,31 @@ def test_nominal_coupling_is_two_thirds():
 
 def test_clamp_carries_the_hbm_peak_at_its_hand_bias():
     size = sizing.clamp()
-    carried = size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss")
-    assert carried >= sizing.HBM_PEAK_A
-    assert size.width_um < 1.1 * size.width_needed_um
+    carried = sizing.clamp_current(size, size.vds, size.vgs)
+    assert carried >= sizing.HBM_PEAK_A * sizing.MODEL_MARGIN
+    assert size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss") > carried
+
+
+def test_clamp_is_the_smallest_that_carries_the_target():
+    size = sizing.clamp()
+    smaller = dataclasses.replace(size, fingers_per_row=size.fingers_per_row - 2)
+    assert sizing.clamp_current(smaller, size.vds, size.vgs) < sizing.HBM_PEAK_A * sizing.MODEL_MARGIN
+
+
+def test_source_resistance_lowers_the_current():
+    # I = W f(Vg - I Rs): with Rs the current sits below W f(Vg) and above W f(Vg - W f(Vg) Rs)
+    size = sizing.clamp()
+    path = sizing.clamp_path(size)
+    source = path.source_contact_ohms + path.strip_metal_ohms + sizing.SOURCE_WIRING_OHMS
+    ideal = size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss")
+    floor = size.width_um * sizing.drain_current_per_um(size.vgs - ideal * source, 85.0, "ss")
+    assert floor < sizing.clamp_current(size, size.vds, size.vgs) < ideal
+
+
+def test_clamp_out_of_saturation_is_refused():
+    size = sizing.clamp()
+    with pytest.raises(sizing.SizingError):
+        sizing.clamp_current(size, 0.3, size.vgs)
 
 
 def test_hand_current_hand_check():
@@ -111,3 +134,24 @@ def test_ngspice_nonzero_exit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tmp_path}:/usr/bin:/bin")
     with pytest.raises(probes.SimulationError, match="exited 1"):
         probes.simulate_drain(1.6, 2.5)
+
+
+@pytest.fixture(scope="module")
+def extracted():
+    return probes.compare_extracted()
+
+
+def test_extracted_clamp_matches_hand_current(extracted):
+    hand, simulated, device_only, ratio = extracted
+    assert 0.8 <= ratio <= 1.2
+
+
+def test_extracted_clamp_carries_the_hbm_peak(extracted):
+    hand, simulated, device_only, ratio = extracted
+    assert simulated >= sizing.HBM_PEAK_A
+    assert simulated < device_only
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        probes.extracted_current(tmp_path / "gp_clamp_fet.spice")

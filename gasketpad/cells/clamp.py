@@ -1,4 +1,12 @@
-"""The clamp transistor cell gp_clamp_fet."""
+"""The clamp transistor cell gp_clamp_fet.
+
+VDD reaches the drain buses from a met3 plate over the array, through via2
+along the whole length of each bus, so no drain current runs along a bus. The
+plate is where the timer capacitor's bottom plate lands in gp_clamp. VSS runs
+on met2 and met3 trunks over both sides of the guard ring, joined by a rail
+along the bottom that meets the lowest source sheet, and every source sheet is
+fed from both ends.
+"""
 
 from .. import sizing, tech
 from ..magic import Rect
@@ -6,32 +14,49 @@ from ..primitives import clamp_nmos, guard_ring
 
 R = tech.RULES
 
-TRUNK_NM = 4000
-TRUNK_SPACE_NM = R["m2.3b"]
+TRUNK_NM = 6000
+WIDE_SPACE_M3_NM = 400
 RING_VIA_INSET_NM = 75
+VIA2_INSET_NM = 85
+VIA_BLOCK_NM = clamp_nmos.VIA_BLOCK_NM
+VIA_GAP_NM = clamp_nmos.VIA_GAP_NM
+
+
+def via2_stack(layout, rect):
+    """met2 and met3 over `rect`, joined by a via2 array."""
+    layout.paint(tech.MET2, rect)
+    layout.paint(tech.MET3, rect)
+    layout.via_blocks(tech.VIA2, rect.grown(-VIA2_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
 
 
 def clamp_fet(size=None, name="gp_clamp_fet"):
-    """Clamp array in its VSS ring, with met2 trunks for VSS (left) and VDD (right)."""
     size = size or sizing.clamp()
     array = clamp_nmos.draw(size.finger_w_nm, size.finger_l_nm, size.fingers_per_row, size.rows,
                             name=name)
     layout = array.layout
     ring = guard_ring.ptap_ring(layout, array.bbox)
+    bottom, _, left, right = ring.sides()
 
-    # met2 trunks: VSS over the ring's left side, tied to it by via1; VDD beside the right side
-    _, _, left_band, _ = ring.sides()
-    vss = Rect(left_band.x1 - TRUNK_NM, ring.outer.y0, left_band.x1, ring.outer.y1)
-    vdd = Rect(ring.outer.x1, ring.outer.y0, ring.outer.x1 + TRUNK_NM, ring.outer.y1)
-    layout.paint(tech.VIA1, left_band.grown(-RING_VIA_INSET_NM))
-    layout.paint(tech.MET2, vss)
-    layout.paint(tech.MET2, vdd)
-    for bus in array.source_buses:
-        layout.paint(tech.MET2, Rect(vss.x1, bus.y0, vdd.x0 - TRUNK_SPACE_NM, bus.y1))
+    # VSS: trunks over the ring's sides and a rail under its bottom, tied to its met1
+    extra = TRUNK_NM - guard_ring.RING_NM
+    vss_left = Rect(left.x1 - TRUNK_NM, ring.outer.y0 - extra, left.x1, ring.outer.y1)
+    vss_right = Rect(right.x0, ring.outer.y0 - extra, right.x0 + TRUNK_NM, ring.outer.y1)
+    rail = Rect(vss_left.x0, vss_left.y0, vss_right.x1, array.source_sheets[0].y0)
+    for piece in (vss_left, vss_right, rail):
+        via2_stack(layout, piece)
+    for band in (left, right, bottom):
+        layout.via_blocks(tech.VIA1, band.grown(-RING_VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
+    for sheet in array.source_sheets:
+        layout.paint(tech.MET2, Rect(vss_left.x1, sheet.y0, vss_right.x0, sheet.y1))
+
+    # VDD: a met3 plate over the array, dropped onto every drain bus
     for bus in array.drain_buses:
-        layout.paint(tech.MET2, Rect(vss.x1 + TRUNK_SPACE_NM, bus.y0, vdd.x0, bus.y1))
+        layout.via_blocks(tech.VIA2, bus.grown(-VIA2_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
+    vdd = Rect(vss_left.x1 + WIDE_SPACE_M3_NM, array.drain_buses[0].y0,
+               vss_right.x0 - WIDE_SPACE_M3_NM, array.drain_buses[-1].y1)
+    layout.paint(tech.MET3, vdd)
 
-    layout.port("VDD", tech.MET2, vdd, use="power")
+    layout.port("VDD", tech.MET3, vdd, use="power")
     layout.port("GATE", tech.MET2, array.gate_pad)
-    layout.port("VSS", tech.MET2, vss, use="ground")
+    layout.port("VSS", tech.MET3, rail, use="ground")
     return layout, array, ring

@@ -20,7 +20,7 @@ R = tech.RULES
 
 SD_NM = 290
 FINGER_EXTENSION_NM = 200
-BAR_NM = 300
+BAR_NM = 400
 BAR_CONTACT_INSET_NM = 65
 BAR_GAP_NM = 175
 TAP_NM = 410
@@ -32,6 +32,8 @@ STRIP_METAL_INSET_NM = 15
 BUS_CLEARANCE_NM = 140
 VIA_INSET_NM = 85
 MIN_LENGTH_NM = 150
+VIA_BLOCK_NM = 1000
+VIA_GAP_NM = 300
 
 
 class ClampError(ValueError):
@@ -43,6 +45,7 @@ class ClampArray:
     layout: Layout
     drain_buses: list = field(default_factory=list)
     source_buses: list = field(default_factory=list)
+    source_sheets: list = field(default_factory=list)
     gate_pad: Rect = None
     bbox: Rect = None
     row_width_nm: int = 0
@@ -142,7 +145,15 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
     for bus in array.drain_buses + array.source_buses:
         layout.paint(tech.MET1, bus)
         layout.paint(tech.MET2, bus)
-        layout.paint(tech.VIA1, bus.grown(-VIA_INSET_NM))
+        layout.via_blocks(tech.VIA1, bus.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
+
+    # source met2 spreads over the rows between drain buses, where met2 is free
+    floors = [0] + [bus.y1 + R["m2.3b"] for bus in array.drain_buses]
+    ceilings = [bus.y0 - R["m2.3b"] for bus in array.drain_buses] + [top]
+    for bus, floor, ceiling in zip(array.source_buses, floors, ceilings):
+        sheet = Rect(bus.x0, floor, bus.x1, ceiling)
+        layout.paint(tech.MET2, sheet)
+        array.source_sheets.append(sheet)
 
     # contacted strips; a strip's met1 runs to its own bus
     for y0, y1, bar_below in row_spans:
@@ -169,7 +180,8 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
                 array.drain_strip_count += 1
 
     # gate trunks at both ends of the bars, joined by a line across the top
-    join = Rect(left, top + BUS_CLEARANCE_NM, right, top + BUS_CLEARANCE_NM + 2 * TRUNK_NM)
+    join0 = top + R["m2.3b"]
+    join = Rect(left, join0, right, join0 + 2 * TRUNK_NM)
     for x0 in (left, right - TRUNK_NM):
         layout.paint(tech.MET1, Rect(x0, straps[0].y0 - R["m1.5"], x0 + TRUNK_NM, join.y1))
         inset = (TRUNK_NM - R["ct.1"]) // 2

@@ -2,7 +2,7 @@
 
 gasketpad is an ESD-protected analog input pad with its RC-triggered rail clamp for the sky130A process, on the 1.8 V core supply. Its layouts are drawn by a Python library of layout primitives that writes Magic Tcl, and its schematics and benches are rendered from Jinja2 templates.
 
-The first cell is `gp_clamp_fet`, the clamp's multi-finger nfet_01v8 array inside a closed p+ guard ring tied to VSS, with ports VDD, GATE and VSS on met2. Its size comes from the hand analysis in `gasketpad/sizing.py`. The timer, the pad cell and the benches follow.
+The first cell is `gp_clamp_fet`, the clamp's multi-finger nfet_01v8 array inside a closed p+ guard ring tied to VSS. VDD is a met3 plate over the array, VSS a met3 rail and trunks around it, and GATE a met2 pad at its top. Its size comes from the hand analysis in `gasketpad/sizing.py`, described in `doc/hand_analysis.rst`. The timer, the pad cell and the benches follow.
 
 ## Use
 
@@ -13,7 +13,7 @@ make signoff    # builds every layout and netlist, then runs the sign-off
 make test       # builds, then runs the tests
 ```
 
-`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, and renders the schematics into `build/cells/`. `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.probes` compares its drain current per um with the kit model at tt.
+`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, and renders the schematics into `build/cells/`. `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.probes` compares it with the kit model and, after `make extract`, with the extracted clamp cell.
 
 ## What the project needs
 
