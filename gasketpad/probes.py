@@ -1,7 +1,7 @@
 """Small ngspice probes that check figures of the hand analysis.
 
 Each probe renders a deck from templates/probes, runs ngspice on one thread in
-a folder of its own, and reads exactly one printed figure.
+a folder of its own, and reads each figure that it expects exactly once.
 """
 
 import re
@@ -134,8 +134,8 @@ def compare_extracted(netlist_path=EXTRACTED, process="ss", temp_c=85.0):
     return hand, extracted, schematic, agree(hand, extracted)
 
 
-def clamp_current(vds, coupling=None, process="ss", temp_c=85.0):
-    """Current of the whole drawn clamp in the kit model; the gate at the low coupling by default."""
+def device_current(vds, coupling=None, process="ss", temp_c=85.0):
+    """The clamp's devices alone in the kit model, the gate at the low coupling by default."""
     size = sizing.clamp()
     coupling = size.coupling_low if coupling is None else coupling
     return size.width_um * simulate_drain(coupling * vds, vds, temp_c, process)
@@ -147,10 +147,9 @@ def main():
         print(f"{process}_{temp_c:.0f}c_hand_ma_per_um = {hand * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_kit_ma_per_um = {simulated * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_ratio = {ratio:.3f}")
-    for vds in (sizing.CLAMP_SHARE_V, sizing.CLAMP_SHARE_V + 0.1):
-        print(f"ss_85c_clamp_a_at_{round(vds * 1000)}mv = {clamp_current(vds):.4f}")
     high = sizing.coupling(sizing.CTIMER_PF * (1.0 + sizing.CTIMER_SPREAD))
-    print(f"ss_85c_clamp_a_at_2500mv_high_ctimer = {clamp_current(sizing.CLAMP_SHARE_V, high):.4f}")
+    print(f"ss_85c_devices_a_low_ctimer = {device_current(sizing.CLAMP_SHARE_V):.4f}")
+    print(f"ss_85c_devices_a_high_ctimer = {device_current(sizing.CLAMP_SHARE_V, high):.4f}")
     hand, extracted, schematic, ratio = compare_extracted()
     print(f"ss_85c_hand_clamp_a = {hand:.4f}")
     print(f"ss_85c_extracted_clamp_a = {extracted:.4f}")

@@ -5,9 +5,9 @@ inside its share of the 5.0 V budget. Its gate sees a fraction of the VDD rise
 set by the timer capacitor, so the width follows from the drain current per um
 at that gate voltage, in the slowest corner and with the timer capacitor at
 its low end. The drawn contacts and wiring on the source side lower the gate
-drive by their drop, so they enter the solution. Metal and contacts along the clamp's path are sized from a stated
-current density for each layer. Generators read the Clamp record; nothing in
-the layout code picks a size of its own.
+drive by their drop, so they enter the solution. Metal along the clamp's path
+is rated from a stated current density for each layer. Generators read the
+Clamp record; nothing in the layout code picks a size of its own.
 """
 
 import math
@@ -22,9 +22,10 @@ HBM_KV = 2.0
 HBM_OHMS = 1500.0
 HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 
-# voltage budget, PAD to VSS at ss and 85 C
+# voltage budget, PAD to VSS at ss and 85 C: half for the clamp, half for the
+# primary diode and the path's resistance
 PAD_LIMIT_V = 5.0
-CLAMP_SHARE_V = 2.5
+CLAMP_SHARE_V = PAD_LIMIT_V / 2
 
 # gate coupling: Ctimer against the gate's own load at the nominal ratio, which
 # the timer keeps by scaling Ctimer with the clamp's gate load
@@ -77,16 +78,20 @@ def oxide_capacitance():
     return EPS_OX / (OXIDE_NM * 1e-9)
 
 
+def threshold(temp_c, process):
+    if process not in PROCESS:
+        raise ValueError(f"unknown process corner {process!r}")
+    return VTH_V + PROCESS[process]["vth"] + VTH_TEMPCO * (temp_c - 27.0)
+
+
 def drain_current_per_um(vgs, temp_c=27.0, process="tt", length_um=FINGER_L_NM / 1000):
     """Saturated drain current per um of width, A, velocity-saturated square law.
 
     Id/W = vsat Cox (Vgs - Vth)^2 / (Vgs - Vth + Ec L), with Ec = 2 vsat / mu.
     """
-    if process not in PROCESS:
-        raise ValueError(f"unknown process corner {process!r}")
+    vth = threshold(temp_c, process)
     shift = PROCESS[process]
     kelvin = temp_c + 273.15
-    vth = VTH_V + shift["vth"] + VTH_TEMPCO * (temp_c - 27.0)
     mobility = MOBILITY * shift["mobility"] * (kelvin / 300.15) ** MOBILITY_EXPONENT
     vsat = VSAT * shift["vsat"] * (1.0 + VSAT_TEMPCO * (temp_c - 27.0))
     overdrive = vgs - vth
@@ -156,7 +161,8 @@ class ClampPath:
     via1_per_drain_bus: int
     drain_contact_ohms: float
     source_contact_ohms: float
-    strip_metal_ohms: float
+    drain_metal_ohms: float
+    source_metal_ohms: float
     strip_width_um: float
     bar_ohms: float
     row_gate_pf: float
@@ -195,8 +201,8 @@ def clamp_path(size):
     bar = poly * li / (poly + li)
     gate_pf = (size.fingers_per_row * size.finger_w_nm * size.finger_l_nm * 1e-18
                * oxide_capacitance() * 1e12)
-    return ClampPath(licon, mcon, via1, contacts(drains), contacts(sources),
-                     strip_ohms / drains, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
+    return ClampPath(licon, mcon, via1, contacts(drains), contacts(sources), strip_ohms / drains,
+                     strip_ohms / sources, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
 
 
 def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
@@ -206,8 +212,8 @@ def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
     um, and refuses a bias that leaves the device out of saturation.
     """
     path = clamp_path(size)
-    source = path.source_contact_ohms + path.strip_metal_ohms + SOURCE_WIRING_OHMS
-    drain = path.drain_contact_ohms + path.strip_metal_ohms + DRAIN_WIRING_OHMS
+    source = path.source_contact_ohms + path.source_metal_ohms + SOURCE_WIRING_OHMS
+    drain = path.drain_contact_ohms + path.drain_metal_ohms + DRAIN_WIRING_OHMS
     low, high = 0.0, size.width_um * drain_current_per_um(vg, temp_c, process)
     for _ in range(60):
         current = (low + high) / 2
@@ -216,9 +222,7 @@ def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
         else:
             high = current
     current = (low + high) / 2
-    shift = PROCESS[process]
-    vth = VTH_V + shift["vth"] + VTH_TEMPCO * (temp_c - 27.0)
-    if vd - current * (source + drain) < vg - current * source - vth:
+    if vd - current * (source + drain) < vg - current * source - threshold(temp_c, process):
         raise SizingError(f"the clamp leaves saturation at {vd} V on its drain")
     return current
 
@@ -278,7 +282,8 @@ def report():
         f"via1_per_drain_bus = {path.via1_per_drain_bus}",
         f"drain_contact_ohms = {path.drain_contact_ohms:.4f}",
         f"source_contact_ohms = {path.source_contact_ohms:.4f}",
-        f"strip_metal_ohms = {path.strip_metal_ohms:.4f}",
+        f"drain_metal_ohms = {path.drain_metal_ohms:.4f}",
+        f"source_metal_ohms = {path.source_metal_ohms:.4f}",
         f"gate_bar_ohms = {path.bar_ohms:.0f}",
         f"row_gate_pf = {path.row_gate_pf:.3f}",
         f"gate_tau_ns = {path.gate_tau_ns:.3f}",

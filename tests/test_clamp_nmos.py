@@ -56,3 +56,19 @@ def test_every_strip_reaches_one_bus_of_its_own():
     touching_drain = [piece for piece in pieces if not (db.Region(piece) & drains).is_empty()]
     touching_source = [piece for piece in pieces if not (db.Region(piece) & sources).is_empty()]
     assert not set(map(str, touching_drain)) & set(map(str, touching_source))
+
+
+def test_finger_at_the_tap_distance_is_accepted():
+    widest = tech.RULES["lu.2"] - clamp_nmos.DRAIN_ZONE_NM
+    assert clamp_nmos.draw(widest, 180, 2, 2).fingers == 4
+
+
+def test_finger_past_the_tap_distance_is_refused():
+    widest = tech.RULES["lu.2"] - clamp_nmos.DRAIN_ZONE_NM
+    with pytest.raises(ClampError, match="tap distance"):
+        clamp_nmos.draw(widest + tech.GRID, 180, 2, 2)
+
+
+def test_off_grid_finger_is_refused():
+    with pytest.raises(ClampError, match="grid"):
+        clamp_nmos.draw(7002, 180, 2, 2)

@@ -62,7 +62,7 @@ def test_source_resistance_lowers_the_current():
     # I = W f(Vg - I Rs): with Rs the current sits below W f(Vg) and above W f(Vg - W f(Vg) Rs)
     size = sizing.clamp()
     path = sizing.clamp_path(size)
-    source = path.source_contact_ohms + path.strip_metal_ohms + sizing.SOURCE_WIRING_OHMS
+    source = path.source_contact_ohms + path.source_metal_ohms + sizing.SOURCE_WIRING_OHMS
     ideal = size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss")
     floor = size.width_um * sizing.drain_current_per_um(size.vgs - ideal * source, 85.0, "ss")
     assert floor < sizing.clamp_current(size, size.vds, size.vgs) < ideal
@@ -155,3 +155,9 @@ def test_extracted_clamp_carries_the_hbm_peak(extracted):
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make extract"):
         probes.extracted_current(tmp_path / "gp_clamp_fet.spice")
+
+
+def test_no_fitting_size_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", 2 * sizing.ARRAY_MARGIN_NM + 900)
+    with pytest.raises(sizing.SizingError):
+        sizing.clamp()
