@@ -43,3 +43,11 @@ def test_contacts_run_round_the_whole_ring():
     inner = ring.inner.grown(tech.RULES["licon.7"])
     assert guard_ring.closed_around(layout.on(tech.PTAP_CONTACT), inner)
     assert guard_ring.closed_around(layout.on(tech.MET1), INSIDE)
+
+
+def test_ring_too_narrow_for_its_contacts_is_refused():
+    import pytest
+
+    with pytest.raises(guard_ring.RingError):
+        guard_ring.ptap_ring(Layout("narrow"), INSIDE, width=guard_ring.RING_NM - tech.GRID)
+    guard_ring.ptap_ring(Layout("exact"), INSIDE, width=guard_ring.RING_NM)

@@ -23,7 +23,7 @@ class Ring:
     inner: Rect
 
     def sides(self, inset=0):
-        """Four bands of the ring, inset from both of its edges."""
+        """Bottom, top, left and right bands of the ring, inset from both of its edges."""
         o, i = self.outer.grown(-inset), self.inner.grown(inset)
         return [Rect(o.x0, o.y0, o.x1, i.y0), Rect(o.x0, i.y1, o.x1, o.y1),
                 Rect(o.x0, i.y0, i.x0, i.y1), Rect(i.x1, i.y0, o.x1, i.y1)]
