@@ -127,11 +127,6 @@ class Layout:
             for y0, y1 in block_spans(rect.y0, rect.y1, block, gap):
                 self.paint(layer, Rect(x0, y0, x1, y1))
 
-    def merge(self, other, dx=0, dy=0):
-        """Copy another layout's shapes into this one, moved by (dx, dy)."""
-        for layer, rect in other.shapes:
-            self.paint(layer, rect.moved(dx, dy))
-
     def on(self, layer):
         return [rect for name, rect in self.shapes if name == layer]
 

@@ -150,8 +150,8 @@ def metal_capacity_a_per_um(layer):
     return METAL_HBM_A_PER_UM2 * tech.THICKNESS_UM[layer]
 
 
-def finger_pitch_nm():
-    return FINGER_L_NM + clamp_nmos.SD_NM
+def finger_pitch_nm(length_nm=FINGER_L_NM):
+    return length_nm + clamp_nmos.SD_NM
 
 
 @dataclass(frozen=True)
@@ -179,7 +179,7 @@ def clamp_path(size):
     contact_nm = size.finger_w_nm - 2 * clamp_nmos.CONTACT_INSET_NM
     licon = tech.cut_count(contact_nm, tech.NDIFF_CONTACT)
     mcon = tech.cut_count(contact_nm, tech.MCON)
-    row_nm = size.fingers_per_row * finger_pitch_nm() + clamp_nmos.SD_NM
+    row_nm = size.fingers_per_row * finger_pitch_nm(size.finger_l_nm) + clamp_nmos.SD_NM
     inset = 2 * clamp_nmos.VIA_INSET_NM
     bus_h = clamp_nmos.DRAIN_ZONE_NM - 2 * clamp_nmos.BUS_CLEARANCE_NM - inset
     via1 = sum(tech.cut_count(x1 - x0, tech.VIA1) * tech.cut_count(y1 - y0, tech.VIA1)

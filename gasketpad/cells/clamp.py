@@ -17,7 +17,7 @@ R = tech.RULES
 TRUNK_NM = 6000
 WIDE_SPACE_M3_NM = 400
 RING_VIA_INSET_NM = 75
-VIA2_INSET_NM = 85
+VIA_INSET_NM = clamp_nmos.VIA_INSET_NM
 VIA_BLOCK_NM = clamp_nmos.VIA_BLOCK_NM
 VIA_GAP_NM = clamp_nmos.VIA_GAP_NM
 
@@ -26,7 +26,7 @@ def via2_stack(layout, rect):
     """met2 and met3 over `rect`, joined by a via2 array."""
     layout.paint(tech.MET2, rect)
     layout.paint(tech.MET3, rect)
-    layout.via_blocks(tech.VIA2, rect.grown(-VIA2_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
+    layout.via_blocks(tech.VIA2, rect.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
 
 
 def clamp_fet(size=None, name="gp_clamp_fet"):
@@ -51,7 +51,7 @@ def clamp_fet(size=None, name="gp_clamp_fet"):
 
     # VDD: a met3 plate over the array, dropped onto every drain bus
     for bus in array.drain_buses:
-        layout.via_blocks(tech.VIA2, bus.grown(-VIA2_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
+        layout.via_blocks(tech.VIA2, bus.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
     vdd = Rect(vss_left.x1 + WIDE_SPACE_M3_NM, array.drain_buses[0].y0,
                vss_right.x0 - WIDE_SPACE_M3_NM, array.drain_buses[-1].y1)
     layout.paint(tech.MET3, vdd)

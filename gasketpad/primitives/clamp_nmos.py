@@ -182,9 +182,9 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
     # gate trunks at both ends of the bars, joined by a line across the top
     join0 = top + R["m2.3b"]
     join = Rect(left, join0, right, join0 + 2 * TRUNK_NM)
+    inset = (TRUNK_NM - R["ct.1"]) // 2
     for x0 in (left, right - TRUNK_NM):
         layout.paint(tech.MET1, Rect(x0, straps[0].y0 - R["m1.5"], x0 + TRUNK_NM, join.y1))
-        inset = (TRUNK_NM - R["ct.1"]) // 2
         for strap in straps:
             layout.paint(tech.MCON, Rect(x0 + inset, strap.y0, x0 + TRUNK_NM - inset, strap.y1))
     layout.paint(tech.MET1, join)
