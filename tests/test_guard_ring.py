@@ -1,5 +1,8 @@
+import pytest
+
 from gasketpad import tech
 from gasketpad.magic import Layout, Rect
+from gasketpad.cells import clamp
 from gasketpad.primitives import guard_ring
 
 INSIDE = Rect(0, 0, 4000, 3000)
@@ -46,8 +49,40 @@ def test_contacts_run_round_the_whole_ring():
 
 
 def test_ring_too_narrow_for_its_contacts_is_refused():
-    import pytest
-
     with pytest.raises(guard_ring.RingError):
         guard_ring.ptap_ring(Layout("narrow"), INSIDE, width=guard_ring.RING_NM - tech.GRID)
     guard_ring.ptap_ring(Layout("exact"), INSIDE, width=guard_ring.RING_NM)
+
+
+def test_ring_beside_a_separate_tap_finger_is_closed():
+    layout, ring = ring_layout()
+    finger = Rect(ring.outer.x1 + 500, ring.outer.y0, ring.outer.x1 + 910, ring.outer.y1)
+    assert guard_ring.closed_around(layout.on(tech.PTAP) + [finger], INSIDE)
+
+
+def test_ring_with_taps_inside_it_is_closed():
+    layout, ring = ring_layout()
+    strip = Rect(INSIDE.x0 - 100, 1000, INSIDE.x1 + 100, 1410)
+    assert guard_ring.closed_around(layout.on(tech.PTAP) + [strip], INSIDE)
+
+
+def test_clamp_cell_tap_layer_is_closed():
+    layout, array, ring = clamp.clamp_fet()
+    assert guard_ring.closed_around(layout.on(tech.PTAP), array.bbox)
+
+
+def test_tap_joined_to_the_ring_from_inside_keeps_it_closed():
+    layout, ring = ring_layout()
+    stub = Rect(ring.inner.x0, 1000, INSIDE.x0 + 500, 1410)
+    assert guard_ring.closed_around(layout.on(tech.PTAP) + [stub], INSIDE)
+
+
+def test_gapped_ring_beside_a_tap_finger_is_open():
+    layout, ring = ring_layout()
+    taps = layout.on(tech.PTAP)
+    bottom = min(taps, key=lambda rect: rect.y0)
+    gapped = [rect for rect in taps if rect is not bottom]
+    gapped += [Rect(bottom.x0, bottom.y0, 2000, bottom.y1),
+               Rect(2000 + tech.GRID, bottom.y0, bottom.x1, bottom.y1),
+               Rect(ring.outer.x1 + 500, ring.outer.y0, ring.outer.x1 + 910, ring.outer.y1)]
+    assert not guard_ring.closed_around(gapped, INSIDE)

@@ -7,9 +7,9 @@ import klayout.db as db
 from .. import tech
 from ..magic import Layout, Rect
 
-R = tech.RULES
+RULES = tech.RULES
 
-RING_NM = 2 * R["licon.7"] + R["licon.1"]
+RING_NM = 2 * RULES["licon.7"] + RULES["licon.1"]
 CLEARANCE_NM = 300
 
 
@@ -24,9 +24,11 @@ class Ring:
 
     def sides(self, inset=0):
         """Bottom, top, left and right bands of the ring, inset from both of its edges."""
-        o, i = self.outer.grown(-inset), self.inner.grown(inset)
-        return [Rect(o.x0, o.y0, o.x1, i.y0), Rect(o.x0, i.y1, o.x1, o.y1),
-                Rect(o.x0, i.y0, i.x0, i.y1), Rect(i.x1, i.y0, o.x1, i.y1)]
+        outer, inner = self.outer.grown(-inset), self.inner.grown(inset)
+        return [Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+                Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+                Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+                Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
 def ptap_ring(layout: Layout, around: Rect, clearance=CLEARANCE_NM, width=RING_NM):
@@ -39,8 +41,8 @@ def ptap_ring(layout: Layout, around: Rect, clearance=CLEARANCE_NM, width=RING_N
         layout.paint(tech.PTAP, band)
         layout.paint(tech.LI, band)
         layout.paint(tech.MET1, band)
-    # contacts run round the ring in one loop, inset from both edges
-    for band in ring.sides(R["licon.7"]):
+    # contacts round the whole ring
+    for band in ring.sides(RULES["licon.7"]):
         layout.paint(tech.PTAP_CONTACT, band)
         layout.paint(tech.MCON, band)
     return ring
@@ -54,11 +56,17 @@ def region(rects):
 
 
 def closed_around(rects, inside: Rect):
-    """True when the rects merge into one loop whose hole holds `inside`."""
-    merged = region(rects)
-    polygons = list(merged.each())
-    if len(polygons) != 1 or polygons[0].holes() != 1:
-        return False
-    hole = db.Region(db.Polygon(list(polygons[0].each_point_hole(0))))
-    target = db.Region(db.Box(inside.x0, inside.y0, inside.x1, inside.y1))
-    return (target - hole).is_empty()
+    """True when some of the rects form one closed loop around `inside`.
+
+    Shapes inside the box are cut away first, so taps within the ring, or
+    joined to it from inside, neither open nor split its hole. Other shapes on
+    the layer are separate polygons and do not matter.
+    """
+    box = db.Region(db.Box(inside.x0, inside.y0, inside.x1, inside.y1))
+    around = region(rects) - box
+    for polygon in around.each():
+        for hole in range(polygon.holes()):
+            opening = db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
+            if (box - opening).is_empty():
+                return True
+    return False
