@@ -1,8 +1,4 @@
-"""Build every layout and schematic: python -m gasketpad.build [BUILD_DIR].
-
-Schematics go to BUILD_DIR/cells; the committed copies in cells/ are renewed
-by `make views` and held equal to the built ones by the sign-off run.
-"""
+"""Build every layout and schematic (python -m gasketpad.build [BUILD_DIR])."""
 
 import sys
 from pathlib import Path
@@ -25,12 +21,13 @@ def schematics():
 
 
 def write_cell(layout, build):
-    """Run the cell's Tcl in Magic; the GDS goes to build/gds, the view to build/mag."""
+    """Run the cell's Tcl in Magic, which writes the view to build/mag and the GDS to build/gds."""
     for folder in ("tcl", "mag", "gds", "log"):
         (build / folder).mkdir(parents=True, exist_ok=True)
     script = build / "tcl" / f"{layout.name}.tcl"
     script.write_text(layout.tcl())
-    # Magic loads an old view of the same name and paints over it
+    # Remove old outputs first, because Magic loads an old view of the same
+    # name and paints over it.
     gds = build / "gds" / f"{layout.name}.gds"
     for stale in (build / "mag" / f"{layout.name}.mag", gds):
         stale.unlink(missing_ok=True)
@@ -47,6 +44,7 @@ def main(argv):
     (build / "sizing.txt").write_text(sizing.report())
     for layout in layouts():
         write_cell(layout, build)
+    # schematics, copied to cells/ by make views
     (build / "cells").mkdir(exist_ok=True)
     for name, text in schematics().items():
         (build / "cells" / f"{name}.spice").write_text(text)

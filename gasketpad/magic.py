@@ -1,10 +1,4 @@
-"""Magic Tcl from geometry held in integer nm.
-
-A Layout collects painted boxes, labels, ports and instances of one cell and
-writes them as a Magic batch script. Coordinates never pass through floats:
-they are checked against the manufacturing grid and printed as exact decimal
-microns.
-"""
+"""Magic batch scripts from cell geometry held in integer nm."""
 
 import shutil
 import subprocess
@@ -22,11 +16,20 @@ class LayoutError(ValueError):
 
 def um(nm):
     """Exact micron text for an integer nm value, such as 1235 -> 1.235um."""
+    # Refuse floats, because their micron text can round off the grid.
     if not isinstance(nm, int) or isinstance(nm, bool):
         raise LayoutError(f"coordinate {nm!r} is not an integer nm value")
     sign = "-" if nm < 0 else ""
-    whole, frac = divmod(abs(nm), 1000)
-    return f"{sign}{whole}.{frac:03d}um"
+    whole, fraction = divmod(abs(nm), 1000)
+    return f"{sign}{whole}.{fraction:03d}um"
+
+
+def check_coordinate(value, what):
+    """Refuse a value that is not a whole number of nm on the grid."""
+    if not isinstance(value, int) or isinstance(value, bool):
+        raise LayoutError(f"{what} is {value!r}, not an integer nm value")
+    if value % tech.GRID:
+        raise LayoutError(f"{what} is {value} nm, off the {tech.GRID} nm grid")
 
 
 @dataclass(frozen=True)
@@ -37,11 +40,8 @@ class Rect:
     y1: int
 
     def __post_init__(self):
-        for value in (self.x0, self.y0, self.x1, self.y1):
-            if not isinstance(value, int) or isinstance(value, bool):
-                raise LayoutError(f"coordinate {value!r} is not an integer nm value")
-            if value % tech.GRID:
-                raise LayoutError(f"coordinate {value} nm is off the {tech.GRID} nm grid")
+        for name in ("x0", "y0", "x1", "y1"):
+            check_coordinate(getattr(self, name), f"{name} of a box")
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise LayoutError(f"empty box {self}")
 
@@ -71,7 +71,7 @@ def block_spans(low, high, block, gap):
     pitch = block + gap
     count = (size + gap) // pitch
     start = low + (size - (count * pitch - gap)) // 2 // tech.GRID * tech.GRID
-    return [(start + k * pitch, start + k * pitch + block) for k in range(count)]
+    return [(start + index * pitch, start + index * pitch + block) for index in range(count)]
 
 
 @dataclass(frozen=True)
@@ -112,17 +112,15 @@ class Layout:
         self.ports.append(Port(name, layer, rect, len(self.ports) + 1, use))
 
     def place(self, cell, name, x, y):
-        Rect(x, y, x + tech.GRID, y + tech.GRID)
+        check_coordinate(x, f"x of instance {name}")
+        check_coordinate(y, f"y of instance {name}")
         self.instances.append(Instance(cell, name, x, y))
 
     def via_blocks(self, layer, rect, block, gap):
-        """Paint a contact area as separate square blocks, centred in `rect`.
-
-        Magic's resistance extraction joins each drawn contact area at one
-        node, so one long via area forces the current along its metal to that
-        node. Blocks of `block` nm with `gap` nm between them keep the
-        extracted network close to the real, spread array.
-        """
+        """Paint a contact area as separate square blocks, centred in `rect`."""
+        # Magic's resistance extraction joins each drawn contact area at one
+        # node, so split the area to keep the extracted current spread as in
+        # the real array.
         for x0, x1 in block_spans(rect.x0, rect.x1, block, gap):
             for y0, y1 in block_spans(rect.y0, rect.y1, block, gap):
                 self.paint(layer, Rect(x0, y0, x1, y1))
@@ -134,8 +132,8 @@ class Layout:
         rects = [rect for _, rect in self.shapes]
         if not rects:
             raise LayoutError(f"cell {self.name} is empty")
-        return Rect(min(r.x0 for r in rects), min(r.y0 for r in rects),
-                    max(r.x1 for r in rects), max(r.y1 for r in rects))
+        return Rect(min(rect.x0 for rect in rects), min(rect.y0 for rect in rects),
+                    max(rect.x1 for rect in rects), max(rect.y1 for rect in rects))
 
     def tcl(self, gds_dir="../gds"):
         """Script for Magic started in the folder of the .mag views."""
@@ -175,11 +173,7 @@ def magic_binary():
 
 
 def run_batch(script, workdir, log, done_marker=None, timeout=900):
-    """Run one Tcl script in Magic with the kit's set-up.
-
-    Magic can exit 0 after a failed command, so the run fails unless the
-    script's closing line was printed and no line reports an error.
-    """
+    """Run one Tcl script in Magic with the kit's set-up."""
     binary = magic_binary()
     workdir = Path(workdir)
     command = [binary, "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), str(script)]
@@ -189,6 +183,9 @@ def run_batch(script, workdir, log, done_marker=None, timeout=900):
     text = Path(log).read_text(errors="replace")
     if done.returncode != 0:
         raise RuntimeError(f"magic exited {done.returncode}; see {log}")
+
+    # Magic can exit 0 after a failed command, so also require no error line
+    # and the script's closing line.
     for line in text.splitlines():
         if line.startswith("Error") or "error:" in line.lower() or "Unrecognized layer" in line:
             raise RuntimeError(f"magic reported an error in {log}: {line}")

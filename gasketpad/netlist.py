@@ -19,8 +19,8 @@ def render(template, **values):
 
 
 def microns(nm):
-    whole, frac = divmod(nm, 1000)
-    return f"{whole}.{frac:03d}".rstrip("0").rstrip(".")
+    whole, fraction = divmod(nm, 1000)
+    return f"{whole}.{fraction:03d}".rstrip("0").rstrip(".")
 
 
 def clamp_fet(size):

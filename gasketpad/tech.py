@@ -1,9 +1,4 @@
-"""sky130A layers and the design rules that the generators use.
-
-Rules are in integer nm and carry the names of the kit's periphery rule
-manual. Layers are Magic's type names from the kit's Magic technology, which
-writes the implants, NPC and contact cuts itself when it streams out GDS.
-"""
+"""sky130A layers and design rules for the layout generators."""
 
 import os
 from pathlib import Path
@@ -11,7 +6,8 @@ from pathlib import Path
 KIT = "sky130A"
 GRID = 5
 
-# Magic types
+# Magic types. No implant, NPC or cut layer is drawn, because the kit's
+# Magic technology writes them itself when it streams out GDS.
 NDIFF = "ndiff"
 NDIFF_CONTACT = "ndc"
 PTAP = "psd"
@@ -29,7 +25,7 @@ MET3 = "m3"
 LAYERS = (NDIFF, NDIFF_CONTACT, PTAP, PTAP_CONTACT, POLY, POLY_CONTACT,
           LI, MCON, MET1, VIA1, MET2, VIA2, MET3)
 
-# design rules, nm
+# design rules in nm, under the kit's periphery rule names
 RULES = {
     "difftap.1": 150,    # diffusion and tap width
     "difftap.2": 420,    # transistor width, nfet_01v8
@@ -74,6 +70,7 @@ RULES = {
     "via2.4a": 85,       # the same, in one direction
     "m3.1": 300,         # met3 width
     "m3.2": 300,         # met3 spacing
+    "m3.3d": 400,        # spacing of met3 wider than 3 um
     "m3.4": 65,          # met3 around via2
     "lu.2": 15000,       # n+ diffusion to the nearest p+ tap
 }
@@ -115,7 +112,7 @@ def pdk_root():
 
 
 def kit_path(name=KIT):
-    """Folder of the named kit under PDK_ROOT; only sky130A serves."""
+    """Folder of the named kit under PDK_ROOT (sky130A only)."""
     if name != KIT:
         raise KitError(f"kit {name!r} is not supported, only {KIT}")
     path = pdk_root() / name

@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from gasketpad import magic
@@ -53,6 +55,36 @@ def test_bad_boxes_are_refused(box):
         Rect(*box)
 
 
+@pytest.mark.parametrize("x, y, message", [
+    (2003, 0, "x of instance xkid is 2003 nm, off the 5 nm grid"),
+    (0, -2, "y of instance xkid is -2 nm, off the 5 nm grid"),
+    (2000.0, 0, "x of instance xkid is 2000.0, not an integer nm value")])
+def test_instance_off_grid_is_refused(x, y, message):
+    layout = Layout("mom")
+    with pytest.raises(LayoutError, match=message):
+        layout.place("kid", "xkid", x, y)
+    assert layout.instances == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bbox_takes_least_and_greatest(order):
+    layout = Layout("pair")
+    for rect in [Rect(0, 100, 500, 900), Rect(200, 0, 800, 500)][::order]:
+        layout.paint("m1", rect)
+    assert layout.bbox() == Rect(0, 0, 800, 900)
+
+
+def test_bbox_of_empty_cell_fails():
+    with pytest.raises(LayoutError, match="cell void is empty"):
+        Layout("void").bbox()
+
+
+@pytest.mark.parametrize("high, spans", [(500, [(0, 500)]), (505, [(0, 500)]), (1195, [(345, 845)]),
+                                         (1200, [(0, 500), (700, 1200)])])
+def test_block_spans(high, spans):
+    assert magic.block_spans(0, high, 500, 200) == spans
+
+
 def test_unknown_layer_is_refused():
     with pytest.raises(LayoutError, match="unknown layer"):
         Layout("x").paint("metal9", Rect(0, 0, 10, 10))
@@ -70,6 +102,17 @@ def test_missing_magic_fails_clearly(tmp_path, monkeypatch):
     script.write_text(TINY)
     with pytest.raises(FileNotFoundError, match="magic is not on PATH"):
         magic.run_batch(script, tmp_path, tmp_path / "magic.log")
+
+
+def test_magic_exit_status_fails(tmp_path, monkeypatch):
+    fake = tmp_path / "magic"
+    fake.write_text("#!/bin/sh\necho 'gasketpad: wrote tiny'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    script = tmp_path / "tiny.tcl"
+    script.write_text(TINY)
+    with pytest.raises(RuntimeError, match="magic exited 1"):
+        magic.run_batch(script, tmp_path, tmp_path / "magic.log", done_marker="gasketpad: wrote tiny")
 
 
 def test_tiny_layout_is_written(tmp_path):

@@ -14,6 +14,22 @@ def test_unset_pdk_root_fails_clearly(monkeypatch):
         tech.magicrc()
 
 
+def test_empty_pdk_root_fails_clearly(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError, match="kit sky130A not found"):
+        tech.kit_path()
+
+
+@pytest.mark.parametrize("lookup, message", [
+    (tech.model_library, "model library .*sky130.lib.spice not found"),
+    (tech.magicrc, "Magic set-up .*sky130A.magicrc not found")])
+def test_missing_kit_file_fails_clearly(tmp_path, monkeypatch, lookup, message):
+    (tmp_path / "sky130A" / "libs.tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(tech.KitError, match=message):
+        lookup()
+
+
 def test_kit_files_are_found():
     assert tech.magicrc().name == "sky130A.magicrc"
     assert tech.model_library().is_file()
