@@ -1,13 +1,10 @@
-"""Small ngspice probes that check figures of the hand analysis.
-
-Each probe renders a deck from templates/probes, runs ngspice on one thread in
-a folder of its own, and reads each figure that it expects exactly once.
-"""
+"""ngspice probes that hold figures of the hand analysis to the kit model."""
 
 import re
 import shutil
 import subprocess
 import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist, sizing, tech
@@ -16,6 +13,8 @@ LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 0.20
 EXTRACTED = netlist.ROOT / "build" / "extracted" / "gp_clamp_fet.spice"
+# above the bias network's corner, below the gate distribution's
+AC_FREQUENCY = 10e6
 
 
 class SimulationError(RuntimeError):
@@ -108,37 +107,64 @@ def compare_gate():
     return hand, simulated, agree(hand, simulated)
 
 
-def extracted_deck(netlist_path, vds, vgs, process="ss", temp_c=85.0):
-    size = sizing.clamp()
+def coupling_points():
+    """Ctimer values at which the extracted gate's coupling is probed, by figure name."""
+    low, _ = sizing.timer_capacitors()
+    return [("coupling_nominal", sizing.CTIMER_PF), ("coupling_low", low)]
+
+
+def extracted_deck(netlist_path, size):
     return netlist.render("probes/clamp_extracted.spice.j2", models=tech.model_library(),
-                          extracted=Path(netlist_path).resolve(), process=process, temp=temp_c,
-                          vds=f"{vds:.4f}", vgs=f"{vgs:.4f}", fingers=size.fingers,
-                          w_um=netlist.microns(size.finger_w_nm),
-                          l_um=netlist.microns(size.finger_l_nm))
+                          extracted=Path(netlist_path).resolve(), process=size.process,
+                          temp=size.temp_c, vds=f"{size.vds:.4f}", vgs=f"{size.vgs:.4f}",
+                          fingers=size.fingers, w_um=netlist.microns(size.finger_w_nm),
+                          l_um=netlist.microns(size.finger_l_nm),
+                          ctimers=[(name, f"{ctimer:.4f}") for name, ctimer in coupling_points()],
+                          frequency=f"{AC_FREQUENCY:.4g}")
 
 
-def extracted_current(netlist_path, process="ss", temp_c=85.0):
-    """Extracted and schematic clamp currents at the sizing bias."""
-    size = sizing.clamp()
+@dataclass(frozen=True)
+class ExtractedProbe:
+    extracted_a: float
+    schematic_a: float
+    gate_v: float
+    coupling: dict
+
+
+def probe_extracted(netlist_path=EXTRACTED, size=None):
+    """Extracted and schematic clamp currents at the sizing bias, and the extracted gate's coupling."""
+    size = size or sizing.clamp()
     if not Path(netlist_path).is_file():
         raise FileNotFoundError(f"no extracted netlist at {netlist_path}; run make extract first")
-    return run(extracted_deck(netlist_path, size.vds, size.vgs, process, temp_c),
-               "extracted_a", "schematic_a")
+    names = [name for name, _ in coupling_points()]
+    values = run(extracted_deck(netlist_path, size), "extracted_a", "schematic_a",
+                 "extracted_gate_v", *names)
+    return ExtractedProbe(values[0], values[1], values[2], dict(zip(names, values[3:])))
 
 
-def compare_extracted(netlist_path=EXTRACTED, process="ss", temp_c=85.0):
+def compare_extracted(probe, size=None):
     """Hand clamp current with its drawn resistance against the extracted cell."""
-    size = sizing.clamp()
-    hand = sizing.clamp_current(size, size.vds, size.vgs, process, temp_c)
-    extracted, schematic = extracted_current(netlist_path, process, temp_c)
-    return hand, extracted, schematic, agree(hand, extracted)
+    size = size or sizing.clamp()
+    hand = sizing.clamp_current(size, size.vds, size.vgs)
+    return hand, probe.extracted_a, agree(hand, probe.extracted_a)
 
 
-def device_current(vds, coupling=None, process="ss", temp_c=85.0):
+def compare_coupling(probe, size=None):
+    """Hand coupling of the drawn gate against the AC run, by figure name: (hand, simulated, ratio)."""
+    size = size or sizing.clamp()
+    compared = {}
+    for name, ctimer in coupling_points():
+        hand = sizing.coupling(ctimer, size.width_um, size.finger_l_nm)
+        simulated = probe.coupling[name]
+        compared[name] = (hand, simulated, agree(hand, simulated))
+    return compared
+
+
+def device_current(vds, coupling=None):
     """The clamp's devices alone in the kit model, the gate at the low coupling by default."""
     size = sizing.clamp()
     coupling = size.coupling_low if coupling is None else coupling
-    return size.width_um * simulate_drain(coupling * vds, vds, temp_c, process)
+    return size.width_um * simulate_drain(coupling * vds, vds, size.temp_c, size.process)
 
 
 def main():
@@ -147,14 +173,19 @@ def main():
         print(f"{process}_{temp_c:.0f}c_hand_ma_per_um = {hand * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_kit_ma_per_um = {simulated * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_ratio = {ratio:.3f}")
-    high = sizing.coupling(sizing.CTIMER_PF * (1.0 + sizing.CTIMER_SPREAD))
-    print(f"ss_85c_devices_a_low_ctimer = {device_current(sizing.CLAMP_SHARE_V):.4f}")
-    print(f"ss_85c_devices_a_high_ctimer = {device_current(sizing.CLAMP_SHARE_V, high):.4f}")
-    hand, extracted, schematic, ratio = compare_extracted()
-    print(f"ss_85c_hand_clamp_a = {hand:.4f}")
-    print(f"ss_85c_extracted_clamp_a = {extracted:.4f}")
-    print(f"ss_85c_device_only_clamp_a = {schematic:.4f}")
+    size = sizing.clamp()
+    high = sizing.coupling(sizing.timer_capacitors()[1], size.width_um)
+    print(f"devices_a_low_ctimer = {device_current(sizing.CLAMP_SHARE_V):.4f}")
+    print(f"devices_a_high_ctimer = {device_current(sizing.CLAMP_SHARE_V, high):.4f}")
+    probe = probe_extracted(size=size)
+    hand, extracted, ratio = compare_extracted(probe, size)
+    print(f"hand_clamp_a = {hand:.4f}")
+    print(f"extracted_clamp_a = {extracted:.4f}")
+    print(f"device_only_clamp_a = {probe.schematic_a:.4f}")
     print(f"extracted_ratio = {ratio:.3f}")
+    for name, (hand, simulated, ratio) in compare_coupling(probe, size).items():
+        print(f"hand_{name} = {hand:.4f}")
+        print(f"ac_{name} = {simulated:.4f}")
     hand, simulated, ratio = compare_gate()
     print(f"hand_gate_tau_ns = {hand * 1e9:.4f}")
     print(f"ladder_gate_tau_ns = {simulated * 1e9:.4f}")

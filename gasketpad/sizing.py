@@ -1,13 +1,7 @@
-"""Hand analysis of gasketpad, the single source of every drawn size.
+"""Hand analysis that sets the clamp's fingers, its gate coupling and its current.
 
-The clamp must sink the 2 kV human-body-model peak with its drain voltage
-inside its share of the 5.0 V budget. Its gate sees a fraction of the VDD rise
-set by the timer capacitor, so the width follows from the drain current per um
-at that gate voltage, in the slowest corner and with the timer capacitor at
-its low end. The drawn contacts and wiring on the source side lower the gate
-drive by their drop, so they enter the solution. Metal along the clamp's path
-is rated from a stated current density for each layer. Generators read the
-Clamp record; nothing in the layout code picks a size of its own.
+The layout's own geometry (zones, strips, trunks) is set in the primitives and
+cells; this module reads it where the current path or the gate load needs it.
 """
 
 import math
@@ -27,11 +21,17 @@ HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 PAD_LIMIT_V = 5.0
 CLAMP_SHARE_V = PAD_LIMIT_V / 2
 
-# gate coupling: Ctimer against the gate's own load at the nominal ratio, which
-# the timer keeps by scaling Ctimer with the clamp's gate load
+# timer capacitor and its spread
 CTIMER_PF = 10.8
-COUPLING_NOMINAL = 2.0 / 3.0
 CTIMER_SPREAD = 0.10
+
+# gate capacitance of nfet_01v8 in the kit's model bin for 0.18 um by 7 um and
+# wider: overlap (cgdo, cgso) and outer fringe (cf) per m of width on each
+# side, and the length cut (dlc) of the capacitance model on each side
+OVERLAP_F_PER_M = 2.449068e-10 + 1.4067e-12
+CAPACITANCE_LENGTH_CUT_NM = 9.879
+# share of the channel charge that follows the source in saturation
+SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 
 # wiring of gp_clamp_fet outside its strips, Ohm: rail, trunks and source sheets
 # with the VSS port at the rail; met3 plate and drain buses for VDD
@@ -58,11 +58,15 @@ PROCESS = {
     "ff": {"vth": -0.015, "mobility": 1.02, "vsat": 1.10},
 }
 
-# clamp array drawing
+# clamp fingers; the slot leaves a margin on each side of a row for the gate
+# trunks, the guard ring and the VSS trunks of gp_clamp_fet
 FINGER_W_NM = 7000
 FINGER_L_NM = 180
 SLOT_WIDTH_NM = 75000
 ARRAY_MARGIN_NM = 10000
+
+# slow corners of the specification, where the clamp is weakest
+SIZING_CORNERS = (("ss", 85.0), ("ss", -40.0))
 
 # the far finger's gate may lag its pad by a tenth of the fastest HBM rise
 HBM_RISE_NS = 2.0
@@ -98,14 +102,53 @@ def drain_current_per_um(vgs, temp_c=27.0, process="tt", length_um=FINGER_L_NM /
     if overdrive <= 0:
         return 0.0
     field_length = 2.0 * vsat / mobility * length_um * 1e-6
-    per_m = vsat * oxide_capacitance() * overdrive ** 2 / (overdrive + field_length)
-    return per_m * 1e-6
+    per_metre = vsat * oxide_capacitance() * overdrive ** 2 / (overdrive + field_length)
+    return per_metre * 1e-6
 
 
-def coupling(ctimer_pf):
-    """Fraction of the VDD rise that reaches the clamp gate."""
-    gate_load_pf = CTIMER_PF * (1.0 / COUPLING_NOMINAL - 1.0)
-    return ctimer_pf / (ctimer_pf + gate_load_pf)
+@dataclass(frozen=True)
+class GateLoad:
+    drain_pf: float
+    source_pf: float
+
+
+def gate_load(width_um, length_nm=FINGER_L_NM):
+    """Gate capacitance of the drawn clamp in saturation, to its drain and its source.
+
+    The drain side holds only the overlap. The source side holds the overlap
+    and the source's share of the channel under the oxide.
+    """
+    overlap_pf = OVERLAP_F_PER_M * width_um * 1e-6 * 1e12
+    channel_um = (length_nm - 2 * CAPACITANCE_LENGTH_CUT_NM) / 1000
+    channel_pf = oxide_capacitance() * width_um * channel_um * 1e-12 * 1e12
+    return GateLoad(overlap_pf, overlap_pf + SATURATION_CHANNEL_SHARE * channel_pf)
+
+
+def coupling(ctimer_pf, width_um, length_nm=FINGER_L_NM):
+    """Share of a VDD step that reaches the clamp gate with the clamp in saturation.
+
+    Ctimer and the gate-to-drain capacitance both tie the gate to VDD, so
+    both lift it; the source side holds it to VSS.
+    """
+    load = gate_load(width_um, length_nm)
+    lifting = ctimer_pf + load.drain_pf
+    return lifting / (lifting + load.source_pf)
+
+
+def timer_capacitors():
+    """Ctimer at both ends of its spread."""
+    return [CTIMER_PF * (1.0 - CTIMER_SPREAD), CTIMER_PF * (1.0 + CTIMER_SPREAD)]
+
+
+def weakest_coupling(width_um, length_nm=FINGER_L_NM, capacitors=None):
+    return min(coupling(ctimer, width_um, length_nm) for ctimer in capacitors or timer_capacitors())
+
+
+def weakest_corner(vgs, corners):
+    """The corner, (process, temp_c), with the least drain current per um at vgs."""
+    if not corners:
+        raise ValueError("no corner to size the clamp at")
+    return min(corners, key=lambda corner: drain_current_per_um(vgs, corner[1], corner[0]))
 
 
 class SizingError(ValueError):
@@ -123,6 +166,8 @@ class Clamp:
     fingers_per_row: int
     finger_w_nm: int
     finger_l_nm: int
+    process: str = "ss"
+    temp_c: float = 85.0
 
     @property
     def fingers(self):
@@ -205,12 +250,14 @@ def clamp_path(size):
                      strip_ohms / sources, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
 
 
-def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
+def clamp_current(size, vd, vg, process=None, temp_c=None):
     """Whole clamp current with its drawn source and drain resistance, A.
 
     Solves I = W f(Vg - I Rs) by bisection, f being the saturated current per
     um, and refuses a bias that leaves the device out of saturation.
     """
+    process = size.process if process is None else process
+    temp_c = size.temp_c if temp_c is None else temp_c
     path = clamp_path(size)
     source = path.source_contact_ohms + path.source_metal_ohms + SOURCE_WIRING_OHMS
     drain = path.drain_contact_ohms + path.drain_metal_ohms + DRAIN_WIRING_OHMS
@@ -227,33 +274,48 @@ def clamp_current(size, vd, vg, process="ss", temp_c=85.0):
     return current
 
 
-def clamp(process="ss", temp_c=85.0):
+def widest_row():
+    """Fingers that fit one row in the slot, less its margins."""
+    return (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
+
+
+def sized(rows, fingers_per_row):
+    """The clamp record of one candidate, biased at its own weakest coupling and corner."""
+    width_um = rows * fingers_per_row * FINGER_W_NM / 1000
+    coupling_low = weakest_coupling(width_um)
+    vds = CLAMP_SHARE_V
+    vgs = coupling_low * vds
+    process, temp_c = weakest_corner(vgs, SIZING_CORNERS)
+    per_um = drain_current_per_um(vgs, temp_c, process)
+    return Clamp(vds, vgs, coupling_low, per_um, HBM_PEAK_A / per_um, rows, fingers_per_row,
+                 FINGER_W_NM, FINGER_L_NM, process, temp_c)
+
+
+def fewest_fingers(rows, start):
+    """The smallest even row, from `start` fingers up, that carries the target; None if none fits."""
+    target = HBM_PEAK_A * MODEL_MARGIN
+    per_row = start + start % 2
+    while per_row <= widest_row():
+        size = sized(rows, per_row)
+        if clamp_current(size, size.vds, size.vgs) >= target:
+            return size
+        per_row += 2
+    return None
+
+
+def clamp():
     """Clamp size at the weakest gate drive: slow, hot, low Ctimer.
 
     Rows are added in pairs until a row fits the slot and its gate bar meets
     the delay limit. For each row count the fingers grow until the clamp,
-    with its drawn series resistance, carries the HBM peak times the model
-    margin at its share of the budget.
+    with its drawn series resistance and its own gate load, carries the HBM
+    peak times the model margin at its share of the budget.
     """
-    k_low = coupling(CTIMER_PF * (1.0 - CTIMER_SPREAD))
-    vds = CLAMP_SHARE_V
-    vgs = k_low * vds
-    per_um = drain_current_per_um(vgs, temp_c, process)
-    needed = HBM_PEAK_A / per_um
-    target = HBM_PEAK_A * MODEL_MARGIN
-    widest_row = (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
-    start = math.ceil(needed * 1000 / FINGER_W_NM)
+    first = sized(2, 2)
+    start = math.ceil(first.width_needed_um * 1000 / FINGER_W_NM)
     for rows in range(2, start + 2, 2):
-        per_row = math.ceil(start / rows)
-        per_row += per_row % 2
-        while per_row <= widest_row:
-            size = Clamp(vds, vgs, k_low, per_um, needed, rows, per_row, FINGER_W_NM, FINGER_L_NM)
-            if clamp_current(size, vds, vgs, process, temp_c) >= target:
-                break
-            per_row += 2
-        else:
-            continue
-        if clamp_path(size).gate_tau_ns <= GATE_TAU_LIMIT_NS:
+        size = fewest_fingers(rows, math.ceil(start / rows))
+        if size and clamp_path(size).gate_tau_ns <= GATE_TAU_LIMIT_NS:
             return size
     raise SizingError("no row count meets the current, the slot width and the gate delay limit")
 
@@ -272,6 +334,10 @@ def report():
         f"clamp_fingers_per_row = {size.fingers_per_row}",
         f"clamp_width_um = {size.width_um:.1f}",
         f"clamp_current_a = {clamp_current(size, size.vds, size.vgs):.4f}",
+        f"sizing_corner = {size.process}_{size.temp_c:.0f}c",
+        f"gate_to_drain_pf = {gate_load(size.width_um).drain_pf:.3f}",
+        f"gate_to_source_pf = {gate_load(size.width_um).source_pf:.3f}",
+        f"coupling_nominal = {coupling(CTIMER_PF, size.width_um):.4f}",
         f"clamp_target_a = {HBM_PEAK_A * MODEL_MARGIN:.4f}",
         f"strip_current_ma = {size.strip_current_a * 1e3:.3f}",
         f"met1_capacity_ma_per_um = {metal_capacity_a_per_um(tech.MET1) * 1e3:.2f}",
@@ -286,7 +352,7 @@ def report():
         f"source_metal_ohms = {path.source_metal_ohms:.4f}",
         f"gate_bar_ohms = {path.bar_ohms:.0f}",
         f"row_gate_pf = {path.row_gate_pf:.3f}",
-        f"gate_tau_ns = {path.gate_tau_ns:.3f}",
+        f"gate_tau_ns = {path.gate_tau_ns:.4f}",
     ]
     return "\n".join(lines) + "\n"
 

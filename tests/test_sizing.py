@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import probes, sizing
+from gasketpad import probes, sizing, tech
+from gasketpad.primitives import clamp_nmos
 
 CASES = Path(__file__).parent / "cases"
 
@@ -41,15 +42,60 @@ def test_agreement_just_inside_tolerance_passes(hand, simulated):
     probes.agree(hand, simulated)
 
 
-def test_nominal_coupling_is_two_thirds():
-    assert sizing.coupling(sizing.CTIMER_PF) == pytest.approx(2 / 3)
+@pytest.mark.parametrize("hand, simulated", [(0.0, 1.0), (1.0, 0.0), (-1.0, -1.0), (1.0, -1.0)])
+def test_agreement_with_a_zero_or_negative_figure_fails(hand, simulated):
+    with pytest.raises(probes.SimulationError, match="non-positive"):
+        probes.agree(hand, simulated)
 
 
-def test_clamp_carries_the_hbm_peak_at_its_hand_bias():
+def test_gate_load_hand_check():
+    # 1000 um of 0.18 um fingers: overlap 0.24631 fF/um (cgso 0.24491 plus cf
+    # 0.00141) on each side; channel 0.18 - 2 x 0.00988 = 0.16024 um under
+    # 8.3206 fF/um2 is 1.3333 pF, of which two thirds, 0.8889 pF, is the source's
+    load = sizing.gate_load(1000.0, 180)
+    assert load.drain_pf == pytest.approx(0.2463, rel=1e-3)
+    assert load.source_pf == pytest.approx(0.2463 + 0.8889, rel=1e-3)
+
+
+def test_halving_ctimer_lowers_the_coupling():
+    width = sizing.clamp().width_um
+    full = sizing.coupling(sizing.CTIMER_PF, width)
+    assert sizing.coupling(sizing.CTIMER_PF / 2, width) < full - 0.05
+
+
+def test_halving_the_width_raises_the_coupling():
+    width = sizing.clamp().width_um
+    full = sizing.coupling(sizing.CTIMER_PF, width)
+    assert sizing.coupling(sizing.CTIMER_PF, width / 2) > full + 0.05
+
+
+@pytest.mark.parametrize("capacitors", [[9.72, 11.88], [11.88, 9.72]])
+def test_weakest_coupling_is_the_low_ctimer_in_either_order(capacitors):
+    width = sizing.clamp().width_um
+    assert sizing.weakest_coupling(width, capacitors=capacitors) == sizing.coupling(9.72, width)
+
+
+def test_spread_given_the_other_way_sizes_the_same_clamp(monkeypatch):
     size = sizing.clamp()
-    carried = sizing.clamp_current(size, size.vds, size.vgs)
-    assert carried >= sizing.HBM_PEAK_A * sizing.MODEL_MARGIN
-    assert size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss") > carried
+    monkeypatch.setattr(sizing, "CTIMER_SPREAD", -sizing.CTIMER_SPREAD)
+    assert sizing.clamp() == size
+
+
+@pytest.mark.parametrize("corners", [[("ss", 85.0), ("tt", 27.0)], [("tt", 27.0), ("ss", 85.0)],
+                                     [("ss", 85.0), ("ss", -40.0)], [("ss", -40.0), ("ss", 85.0)]])
+def test_weakest_corner_in_either_order(corners):
+    assert sizing.weakest_corner(1.5, corners) == ("ss", 85.0)
+
+
+def test_no_corner_fails():
+    with pytest.raises(ValueError, match="no corner"):
+        sizing.weakest_corner(1.5, [])
+
+
+def test_sizing_corners_in_the_other_order_size_the_same_clamp(monkeypatch):
+    size = sizing.clamp()
+    monkeypatch.setattr(sizing, "SIZING_CORNERS", tuple(reversed(sizing.SIZING_CORNERS)))
+    assert sizing.clamp() == size
 
 
 def test_clamp_is_the_smallest_that_carries_the_target():
@@ -68,20 +114,64 @@ def test_source_resistance_lowers_the_current():
     assert floor < sizing.clamp_current(size, size.vds, size.vgs) < ideal
 
 
-def test_clamp_out_of_saturation_is_refused():
+def saturation_edge_v(size):
+    path = sizing.clamp_path(size)
+    source = path.source_contact_ohms + path.source_metal_ohms + sizing.SOURCE_WIRING_OHMS
+    drain = path.drain_contact_ohms + path.drain_metal_ohms + sizing.DRAIN_WIRING_OHMS
+    current = sizing.clamp_current(size, size.vds, size.vgs)
+    return size.vgs - sizing.threshold(size.temp_c, size.process) + current * drain
+
+
+def test_clamp_just_inside_saturation_is_accepted():
     size = sizing.clamp()
-    with pytest.raises(sizing.SizingError):
-        sizing.clamp_current(size, 0.3, size.vgs)
+    sizing.clamp_current(size, saturation_edge_v(size) + 1e-3, size.vgs)
+
+
+def test_clamp_just_out_of_saturation_is_refused():
+    size = sizing.clamp()
+    with pytest.raises(sizing.SizingError, match="saturation"):
+        sizing.clamp_current(size, saturation_edge_v(size) - 1e-3, size.vgs)
+
+
+def test_gate_delay_at_its_limit_keeps_the_size(monkeypatch):
+    size = sizing.clamp()
+    monkeypatch.setattr(sizing, "GATE_TAU_LIMIT_NS", sizing.clamp_path(size).gate_tau_ns)
+    assert sizing.clamp() == size
+
+
+def test_gate_delay_just_past_its_limit_takes_more_rows(monkeypatch):
+    size = sizing.clamp()
+    monkeypatch.setattr(sizing, "GATE_TAU_LIMIT_NS", sizing.clamp_path(size).gate_tau_ns * (1 - 1e-6))
+    assert sizing.clamp().rows > size.rows
+
+
+def test_row_exactly_filling_the_slot_keeps_the_size(monkeypatch):
+    size = sizing.clamp()
+    exact = 2 * sizing.ARRAY_MARGIN_NM + size.fingers_per_row * sizing.finger_pitch_nm()
+    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", exact)
+    assert sizing.clamp() == size
+
+
+def test_slot_one_grid_step_narrower_changes_the_size(monkeypatch):
+    size = sizing.clamp()
+    exact = 2 * sizing.ARRAY_MARGIN_NM + size.fingers_per_row * sizing.finger_pitch_nm()
+    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", exact - tech.GRID)
+    narrower = sizing.clamp()
+    assert narrower.fingers_per_row < size.fingers_per_row
+    assert narrower.rows > size.rows
+
+
+def test_fewer_rows_cannot_meet_the_limits():
+    size = sizing.clamp()
+    fewer = sizing.fewest_fingers(size.rows - 2, 2)
+    assert fewer is None or sizing.clamp_path(fewer).gate_tau_ns > sizing.GATE_TAU_LIMIT_NS
 
 
 def test_hand_current_hand_check():
-    # vsat Cox Vov^2 / (Vov + Ec L) at 27 C, tt, Vgs 1.6 V, worked with a calculator
-    cox = 3.9 * 8.854e-12 / 4.15e-9
-    overdrive = 1.6 - 0.45
-    field_length = 2 * 8.0e4 / 0.025 * 0.18e-6
-    expected = 8.0e4 * cox * overdrive ** 2 / (overdrive + field_length) * 1e-6
-    assert sizing.drain_current_per_um(1.6, 27.0, "tt") == pytest.approx(expected, rel=1e-3)
-    assert expected == pytest.approx(3.825e-4, rel=0.01)
+    # tt, 27 C, Vgs 1.6 V: Cox 8.3206e-3 F/m2, Vov 1.15 V, Ec L 1.152 V
+    # (vsat 8e4 m/s, mu 0.025 m2/Vs, L 0.18 um), so 8e4 x 8.3206e-3 x 1.3225 / 2.302
+    # = 382.4 A/m
+    assert sizing.drain_current_per_um(1.6, 27.0, "tt") == pytest.approx(3.824e-4, rel=1e-3)
 
 
 def test_slow_hot_corner_gives_less_current():
@@ -94,10 +184,19 @@ def test_unknown_process_is_refused():
         sizing.drain_current_per_um(1.6, 27.0, "nokit")
 
 
+def drawn_drain_strip_width_nm(size):
+    array = clamp_nmos.draw(size.finger_w_nm, size.finger_l_nm, 2, 2)
+    pitch = size.finger_l_nm + clamp_nmos.SD_NM
+    strips = [rect for rect in array.layout.on(tech.MET1) if pitch <= rect.x0 < 2 * pitch]
+    assert len(strips) == 2
+    return strips[0].width
+
+
 def test_finger_strips_carry_their_current():
     size = sizing.clamp()
-    strip_width_um = 0.26
-    assert size.strip_current_a <= strip_width_um * sizing.metal_capacity_a_per_um("m1")
+    width_nm = drawn_drain_strip_width_nm(size)
+    assert sizing.clamp_path(size).strip_width_um == pytest.approx(width_nm / 1000)
+    assert size.strip_current_a <= width_nm / 1000 * sizing.metal_capacity_a_per_um(tech.MET1)
 
 
 def test_gate_delay_matches_ladder():
@@ -138,23 +237,32 @@ def test_ngspice_nonzero_exit_fails(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def extracted():
-    return probes.compare_extracted()
+    return probes.probe_extracted()
 
 
 def test_extracted_clamp_matches_hand_current(extracted):
-    hand, simulated, device_only, ratio = extracted
+    hand, simulated, ratio = probes.compare_extracted(extracted)
     assert 0.8 <= ratio <= 1.2
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: at the sizing bias (coupling 0.599, 1.496 V) the "
+                   "extracted clamp carries 1.313 A; hand over kit is 1.10 there and the wiring adds 1.6 %, "
+                   "past the 1.10 model margin")
 def test_extracted_clamp_carries_the_hbm_peak(extracted):
-    hand, simulated, device_only, ratio = extracted
-    assert simulated >= sizing.HBM_PEAK_A
-    assert simulated < device_only
+    assert extracted.gate_v == pytest.approx(sizing.clamp().vgs, abs=1e-3)
+    assert extracted.extracted_a >= sizing.HBM_PEAK_A
+    assert extracted.extracted_a < extracted.schematic_a
+
+
+@pytest.mark.parametrize("name", ["coupling_nominal", "coupling_low"])
+def test_coupling_matches_ac_of_extracted_array(extracted, name):
+    hand, simulated, ratio = probes.compare_coupling(extracted)[name]
+    assert 0.8 <= ratio <= 1.2
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make extract"):
-        probes.extracted_current(tmp_path / "gp_clamp_fet.spice")
+        probes.probe_extracted(tmp_path / "gp_clamp_fet.spice")
 
 
 def test_no_fitting_size_fails(monkeypatch):

@@ -1,21 +1,10 @@
-"""The clamp transistor cell gp_clamp_fet.
-
-VDD reaches the drain buses from a met3 plate over the array, through via2
-along the whole length of each bus, so no drain current runs along a bus. The
-plate is where the timer capacitor's bottom plate lands in gp_clamp. VSS runs
-on met2 and met3 trunks over both sides of the guard ring, joined by a rail
-along the bottom that meets the lowest source sheet, and every source sheet is
-fed from both ends.
-"""
+"""The clamp transistor cell gp_clamp_fet: the array in its ring, with VDD, GATE and VSS wiring."""
 
 from .. import sizing, tech
 from ..magic import Rect
 from ..primitives import clamp_nmos, guard_ring
 
-R = tech.RULES
-
 TRUNK_NM = 6000
-WIDE_SPACE_M3_NM = 400
 RING_VIA_INSET_NM = 75
 VIA_INSET_NM = clamp_nmos.VIA_INSET_NM
 VIA_BLOCK_NM = clamp_nmos.VIA_BLOCK_NM
@@ -37,7 +26,7 @@ def clamp_fet(size=None, name="gp_clamp_fet"):
     ring = guard_ring.ptap_ring(layout, array.bbox)
     bottom, _, left, right = ring.sides()
 
-    # VSS: trunks over the ring's sides and a rail under its bottom, tied to its met1
+    # VSS trunks, rail and ring ties
     extra = TRUNK_NM - guard_ring.RING_NM
     vss_left = Rect(left.x1 - TRUNK_NM, ring.outer.y0 - extra, left.x1, ring.outer.y1)
     vss_right = Rect(right.x0, ring.outer.y0 - extra, right.x0 + TRUNK_NM, ring.outer.y1)
@@ -49,11 +38,11 @@ def clamp_fet(size=None, name="gp_clamp_fet"):
     for sheet in array.source_sheets:
         layout.paint(tech.MET2, Rect(vss_left.x1, sheet.y0, vss_right.x0, sheet.y1))
 
-    # VDD: a met3 plate over the array, dropped onto every drain bus
+    # VDD plate onto the drain buses
     for bus in array.drain_buses:
         layout.via_blocks(tech.VIA2, bus.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
-    vdd = Rect(vss_left.x1 + WIDE_SPACE_M3_NM, array.drain_buses[0].y0,
-               vss_right.x0 - WIDE_SPACE_M3_NM, array.drain_buses[-1].y1)
+    vdd = Rect(vss_left.x1 + tech.RULES["m3.3d"], array.drain_buses[0].y0,
+               vss_right.x0 - tech.RULES["m3.3d"], array.drain_buses[-1].y1)
     layout.paint(tech.MET3, vdd)
 
     layout.port("VDD", tech.MET3, vdd, use="power")

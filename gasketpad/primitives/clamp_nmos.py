@@ -1,22 +1,11 @@
-"""Multi-finger nfet_01v8 array for the rail clamp.
-
-Rows of fingers are stacked with every other row mirrored, so that a drain bus
-(VDD) lies between the drain sides of two rows and a source bus (VSS) with a
-p+ tap strip lies between their gate sides. Each source and drain diffusion
-strip is contacted along its length and carries a met1 strip to its bus. The
-gates of a row hang from a poly bar strapped with li and fed from both ends by
-met1 trunks, which meet in a line across the top that carries the GATE pad.
-
-The origin is the lower left corner of the first diffusion row's x range at
-the bottom of the bottom tap strip.
-"""
+"""Multi-finger nfet_01v8 array of the rail clamp, in mirrored rows about drain and source buses."""
 
 from dataclasses import dataclass, field
 
 from .. import tech
 from ..magic import Layout, Rect
 
-R = tech.RULES
+RULES = tech.RULES
 
 SD_NM = 290
 FINGER_EXTENSION_NM = 200
@@ -34,6 +23,9 @@ VIA_INSET_NM = 85
 MIN_LENGTH_NM = 150
 VIA_BLOCK_NM = 1000
 VIA_GAP_NM = 300
+TAP_OVERHANG_NM = 100
+STRIP_BUS_OVERLAP_NM = 10
+GATE_PAD_NM = 1200
 
 
 class ClampError(ValueError):
@@ -54,9 +46,18 @@ class ClampArray:
     source_strip_count: int = 0
 
 
+def tap_distance_nm(finger_w_nm):
+    """Farthest n+ diffusion from a p+ tap: a row's drain edge to the tap strip on its bar side.
+
+    The drain zone between two rows holds no diffusion, and the tap across it
+    is farther than the row's own.
+    """
+    return finger_w_nm + FINGER_EXTENSION_NM + BAR_NM + BAR_GAP_NM
+
+
 def check(finger_w_nm, finger_l_nm, fingers_per_row, rows):
-    if finger_w_nm < R["difftap.2"]:
-        raise ClampError(f"finger width {finger_w_nm} nm is under the kit's {R['difftap.2']} nm")
+    if finger_w_nm < RULES["difftap.2"]:
+        raise ClampError(f"finger width {finger_w_nm} nm is under the kit's {RULES['difftap.2']} nm")
     if finger_l_nm < MIN_LENGTH_NM:
         raise ClampError(f"finger length {finger_l_nm} nm is under the kit's {MIN_LENGTH_NM} nm")
     if finger_l_nm % tech.GRID or finger_w_nm % tech.GRID:
@@ -65,8 +66,9 @@ def check(finger_w_nm, finger_l_nm, fingers_per_row, rows):
         raise ClampError("fingers per row must be even, so that sources end each row")
     if rows < 2 or rows % 2:
         raise ClampError("rows must be even, so that the rows pair about their drain buses")
-    if finger_w_nm + DRAIN_ZONE_NM > R["lu.2"]:
-        raise ClampError("finger too wide: the far drain edge would lie beyond the kit's tap distance")
+    if tap_distance_nm(finger_w_nm) > RULES["lu.2"]:
+        raise ClampError(f"finger too wide: its drain edge lies {tap_distance_nm(finger_w_nm)} nm "
+                         f"from its tap strip, beyond the kit's {RULES['lu.2']} nm tap distance")
 
 
 def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
@@ -83,23 +85,23 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
     source_zone = 2 * side_zone - TAP_NM
 
     def tap_strip(y0):
-        strip = Rect(-100, y0, width + 100, y0 + TAP_NM)
+        strip = Rect(-TAP_OVERHANG_NM, y0, width + TAP_OVERHANG_NM, y0 + TAP_NM)
         layout.paint(tech.PTAP, strip)
-        inner = Rect(strip.x0 + R["licon.7"], y0 + R["licon.7"],
-                     strip.x1 - R["licon.7"], y0 + TAP_NM - R["licon.7"])
+        inner = Rect(strip.x0 + RULES["licon.7"], y0 + RULES["licon.7"],
+                     strip.x1 - RULES["licon.7"], y0 + TAP_NM - RULES["licon.7"])
         layout.paint(tech.PTAP_CONTACT, inner)
         layout.paint(tech.LI, strip)
         layout.paint(tech.MCON, inner)
 
     def gate_bar(y0):
         layout.paint(tech.POLY, Rect(left, y0, right, y0 + BAR_NM))
-        contact = Rect(left + R["licon.8a"], y0 + BAR_CONTACT_INSET_NM,
-                       right - R["licon.8a"], y0 + BAR_NM - BAR_CONTACT_INSET_NM)
+        contact = Rect(left + RULES["licon.8a"], y0 + BAR_CONTACT_INSET_NM,
+                       right - RULES["licon.8a"], y0 + BAR_NM - BAR_CONTACT_INSET_NM)
         layout.paint(tech.POLY_CONTACT, contact)
         layout.paint(tech.LI, Rect(left, contact.y0, right, contact.y1))
         return contact
 
-    # bottom tap strip, then rows in mirrored pairs
+    # tap strips and mirrored rows
     tap_strip(0)
     y = side_zone
     row_spans = []
@@ -128,7 +130,7 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
             tap_strip(y1 + FINGER_EXTENSION_NM + BAR_NM + BAR_GAP_NM)
             y = y1 + side_zone
 
-    # buses: drain zones between rows 2k and 2k+1, source zones at the ends and between pairs
+    # drain and source buses
     top = y
     source_zones = [(0, row_spans[0][0])]
     for row in range(1, rows - 1, 2):
@@ -147,49 +149,49 @@ def draw(finger_w_nm, finger_l_nm, fingers_per_row, rows, name="clamp_nmos"):
         layout.paint(tech.MET2, bus)
         layout.via_blocks(tech.VIA1, bus.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
 
-    # source met2 spreads over the rows between drain buses, where met2 is free
-    floors = [0] + [bus.y1 + R["m2.3b"] for bus in array.drain_buses]
-    ceilings = [bus.y0 - R["m2.3b"] for bus in array.drain_buses] + [top]
+    # source met2 sheets over the rows
+    floors = [0] + [bus.y1 + RULES["m2.3b"] for bus in array.drain_buses]
+    ceilings = [bus.y0 - RULES["m2.3b"] for bus in array.drain_buses] + [top]
     for bus, floor, ceiling in zip(array.source_buses, floors, ceilings):
         sheet = Rect(bus.x0, floor, bus.x1, ceiling)
         layout.paint(tech.MET2, sheet)
         array.source_sheets.append(sheet)
 
-    # contacted strips; a strip's met1 runs to its own bus
+    # contacted strips
     for y0, y1, bar_below in row_spans:
         for strip in range(fingers_per_row + 1):
             x = strip * pitch
             contact = Rect(x + CONTACT_INSET_NM, y0 + CONTACT_INSET_NM,
                            x + SD_NM - CONTACT_INSET_NM, y1 - CONTACT_INSET_NM)
             layout.paint(tech.NDIFF_CONTACT, contact)
-            layout.paint(tech.LI, Rect(contact.x0, contact.y0 - R["li.5"], contact.x1,
-                                       contact.y1 + R["li.5"]))
+            layout.paint(tech.LI, Rect(contact.x0, contact.y0 - RULES["li.5"], contact.x1,
+                                       contact.y1 + RULES["li.5"]))
             layout.paint(tech.MCON, contact)
             metal_x0 = x + STRIP_METAL_INSET_NM
             metal_x1 = x + SD_NM - STRIP_METAL_INSET_NM
             is_source = strip % 2 == 0
             # sources run to the bus on the bar's side, drains to the other
             if is_source == bar_below:
-                metal = Rect(metal_x0, y0 - BUS_CLEARANCE_NM - 10, metal_x1, y1)
+                metal = Rect(metal_x0, y0 - BUS_CLEARANCE_NM - STRIP_BUS_OVERLAP_NM, metal_x1, y1)
             else:
-                metal = Rect(metal_x0, y0, metal_x1, y1 + BUS_CLEARANCE_NM + 10)
+                metal = Rect(metal_x0, y0, metal_x1, y1 + BUS_CLEARANCE_NM + STRIP_BUS_OVERLAP_NM)
             layout.paint(tech.MET1, metal)
             if is_source:
                 array.source_strip_count += 1
             else:
                 array.drain_strip_count += 1
 
-    # gate trunks at both ends of the bars, joined by a line across the top
-    join0 = top + R["m2.3b"]
+    # gate trunks and their join
+    join0 = top + RULES["m2.3b"]
     join = Rect(left, join0, right, join0 + 2 * TRUNK_NM)
-    inset = (TRUNK_NM - R["ct.1"]) // 2
+    inset = (TRUNK_NM - RULES["ct.1"]) // 2
     for x0 in (left, right - TRUNK_NM):
-        layout.paint(tech.MET1, Rect(x0, straps[0].y0 - R["m1.5"], x0 + TRUNK_NM, join.y1))
+        layout.paint(tech.MET1, Rect(x0, straps[0].y0 - RULES["m1.5"], x0 + TRUNK_NM, join.y1))
         for strap in straps:
             layout.paint(tech.MCON, Rect(x0 + inset, strap.y0, x0 + TRUNK_NM - inset, strap.y1))
     layout.paint(tech.MET1, join)
     middle = width // 2 // tech.GRID * tech.GRID
-    pad = Rect(middle - 600, join.y0, middle + 600, join.y1)
+    pad = Rect(middle - GATE_PAD_NM // 2, join.y0, middle + GATE_PAD_NM // 2, join.y1)
     layout.paint(tech.MET2, pad)
     layout.paint(tech.VIA1, pad.grown(-VIA_INSET_NM))
     array.gate_pad = pad
