@@ -25,7 +25,7 @@ extract: build
 	signoff extract signoff/gasketpad.toml gp_clamp_fet
 
 test: build extract
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rx
 
 signoff: build
 	signoff run signoff/gasketpad.toml

@@ -22,7 +22,7 @@ class SimulationError(RuntimeError):
 
 
 def parse(text, figure):
-    """The one value printed as 'figure = number'; anything else fails."""
+    """The one value printed as 'figure = number', and a failure for anything else."""
     for line in text.splitlines():
         if FAILURE.search(line):
             raise SimulationError(f"ngspice reported a failure: {line.strip()}")

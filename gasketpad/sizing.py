@@ -1,8 +1,4 @@
-"""Hand analysis that sets the clamp's fingers, its gate coupling and its current.
-
-The layout's own geometry (zones, strips, trunks) is set in the primitives and
-cells; this module reads it where the current path or the gate load needs it.
-"""
+"""Hand analysis of the clamp's fingers, gate coupling and current (layout geometry is the primitives')."""
 
 import math
 from dataclasses import dataclass
@@ -16,8 +12,7 @@ HBM_KV = 2.0
 HBM_OHMS = 1500.0
 HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 
-# voltage budget, PAD to VSS at ss and 85 C: half for the clamp, half for the
-# primary diode and the path's resistance
+# PAD to VSS budget at ss and 85 C, half of it for the clamp
 PAD_LIMIT_V = 5.0
 CLAMP_SHARE_V = PAD_LIMIT_V / 2
 
@@ -33,12 +28,13 @@ CAPACITANCE_LENGTH_CUT_NM = 9.879
 # share of the channel charge that follows the source in saturation
 SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 
-# wiring of gp_clamp_fet outside its strips, Ohm: rail, trunks and source sheets
-# with the VSS port at the rail; met3 plate and drain buses for VDD
+# wiring allowances of gp_clamp_fet outside its strips, Ohm, from the VSS
+# rail to the source sheets and from the met3 plate to the drain buses
 SOURCE_WIRING_OHMS = 0.08
 DRAIN_WIRING_OHMS = 0.03
 
-# the hand model runs up to 9 % above the kit model (tt and ss at 85 C)
+# margin on the hand current for its error against the kit model, 7 % at
+# tt, 27 C and 10 % at ss, 85 C at the sizing bias
 MODEL_MARGIN = 1.10
 
 # the 1.8 V NMOS for hand analysis at 27 C
@@ -58,8 +54,8 @@ PROCESS = {
     "ff": {"vth": -0.015, "mobility": 1.02, "vsat": 1.10},
 }
 
-# clamp fingers; the slot leaves a margin on each side of a row for the gate
-# trunks, the guard ring and the VSS trunks of gp_clamp_fet
+# clamp fingers, and the slot with room beside each row for the gate trunks,
+# the guard ring and the VSS trunks
 FINGER_W_NM = 7000
 FINGER_L_NM = 180
 SLOT_WIDTH_NM = 75000
@@ -72,8 +68,8 @@ SIZING_CORNERS = (("ss", 85.0), ("ss", -40.0))
 HBM_RISE_NS = 2.0
 GATE_TAU_LIMIT_NS = 0.1 * HBM_RISE_NS
 
-# HBM current density in metal, A per um2 of cross-section. The common rule of
-# thumb of 20 um of ESD metal for a 2 kV zap, on a 0.845 um thick layer.
+# HBM current density in metal, A per um2 of cross-section, from the common
+# rule of thumb of 20 um of 0.845 um thick metal for a 2 kV zap
 METAL_HBM_A_PER_UM2 = HBM_PEAK_A / (20.0 * tech.THICKNESS_UM[tech.MET3])
 
 
@@ -226,10 +222,10 @@ def clamp_path(size):
     mcon = tech.cut_count(contact_nm, tech.MCON)
     row_nm = size.fingers_per_row * finger_pitch_nm(size.finger_l_nm) + clamp_nmos.SD_NM
     inset = 2 * clamp_nmos.VIA_INSET_NM
-    bus_h = clamp_nmos.DRAIN_ZONE_NM - 2 * clamp_nmos.BUS_CLEARANCE_NM - inset
+    bus_height = clamp_nmos.DRAIN_ZONE_NM - 2 * clamp_nmos.BUS_CLEARANCE_NM - inset
     via1 = sum(tech.cut_count(x1 - x0, tech.VIA1) * tech.cut_count(y1 - y0, tech.VIA1)
                for x0, x1 in block_spans(0, row_nm - inset, clamp_nmos.VIA_BLOCK_NM, clamp_nmos.VIA_GAP_NM)
-               for y0, y1 in block_spans(0, bus_h, clamp_nmos.VIA_BLOCK_NM, clamp_nmos.VIA_GAP_NM))
+               for y0, y1 in block_spans(0, bus_height, clamp_nmos.VIA_BLOCK_NM, clamp_nmos.VIA_GAP_NM))
     drains = size.drain_strips
     sources = size.rows * (size.fingers_per_row // 2 + 1)
 
