@@ -21,9 +21,17 @@ VIA1 = "via1"
 MET2 = "m2"
 VIA2 = "via2"
 MET3 = "m3"
+VIA3 = "via3"
+MET4 = "m4"
+MIMCAP = "mimcap"
+MIMCAP_CONTACT = "mimcc"
+HIGH_RES = "ppres"
+XHIGH_RES = "xres"
+RES_CONTACT = "xpc"
 
 LAYERS = (NDIFF, NDIFF_CONTACT, PTAP, PTAP_CONTACT, POLY, POLY_CONTACT,
-          LI, MCON, MET1, VIA1, MET2, VIA2, MET3)
+          LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, MIMCAP, MIMCAP_CONTACT,
+          HIGH_RES, XHIGH_RES, RES_CONTACT)
 
 # design rules in nm, under the kit's periphery rule names
 RULES = {
