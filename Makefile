@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build views extract test signoff clean
+.PHONY: all setup build views extract test sweep signoff clean
 
 all: signoff
 
@@ -20,12 +20,16 @@ build: $(STAMP)
 views: build
 	cp $(BUILD)/cells/*.spice cells/
 
-# the rc netlist of the clamp cell, for the tests that simulate it
+# the rc netlists of the clamp cells, for the tests that simulate them
 extract: build
-	signoff extract signoff/gasketpad.toml gp_clamp_fet
+	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp
 
 test: build extract
 	$(PYTHON) -m pytest -q -rx
+
+# the clamp's glitch study over Rtimer, Ctimer and the corners, into doc/glitch_study.rst
+sweep: $(STAMP)
+	$(PYTHON) -m gasketpad.sweep
 
 signoff: build
 	signoff run signoff/gasketpad.toml

@@ -21,13 +21,13 @@ Failing cases of the first plan
    * - 2
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
-     - sizing.py budgets the whole PAD to VSS path against 5.0 V at ss_hot, the clamp is 6720 um, the diodes grow with tap fingers, and gp_ain_top is extracted "rc" or its HBM rows stay pending.
+     - sizing.py budgets the whole PAD to VSS path against 5.0 V at ss_hot, the clamp is 5040 um, the diodes grow with tap fingers, and gp_ain_top is extracted "rc" or its HBM rows stay pending.
      - Open, with the HBM benches on gp_ain_top and the pad cell. The clamp's drain current per um is held to the kit model at tt and at ss, 85 C in ``tests/test_sizing.py``.
    * - 3
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
      - high
      - The timer constant is at least 1 us at the low-resistor corner, and every HBM deck runs until the zap current is under 1 mA and prints end_ratio, held by a window row.
-     - Open, with the timer and gp_clamp, which bring the hbm_*_window rows and a long-form run at the crossings.
+     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_*_window rows and the long-form runs at the crossings are open, with the HBM benches.
    * - 4
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
@@ -52,12 +52,12 @@ Failing cases of the first plan
      - glitch.clamp_peak_ma (0.006 to 0.016 mA) and leak.pad_ua (about 1e-4 uA) are so small that signoff takes them for misprinted units, and about 7 uA of the glitch figure is Vgate/Rtimer.
      - medium
      - as_printed lists the small-current figures, and each bench also prints its current in A under a second name.
-     - Open, with the timer and gp_clamp, which bring the glitch floor against Vgate/Rtimer and the leakage against Js times area.
+     - ``test_glitch_floor_is_the_timer_current`` in ``tests/test_clamp_cell.py``, and the glitch and power-up rows met in the sign-off run with their figures in ``as_printed``. The leakage test is open, with the pad cell.
    * - 9
      - The batch runner trusted exit status and printed figures, although ngspice -b exits 0 after an aborted transient, a window past the stop time prints 0, and a failed measure keeps the last value.
      - medium
      - Each point prints its last time point with its measure vectors cleared first, and fails on a short transient, a late window, a non-zero exit or a failure word in its log.
-     - Open, with the batch runner sweep.py and one garbled-log test for each case.
+     - One garbled-log test for each case in ``tests/test_sweep.py``, for the batch runner ``gasketpad/sweep.py``.
 
 Failing cases of the clamp change
 ---------------------------------
@@ -84,13 +84,13 @@ Failing cases of the clamp change
    * - 12
      - Growing Ctimer to 15 to 20 pF is not needed, and the 1 us timer rule counted on Ctimer alone at low R and low C gives 0.86 us.
      - medium
-     - Ctimer stays near 10.8 pF, and the timer rule counts the gate load.
-     - Open, with the timer and gp_clamp, which bring the timer constant against a simulation of gp_clamp within 20 %.
+     - Ctimer is 12.7 pF, which keeps the clamp off the flat part of its width curve, and the timer rule counts the gate load.
+     - ``test_timer_counts_the_gate_load`` in ``tests/test_sizing.py`` and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``.
    * - 13
      - Only about 5 pF of MIM fits over the clamp, in four strips between the via2 bands (capm.8 and capm.11), not 10 pF.
      - medium
-     - About 5 pF over the clamp in strips and the rest beside it inside gp_clamp, and the opened-Ctimer fault opens every part.
-     - Open, with gp_clamp (DRC clean in the sign-off run) and the HBM benches (timer_cap_open breaks hbm_ps_pad).
+     - 5.5 pF over the clamp in five strips and the rest beside and above it inside gp_clamp, and the opened-Ctimer fault opens every part.
+     - gp_clamp passes drc, lvs and pex in the sign-off run, and ``test_drawn_ctimer_is_the_sized_one`` in ``tests/test_clamp_cell.py``. The timer_cap_open fault is open, with the HBM benches.
 
 Cases from a second reading
 ---------------------------
@@ -113,7 +113,7 @@ Cases from a second reading
      - No HBM zap runs with slow transistors and a low Ctimer, where the clamp is weakest, because the locked corners pair ss with high capacitors.
      - high
      - The clamp is sized at the weaker of the specification's slow corners (ss at 85 C) with Ctimer 10 % low, and hbm_ps and hbm_nd run at the corner crossings.
-     - ``tests/test_sizing.py::test_weakest_corner_in_either_order`` and the extracted clamp against 1.33 A (a listed miss, below). The crossing runs are open, as the pending row for the crossings states.
+     - ``test_weakest_corner_in_either_order`` and ``test_extracted_clamp_carries_the_hbm_peak`` in ``tests/test_sizing.py``. The crossing runs are open, as the pending row for the crossings states.
    * - C3
      - The pad capacitance is measured only on gp_ain, but gp_ain_top can run met4 and met5 rails under the met5 pad (about 40 fF for one 10 um rail).
      - medium
@@ -124,8 +124,3 @@ How the cases were found
 ------------------------
 
 The cases came from simulation with ngspice and the sky130A models and from the kit's files, and each was checked against a second probe or the kit's files before the plan changed. No fix eases a limit, and the HBM window rows make the specification stricter.
-
-Open weakness of the clamp
---------------------------
-
-With the coupling derived from the drawn gate and Ctimer at 10.8 pF, the clamp grows to 6720 um, where two more fingers a row add only about 4 mA, because each finger also loads the gate. At that size and its sizing bias (1.496 V on the gate), the extracted gp_clamp_fet carries 1.313 A, under the 1.33 A peak, because the hand model is 10 % above the kit model at that bias and the wiring costs another 1.6 % (``python3 -m gasketpad.probes`` after ``make extract``). ``tests/test_sizing.py::test_extracted_clamp_carries_the_hbm_peak`` is a listed miss for this. A larger Ctimer raises the gate drive and shrinks the clamp, and its choice comes with the timer.

@@ -9,15 +9,18 @@ from .cells import clamp
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def layouts():
+BENCHES = ("glitch", "powerup")
+
+
+def layouts(cell):
     size = sizing.clamp()
     fet, _, _ = clamp.clamp_fet(size)
-    return [fet]
+    return [fet, cell.layout]
 
 
-def schematics():
+def schematics(cell):
     size = sizing.clamp()
-    return {"gp_clamp_fet": netlist.clamp_fet(size)}
+    return {"gp_clamp_fet": netlist.clamp_fet(size), "gp_clamp": netlist.clamp(cell)}
 
 
 def write_cell(layout, build):
@@ -42,12 +45,16 @@ def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
     build.mkdir(parents=True, exist_ok=True)
     (build / "sizing.txt").write_text(sizing.report())
-    for layout in layouts():
+    cell = clamp.clamp_cell()
+    for layout in layouts(cell):
         write_cell(layout, build)
     # schematics, copied to cells/ by make views
     (build / "cells").mkdir(exist_ok=True)
-    for name, text in schematics().items():
+    for name, text in schematics(cell).items():
         (build / "cells" / f"{name}.spice").write_text(text)
+    (build / "benches").mkdir(exist_ok=True)
+    for name in BENCHES:
+        (build / "benches" / f"{name}.spice").write_text(netlist.bench(name))
     return 0
 
 

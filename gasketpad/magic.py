@@ -96,6 +96,7 @@ class Layout:
     name: str
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
     instances: list = field(default_factory=list)
 
     def paint(self, layer, rect):
@@ -110,6 +111,12 @@ class Layout:
         if any(port.name == name for port in self.ports):
             raise LayoutError(f"port {name} given twice")
         self.ports.append(Port(name, layer, rect, len(self.ports) + 1, use))
+
+    def label(self, name, layer, rect):
+        """A net name that is not a port, for probes of the extracted netlist."""
+        if layer not in tech.LAYERS:
+            raise LayoutError(f"unknown layer {layer!r}")
+        self.labels.append((name, layer, rect))
 
     def place(self, cell, name, x, y):
         check_coordinate(x, f"x of instance {name}")
@@ -154,6 +161,8 @@ class Layout:
                       f"port {port.name} make {port.index}",
                       f"port {port.name} use {port.use}",
                       f"port {port.name} class inout"]
+        for name, layer, rect in self.labels:
+            lines += [f"box {rect.tcl()}", f"label {name} c {layer}"]
         lines += [f"save {self.name}",
                   f"gds write {gds_dir}/{self.name}.gds",
                   "} problem]} {",

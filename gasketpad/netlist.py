@@ -4,6 +4,8 @@ from pathlib import Path
 
 import jinja2
 
+from .primitives import poly_resistor
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 
@@ -26,3 +28,19 @@ def microns(nm):
 def clamp_fet(size):
     return render("gp_clamp_fet.spice.j2", size=size, w_um=microns(size.finger_w_nm),
                   l_um=microns(size.finger_l_nm))
+
+
+def clamp(cell):
+    """gp_clamp's schematic, each Ctimer plate and Rtimer segment as drawn."""
+    plates = [{"w_um": microns(plate.width), "l_um": microns(plate.height)} for plate in cell.plates]
+    count = cell.resistor.segments
+    nodes = ["GATE"] + [f"RT{index}" for index in range(1, count)] + ["VSS"]
+    segments = [{"top": nodes[index], "bottom": nodes[index + 1],
+                 "l_um": microns(cell.resistor.segment_length_nm)} for index in range(count)]
+    return render("gp_clamp.spice.j2", plates=plates, segments=segments,
+                  device=poly_resistor.kit_device(cell.resistor.kind, cell.resistor.width_nm))
+
+
+def bench(name, probe=None):
+    """A bench deck; with a probe, the models, netlist, temperature and supply that signoff would give."""
+    return render(f"benches/{name}.spice.j2", probe=probe)

@@ -13,6 +13,7 @@ LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 0.20
 EXTRACTED = netlist.ROOT / "build" / "extracted" / "gp_clamp_fet.spice"
+EXTRACTED_CLAMP = netlist.ROOT / "build" / "extracted" / "gp_clamp.spice"
 # above the bias network's corner, below the gate distribution's
 AC_FREQUENCY = 10e6
 
@@ -167,6 +168,62 @@ def device_current(vds, coupling=None):
     return size.width_um * simulate_drain(coupling * vds, vds, size.temp_c, size.process)
 
 
+def extracted_file(netlist_path):
+    if not Path(netlist_path).is_file():
+        raise FileNotFoundError(f"no netlist at {netlist_path}; run make extract first")
+    return Path(netlist_path).resolve()
+
+
+def timer_deck(netlist_path, process="tt", temp_c=27.0, vdd=2.5):
+    stop_s = 3 * sizing.timer().constant_us["nom"] * 1e-6
+    return netlist.render("probes/clamp_timer.spice.j2", models=tech.model_library(),
+                          extracted=extracted_file(netlist_path), process=process, temp=temp_c,
+                          vdd=f"{vdd:.3f}", rise="2n", settle="6n", stop=f"{stop_s:.4g}",
+                          max_step="20n")
+
+
+def probe_timer(netlist_path=EXTRACTED_CLAMP):
+    """Coupling and timer constant of the extracted gp_clamp at tt, 27 C, nominal R and C."""
+    deck = timer_deck(netlist_path)
+    coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us", timeout=900)
+    stop_us = 3 * sizing.timer().constant_us["nom"]
+    if last_us < stop_us * (1 - 1e-3):
+        raise SimulationError(f"the transient stopped at {last_us:.3f} us of {stop_us:.3f} us")
+    return coupling, timer_us
+
+
+def compare_timer(coupling, timer_us):
+    """Hand coupling and timer constant at nominal R and C against the simulated ones."""
+    size = sizing.clamp()
+    hand_coupling = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
+    hand_timer = sizing.timer(size).constant_us["nom"]
+    return {"coupling": (hand_coupling, coupling, agree(hand_coupling, coupling)),
+            "timer_us": (hand_timer, timer_us, agree(hand_timer, timer_us))}
+
+
+SCHEMATICS = [netlist.ROOT / "cells" / "gp_clamp.spice", netlist.ROOT / "cells" / "gp_clamp_fet.spice"]
+
+
+def glitch_probe(netlists=None, process="ss", temp_c=-40.0, vdd=1.62):
+    """The glitch bench at one point with nominal R and C, on the committed schematics by default."""
+    probe = {"models": tech.model_library(), "process": process, "temp": temp_c, "vdd": vdd,
+             "includes": [extracted_file(path) for path in netlists or SCHEMATICS]}
+    return run(netlist.bench("glitch", probe), "clamp_peak_a", "gate_v", "glitch_charge_c",
+               "last_time_ns", timeout=900)
+
+
+def glitch_floor_a(gate_v, temp_c=-40.0):
+    """The timer's own current on the flat top, Vgate over Rtimer, A.
+
+    With the clamp off, nearly all of the gate's capacitance (Ctimer and the
+    overlaps) ties it to VDD, so the supply carries nearly all of the current
+    that Rtimer draws from the gate.
+    """
+    timer_size = sizing.timer()
+    ohms = sizing.rtimer_ohms(timer_size.rtimer_length_nm, timer_size.segments, "nom", temp_c)
+    return gate_v / ohms
+
+
 def main():
     for process, temp_c in (("tt", 27.0), ("ss", 85.0)):
         hand, simulated, ratio = compare_drain(process, temp_c)
@@ -186,6 +243,13 @@ def main():
     for name, (hand, simulated, ratio) in compare_coupling(probe, size).items():
         print(f"hand_{name} = {hand:.4f}")
         print(f"ac_{name} = {simulated:.4f}")
+    for name, (hand, simulated, ratio) in compare_timer(*probe_timer()).items():
+        print(f"hand_clamp_{name} = {hand:.4f}")
+        print(f"simulated_clamp_{name} = {simulated:.4f}")
+    peak_a, gate_v, charge_c, _ = glitch_probe()
+    print(f"glitch_ss_cold_a = {peak_a:.4e}")
+    print(f"glitch_floor_a = {glitch_floor_a(gate_v):.4e}")
+    print(f"glitch_charge_c = {charge_c:.4e}")
     hand, simulated, ratio = compare_gate()
     print(f"hand_gate_tau_ns = {hand * 1e9:.4f}")
     print(f"ladder_gate_tau_ns = {simulated * 1e9:.4f}")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import tech
 from .magic import block_spans
-from .primitives import clamp_nmos
+from .primitives import clamp_nmos, poly_resistor
 
 # HBM stress
 HBM_KV = 2.0
@@ -16,9 +16,27 @@ HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 PAD_LIMIT_V = 5.0
 CLAMP_SHARE_V = PAD_LIMIT_V / 2
 
-# timer capacitor and its spread
-CTIMER_PF = 10.8
-CTIMER_SPREAD = 0.10
+# timer capacitor, large enough that the clamp is sized where more width
+# still buys current, and its spread at the kit's capacitor corners (a 30 um
+# plate is 11.6 % low and 12.2 % high there)
+CTIMER_PF = 12.7
+CTIMER_SPREAD = 0.12
+
+# timer resistor, res_xhigh_po of 0.69 um, and its time constant at the
+# low-resistor, low-capacitor corner, with a margin for the hand model
+RTIMER_KIND = "xhigh"
+RTIMER_WIDTH_NM = 690
+RTIMER_SEGMENT_MAX_NM = 20000
+TIMER_LIMIT_US = 1.0
+TIMER_MARGIN = 1.2
+# res_xhigh_po temperature coefficients of the kit's model at its nominal
+# sheet (tc1 = -1.47e-3 - 5e-7 rs), about 25 C; the hottest corner has the
+# lowest resistance
+RTIMER_TC1 = -1.47e-3 - 5e-7 * 2000.0
+RTIMER_TC2 = 2.7e-6
+RTIMER_TNOM_C = 25.0
+# low-resistor corners of the specification, with their temperatures
+TIMER_CORNERS = (("low", 85.0), ("low", -40.0))
 
 # gate capacitance of nfet_01v8 in the kit's model bin for 0.18 um by 7 um and
 # wider: overlap (cgdo, cgso) and outer fringe (cf) per m of width on each
@@ -33,9 +51,9 @@ SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 SOURCE_WIRING_OHMS = 0.08
 DRAIN_WIRING_OHMS = 0.03
 
-# margin on the hand current for its error against the kit model, 7 % at
-# tt, 27 C and 10 % at ss, 85 C at the sizing bias
-MODEL_MARGIN = 1.10
+# margin on the hand current for its error against the kit model (7 to 10 %
+# at tt, 27 C and ss, 85 C) and for wiring beyond the allowances (2 %)
+MODEL_MARGIN = 1.12
 
 # the 1.8 V NMOS for hand analysis at 27 C
 OXIDE_NM = 4.15
@@ -283,6 +301,9 @@ def sized(rows, fingers_per_row):
     vgs = coupling_low * vds
     process, temp_c = weakest_corner(vgs, SIZING_CORNERS)
     per_um = drain_current_per_um(vgs, temp_c, process)
+    if per_um <= 0:
+        raise SizingError(f"{rows} rows of {fingers_per_row} fingers couple only {vgs:.3f} V "
+                          f"onto the gate, under the threshold")
     return Clamp(vds, vgs, coupling_low, per_um, HBM_PEAK_A / per_um, rows, fingers_per_row,
                  FINGER_W_NM, FINGER_L_NM, process, temp_c)
 
@@ -292,7 +313,11 @@ def fewest_fingers(rows, start):
     target = HBM_PEAK_A * MODEL_MARGIN
     per_row = start + start % 2
     while per_row <= widest_row():
-        size = sized(rows, per_row)
+        # more fingers only lower the coupling further
+        try:
+            size = sized(rows, per_row)
+        except SizingError:
+            return None
         if clamp_current(size, size.vds, size.vgs) >= target:
             return size
         per_row += 2
@@ -316,9 +341,73 @@ def clamp():
     raise SizingError("no row count meets the current, the slot width and the gate delay limit")
 
 
+@dataclass(frozen=True)
+class Timer:
+    ctimer_pf: float
+    gate_pf: float
+    rtimer_length_nm: int
+    segments: int
+    rtimer_ohms: dict
+    constant_us: dict
+
+    @property
+    def shortest_us(self):
+        return min(self.constant_us.values())
+
+
+def timer_constant_us(rtimer_ohms, ctimer_pf, gate_pf):
+    """The gate node's decay: Rtimer against Ctimer and the whole gate load, both held by the rails."""
+    return rtimer_ohms * (ctimer_pf + gate_pf) * 1e-12 * 1e6
+
+
+def rtimer_ohms(length_nm, segments, corner="nom", temp_c=RTIMER_TNOM_C):
+    sheet = poly_resistor.SHEET_OHMS_PER_CORNER[RTIMER_KIND][corner]
+    ohms = segments * poly_resistor.ohms(RTIMER_KIND, RTIMER_WIDTH_NM, length_nm // segments, sheet)
+    delta = temp_c - RTIMER_TNOM_C
+    return ohms * (1.0 + RTIMER_TC1 * delta + RTIMER_TC2 * delta ** 2)
+
+
+def lowest_rtimer_ohms(length_nm, segments, corners):
+    """Rtimer at the corner, (res corner, temp_c), where it is lowest."""
+    if not corners:
+        raise ValueError("no corner for the timer")
+    return min(rtimer_ohms(length_nm, segments, corner, temp_c) for corner, temp_c in corners)
+
+
+def timer(size=None):
+    """Rtimer, the shortest grid length whose time constant at low R and low C meets the limit with its margin.
+
+    The low-resistor corners pair low capacitors, and the limit is met at
+    the one where the resistor is lowest. The nominal and high figures are
+    at 25 C.
+    """
+    size = size or clamp()
+    load = gate_load(size.width_um, size.finger_l_nm)
+    gate_pf = load.drain_pf + load.source_pf
+    low_pf = CTIMER_PF * (1.0 - CTIMER_SPREAD)
+    needed_us = TIMER_LIMIT_US * TIMER_MARGIN
+    step = 2 * tech.GRID
+    length = step
+    while True:
+        segments = math.ceil(length / RTIMER_SEGMENT_MAX_NM)
+        length = math.ceil(length / (segments * tech.GRID)) * segments * tech.GRID
+        lowest = lowest_rtimer_ohms(length, segments, TIMER_CORNERS)
+        if timer_constant_us(lowest, low_pf, gate_pf) >= needed_us:
+            break
+        length += step
+    ohms = {"low": lowest_rtimer_ohms(length, segments, TIMER_CORNERS),
+            "nom": rtimer_ohms(length, segments, "nom"),
+            "high": rtimer_ohms(length, segments, "high")}
+    capacitors = {"low": low_pf, "nom": CTIMER_PF, "high": CTIMER_PF * (1.0 + CTIMER_SPREAD)}
+    constants = {corner: timer_constant_us(ohms[corner], capacitors[corner], gate_pf)
+                 for corner in ohms}
+    return Timer(CTIMER_PF, gate_pf, length, segments, ohms, constants)
+
+
 def report():
     size = clamp()
     path = clamp_path(size)
+    timer_size = timer(size)
     lines = [
         f"hbm_peak_a = {HBM_PEAK_A:.4f}",
         f"clamp_vds_v = {size.vds:.3f}",
@@ -349,6 +438,13 @@ def report():
         f"gate_bar_ohms = {path.bar_ohms:.0f}",
         f"row_gate_pf = {path.row_gate_pf:.3f}",
         f"gate_tau_ns = {path.gate_tau_ns:.4f}",
+        f"ctimer_pf = {CTIMER_PF:.3f}",
+        f"rtimer_length_um = {timer_size.rtimer_length_nm / 1000:.3f}",
+        f"rtimer_segments = {timer_size.segments}",
+        f"rtimer_kohm_low = {timer_size.rtimer_ohms['low'] / 1e3:.2f}",
+        f"rtimer_kohm_nominal = {timer_size.rtimer_ohms['nom'] / 1e3:.2f}",
+        f"timer_us_low = {timer_size.constant_us['low']:.3f}",
+        f"timer_us_nominal = {timer_size.constant_us['nom']:.3f}",
     ]
     return "\n".join(lines) + "\n"
 

@@ -78,8 +78,28 @@ RULES = {
     "via2.4a": 85,       # the same, in one direction
     "m3.1": 300,         # met3 width
     "m3.2": 300,         # met3 spacing
-    "m3.3d": 400,        # spacing of met3 wider than 3 um
     "m3.4": 65,          # met3 around via2
+    "m3.3d": 400,        # spacing of met3 wider than 3 um
+    "via3.1": 200,       # via3 size
+    "via3.2": 200,       # via3 spacing
+    "via3.4": 60,        # met3 around via3, and Magic's cut border in mimcc
+    "via3.5": 90,        # the same, on two adjacent sides
+    "m4.1": 300,         # met4 width
+    "m4.2": 300,         # met4 spacing
+    "m4.3": 65,          # met4 around via3
+    "m4.4a": 240000,     # met4 area, nm2
+    "m4.5a": 400,        # spacing of met4 wider than 3 um
+    "capm.1": 1000,      # capm width
+    "capm.2a": 840,      # capm spacing
+    "capm.2b": 1200,     # spacing of met3 bottom plates
+    "capm.3": 140,       # met3 around capm
+    "capm.4": 140,       # capm around a via3 cut
+    "capm.5": 140,       # capm to a via3 cut outside it
+    "capm.8": 140,       # capm to a via2 cut
+    "capm.11": 1340,     # capm to unrelated met3 (Magic's value, KLayout asks 500)
+    "licon.1c": 2000,    # contact slot length in a precision resistor
+    "poly.9": 480,       # precision resistor to other poly
+    "rpm.1b": 350,       # narrowest precision resistor
     "lu.2": 15000,       # n+ diffusion to the nearest p+ tap
 }
 

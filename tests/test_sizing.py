@@ -245,9 +245,6 @@ def test_extracted_clamp_matches_hand_current(extracted):
     assert 0.8 <= ratio <= 1.2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at the sizing bias (coupling 0.599, 1.496 V) the "
-                   "extracted clamp carries 1.313 A; hand over kit is 1.10 there and the wiring adds 1.6 %, "
-                   "past the 1.10 model margin")
 def test_extracted_clamp_carries_the_hbm_peak(extracted):
     assert extracted.gate_v == pytest.approx(sizing.clamp().vgs, abs=1e-3)
     assert extracted.extracted_a >= sizing.HBM_PEAK_A
@@ -268,4 +265,58 @@ def test_missing_extracted_netlist_fails(tmp_path):
 def test_no_fitting_size_fails(monkeypatch):
     monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", 2 * sizing.ARRAY_MARGIN_NM + 900)
     with pytest.raises(sizing.SizingError):
+        sizing.clamp()
+
+
+def test_rtimer_hand_check():
+    # two segments of 14.31 um of res_xhigh_po_0p69 at the low sheet, 1700 Ohm:
+    # heads 2 x 188.2 / (0.634 + 1.41) = 184.15 Ohm and body 1700 x 14.2508 / 0.634
+    # = 38211.2 Ohm a segment, 76790.7 Ohm in all; at 85 C the kit's tc1
+    # (-2.47e-3) and tc2 (2.7e-6) scale it by 0.86152
+    assert sizing.rtimer_ohms(28620, 2, "low", 85.0) == pytest.approx(66157, rel=1e-3)
+
+
+@pytest.mark.parametrize("corners", [[("low", 85.0), ("low", -40.0)], [("low", -40.0), ("low", 85.0)]])
+def test_lowest_rtimer_in_either_order(corners):
+    assert sizing.lowest_rtimer_ohms(28620, 2, corners) == sizing.rtimer_ohms(28620, 2, "low", 85.0)
+
+
+def test_no_timer_corner_fails():
+    with pytest.raises(ValueError, match="no corner"):
+        sizing.lowest_rtimer_ohms(28620, 2, [])
+
+
+def test_timer_meets_its_limit_at_low_r_and_low_c():
+    size = sizing.clamp()
+    timer = sizing.timer(size)
+    assert timer.constant_us["low"] >= sizing.TIMER_LIMIT_US * sizing.TIMER_MARGIN
+    assert timer.shortest_us == timer.constant_us["low"]
+
+
+def test_timer_one_grid_step_shorter_misses_its_limit():
+    size = sizing.clamp()
+    timer = sizing.timer(size)
+    shorter = timer.rtimer_length_nm - timer.segments * tech.GRID
+    lowest = sizing.lowest_rtimer_ohms(shorter, timer.segments, sizing.TIMER_CORNERS)
+    low_pf = sizing.CTIMER_PF * (1 - sizing.CTIMER_SPREAD)
+    assert sizing.timer_constant_us(lowest, low_pf, timer.gate_pf) < \
+        sizing.TIMER_LIMIT_US * sizing.TIMER_MARGIN
+
+
+def test_timer_counts_the_gate_load():
+    size = sizing.clamp()
+    timer = sizing.timer(size)
+    load = sizing.gate_load(size.width_um)
+    assert timer.gate_pf == pytest.approx(load.drain_pf + load.source_pf)
+    without_gate = sizing.timer_constant_us(timer.rtimer_ohms["low"], sizing.CTIMER_PF * 0.88, 0.0)
+    assert without_gate < timer.constant_us["low"]
+
+
+def test_gate_under_threshold_is_refused(monkeypatch):
+    # with no Ctimer only the overlap lifts the gate, 0.18 of the drain voltage
+    monkeypatch.setattr(sizing, "CTIMER_PF", 0.0)
+    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", 2.0)
+    with pytest.raises(sizing.SizingError, match="under the threshold"):
+        sizing.sized(8, 90)
+    with pytest.raises(sizing.SizingError, match="under the threshold"):
         sizing.clamp()

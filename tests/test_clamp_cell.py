@@ -1,0 +1,62 @@
+import pytest
+
+from gasketpad import probes, sizing, tech
+from gasketpad.cells import clamp
+from gasketpad.primitives import mim_array
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return clamp.clamp_cell()
+
+
+def test_ports_in_order(cell):
+    assert [port.name for port in cell.layout.ports] == ["VDD", "VSS"]
+    assert [name for name, _, _ in cell.layout.labels] == ["GATE"]
+
+
+def test_drawn_ctimer_is_the_sized_one(cell):
+    drawn = mim_array.total_pf(cell.plates)
+    assert sizing.CTIMER_PF <= drawn < sizing.CTIMER_PF * 1.01
+
+
+def test_drawn_rtimer_is_the_sized_one(cell):
+    timer = sizing.timer()
+    assert cell.resistor.segments == timer.segments
+    assert cell.resistor.segments * cell.resistor.segment_length_nm == timer.rtimer_length_nm
+    assert cell.resistor.width_nm == sizing.RTIMER_WIDTH_NM
+
+
+def test_cell_fits_the_slot(cell):
+    box = cell.layout.bbox()
+    assert box.x0 >= 0 and box.x1 <= sizing.SLOT_WIDTH_NM
+
+
+def test_glitch_floor_is_the_timer_current():
+    peak_a, gate_v, charge_c, last_ns = probes.glitch_probe()
+    assert last_ns == pytest.approx(3.0)
+    assert 0.1 < gate_v < 0.3
+    probes.agree(probes.glitch_floor_a(gate_v), peak_a)
+
+
+def test_glitch_floor_with_the_wrong_temperature_is_caught():
+    # the resistor at 85 C instead of -40 C is 27 % low, so the floor is 37 % high
+    peak_a, gate_v, _, _ = probes.glitch_probe()
+    with pytest.raises(probes.SimulationError):
+        probes.agree(probes.glitch_floor_a(gate_v, 85.0), peak_a)
+
+
+@pytest.fixture(scope="module")
+def timer_probe():
+    return probes.probe_timer()
+
+
+@pytest.mark.parametrize("name", ["coupling", "timer_us"])
+def test_clamp_matches_its_hand_timer(timer_probe, name):
+    hand, simulated, ratio = probes.compare_timer(*timer_probe)[name]
+    assert 0.8 <= ratio <= 1.2
+
+
+def test_missing_extracted_clamp_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make extract"):
+        probes.probe_timer(tmp_path / "gp_clamp.spice")

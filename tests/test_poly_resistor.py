@@ -1,0 +1,198 @@
+import re
+from collections import Counter
+
+import klayout.db as db
+import pytest
+
+from gasketpad import magic, probes, tech
+from gasketpad.build import write_cell
+from gasketpad.magic import Layout
+from gasketpad.primitives import poly_resistor
+from gasketpad.primitives.poly_resistor import ResistorError
+
+DECK = """* kit poly resistor segments, each on its own ideal source
+.lib {models} tt
+{elements}
+.control
+set num_threads=1
+op
+{measures}
+.endc
+.end
+"""
+
+# The short segments run at 10 mV, because at 1 V the model's voltage
+# coefficient lowers a short xhigh segment by about 9 %. They hold the heads
+# and the narrow width term, which are lost in the body of a long segment.
+SEGMENTS = [("long_xhigh", "xhigh", 690, 10000, 1.0), ("long_high", "high", 690, 10000, 1.0),
+            ("short_xhigh", "xhigh", 690, 510, 0.01), ("short_high", "high", 690, 510, 0.01),
+            ("narrow_xhigh", "xhigh", 350, 510, 0.01)]
+
+CHECK = """load {cell}
+extract all
+ext2spice lvs
+ext2spice
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+puts "drc count [drc list count total]"
+puts "drc why [drc listall why]"
+puts "gasketpad: checked {cell}"
+quit -noprompt
+"""
+
+
+def drawn(kind="xhigh", width_nm=690, total_nm=10000, max_segment_nm=10000):
+    layout = Layout("res")
+    return layout, poly_resistor.draw(layout, 0, 0, kind, width_nm, total_nm, max_segment_nm)
+
+
+def inside(rect, outer):
+    return outer.x0 <= rect.x0 and rect.x1 <= outer.x1 and outer.y0 <= rect.y0 and rect.y1 <= outer.y1
+
+
+@pytest.mark.parametrize("kind, width, name", [("xhigh", 690, "sky130_fd_pr__res_xhigh_po_0p69"),
+                                               ("xhigh", 350, "sky130_fd_pr__res_xhigh_po_0p35"),
+                                               ("high", 5730, "sky130_fd_pr__res_high_po_5p73")])
+def test_kit_device_names(kind, width, name):
+    assert poly_resistor.kit_device(kind, width) == name
+
+
+def test_kit_width_is_accepted():
+    layout, resistor = drawn(width_nm=690)
+    assert resistor.width_nm == 690
+    assert [body.width for body in layout.on(tech.XHIGH_RES)] == [690]
+
+
+@pytest.mark.parametrize("width", [700, 690.0])
+def test_width_off_the_kit_set_is_refused(width):
+    with pytest.raises(ResistorError, match="kit's widths"):
+        drawn(width_nm=width)
+    with pytest.raises(ResistorError, match="kit's widths"):
+        poly_resistor.kit_device("xhigh", width)
+    with pytest.raises(ResistorError, match="kit's widths"):
+        poly_resistor.ohms("xhigh", width, 10000)
+
+
+def test_unknown_kind_is_refused():
+    with pytest.raises(ResistorError, match="kind 'medium'"):
+        drawn(kind="medium")
+
+
+def test_segment_at_minimum_is_accepted():
+    layout, resistor = drawn(total_nm=510, max_segment_nm=510)
+    assert resistor.segment_length_nm == 510
+    assert [body.height for body in layout.on(tech.XHIGH_RES)] == [350]
+
+
+@pytest.mark.parametrize("total, limit", [(505, 505), (1010, 505)])
+def test_segment_one_grid_step_under_minimum_is_refused(total, limit):
+    with pytest.raises(ResistorError, match="under the kit's 510 nm"):
+        drawn(total_nm=total, max_segment_nm=limit)
+
+
+@pytest.mark.parametrize("total, limit", [(10010, 5000), (10002, 6000)])
+def test_length_that_does_not_split_is_refused(total, limit):
+    with pytest.raises(ResistorError, match="does not split"):
+        drawn(total_nm=total, max_segment_nm=limit)
+
+
+@pytest.mark.parametrize("total, limit", [(0, 1000), (-5000, 1000), (10000.0, 5000), (10000, 0)])
+def test_garbled_lengths_are_refused(total, limit):
+    with pytest.raises(ResistorError, match="not a positive integer"):
+        drawn(total_nm=total, max_segment_nm=limit)
+
+
+@pytest.mark.parametrize("total, segments", [(50000, 2), (50010, 3), (60000, 3)])
+def test_long_resistor_is_split_into_fewest_segments(total, segments):
+    layout, resistor = drawn(total_nm=total, max_segment_nm=25000)
+    bodies = sorted(layout.on(tech.XHIGH_RES), key=lambda rect: rect.x0)
+    assert resistor.segments == len(bodies) == segments
+    assert resistor.segment_length_nm == total // segments
+    assert all(body.height == total // segments - 160 for body in bodies)
+    assert [body.x0 for body in bodies] == [index * (690 + 480) for index in range(segments)]
+    assert resistor.bbox == layout.bbox()
+
+
+@pytest.mark.parametrize("segments", [3, 4])
+def test_terminals_and_jumpers_on_met1(segments):
+    layout, resistor = drawn(total_nm=segments * 5000, max_segment_nm=5000)
+    metal = layout.on(tech.MET1)
+    bodies = sorted(layout.on(tech.XHIGH_RES), key=lambda rect: rect.x0)
+    first, last = resistor.ends
+    assert first in metal and last in metal
+    assert first.y1 < bodies[0].y0 and first.x0 > bodies[0].x0 and first.x1 < bodies[0].x1
+    assert last.x0 > bodies[-1].x0 and last.x1 < bodies[-1].x1
+    assert (last.y0 > bodies[-1].y1) == (segments % 2 == 1)
+
+    # a jumper spans two neighbouring bodies, at the top first, then alternately
+    jumpers = []
+    for rect in metal:
+        spanned = [index for index, body in enumerate(bodies) if rect.x0 < body.x1 and body.x0 < rect.x1]
+        if len(spanned) > 1:
+            jumpers.append((spanned, "top" if rect.y0 > bodies[0].y1 else "bottom"))
+    expected = [([index, index + 1], "top" if index % 2 == 0 else "bottom") for index in range(segments - 1)]
+    assert sorted(jumpers) == sorted(expected)
+
+    # the terminals and the jumpers are separate pieces of met1
+    pieces = db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in metal]).merged()
+    assert pieces.count() == segments + 1
+    assert all(inside(rect, resistor.bbox) for rect in metal)
+
+
+@pytest.mark.parametrize("length, sheet", [(0, None), (10000.0, None), (10000, 0.0), (10000, -2000.0)])
+def test_hand_value_of_garbled_input_is_refused(length, sheet):
+    with pytest.raises(ResistorError, match="not"):
+        poly_resistor.ohms("xhigh", 690, length, sheet)
+
+
+def test_sheet_values_match_the_kit_parameter_sets():
+    folder = tech.kit_path() / "libs.tech" / "combined" / "continuous"
+    pattern = re.compile(r"sw_sky130_fd_pr__res_(x?high)_po_rs = \{([\d.]+)\+corner_factor\*(-?[\d.]+)\}")
+    found = {}
+    for corner in ("nom", "low", "high"):
+        for match in pattern.finditer((folder / f"parameters_res_{corner}.spice").read_text()):
+            found[(match[1], corner)] = float(match[2]) + float(match[3])
+    assert len(found) == 6
+    for (kind, corner), value in found.items():
+        assert poly_resistor.SHEET_OHMS_PER_CORNER[kind][corner] == value
+
+
+def test_hand_value_against_the_kit_model():
+    elements, measures = [], []
+    for name, kind, width, length, volts in SEGMENTS:
+        elements += [f"V{name} {name} 0 {volts}",
+                     f"X{name} {name} 0 0 {poly_resistor.kit_device(kind, width)} l={length / 1000}"]
+        measures += [f"let {name} = -{volts}/i(v{name})", f"print {name}"]
+    deck = DECK.format(models=tech.model_library(), elements="\n".join(elements),
+                       measures="\n".join(measures))
+    simulated = probes.run(deck, *(name for name, *_ in SEGMENTS))
+    for (name, kind, width, length, _), ohms in zip(SEGMENTS, simulated):
+        assert poly_resistor.ohms(kind, width, length) == pytest.approx(ohms, rel=0.02), name
+
+
+def test_layout_is_drc_clean_and_extracts_the_kit_device(tmp_path):
+    layout = Layout("gp_res_test")
+    resistor = poly_resistor.draw(layout, 0, 0, "xhigh", 690, 20000, 10000)
+    layout.port("A", tech.MET1, resistor.ends[0])
+    layout.port("B", tech.MET1, resistor.ends[1])
+    write_cell(layout, tmp_path)
+
+    # Magic drops its extraction devices after a change of DRC style, so the
+    # extraction runs first.
+    script = tmp_path / "check.tcl"
+    script.write_text(CHECK.format(cell=layout.name))
+    text = magic.run_batch(script, tmp_path / "mag", tmp_path / "check.log",
+                           done_marker=f"gasketpad: checked {layout.name}")
+    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
+    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
+    assert count == ["0"], why
+
+    netlist = (tmp_path / "mag" / f"{layout.name}.spice").read_text()
+    devices = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    assert [device[4] for device in devices] == [poly_resistor.kit_device("xhigh", 690)] * 2
+    assert all(device[5:] == ["l=10"] for device in devices)
+    nodes = Counter(node for device in devices for node in device[1:3])
+    assert nodes["A"] == nodes["B"] == 1
+    assert sorted(nodes.values()) == [1, 1, 2]
