@@ -60,7 +60,7 @@ Note that the divider holds for a small step at the sizing bias. Over a
 whole ramp from 0 V the gate takes less charge below threshold, so it ends
 somewhat higher. A 2 ns ramp of VDD to 2.5 V on the extracted gp_clamp,
 with its drawn Ctimer and Rtimer, at tt and 27 C puts 0.729 of the step on
-the gate against 0.709 by hand.
+the gate against 0.709 from the equations above.
 
 Drain current per um
 --------------------
@@ -188,7 +188,7 @@ at the low corner.
 
 On the extracted gp_clamp at tt and 27 C, a 2 ns step of VDD to 2.5 V that
 is then held lets the gate fall to 1/e of its settled value in 1.92 us,
-against 1.78 us by hand.
+against 1.78 us from the equation above.
 
 The drawn Ctimer is 12.73 pF at nominal (11.26 pF at the low corner). Its
 plates are 5.47 pF in five strips over the clamp, between the via2 bands of

@@ -1,10 +1,4 @@
-"""Batch runner for ngspice studies over points and corners.
-
-Each corner runs as one ngspice process in its own folder, which loads the
-models once and steps through the points with alterparam and reset inside
-one control block. The corners run in a process pool, and every point's
-figures are read strictly from the log, so a point that did not finish fails.
-"""
+"""Batch ngspice runner: one process a corner, stepping its points with alterparam and reset."""
 
 import math
 import os
