@@ -28,10 +28,21 @@ MIMCAP_CONTACT = "mimcc"
 HIGH_RES = "ppres"
 XHIGH_RES = "xres"
 RES_CONTACT = "xpc"
+NWELL = "nwell"
+NTAP = "nsd"
+NTAP_CONTACT = "nsc"
+PDIODE = "pdiode"
+PDIODE_CONTACT = "pdiodec"
+NDIODE = "ndiode"
+NDIODE_CONTACT = "ndiodec"
+VIA4 = "via4"
+MET5 = "m5"
+GLASS = "glass"
 
 LAYERS = (NDIFF, NDIFF_CONTACT, PTAP, PTAP_CONTACT, POLY, POLY_CONTACT,
           LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, MIMCAP, MIMCAP_CONTACT,
-          HIGH_RES, XHIGH_RES, RES_CONTACT)
+          HIGH_RES, XHIGH_RES, RES_CONTACT, NWELL, NTAP, NTAP_CONTACT, PDIODE, PDIODE_CONTACT,
+          NDIODE, NDIODE_CONTACT, VIA4, MET5, GLASS)
 
 # design rules in nm, under the kit's periphery rule names
 RULES = {
