@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build views extract test sweep signoff clean
+.PHONY: all setup build views extract test sweep ringcheck signoff clean
 
 all: signoff
 
@@ -22,14 +22,20 @@ views: build
 
 # the rc netlists of the clamp cells, for the tests that simulate them
 extract: build
-	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp
+	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp gp_ain
 
-test: build extract
+test: build extract ringcheck
 	$(PYTHON) -m pytest -q -rx
 
 # the clamp's glitch study over Rtimer, Ctimer and the corners, into doc/glitch_study.rst
 sweep: $(STAMP)
 	$(PYTHON) -m gasketpad.sweep
+
+# guard rings of the cells that make build writes
+RING_GDS := $(BUILD)/gds/gp_clamp.gds $(BUILD)/gds/gp_clamp_fet.gds $(BUILD)/gds/gp_ain.gds
+
+ringcheck: build
+	$(PYTHON) -m gasketpad.ringcheck $(RING_GDS)
 
 signoff: build
 	signoff run signoff/gasketpad.toml

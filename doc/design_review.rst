@@ -17,12 +17,12 @@ Failing cases of the first plan
      - With PAD at VDD/2 or VDD, leak_pad reads 1.6 to 17 uA at tt and ff, because the kit diode's internal resistance (about 1e-11 Ohm with Magic's um2 areas) leaves rounding error of tens of uA in ngspice's current sums.
      - high
      - Every bench on a cell with diodes is a command bench that sets ``rs_int=0`` on each kit diode in its own copy of the sign-off netlist (31 to 92 pA then).
-     - Open, with the pad cell gp_ain, which brings leak.pad_ua against Js times area plus Jsw times perimeter at -40, 27 and 85 C, and the rounding error on a fixture without the rewrite.
+     - ``test_unrewritten_pair_loses_its_leakage_to_rounding`` and ``test_rewritten_pair_leaks_as_its_junctions`` in ``tests/test_benches.py``, and the padcap and bw benches rewrite their own copy. The leak rows against Js times area plus Jsw times perimeter at -40, 27 and 85 C are open, with the leak bench.
    * - 2
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
      - sizing.py budgets the whole PAD to VSS path against 5.0 V at ss_hot, the clamp is 5040 um, the diodes grow with tap fingers, and gp_ain_top is extracted "rc" or its HBM rows stay pending.
-     - Open, with the HBM benches on gp_ain_top and the pad cell. The clamp's drain current per um is held to the kit model at tt and at ss, 85 C in ``tests/test_sizing.py``.
+     - For the capacitance, the pad_cap row met on gp_ain in the sign-off run and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``. The resistance is open, with the HBM benches on gp_ain_top. The clamp's drain current per um is held to the kit model in ``tests/test_sizing.py``.
    * - 3
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
      - high
@@ -37,12 +37,12 @@ Failing cases of the first plan
      - Dp's 88 um of perimeter counted every strip edge, but only 28 um faces n+, which carries 0.56 A at 20 mA per um.
      - medium
      - A tap finger of the opposite type lies between every pair of strips, and sizing.py counts only tap-facing edge.
-     - Open, with the pad cell, which brings a test of the diode primitive's tap-facing edge on a small fixed layout.
+     - ``test_tap_facing_edge_of_a_small_block`` in ``tests/test_diode_strip.py``, and ``test_primaries_carry_the_hbm_peak_on_their_tap_facing_edge`` in ``tests/test_pad.py``.
    * - 6
      - The plan's 184 MHz bandwidth needs about 860 Ohm, while the named res_high_po_5p73 gives 250 to 380 Ohm, and the CORE peak rested on an unstated Riso.
      - medium
-     - sizing.py states Riso by its length and its value at each corner, and computes the zap current from it.
-     - Open, with the pad cell, which brings 1/(2 pi (50 Ohm + Riso)(1 pF + C_core)) against the bw bench at one point.
+     - sizing.py states Riso by its length (3.1 um) and its value at each corner (221 to 275 Ohm), and computes the zap current from it.
+     - ``test_bandwidth_matches_the_hand_figure`` in ``tests/test_pad.py``, and the bandwidth row met in the sign-off run.
    * - 7
      - hbm_pd_rail printed max(VDD - VSS), which is negative (about -0.6 mV) because Dn lifts the floating VSS above VDD.
      - medium
@@ -118,7 +118,7 @@ Cases from a second reading
      - The pad capacitance is measured only on gp_ain, but gp_ain_top can run met4 and met5 rails under the met5 pad (about 40 fF for one 10 um rail).
      - medium
      - padcap also runs on the extracted gp_ain_top against the same 300 fF.
-     - Open, with the pad cell and gp_ain_top, as the pending row for pad_cap states.
+     - The pad_cap row is met on gp_ain. The run on gp_ain_top is open, as the reason of the pending row for hbm_ps_pad states.
 
 How the cases were found
 ------------------------

@@ -212,6 +212,78 @@ the last 0.4 ns of the flat top.
 A 1 ms ramp of VDD lifts the gate by only about tau times the ramp rate,
 2.4 mV at tt in the power-up bench.
 
+Pad cell
+--------
+
+The primary diodes Dp (p+ strips in an n-well, PAD to VDD) and Dn (n+ strips
+in the substrate, VSS to PAD) are strips of 10 um with a tap finger of the
+opposite type on both sides of every strip. Only edge that faces a tap
+counts, at 20 mA per um, a factor of 2.5 under the edge current that
+survived 8 kV in Co-Design on Broadband CMOS RF Distributed Amplifier With
+On-Chip ESD Protection Circuit (sections III and IV). Each primary therefore
+needs 66.7 um of tap-facing edge.
+
+The edge is cheap, but the contacts on the PAD side are not. The zap current
+crosses Dp's p+ anode contacts (585 Ohm a cut) and Dn's n+ cathode contacts
+(185 Ohm a cut), and each contact costs PAD capacitance, while the tap
+contacts cost none and are made wide (1.61 um fingers, five columns). The
+sizing searches strip widths of one to five contact columns and strip counts
+for the least of the larger of the two PAD-side contact resistances, with
+the worst PAD capacitance, times 1.05, within 300 fF at ss and 85 C (the
+kit's diodes are largest there). The capacitance counts the junctions at
+their bias, the pad's met5 (37.2 fF), 78 fF of PAD wiring and 18 fF of CORE
+wiring measured on the extracted cell, and the secondaries through Riso.
+
+.. list-table::
+   :header-rows: 1
+
+   * - diode
+     - strips
+     - strip width
+     - tap-facing edge
+     - PAD-side contacts
+     - their resistance
+   * - Dp
+     - 8
+     - 1.27 um
+     - 160 um
+     - 928
+     - 0.630 Ohm
+   * - Dn
+     - 6
+     - 0.59 um
+     - 120 um
+     - 348
+     - 0.532 Ohm
+
+.. list-table::
+   :header-rows: 1
+
+   * - PAD bias
+     - hand, fF
+     - extracted gp_ain, fF
+   * - VSS
+     - 271.7
+     - 274.4
+   * - VDD/2
+     - 264.4
+     - 267.1
+   * - VDD
+     - 284.8
+     - 287.7
+
+The extracted figures come from the padcap bench at ss_hot in the sign-off
+run. The stretch row pad_cap_half (150 fF) is missed at 287.7 fF. The PAD-side
+contact resistances above are the room that the HBM budget has to work with.
+
+Riso is res_high_po_5p73 of 3.1 um, 221, 249 and 275 Ohm at the low, nominal
+and high sheet. With the 50 Ohm source and 1 pF on CORE the bandwidth is
+1/(2 pi (50 Ohm + Riso)(1 pF + C_core)), 476 MHz at high Riso. During a
+positive zap CORE is held a diode drop above VDD, so Riso sees at most the
+budget's 2.5 V for the diode and the path less 0.7 V, 8.2 mA at low Riso.
+That is under 11.5 mA, the rating of 2 mA per um of width that this design
+sets for the poly.
+
 What this does not cover
 ------------------------
 

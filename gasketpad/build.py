@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import magic, netlist, sizing
-from .cells import clamp
+from .cells import ain, clamp
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -12,15 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("glitch", "powerup")
 
 
-def layouts(cell):
+def layouts(cell, pad):
     size = sizing.clamp()
     fet, _, _ = clamp.clamp_fet(size)
-    return [fet, cell.layout]
+    return [fet, cell.layout, pad.layout]
 
 
-def schematics(cell):
+def schematics(cell, pad):
     size = sizing.clamp()
-    return {"gp_clamp_fet": netlist.clamp_fet(size), "gp_clamp": netlist.clamp(cell)}
+    return {"gp_clamp_fet": netlist.clamp_fet(size), "gp_clamp": netlist.clamp(cell),
+            "gp_ain": netlist.pad(pad)}
 
 
 def write_cell(layout, build):
@@ -46,11 +47,12 @@ def main(argv):
     build.mkdir(parents=True, exist_ok=True)
     (build / "sizing.txt").write_text(sizing.report())
     cell = clamp.clamp_cell()
-    for layout in layouts(cell):
+    pad = ain.pad_cell()
+    for layout in layouts(cell, pad):
         write_cell(layout, build)
     # schematics, copied to cells/ by make views
     (build / "cells").mkdir(exist_ok=True)
-    for name, text in schematics(cell).items():
+    for name, text in schematics(cell, pad).items():
         (build / "cells" / f"{name}.spice").write_text(text)
     (build / "benches").mkdir(exist_ok=True)
     for name in BENCHES:

@@ -149,6 +149,9 @@ class Layout:
                  "drc off",
                  "snap internal",
                  f"load {self.name} -silent"]
+        # Magic keeps the passivation opening locked and drops its paint silently
+        if any(layer == tech.GLASS for layer, _ in self.shapes):
+            lines.append("tech unlock glass")
         for instance in self.instances:
             lines += [f"box {um(instance.x)} {um(instance.y)} {um(instance.x)} {um(instance.y)}",
                       f"getcell {instance.cell} child 0 0",

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import jinja2
 
-from .primitives import poly_resistor
+from .primitives import diode_strip, poly_resistor
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
@@ -44,3 +44,24 @@ def clamp(cell):
 def bench(name, probe=None):
     """A bench deck; with a probe, the models, netlist, temperature and supply that signoff would give."""
     return render(f"benches/{name}.spice.j2", probe=probe)
+
+
+def pad(cell):
+    """gp_ain's schematic, each diode strip as drawn."""
+    diodes = []
+    for name, (anode, cathode) in PAD_DIODES.items():
+        block = cell.diodes[name]
+        for index, strip in enumerate(block.strip_rects):
+            area_um2 = strip.width * strip.height / 1e6
+            perimeter_um = 2 * (strip.width + strip.height) / 1000
+            diodes.append({"name": f"{name.upper()}_{index}", "anode": anode, "cathode": cathode,
+                           "device": diode_strip.kit_device(block.kind),
+                           "area": f"{area_um2:.6g}", "perim": f"{perimeter_um:.6g}"})
+    riso = cell.resistor
+    return render("gp_ain.spice.j2", diodes=diodes,
+                  riso_device=poly_resistor.kit_device(riso.kind, riso.width_nm),
+                  riso_l_um=microns(riso.segment_length_nm))
+
+
+# anode and cathode of each diode of gp_ain
+PAD_DIODES = {"dp": ("PAD", "VDD"), "dn": ("VSS", "PAD"), "dp2": ("CORE", "VDD"), "dn2": ("VSS", "CORE")}

@@ -224,6 +224,45 @@ def glitch_floor_a(gate_v, temp_c=-40.0):
     return gate_v / ohms
 
 
+def diode_leak_a(netlist_path, rewritten, process="tt", temp_c=27.0, vdd=1.8):
+    """PAD current of the diode pair fixture with PAD at VDD/2, with or without the rs_int rewrite."""
+    from .benches import rewrite
+    source = Path(netlist_path)
+    with tempfile.TemporaryDirectory(prefix="gasketpad-leak-") as folder:
+        copy = Path(folder) / "pair.spice"
+        copy.write_text(rewrite(source.read_text())[0] if rewritten else source.read_text())
+        deck = netlist.render("probes/diode_leak.spice.j2", models=tech.model_library(),
+                              netlist=copy, process=process, temp=temp_c, vdd=f"{vdd:g}",
+                              pad=f"{vdd / 2:g}")
+        return run(deck, "pad_a")
+
+
+def corner_header(folder, process, temp_c, res=None, cap=None):
+    """A model header as a sign-off corner has it; the parameter files follow the section to take effect."""
+    continuous = tech.model_library().parent / "continuous"
+    lines = [f".lib {tech.model_library()} {process}"]
+    for kind, shift in (("res", res), ("cap", cap)):
+        if shift:
+            lines.append(f".include {continuous / f'parameters_{kind}_{shift}.spice'}")
+    lines.append(f".temp {temp_c:g}")
+    header = Path(folder) / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    return header
+
+
+EXTRACTED_PAD = netlist.ROOT / "build" / "extracted" / "gp_ain.spice"
+
+
+def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=1.62, res="high",
+              cap="high"):
+    """A gp_ain command bench at one corner, on the extracted netlist by default."""
+    from . import benches
+    source = extracted_file(netlist_path)
+    with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
+        header = corner_header(folder, process, temp_c, res, cap)
+        return benches.BENCHES[bench](header, source, vdd, folder)
+
+
 def main():
     for process, temp_c in (("tt", 27.0), ("ss", 85.0)):
         hand, simulated, ratio = compare_drain(process, temp_c)

@@ -49,6 +49,7 @@ RULES = {
     "difftap.1": 150,    # diffusion and tap width
     "difftap.2": 420,    # transistor width, nfet_01v8
     "difftap.3": 270,    # diffusion to diffusion or tap spacing
+    "difftap.10": 180,   # n-well around an n+ tap
     "poly.1a": 150,      # poly width
     "poly.2": 210,       # poly spacing
     "poly.4": 75,        # field poly to diffusion spacing
@@ -111,6 +112,10 @@ RULES = {
     "licon.1c": 2000,    # contact slot length in a precision resistor
     "poly.9": 480,       # precision resistor to other poly
     "rpm.1b": 350,       # narrowest precision resistor
+    "via4.1": 800,       # via4 size
+    "via4.2": 800,       # via4 spacing
+    "via4.4": 190,       # met4 around via4
+    "m5.3": 310,         # met5 around via4
     "lu.2": 15000,       # n+ diffusion to the nearest p+ tap
 }
 
@@ -120,6 +125,9 @@ WIDE_METAL = 3000
 CUTS = {
     NDIFF_CONTACT: (0, 170, 170),
     PTAP_CONTACT: (0, 170, 170),
+    NTAP_CONTACT: (0, 170, 170),
+    PDIODE_CONTACT: (0, 170, 170),
+    NDIODE_CONTACT: (0, 170, 170),
     POLY_CONTACT: (0, 170, 170),
     MCON: (0, 170, 190),
     VIA1: (55, 150, 170),

@@ -1,6 +1,9 @@
+import re
+
 import pytest
 
-from gasketpad import tech
+from gasketpad import magic, tech
+from gasketpad.build import write_cell
 from gasketpad.magic import Layout, Rect
 from gasketpad.cells import clamp
 from gasketpad.primitives import guard_ring
@@ -86,3 +89,87 @@ def test_gapped_ring_beside_a_tap_finger_is_open():
                Rect(2000 + tech.GRID, bottom.y0, bottom.x1, bottom.y1),
                Rect(ring.outer.x1 + 500, ring.outer.y0, ring.outer.x1 + 910, ring.outer.y1)]
     assert not guard_ring.closed_around(gapped, INSIDE)
+
+
+CHECK = """load {cell}
+drc style drc(full)
+select top cell
+drc check
+drc catchup
+puts "drc count [drc list count total]"
+puts "drc why [drc listall why]"
+puts "gasketpad: checked {cell}"
+quit -noprompt
+"""
+
+
+def ntap_layout(clearance=guard_ring.CLEARANCE_NM):
+    layout = Layout("nring")
+    ring = guard_ring.ntap_ring(layout, INSIDE, clearance=clearance)
+    return layout, ring
+
+
+def test_ntap_ring_is_closed():
+    layout, _ = ntap_layout()
+    assert guard_ring.closed_around(layout.on(tech.NTAP), INSIDE)
+    assert not layout.on(tech.PTAP)
+
+
+def test_ntap_ring_with_one_grid_step_gap_is_open():
+    layout, _ = ntap_layout()
+    taps = layout.on(tech.NTAP)
+    bottom = min(taps, key=lambda rect: rect.y0)
+    gapped = [rect for rect in taps if rect is not bottom]
+    gapped += [Rect(bottom.x0, bottom.y0, 2000, bottom.y1),
+               Rect(2000 + tech.GRID, bottom.y0, bottom.x1, bottom.y1)]
+    assert not guard_ring.closed_around(gapped, INSIDE)
+
+
+def test_ntap_contacts_run_round_the_whole_ring():
+    layout, ring = ntap_layout()
+    inner = ring.inner.grown(tech.RULES["licon.7"])
+    assert guard_ring.closed_around(layout.on(tech.NTAP_CONTACT), inner)
+    assert guard_ring.closed_around(layout.on(tech.MCON), inner)
+    assert guard_ring.closed_around(layout.on(tech.LI), INSIDE)
+    assert guard_ring.closed_around(layout.on(tech.MET1), INSIDE)
+
+
+def test_ntap_ring_well_covers_the_box_and_the_ring():
+    layout, ring = ntap_layout()
+    assert isinstance(ring, guard_ring.Ring)
+    # the kit's difftap.10, n-well around an n+ tap
+    assert ring.well == ring.outer.grown(180)
+    assert layout.on(tech.NWELL) == [ring.well]
+    assert ring.inner == INSIDE.grown(guard_ring.CLEARANCE_NM)
+
+
+def test_ntap_ring_at_the_least_clearance_is_accepted():
+    _, ring = ntap_layout(clearance=tech.RULES["difftap.3"])
+    assert ring.inner == INSIDE.grown(270)
+
+
+def test_ntap_ring_one_grid_step_inside_the_least_clearance_is_refused():
+    with pytest.raises(guard_ring.RingError, match="clearance 265 nm"):
+        ntap_layout(clearance=tech.RULES["difftap.3"] - tech.GRID)
+
+
+def test_ntap_ring_too_narrow_for_its_contacts_is_refused():
+    with pytest.raises(guard_ring.RingError, match="no room"):
+        guard_ring.ntap_ring(Layout("narrow"), INSIDE, width=guard_ring.RING_NM - tech.GRID)
+
+
+def test_ntap_ring_round_a_p_diode_is_drc_clean(tmp_path):
+    layout = Layout("gp_nring_test")
+    diode = layout.paint(tech.PDIODE, Rect(0, 0, 1000, 1000))
+    contact = layout.paint(tech.PDIODE_CONTACT, Rect(415, 415, 585, 585))
+    layout.paint(tech.LI, Rect(contact.x0, contact.y0 - 80, contact.x1, contact.y1 + 80))
+    guard_ring.ntap_ring(layout, diode, clearance=tech.RULES["difftap.3"])
+    write_cell(layout, tmp_path)
+
+    script = tmp_path / "check.tcl"
+    script.write_text(CHECK.format(cell=layout.name))
+    text = magic.run_batch(script, tmp_path / "mag", tmp_path / "check.log",
+                           done_marker=f"gasketpad: checked {layout.name}")
+    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
+    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
+    assert count == ["0"], why

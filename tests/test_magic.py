@@ -174,3 +174,10 @@ def test_instance_is_placed(tmp_path):
     assert sorted(cell.name for cell in layout.each_cell()) == ["kid", "mom"]
     metal = db.Region(layout.top_cell().begin_shapes_rec(layout.find_layer(68, 20)))
     assert metal.bbox() == db.Box(2000, 3000, 3000, 3500)
+
+
+def test_passivation_opening_is_unlocked_only_where_drawn():
+    layout = tiny()
+    assert "tech unlock glass" not in layout.tcl()
+    layout.paint("glass", Rect(0, 0, 5000, 5000))
+    assert "tech unlock glass" in layout.tcl()

@@ -1,4 +1,4 @@
-"""Closed p+ tap ring, contacted along its whole length and strapped on met1."""
+"""Closed p+ and n+ tap rings, contacted along their whole length and strapped on met1."""
 
 from dataclasses import dataclass
 
@@ -8,6 +8,7 @@ from .. import tech
 from ..magic import Layout, Rect
 
 RULES = tech.RULES
+
 
 RING_NM = 2 * RULES["licon.7"] + RULES["licon.1"]
 CLEARANCE_NM = 300
@@ -31,21 +32,44 @@ class Ring:
                 Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
 
 
-def ptap_ring(layout: Layout, around: Rect, clearance=CLEARANCE_NM, width=RING_NM):
-    """Paint a p+ ring whose inner edge lies `clearance` outside `around`."""
+@dataclass(frozen=True)
+class WellRing(Ring):
+    well: Rect
+
+
+def tap_ring(layout, around, clearance, width, tap, contact):
     if width < RING_NM:
         raise RingError(f"ring width {width} nm leaves no room for its contacts")
     inner = around.grown(clearance)
     ring = Ring(inner.grown(width), inner)
     for band in ring.sides():
-        layout.paint(tech.PTAP, band)
+        layout.paint(tap, band)
         layout.paint(tech.LI, band)
         layout.paint(tech.MET1, band)
     # contacts round the whole ring
     for band in ring.sides(RULES["licon.7"]):
-        layout.paint(tech.PTAP_CONTACT, band)
+        layout.paint(contact, band)
         layout.paint(tech.MCON, band)
     return ring
+
+
+def ptap_ring(layout: Layout, around: Rect, clearance=CLEARANCE_NM, width=RING_NM):
+    """Paint a p+ ring whose inner edge lies `clearance` outside `around`."""
+    return tap_ring(layout, around, clearance, width, tech.PTAP, tech.PTAP_CONTACT)
+
+
+def ntap_ring(layout: Layout, around: Rect, clearance=CLEARANCE_NM, width=RING_NM):
+    """Paint an n+ ring `clearance` outside `around`, in one n-well over both.
+
+    The clearance is held to the least diffusion spacing, so p+ diffusion
+    anywhere inside `around` clears the ring.
+    """
+    if clearance < RULES["difftap.3"]:
+        raise RingError(f"ring clearance {clearance} nm is under the kit's "
+                        f"{RULES['difftap.3']} nm diffusion spacing")
+    ring = tap_ring(layout, around, clearance, width, tech.NTAP, tech.NTAP_CONTACT)
+    well = layout.paint(tech.NWELL, ring.outer.grown(RULES["difftap.10"]))
+    return WellRing(ring.outer, ring.inner, well)
 
 
 def region(rects):

@@ -1,0 +1,122 @@
+"""Command benches on cells with diodes, each on its own rewritten copy of the sign-off netlist."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+from . import netlist
+from .probes import SimulationError, parse
+
+DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
+PAD_CAP_FREQUENCY = "1e9"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def joined_lines(text):
+    """Netlist lines with their '+' continuations joined on."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def rewrite(text):
+    """The netlist with rs_int=0 on every kit diode instance, and the count of them."""
+    lines = []
+    count = 0
+    for line in joined_lines(text):
+        tokens = line.split()
+        if tokens and tokens[0][:1] in "Xx" and any(token in DIODES for token in tokens):
+            if any(token.lower().startswith("rs_int") for token in tokens):
+                raise BenchError(f"a diode already sets rs_int: {line.strip()}")
+            line = f"{line} rs_int=0"
+            count += 1
+        lines.append(line)
+    if not count:
+        raise BenchError("no kit diode instance in the netlist to rewrite")
+    return "\n".join(lines) + "\n", count
+
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set; signoff sets it for a command bench")
+    return value
+
+
+def run_deck(text, folder, *figures):
+    binary = shutil.which("ngspice")
+    if not binary:
+        raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the benches")
+    deck = Path(folder) / "bench.spice"
+    deck.write_text(text)
+    done = subprocess.run([binary, "-b", "-o", "bench.log", deck.name], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = Path(folder) / "bench.log"
+    output = (log.read_text(errors="replace") if log.is_file() else "") + done.stdout + done.stderr
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode}; see {log}")
+    return [parse(output, figure) for figure in figures]
+
+
+def prepared(folder, netlist_path):
+    """This bench's own copy of the netlist, rewritten."""
+    text, _ = rewrite(Path(netlist_path).read_text())
+    copy = Path(folder) / "netlist_rs_int_0.spice"
+    copy.write_text(text)
+    return copy
+
+
+def padcap(header, netlist_path, vdd, folder):
+    """Largest PAD capacitance over the three biases, fF, and each of them."""
+    biases = [("vss", "0"), ("half", f"{vdd / 2:g}"), ("vdd", f"{vdd:g}")]
+    text = netlist.render("benches/padcap.spice.j2", header=header,
+                          netlist=prepared(folder, netlist_path), vdd=f"{vdd:g}", biases=biases,
+                          frequency=PAD_CAP_FREQUENCY)
+    values = run_deck(text, folder, *(f"cap_{name}" for name, _ in biases))
+    figures = {f"pad_cap_{name}_ff": value for (name, _), value in zip(biases, values)}
+    return {"pad_cap_ff": max(values), **figures}
+
+
+def bw(header, netlist_path, vdd, folder):
+    """-3 dB bandwidth from PAD to CORE, MHz."""
+    text = netlist.render("benches/bw.spice.j2", header=header,
+                          netlist=prepared(folder, netlist_path), vdd=f"{vdd:g}",
+                          bias=f"{vdd / 2:g}")
+    bandwidth, stop = run_deck(text, folder, "bw_mhz", "stop_hz")
+    if stop < 9.99e9:
+        raise SimulationError(f"the AC sweep stopped at {stop:g} Hz")
+    return {"bw_mhz": bandwidth}
+
+
+BENCHES = {"padcap": padcap, "bw": bw}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m gasketpad.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist_path = environment("SIGNOFF_NETLIST")
+        folder = environment("SIGNOFF_DIR")
+        vdd = float(environment("SIGNOFF_VDD"))
+        figures = BENCHES[argv[1]](header, netlist_path, vdd, folder)
+    except (BenchError, SimulationError, FileNotFoundError, ValueError, OSError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

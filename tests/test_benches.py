@@ -1,0 +1,57 @@
+from pathlib import Path
+
+import pytest
+
+from gasketpad import benches, probes
+
+CASES = Path(__file__).parent / "cases"
+PAIR = CASES / "diode_pair.spice"
+
+# reverse leakage of the pair at 0.9 V from the kit's js and jsw at tt:
+# Dn 2.75e-15 x 20 + 6e-16 x 60 = 9.1e-14 A into PAD's diode to VSS, less Dp
+# 2.1483e-17 x 40 + 8.04e-16 x 90 = 7.32e-14 A out of VDD into PAD
+HAND_PAD_A = 9.1e-14 - 7.32e-14
+
+
+def test_rewrite_sets_rs_int_on_every_kit_diode():
+    text, count = benches.rewrite(PAIR.read_text())
+    assert count == 2
+    diodes = [line for line in text.splitlines() if "sky130_fd_pr__diode" in line]
+    assert all(line.endswith(" rs_int=0") for line in diodes)
+
+
+def test_rewrite_joins_continuation_lines():
+    text, count = benches.rewrite("X0 a b\n+ sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n")
+    assert count == 1
+    assert text.strip() == "X0 a b sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=0"
+
+
+def test_rewrite_of_a_netlist_without_diodes_fails():
+    with pytest.raises(benches.BenchError, match="no kit diode"):
+        benches.rewrite("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+
+
+def test_rewrite_of_a_diode_with_rs_int_fails():
+    with pytest.raises(benches.BenchError, match="already"):
+        benches.rewrite("X0 a b sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=1\n")
+
+
+def test_rewritten_pair_leaks_as_its_junctions():
+    pad_a = probes.diode_leak_a(PAIR, rewritten=True)
+    assert 0.5 * HAND_PAD_A < pad_a < 2 * HAND_PAD_A
+
+
+def test_unrewritten_pair_loses_its_leakage_to_rounding():
+    pad_a = probes.diode_leak_a(PAIR, rewritten=False)
+    assert not 0.5 * HAND_PAD_A < pad_a < 2 * HAND_PAD_A
+
+
+def test_missing_signoff_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert benches.main(["benches", "padcap"]) == 1
+    assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
+
+
+def test_unknown_bench_fails(capsys):
+    assert benches.main(["benches", "nobench"]) == 2

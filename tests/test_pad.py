@@ -1,0 +1,80 @@
+import dataclasses
+
+import pytest
+
+from gasketpad import probes, sizing
+
+
+@pytest.fixture(scope="module")
+def pad():
+    return sizing.pad()
+
+
+def test_junction_hand_check():
+    # 100 um2 of p+ in n-well at 0 V and 85 C: cj 0.7871 fF/um2 at ss raised
+    # by cta 0.0012407 over 55 K is 0.8408 fF/um2, so 84.08 fF with no edge
+    assert sizing.junction_ff("p", 100.0, 0.0, 0.0) == pytest.approx(84.08, rel=1e-3)
+    # the same with 1.62 V reverse: pb 0.6587 - 0.0020386 x 55 = 0.5466 V, and
+    # (1 + 1.62 / 0.5466) ** 0.34629 = 1.6100
+    assert sizing.junction_ff("p", 100.0, 0.0, 1.62) == pytest.approx(84.08 / 1.6100, rel=1e-3)
+
+
+def test_primaries_carry_the_hbm_peak_on_their_tap_facing_edge(pad):
+    edge = sizing.HBM_PEAK_A / sizing.DIODE_EDGE_A_PER_UM
+    assert pad.dp.tap_facing_edge_um >= edge
+    assert pad.dn.tap_facing_edge_um >= edge
+
+
+def test_pad_capacitance_is_within_the_limit_with_its_margin(pad):
+    assert pad.worst_cap_ff * sizing.PAD_CAP_MARGIN <= sizing.PAD_CAP_LIMIT_FF
+
+
+@pytest.mark.parametrize("caps", [{"vss": 1.0, "vdd": 2.0}, {"vdd": 2.0, "vss": 1.0}])
+def test_worst_capacitance_in_either_order(pad, caps):
+    assert dataclasses.replace(pad, cap_ff=caps).worst_cap_ff == 2.0
+
+
+def test_limit_just_under_the_pick_takes_a_smaller_pad(pad, monkeypatch):
+    monkeypatch.setattr(sizing, "PAD_CAP_LIMIT_FF", pad.worst_cap_ff * sizing.PAD_CAP_MARGIN - 0.01)
+    smaller = sizing.pad()
+    assert smaller.worst_cap_ff < pad.worst_cap_ff
+    assert max(sizing.pad_side_ohms(smaller.dp, smaller.dn)) >= max(sizing.pad_side_ohms(pad.dp, pad.dn))
+
+
+def test_limit_at_the_pick_keeps_it(pad, monkeypatch):
+    monkeypatch.setattr(sizing, "PAD_CAP_LIMIT_FF", pad.worst_cap_ff * sizing.PAD_CAP_MARGIN)
+    assert sizing.pad() == pad
+
+
+def test_no_primaries_inside_a_tiny_limit_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "PAD_CAP_LIMIT_FF", 100.0)
+    with pytest.raises(sizing.SizingError, match="PAD capacitance"):
+        sizing.pad()
+
+
+def test_riso_zap_current_is_within_its_rating(pad):
+    assert pad.riso_peak_a <= sizing.RISO_RATING_A_PER_UM * sizing.RISO_WIDTH_NM / 1000
+
+
+def test_bandwidth_meets_the_limit_at_every_resistor_corner(pad):
+    assert min(pad.bandwidth_mhz.values()) >= sizing.BANDWIDTH_LIMIT_MHZ
+    assert pad.bandwidth_mhz["high"] < pad.bandwidth_mhz["low"]
+
+
+def test_pad_capacitance_matches_the_hand_budget(pad):
+    figures = probes.pad_bench("padcap")
+    probes.agree(pad.worst_cap_ff, figures["pad_cap_ff"])
+
+
+def test_bandwidth_matches_the_hand_figure(pad):
+    figures = probes.pad_bench("bw", process="tt", temp_c=27.0, vdd=1.8, res=None, cap=None)
+    hand = pad.bandwidth_mhz["nom"]
+    assert hand == pytest.approx(
+        1 / (2 * 3.141592653589793 * (50 + pad.riso_ohms["nom"]) * 1.0e-12) / 1e6, rel=0.1)
+    probes.agree(hand, figures["bw_mhz"])
+
+
+def test_bandwidth_with_riso_left_out_is_caught(pad):
+    figures = probes.pad_bench("bw", process="tt", temp_c=27.0, vdd=1.8, res=None, cap=None)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(sizing.bandwidth_mhz(0.0, 0.0), figures["bw_mhz"])

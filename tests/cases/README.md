@@ -23,3 +23,7 @@ The four edited copies were made from ngspice_good.txt with sed, one change each
 | sweep_unparsed.txt | the same with a unit appended to point 1's clamp_peak_a line |
 
 The eight edited copies were made from sweep_good.txt with sed, one change each. The inserted ngspice lines are in the form ngspice 45 prints them. A window past the stop time has no log case, because ngspice clips such a window without a message (an integ to 3.5 ns over a 3 ns run reports to=3e-09), so the runner refuses it before ngspice starts.
+
+| file | what it is |
+|---|---|
+| diode_pair.spice | two kit diodes, one of each kind, written in the form of Magic's extraction (area in um2, perimeter in um), for the rounding case of the diode rewrite |
