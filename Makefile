@@ -20,7 +20,7 @@ build: $(STAMP)
 views: build
 	cp $(BUILD)/cells/*.spice cells/
 
-# the rc netlists of the clamp cells, for the tests that simulate them
+# the rc netlists of the cells, for the tests that simulate them
 extract: build
 	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp gp_ain
 

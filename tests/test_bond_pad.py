@@ -3,31 +3,16 @@ import re
 import klayout.db as db
 import pytest
 
-from gasketpad import magic, tech
-from gasketpad.build import write_cell
+from gasketpad import tech
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import bond_pad
 from gasketpad.primitives.bond_pad import PadError
 
+from magic_check import check_cell
+
 ENCLOSURE = bond_pad.ENCLOSURE_NM
 INSET = bond_pad.VIA_INSET_NM
 BLOCK = bond_pad.VIA_BLOCK_NM
-
-# extraction first, then the full DRC
-CHECK = """\
-load {cell}
-extract all
-ext2spice cthresh 0
-ext2spice
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-puts "drc count [drc list count total]"
-puts "drc why [drc listall why]"
-puts "gasketpad: checked {cell}"
-quit -noprompt
-"""
 
 SPICE_SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3}
 
@@ -223,15 +208,10 @@ def written(request, tmp_path_factory):
     layout = Layout("gp_pad_test")
     pad = bond_pad.draw(layout, 0, 0, request.param)
     layout.port("PAD", tech.MET5, pad.opening)
-    gds = write_cell(layout, build)
-    script = build / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script, build / "mag", build / "check.log",
-                           done_marker=f"gasketpad: checked {layout.name}")
-    netlist = (build / "mag" / f"{layout.name}.spice").read_text()
+    checked = check_cell(layout, build, "parasitic")
     shapes = db.Layout()
-    shapes.read(str(gds))
-    return layout, pad, text, netlist, shapes
+    shapes.read(str(checked.gds))
+    return layout, pad, checked, shapes
 
 
 def gds_region(shapes, layer, datatype):
@@ -242,15 +222,13 @@ def gds_region(shapes, layer, datatype):
 
 
 def test_pad_is_drc_clean_in_magic(written):
-    _, _, text, _, _ = written
-    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
-    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
-    assert count == ["0"], why
+    _, _, checked, _ = written
+    assert checked.count == 0, checked.why
 
 
 def test_extracted_substrate_capacitance_matches_the_hand_value(written):
-    _, pad, _, netlist, _ = written
-    extracted = substrate_ff(netlist, "PAD")
+    _, pad, checked, _ = written
+    extracted = substrate_ff(checked.netlist, "PAD")
     assert extracted == pytest.approx(bond_pad.metal5_substrate_ff(pad), rel=0.2)
 
     # Magic counts the met4 strip in the pad net. The strip's area takes the
@@ -267,7 +245,7 @@ def test_extracted_substrate_capacitance_matches_the_hand_value(written):
 
 
 def test_gds_holds_the_metals_and_one_via4_cut_per_block(written):
-    layout, pad, _, _, shapes = written
+    layout, pad, _, shapes = written
     assert (gds_region(shapes, 72, 20) ^ region([pad.metal5])).is_empty()
     assert (gds_region(shapes, 71, 20) ^ region([pad.metal4])).is_empty()
     cuts = list(gds_region(shapes, 71, 44).each())
@@ -281,5 +259,5 @@ def test_gds_holds_the_metals_and_one_via4_cut_per_block(written):
 
 
 def test_gds_holds_the_passivation_opening(written):
-    _, pad, _, _, shapes = written
+    _, pad, _, shapes = written
     assert (gds_region(shapes, 76, 20) ^ region([pad.opening])).is_empty()

@@ -1,28 +1,14 @@
-import re
 from collections import defaultdict
 
 import klayout.db as db
 import pytest
 
-from gasketpad import magic, tech
-from gasketpad.build import write_cell
+from gasketpad import tech
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import diode_strip, guard_ring
 from gasketpad.primitives.diode_strip import DiodeError
 
-CHECK = """load {cell}
-extract all
-ext2spice lvs
-ext2spice
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-puts "drc count [drc list count total]"
-puts "drc why [drc listall why]"
-puts "gasketpad: checked {cell}"
-quit -noprompt
-"""
+from magic_check import check_cell
 
 # blocks of the checked cell: kind, strips, length, width and the ports of
 # the strip bus and the tap bus
@@ -199,29 +185,18 @@ def checked(tmp_path_factory):
     folder = tmp_path_factory.mktemp("diodes")
     layout = Layout("gp_diode_test")
     blocks = place(layout)
-    gds = write_cell(layout, folder)
-
-    # Magic drops its extraction devices after a change of DRC style, so the
-    # extraction runs first.
-    script = folder / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script, folder / "mag", folder / "check.log",
-                           done_marker=f"gasketpad: checked {layout.name}")
-    netlist = (folder / "mag" / f"{layout.name}.spice").read_text()
-    return blocks, gds, text, netlist
+    return blocks, check_cell(layout, folder, "lvs")
 
 
 def test_blocks_in_their_rings_are_drc_clean(checked):
-    _, _, text, _ = checked
-    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
-    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
-    assert count == ["0"], why
+    _, result = checked
+    assert result.count == 0, result.why
 
 
 def test_each_strip_extracts_as_one_kit_diode(checked):
-    _, _, _, netlist = checked
+    _, result = checked
     devices = defaultdict(list)
-    for line in netlist.splitlines():
+    for line in result.netlist.splitlines():
         if line.startswith("X"):
             _, anode, cathode, name, *parameters = line.split()
             values = dict(parameter.split("=") for parameter in parameters)
@@ -244,9 +219,9 @@ def test_each_strip_extracts_as_one_kit_diode(checked):
 
 
 def test_contact_counts_match_the_written_cuts(checked):
-    blocks, gds, _, _ = checked
+    blocks, result = checked
     library = db.Layout()
-    library.read(str(gds))
+    library.read(str(result.gds))
     top = library.top_cell()
     scale = round(1 / library.dbu / 1000)
     cuts = db.Region(top.begin_shapes_rec(library.layer(66, 44)))
@@ -268,14 +243,10 @@ def test_wide_strips_and_taps_are_contacted_across_and_clean(tmp_path, kind):
     layout = Layout(f"gp_wide_{kind}")
     block = diode_strip.draw(layout, 0, 0, kind, 2, 3000, 1610, well=False, tap_nm=1610)
     (guard_ring.ntap_ring if kind == "p" else guard_ring.ptap_ring)(layout, block.bbox)
-    gds = write_cell(layout, tmp_path)
-    script = tmp_path / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script, tmp_path / "mag", tmp_path / "check.log",
-                           done_marker=f"gasketpad: checked {layout.name}")
-    assert re.findall(r"^drc count (\d+)$", text, re.MULTILINE) == ["0"]
+    result = check_cell(layout, tmp_path, "lvs")
+    assert result.count == 0
     library = db.Layout()
-    library.read(str(gds))
+    library.read(str(result.gds))
     cuts = db.Region(library.top_cell().begin_shapes_rec(library.layer(66, 44)))
     cuts.merged_semantics = False
 

@@ -1,12 +1,11 @@
-import re
-
 import pytest
 
-from gasketpad import magic, tech
-from gasketpad.build import write_cell
+from gasketpad import tech
 from gasketpad.magic import Layout, Rect
 from gasketpad.cells import clamp
 from gasketpad.primitives import guard_ring
+
+from magic_check import check_cell
 
 INSIDE = Rect(0, 0, 4000, 3000)
 
@@ -91,18 +90,6 @@ def test_gapped_ring_beside_a_tap_finger_is_open():
     assert not guard_ring.closed_around(gapped, INSIDE)
 
 
-CHECK = """load {cell}
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-puts "drc count [drc list count total]"
-puts "drc why [drc listall why]"
-puts "gasketpad: checked {cell}"
-quit -noprompt
-"""
-
-
 def ntap_layout(clearance=guard_ring.CLEARANCE_NM):
     layout = Layout("nring")
     ring = guard_ring.ntap_ring(layout, INSIDE, clearance=clearance)
@@ -164,12 +151,5 @@ def test_ntap_ring_round_a_p_diode_is_drc_clean(tmp_path):
     contact = layout.paint(tech.PDIODE_CONTACT, Rect(415, 415, 585, 585))
     layout.paint(tech.LI, Rect(contact.x0, contact.y0 - 80, contact.x1, contact.y1 + 80))
     guard_ring.ntap_ring(layout, diode, clearance=tech.RULES["difftap.3"])
-    write_cell(layout, tmp_path)
-
-    script = tmp_path / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script, tmp_path / "mag", tmp_path / "check.log",
-                           done_marker=f"gasketpad: checked {layout.name}")
-    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
-    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
-    assert count == ["0"], why
+    checked = check_cell(layout, tmp_path)
+    assert checked.count == 0, checked.why

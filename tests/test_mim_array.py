@@ -1,13 +1,12 @@
-import re
-
 import klayout.db as db
 import pytest
 
-from gasketpad import magic, probes, tech
-from gasketpad.build import write_cell
+from gasketpad import probes, tech
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import mim_array
 from gasketpad.primitives.mim_array import MimError
+
+from magic_check import check_cell
 
 RULES = tech.RULES
 STRAP = mim_array.STRAP_MIN_NM
@@ -310,22 +309,6 @@ def test_fitted_plates_are_drawn():
 
 # the written cell in Magic
 
-CHECK = """\
-load {cell} -silent
-select top cell
-drc style drc(full)
-drc check
-drc catchup
-puts "drc_count = [drc list count total]"
-puts "drc_why = [drc listall why]"
-extract all
-ext2spice lvs
-ext2spice -o {cell}.spice
-puts "gasketpad: checked {cell}"
-quit -noprompt
-"""
-
-
 def pair_layout():
     layout = Layout("mim_pair")
     layout.paint(tech.MET3, Rect(-2000, -2000, 14000, 17000))
@@ -339,19 +322,11 @@ def pair_layout():
 
 def test_pair_is_clean_in_magic_and_extracts_two_plates(tmp_path):
     layout, array = pair_layout()
-    gds = write_cell(layout, tmp_path)
-    script = tmp_path / "tcl" / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script.resolve(), tmp_path / "mag", (tmp_path / "log" / "check.log").resolve(),
-                           done_marker=f"gasketpad: checked {layout.name}")
-
-    counts = [line for line in text.splitlines() if line.startswith("drc_count")]
-    assert len(counts) == 1
-    assert re.fullmatch(r"drc_count = \d+", counts[0]), counts[0]
-    assert counts[0] == "drc_count = 0", text
+    checked = check_cell(layout, tmp_path, "lvs", output=f"{layout.name}.spice")
+    assert checked.count == 0, checked.why
 
     devices = []
-    for line in (tmp_path / "mag" / f"{layout.name}.spice").read_text().splitlines():
+    for line in checked.netlist.splitlines():
         if line.startswith("X"):
             fields = line.split()
             values = dict(field.split("=") for field in fields[4:])
@@ -361,6 +336,6 @@ def test_pair_is_clean_in_magic_and_extracts_two_plates(tmp_path):
 
     # capm in the GDS is exactly the plates
     written = db.Layout()
-    written.read(str(gds))
+    written.read(str(checked.gds))
     capm = db.Region(written.top_cell().begin_shapes_rec(written.find_layer(89, 44))).merged()
     assert (capm ^ region(array.plates)).is_empty()

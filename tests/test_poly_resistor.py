@@ -4,11 +4,12 @@ from collections import Counter
 import klayout.db as db
 import pytest
 
-from gasketpad import magic, probes, tech
-from gasketpad.build import write_cell
+from gasketpad import probes, tech
 from gasketpad.magic import Layout
 from gasketpad.primitives import poly_resistor
 from gasketpad.primitives.poly_resistor import ResistorError
+
+from magic_check import check_cell
 
 DECK = """* kit poly resistor segments, each on its own ideal source
 .lib {models} tt
@@ -27,20 +28,6 @@ op
 SEGMENTS = [("long_xhigh", "xhigh", 690, 10000, 1.0), ("long_high", "high", 690, 10000, 1.0),
             ("short_xhigh", "xhigh", 690, 510, 0.01), ("short_high", "high", 690, 510, 0.01),
             ("narrow_xhigh", "xhigh", 350, 510, 0.01)]
-
-CHECK = """load {cell}
-extract all
-ext2spice lvs
-ext2spice
-drc style drc(full)
-select top cell
-drc check
-drc catchup
-puts "drc count [drc list count total]"
-puts "drc why [drc listall why]"
-puts "gasketpad: checked {cell}"
-quit -noprompt
-"""
 
 
 def drawn(kind="xhigh", width_nm=690, total_nm=10000, max_segment_nm=10000):
@@ -177,20 +164,10 @@ def test_layout_is_drc_clean_and_extracts_the_kit_device(tmp_path):
     resistor = poly_resistor.draw(layout, 0, 0, "xhigh", 690, 20000, 10000)
     layout.port("A", tech.MET1, resistor.ends[0])
     layout.port("B", tech.MET1, resistor.ends[1])
-    write_cell(layout, tmp_path)
+    checked = check_cell(layout, tmp_path, "lvs")
+    assert checked.count == 0, checked.why
 
-    # Magic drops its extraction devices after a change of DRC style, so the
-    # extraction runs first.
-    script = tmp_path / "check.tcl"
-    script.write_text(CHECK.format(cell=layout.name))
-    text = magic.run_batch(script, tmp_path / "mag", tmp_path / "check.log",
-                           done_marker=f"gasketpad: checked {layout.name}")
-    count = re.findall(r"^drc count (\d+)$", text, re.MULTILINE)
-    why = re.findall(r"^drc why (.*)$", text, re.MULTILINE)
-    assert count == ["0"], why
-
-    netlist = (tmp_path / "mag" / f"{layout.name}.spice").read_text()
-    devices = [line.split() for line in netlist.splitlines() if line.startswith("X")]
+    devices = [line.split() for line in checked.netlist.splitlines() if line.startswith("X")]
     assert [device[4] for device in devices] == [poly_resistor.kit_device("xhigh", 690)] * 2
     assert all(device[5:] == ["l=10"] for device in devices)
     nodes = Counter(node for device in devices for node in device[1:3])

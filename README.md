@@ -10,7 +10,7 @@ Two commands do all set-up (they install the Python packages on first use) and t
 
 ```
 make signoff    # builds every layout and netlist, then runs the sign-off
-make test       # builds, extracts the clamp cell, then runs the tests
+make test       # builds, extracts the cells, runs the ring check and the tests
 ```
 
 `make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, renders the schematics into `build/cells/` and the benches into `build/benches/`. `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.sizing` prints the hand analysis, and `python3 -m gasketpad.probes` compares it with the kit model and, after `make extract`, with the extracted clamp cells. `make ringcheck` checks on the GDS that every diode and the clamp transistor sit in a closed guard ring of the right type, contacted along its length and tied to its rail; `make test` runs it too. `make sweep` runs the glitch study over Rtimer, Ctimer and the corners with the batch runner `gasketpad/sweep.py` and writes `doc/glitch_study.rst`.
