@@ -1,13 +1,11 @@
 """Command benches on cells with diodes, each on its own rewritten copy of the sign-off netlist."""
 
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 from . import netlist
-from .probes import SimulationError, parse
+from .probes import SimulationError, run
 
 DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 PAD_CAP_FREQUENCY = "1e9"
@@ -53,18 +51,7 @@ def environment(name):
 
 
 def run_deck(text, folder, *figures):
-    binary = shutil.which("ngspice")
-    if not binary:
-        raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the benches")
-    deck = Path(folder) / "bench.spice"
-    deck.write_text(text)
-    done = subprocess.run([binary, "-b", "-o", "bench.log", deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    log = Path(folder) / "bench.log"
-    output = (log.read_text(errors="replace") if log.is_file() else "") + done.stdout + done.stderr
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode}; see {log}")
-    return [parse(output, figure) for figure in figures]
+    return run(text, *figures, timeout=None, folder=folder, name="bench")
 
 
 def prepared(folder, netlist_path):

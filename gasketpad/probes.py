@@ -40,19 +40,28 @@ def parse(text, figure):
     return values[0]
 
 
-def run(text, figure, *more, timeout=300):
-    """Run one deck and return its figure, or a tuple for several; any failure raises."""
+def run(text, figure, *more, timeout=300, folder=None, name="probe"):
+    """Run one deck and return its figure, or a tuple for several; any failure raises.
+
+    The deck and its log go to `folder` when one is given, else to a folder
+    of their own that is removed afterwards.
+    """
     binary = shutil.which("ngspice")
     if not binary:
         raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
-    with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as folder:
-        path = Path(folder) / "probe.spice"
-        path.write_text(text)
-        done = subprocess.run([binary, "-b", str(path)], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=timeout)
+    if folder is None:
+        with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as scratch:
+            return run(text, figure, *more, timeout=timeout, folder=scratch, name=name)
+    deck = Path(folder) / f"{name}.spice"
+    log = Path(folder) / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run([binary, "-b", "-o", log.name, deck.name], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
     if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode}: {done.stderr.strip()[-400:]}")
-    output = done.stdout + "\n" + done.stderr
+        raise SimulationError(f"ngspice exited {done.returncode}; see {log}: "
+                              f"{done.stderr.strip()[-400:]}")
+    output = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + done.stdout
+    output += "\n" + done.stderr
     if more:
         return tuple(parse(output, name) for name in (figure,) + more)
     return parse(output, figure)
@@ -238,12 +247,11 @@ def diode_leak_a(netlist_path, rewritten, process="tt", temp_c=27.0, vdd=1.8):
 
 
 def corner_header(folder, process, temp_c, res=None, cap=None):
-    """A model header as a sign-off corner has it; the parameter files follow the section to take effect."""
-    continuous = tech.model_library().parent / "continuous"
+    """A model header as a sign-off corner has it, with the batch runner's corner files."""
+    from .sweep import Corner, corner_files
     lines = [f".lib {tech.model_library()} {process}"]
-    for kind, shift in (("res", res), ("cap", cap)):
-        if shift:
-            lines.append(f".include {continuous / f'parameters_{kind}_{shift}.spice'}")
+    corner = Corner("probe", process, 0.0, temp_c, res, cap)
+    lines += [f".include {path}" for path in corner_files(corner)]
     lines.append(f".temp {temp_c:g}")
     header = Path(folder) / "header.spice"
     header.write_text("\n".join(lines) + "\n")

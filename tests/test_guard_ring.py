@@ -21,15 +21,16 @@ def test_closed_ring_is_closed():
     assert guard_ring.closed_around(layout.on(tech.PTAP), INSIDE)
 
 
-def test_one_grid_step_gap_is_open():
-    layout, ring = ring_layout()
-    taps = layout.on(tech.PTAP)
+def gapped(taps, at=2000):
+    """The ring's tap shapes with its bottom side cut by one grid step at x = `at`."""
     bottom = min(taps, key=lambda rect: rect.y0)
-    middle = 2000
-    gapped = [rect for rect in taps if rect is not bottom]
-    gapped += [Rect(bottom.x0, bottom.y0, middle, bottom.y1),
-               Rect(middle + tech.GRID, bottom.y0, bottom.x1, bottom.y1)]
-    assert not guard_ring.closed_around(gapped, INSIDE)
+    return [rect for rect in taps if rect is not bottom] + [
+        Rect(bottom.x0, bottom.y0, at, bottom.y1), Rect(at + tech.GRID, bottom.y0, bottom.x1, bottom.y1)]
+
+
+def test_one_grid_step_gap_is_open():
+    layout, _ = ring_layout()
+    assert not guard_ring.closed_around(gapped(layout.on(tech.PTAP)), INSIDE)
 
 
 def test_missing_side_is_open():
@@ -81,13 +82,8 @@ def test_tap_joined_to_the_ring_from_inside_keeps_it_closed():
 
 def test_gapped_ring_beside_a_tap_finger_is_open():
     layout, ring = ring_layout()
-    taps = layout.on(tech.PTAP)
-    bottom = min(taps, key=lambda rect: rect.y0)
-    gapped = [rect for rect in taps if rect is not bottom]
-    gapped += [Rect(bottom.x0, bottom.y0, 2000, bottom.y1),
-               Rect(2000 + tech.GRID, bottom.y0, bottom.x1, bottom.y1),
-               Rect(ring.outer.x1 + 500, ring.outer.y0, ring.outer.x1 + 910, ring.outer.y1)]
-    assert not guard_ring.closed_around(gapped, INSIDE)
+    finger = Rect(ring.outer.x1 + 500, ring.outer.y0, ring.outer.x1 + 910, ring.outer.y1)
+    assert not guard_ring.closed_around(gapped(layout.on(tech.PTAP)) + [finger], INSIDE)
 
 
 def ntap_layout(clearance=guard_ring.CLEARANCE_NM):
@@ -104,12 +100,7 @@ def test_ntap_ring_is_closed():
 
 def test_ntap_ring_with_one_grid_step_gap_is_open():
     layout, _ = ntap_layout()
-    taps = layout.on(tech.NTAP)
-    bottom = min(taps, key=lambda rect: rect.y0)
-    gapped = [rect for rect in taps if rect is not bottom]
-    gapped += [Rect(bottom.x0, bottom.y0, 2000, bottom.y1),
-               Rect(2000 + tech.GRID, bottom.y0, bottom.x1, bottom.y1)]
-    assert not guard_ring.closed_around(gapped, INSIDE)
+    assert not guard_ring.closed_around(gapped(layout.on(tech.NTAP)), INSIDE)
 
 
 def test_ntap_contacts_run_round_the_whole_ring():
