@@ -22,7 +22,7 @@ views: build
 
 # the rc netlists of the cells, for the tests that simulate them
 extract: build
-	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp gp_ain
+	signoff extract signoff/gasketpad.toml gp_clamp_fet gp_clamp gp_ain gp_ain_top
 
 test: build extract ringcheck
 	$(PYTHON) -m pytest -q -rx
@@ -32,7 +32,8 @@ sweep: $(STAMP)
 	$(PYTHON) -m gasketpad.sweep
 
 # guard rings of the cells that make build writes
-RING_GDS := $(BUILD)/gds/gp_clamp.gds $(BUILD)/gds/gp_clamp_fet.gds $(BUILD)/gds/gp_ain.gds
+RING_GDS := $(BUILD)/gds/gp_clamp.gds $(BUILD)/gds/gp_clamp_fet.gds $(BUILD)/gds/gp_ain.gds \
+	$(BUILD)/gds/gp_ain_top.gds
 
 ringcheck: build
 	$(PYTHON) -m gasketpad.ringcheck $(RING_GDS)

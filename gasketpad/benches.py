@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist
+from . import netlist, sizing
 from .probes import SimulationError, run
 
 DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
@@ -55,19 +55,23 @@ def run_deck(text, folder, *figures):
 
 
 def prepared(folder, netlist_path):
-    """This bench's own copy of the netlist, rewritten."""
+    """This bench's own copy of the netlist, rewritten, and the name of its cell."""
     text, _ = rewrite(Path(netlist_path).read_text())
+    cells = [line.split()[1] for line in text.splitlines()
+             if line.split()[:1] == [".subckt"] and len(line.split()) > 1]
+    if len(cells) != 1:
+        raise BenchError(f"expected one .subckt in {netlist_path}, found {len(cells)}")
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
-    return copy
+    return copy, cells[0]
 
 
 def padcap(header, netlist_path, vdd, folder):
     """Largest PAD capacitance over the three biases, fF, and each of them."""
     biases = [("vss", "0"), ("half", f"{vdd / 2:g}"), ("vdd", f"{vdd:g}")]
-    text = netlist.render("benches/padcap.spice.j2", header=header,
-                          netlist=prepared(folder, netlist_path), vdd=f"{vdd:g}", biases=biases,
-                          frequency=PAD_CAP_FREQUENCY)
+    copy, cell = prepared(folder, netlist_path)
+    text = netlist.render("benches/padcap.spice.j2", header=header, netlist=copy, cell=cell,
+                          vdd=f"{vdd:g}", biases=biases, frequency=PAD_CAP_FREQUENCY)
     values = run_deck(text, folder, *(f"cap_{name}" for name, _ in biases))
     figures = {f"pad_cap_{name}_ff": value for (name, _), value in zip(biases, values)}
     return {"pad_cap_ff": max(values), **figures}
@@ -75,16 +79,24 @@ def padcap(header, netlist_path, vdd, folder):
 
 def bw(header, netlist_path, vdd, folder):
     """-3 dB bandwidth from PAD to CORE, MHz."""
-    text = netlist.render("benches/bw.spice.j2", header=header,
-                          netlist=prepared(folder, netlist_path), vdd=f"{vdd:g}",
-                          bias=f"{vdd / 2:g}")
+    copy, cell = prepared(folder, netlist_path)
+    text = netlist.render("benches/bw.spice.j2", header=header, netlist=copy, cell=cell,
+                          vdd=f"{vdd:g}", bias=f"{vdd / 2:g}")
     bandwidth, stop = run_deck(text, folder, "bw_mhz", "stop_hz")
     if stop < 9.99e9:
         raise SimulationError(f"the AC sweep stopped at {stop:g} Hz")
     return {"bw_mhz": bandwidth}
 
 
-BENCHES = {"padcap": padcap, "bw": bw}
+def hbm_ps(header, netlist_path, vdd, folder):
+    """Peaks of a positive HBM zap from PAD to VSS on the unpowered cell, V, and PAD's end over its peak."""
+    from . import hbm
+    rise_s = hbm.spice_number(environment("SIGNOFF_HBM_RISE"))
+    kv = float(os.environ.get("SIGNOFF_HBM_KV", sizing.HBM_KV))
+    return hbm.hbm_ps(header, netlist_path, folder, rise_s, kv)
+
+
+BENCHES = {"padcap": padcap, "bw": bw, "hbm_ps": hbm_ps}
 
 
 def main(argv):
@@ -106,4 +118,7 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    # Run the package's module rather than this __main__ copy, so that the
+    # BenchError that hbm raises is the class that main catches.
+    from gasketpad import benches
+    sys.exit(benches.main(sys.argv))

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import magic, netlist, sizing
-from .cells import ain, clamp
+from .cells import ain, ain_top, clamp
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -12,16 +12,16 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ("glitch", "powerup")
 
 
-def layouts(cell, pad):
+def layouts(cell, pad, top):
     size = sizing.clamp()
     fet, _, _ = clamp.clamp_fet(size)
-    return [fet, cell.layout, pad.layout]
+    return [fet, cell.layout, pad.layout, top.layout]
 
 
 def schematics(cell, pad):
     size = sizing.clamp()
     return {"gp_clamp_fet": netlist.clamp_fet(size), "gp_clamp": netlist.clamp(cell),
-            "gp_ain": netlist.pad(pad)}
+            "gp_ain": netlist.pad(pad), "gp_ain_top": netlist.slot()}
 
 
 def write_cell(layout, build):
@@ -48,7 +48,8 @@ def main(argv):
     (build / "sizing.txt").write_text(sizing.report())
     cell = clamp.clamp_cell()
     pad = ain.pad_cell()
-    for layout in layouts(cell, pad):
+    top = ain_top.slot(pad, cell)
+    for layout in layouts(cell, pad, top):
         write_cell(layout, build)
     # schematics, copied to cells/ by make views
     (build / "cells").mkdir(exist_ok=True)

@@ -33,11 +33,13 @@ def clamp_fet(size):
 def clamp(cell):
     """gp_clamp's schematic, each Ctimer plate and Rtimer segment as drawn."""
     plates = [{"w_um": microns(plate.width), "l_um": microns(plate.height)} for plate in cell.plates]
+    stacked = [{"w_um": microns(plate.width), "l_um": microns(plate.height)}
+               for plate in cell.stacked]
     count = cell.resistor.segments
     nodes = ["GATE"] + [f"RT{index}" for index in range(1, count)] + ["VSS"]
     segments = [{"top": nodes[index], "bottom": nodes[index + 1],
                  "l_um": microns(cell.resistor.segment_length_nm)} for index in range(count)]
-    return render("gp_clamp.spice.j2", plates=plates, segments=segments,
+    return render("gp_clamp.spice.j2", plates=plates, stacked=stacked, segments=segments,
                   device=poly_resistor.kit_device(cell.resistor.kind, cell.resistor.width_nm))
 
 
@@ -61,6 +63,11 @@ def pad(cell):
     return render("gp_ain.spice.j2", diodes=diodes,
                   riso_device=poly_resistor.kit_device(riso.kind, riso.width_nm),
                   riso_l_um=microns(riso.segment_length_nm))
+
+
+def slot():
+    """gp_ain_top's schematic: the pad cell and the clamp on the slot's rails."""
+    return render("gp_ain_top.spice.j2")
 
 
 # anode and cathode of each diode of gp_ain

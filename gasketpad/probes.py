@@ -271,6 +271,43 @@ def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=
         return benches.BENCHES[bench](header, source, vdd, folder)
 
 
+EXTRACTED_SLOT = netlist.ROOT / "build" / "extracted" / "gp_ain_top.spice"
+
+
+def zap_path_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, process="ss",
+                   temp_c=85.0):
+    """PAD to VDD resistance outside Dp's junction, Ohm, and that junction's drop, V.
+
+    A DC run of the HBM benches' rewrite of the extracted slot, with the
+    current forced into PAD and VDD held at VSS. The junction drop is the mean
+    over Dp's strips, from each one's anode node to its well node.
+    """
+    from . import hbm
+    source = extracted_file(netlist_path)
+    text, _ = hbm.rewritten(source.read_text())
+    strips = [(tokens[1], tokens[2]) for tokens in map(str.split, text.splitlines())
+              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE
+              and tokens[1].upper().startswith("PAD")]
+    if not strips:
+        raise SimulationError(f"no p+ diode on PAD in {source}")
+    with tempfile.TemporaryDirectory(prefix="gasketpad-zap-path-") as folder:
+        header = corner_header(folder, process, temp_c, "high", "high")
+        copy = Path(folder) / "slot.spice"
+        copy.write_text(text)
+        deck = netlist.render("probes/zap_path.spice.j2", header=header, netlist=copy,
+                              current=f"{current_a:.6g}", strips=strips)
+        pad_v, junction_v = run(deck, "pad_v", "junction_v", folder=folder, name="zap_path")
+    return (pad_v - junction_v) / current_a, junction_v
+
+
+def junction_probe(current_a, area_um2, perimeter_um, temp_c):
+    """Forward drop of one kit p+ diode at a forced current, V."""
+    deck = netlist.render("probes/junction.spice.j2", models=tech.model_library(),
+                          temp=f"{temp_c:g}", current=f"{current_a:.6g}",
+                          area=f"{area_um2:.6g}", perim=f"{perimeter_um:.6g}")
+    return run(deck, "junction_v")
+
+
 def main():
     for process, temp_c in (("tt", 27.0), ("ss", 85.0)):
         hand, simulated, ratio = compare_drain(process, temp_c)

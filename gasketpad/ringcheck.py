@@ -39,6 +39,7 @@ DRAWN = {
     "capm": (89, 44),
     "met4": (71, 20),
     "via4": (71, 44),
+    "capm2": (97, 44),
     "met5": (72, 20),
     "glass": (76, 20),
 }
@@ -172,8 +173,10 @@ class Nets:
         self.extractor = db.LayoutToNetlist(top.name, layout.dbu)
         self.taps = {"p+": regions["tap"] & regions["psdm"], "n+": regions["tap"] & regions["nsdm"]}
         layers = {name: regions[name] for name in STACK}
-        # via3 on capm lands on the MIM top plate, not on the met3 under it
+        # via3 on capm and via4 on capm2 land on the MIM top plates, not on
+        # the metal under them
         layers["via3"] = regions["via3"] - regions["capm"]
+        layers["via4"] = regions["via4"] - regions["capm2"]
         for name, region in list(self.taps.items()) + list(layers.items()):
             self.extractor.register(region, name)
             self.extractor.connect(region)

@@ -1,11 +1,10 @@
 """Hand analysis of the clamp's fingers, gate coupling and current (layout geometry is the primitives')."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from . import tech
-from .magic import block_spans
-from .magic import Layout
+from .magic import Layout, Rect, block_spans
 from .primitives import bond_pad, clamp_nmos, diode_strip, guard_ring, poly_resistor
 
 # HBM stress
@@ -13,14 +12,16 @@ HBM_KV = 2.0
 HBM_OHMS = 1500.0
 HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 
-# PAD to VSS budget at ss and 85 C, half of it for the clamp
+# PAD to VSS budget at ss and 85 C, and the clamp's share of it: what is
+# left after Dp's drop and the path (zap_budget)
 PAD_LIMIT_V = 5.0
-CLAMP_SHARE_V = PAD_LIMIT_V / 2
+CLAMP_SHARE_V = 2.05
 
-# timer capacitor, large enough that the clamp is sized where more width
-# still buys current, and its spread at the kit's capacitor corners (a 30 um
-# plate is 11.6 % low and 12.2 % high there)
-CTIMER_PF = 12.7
+# timer capacitor, cap_mim_m3_1 with cap_mim_m3_2 stacked on it, large
+# enough that the clamp carries the zap at its share with the gate coupled
+# from VDD, and its spread at the kit's capacitor corners (a 30 um plate is
+# 11.6 % low and 12.2 % high there)
+CTIMER_PF = 32.0
 CTIMER_SPREAD = 0.12
 
 # timer resistor, res_xhigh_po of 0.69 um, and its time constant at the
@@ -48,13 +49,17 @@ CAPACITANCE_LENGTH_CUT_NM = 9.879
 SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 
 # wiring allowances of gp_clamp_fet outside its strips, Ohm, from the VSS
-# rail to the source sheets and from the met3 plate to the drain buses
-SOURCE_WIRING_OHMS = 0.08
+# rail to the source sheets and from the met3 plate to the drain buses; the
+# source's is set so that the hand current over the extracted cell's is the
+# hand model's own error against the kit (8 rows of 96 fingers at 2.05 V and
+# 1.66 V, ss and 85 C: 1.496 A hand at 0.08 Ohm against 1.254 A extracted)
+SOURCE_WIRING_OHMS = 0.12
 DRAIN_WIRING_OHMS = 0.03
 
-# margin on the hand current for its error against the kit model (7 to 10 %
-# at tt, 27 C and ss, 85 C) and for wiring beyond the allowances (2 %)
-MODEL_MARGIN = 1.12
+# margin on the hand current for its error against the kit model (10 to
+# 12 % at tt, 27 C and ss, 85 C at the sizing bias) and for wiring beyond
+# the allowances (2 %)
+MODEL_MARGIN = 1.14
 
 # the 1.8 V NMOS for hand analysis at 27 C
 OXIDE_NM = 4.15
@@ -462,6 +467,8 @@ def report():
         f"dn_tap_facing_edge_um = {pad_size.dn.tap_facing_edge_um:.1f}",
         f"dn_cathode_contacts = {pad_size.dn.strip_contacts}",
         f"dn_cathode_contact_ohms = {cathode_ohms:.3f}",
+        f"dp_zap_ohms = {zap_ohms('p', pad_size.dp):.3f}",
+        f"dn_zap_ohms = {zap_ohms('n', pad_size.dn):.3f}",
         f"pad_metal5_ff = {pad_size.pad_ff:.2f}",
         f"pad_cap_ff_at_vss = {pad_size.cap_ff['vss']:.1f}",
         f"pad_cap_ff_at_half = {pad_size.cap_ff['half']:.1f}",
@@ -473,7 +480,10 @@ def report():
         f"riso_zap_ma = {pad_size.riso_peak_a * 1e3:.2f}",
         f"riso_rating_ma = {RISO_RATING_A_PER_UM * RISO_WIDTH_NM / 1000 * 1e3:.2f}",
     ]
-    return "\n".join(lines) + "\n"
+    # the slot is drawn here, because its cells take their sizes from this module
+    from .cells import ain_top
+    budget = checked_zap(zap_budget(ain_top.slot()))
+    return "\n".join(lines) + "\n" + zap_report(budget)
 
 
 # pad: primary diode edge at 20 mA per um of tap-facing edge, a factor of 2.5
@@ -497,8 +507,10 @@ DIODE_STRIP_NM = 250 + (MAX_CONTACT_COLUMNS - 1) * CONTACT_PITCH_NM
 # slot room kept beside the primaries for Riso, the slot's edges and the gaps
 PRIMARY_SIDE_NM = 14000
 PRIMARY_GAP_NM = 1000
-# tap fingers as wide, because their contacts cost no PAD capacitance
-DIODE_TAP_NM = 1610
+# tap fingers at least as wide as the strips, because their contacts cost no
+# PAD capacitance; Dp's get two more contact columns, in the room that the
+# slot leaves beside the primaries, because the positive zap runs through them
+DIODE_TAP_NM = {"p": 2290, "n": 1610}
 # the n+ diode's PAD-side contacts cost a third of the p+ ones (185 against
 # 585 Ohm), so it gets a third of their count
 DN_CONTACT_SHARE = tech.CUT_OHMS[tech.NDIFF_CONTACT] / tech.CUT_OHMS[tech.PTAP_CONTACT]
@@ -519,6 +531,45 @@ CORE_LOAD_PF = 1.0
 # CORE wiring, 18 fF to the rails in the extracted gp_ain
 CORE_WIRING_FF = 18.0
 BANDWIDTH_LIMIT_MHZ = 100.0
+
+# junction and well part of a diode's on-resistance, Ohm times um of
+# tap-facing edge. The kit's three esd_rf diode cards of each type (100, 200
+# and 300) put 1.1994, 0.86977 and 0.74299 Ohm (p+ in n-well) and 1.1101,
+# 0.97922 and 0.87392 Ohm (n+ in p-well) in series with the junction. A fit
+# of a + b/n to them, taking the number n in the card's name as um of junction
+# edge (the kit does not say what it measures), gives the edge part b below;
+# the fixed part a is the card's own contacts and metal, which the extracted
+# netlist holds for our diodes.
+DIODE_ON_OHM_UM = {"p": (1.1994 - 0.74299) / (1 / 100 - 1 / 300),
+                   "n": (1.1101 - 0.87392) / (1 / 100 - 1 / 300)}
+
+
+def tap_contact_ohm_um(kind, block):
+    """The tap fingers' contacts of a diode block, Ohm times um of its tap-facing edge."""
+    contact = diode_strip.KINDS[kind].tap_contact
+    return tech.CUT_OHMS[contact] / block.tap_contacts * block.tap_facing_edge_um
+
+
+def diode_series_ohm_um(budget=None):
+    """What the HBM benches put between each kit diode's well and its port, Ohm times um of its edge.
+
+    Magic's rc netlist joins each diode's lumped well terminal to points
+    across its net through the well's sheet resistance at low injection
+    (950 Ohm a square in the n-well), and that resistor also holds the tap
+    contacts. The benches replace it by this figure over the diode's own
+    edge. For p+ in n-well it is Dp's on-resistance and the whole tap side of
+    the positive zap's budget, up to the slot's VDD rail, over Dp's edge. For
+    n+ in p-well it is the on-resistance and Dn's tap contacts, because no
+    positive zap drives Dn forward and its wiring to VSS is not budgeted yet.
+    """
+    if budget is None:
+        # the slot is drawn here, because its cells take their sizes from this module
+        from .cells import ain_top
+        budget = zap_budget(ain_top.slot())
+    size = pad()
+    return {"p": (budget.on_ohms + sum(budget.tap_side.values())) * size.dp.tap_facing_edge_um,
+            "n": DIODE_ON_OHM_UM["n"] + tap_contact_ohm_um("n", size.dn)}
+
 
 # junction capacitance of the kit's diode models: cj (fF/um2) and cjsw
 # (fF/um) at the ss corner, where they are highest, with their grading and
@@ -604,6 +655,14 @@ def pad_side_ohms(dp, dn):
             tech.CUT_OHMS[tech.NDIFF_CONTACT] / dn.strip_contacts)
 
 
+def zap_ohms(kind, block):
+    """A primary's series resistance in the zap: its PAD-side contacts, on-resistance and tap contacts."""
+    strip_contact = diode_strip.KINDS[kind].diode_contact
+    return (tech.CUT_OHMS[strip_contact] / block.strip_contacts
+            + DIODE_ON_OHM_UM[kind] / block.tap_facing_edge_um
+            + tap_contact_ohm_um(kind, block) / block.tap_facing_edge_um)
+
+
 def primary_blocks_nm(dp, dn):
     """Width that the two primaries take in their rings, side by side with their gaps."""
     ring = 2 * (guard_ring.CLEARANCE_NM + guard_ring.RING_NM)
@@ -632,7 +691,8 @@ def pad(pad_ff=None):
         for columns in range(1, MAX_CONTACT_COLUMNS + 1):
             width = diode_strip.MIN_WIDTH_NM + (columns - 1) * CONTACT_PITCH_NM
             for strips in range(1, MAX_STRIPS + 1):
-                shape = diode_strip.geometry(kind, strips, DIODE_LENGTH_NM, width, DIODE_TAP_NM)
+                shape = diode_strip.geometry(kind, strips, DIODE_LENGTH_NM, width,
+                                             DIODE_TAP_NM[kind])
                 if shape.tap_facing_edge_um >= edge_um and shape.width_nm <= room_nm:
                     options[kind].append((strips, width, shape))
     best = None
@@ -657,6 +717,224 @@ def pad(pad_ff=None):
     peak_a = (PAD_LIMIT_V - CLAMP_SHARE_V - SECONDARY_DROP_V) / riso["low"]
     return Pad(dp, dn, dp2, dn2, dp_strips, dn_strips, dp_width, dn_width, pad_ff, caps, riso,
                bandwidth, peak_a)
+
+
+# positive zap from PAD to VSS: the corner of the budget, and the kit's
+# pd2nw_05v5 junction (js per um2, jsw per um of edge, about tref 30 C)
+ZAP_CORNER = ("ss", 85.0)
+PD2NW = {"js": 2.1483e-17, "jsw": 8.04e-16, "n": 1.3632, "eg": 1.05, "xti": 5.2, "tref_c": 30.0}
+BOLTZMANN_V_PER_K = 8.617333e-5
+# the pad's met5 from its centre, where the zap lands, to its via4 row
+PAD_SPREAD_SQUARES = 0.5
+
+
+def junction_v(current_a, area_um2, perimeter_um, temp_c, model=PD2NW):
+    """Forward drop of a kit p+ diode at a current, V.
+
+    The temperature terms are the ones ngspice applies to the kit's card,
+    with the emission coefficient in neither: Is(T) = Is exp((T/Tref - 1)
+    Eg/Vt) (T/Tref)^XTI, which a single-diode run matches at 30 and 85 C.
+    """
+    kelvin = temp_c + 273.15
+    reference = model["tref_c"] + 273.15
+    thermal = BOLTZMANN_V_PER_K * kelvin
+    ratio = kelvin / reference
+    saturation = ((model["js"] * area_um2 + model["jsw"] * perimeter_um)
+                  * math.exp((ratio - 1) * model["eg"] / thermal) * ratio ** model["xti"])
+    return model["n"] * thermal * math.log(current_a / saturation + 1)
+
+
+def clamp_drop_v(size, current_a, coupling_value):
+    """The clamp's VDD to VSS voltage that carries a current with its gate coupled from VDD, V."""
+    low, high = 0.0, 10.0
+    for _ in range(60):
+        vg = (low + high) / 2
+        if clamp_current(size, vg / coupling_value, vg) < current_a:
+            low = vg
+        else:
+            high = vg
+    return (low + high) / 2 / coupling_value
+
+
+def cuts_within(layout, layer, regions):
+    """Cuts that Magic places in the contact areas of a layer lying inside any of the regions."""
+    count = 0
+    for rect in layout.on(layer):
+        if any(region.x0 <= rect.x0 and rect.x1 <= region.x1 and region.y0 <= rect.y0
+               and rect.y1 <= region.y1 for region in regions):
+            count += tech.cut_count(rect.width, layer) * tech.cut_count(rect.height, layer)
+    return count
+
+
+def through_cuts(layout, layer, regions):
+    count = cuts_within(layout, layer, regions)
+    if not count:
+        raise SizingError(f"no {layer} cut in the zap path")
+    return tech.CUT_OHMS[layer] / count
+
+
+def squares(length_nm, width_nm):
+    return length_nm / width_nm
+
+
+def metal_over(layout, layer, strip):
+    """Width of the drawn metal that runs along a diode strip."""
+    widths = [rect.width for rect in layout.on(layer)
+              if strip.x0 <= rect.x0 and rect.x1 <= strip.x1 and rect.y0 < strip.y1
+              and strip.y0 < rect.y1]
+    if not widths:
+        raise SizingError("no met1 along a diode strip")
+    return min(widths)
+
+
+def finger_ohms(layout, fingers, length_nm):
+    """Met1 fingers fed along their length, a third of end to end each, all in parallel."""
+    width = metal_over(layout, tech.MET1, fingers[0])
+    return tech.SHEET_OHMS[tech.MET1] * squares(length_nm, width) / 3 / len(fingers)
+
+
+@dataclass(frozen=True)
+class ZapBudget:
+    current_a: float
+    pad_side: dict
+    junction_v: float
+    on_ohms: float
+    tap_side: dict
+    vdd_side: dict
+    clamp_v: float
+    vss_side: dict
+
+    @property
+    def pad_to_vdd_ohms(self):
+        """PAD to the VDD port without the junction: its wiring, contacts and on-resistance."""
+        return sum(self.pad_side.values()) + self.on_ohms + sum(self.tap_side.values())
+
+    @property
+    def pad_v(self):
+        wiring = self.pad_to_vdd_ohms + sum(self.vdd_side.values()) + sum(self.vss_side.values())
+        return self.current_a * wiring + self.junction_v + self.clamp_v
+
+
+def zap_budget(slot, size=None, current_a=HBM_PEAK_A, corner=ZAP_CORNER):
+    """PAD to VSS voltage of the positive zap on the drawn slot, item by item.
+
+    The current goes from the pad through Dp to VDD, along the slot's VDD
+    rail into the clamp and out of its source to the VSS rail. Each via and
+    contact group is counted as drawn, all its cuts in parallel. The clamp
+    carries the current with the model margin, its gate at the coupling with
+    Ctimer low, at the slow, hot corner.
+    """
+    size = size or clamp()
+    process, temp_c = corner
+    pad_cell, clamp_cell = slot.pad, slot.clamp
+    cell = pad_cell.layout
+    dp = pad_cell.diodes["dp"]
+    pad = pad_cell.pad
+    landing = pad_cell.landing
+    strips, taps = dp.strip_rects, dp.tap_rects
+    geometry = diode_strip.geometry("p", dp.strips, dp.length_nm, dp.width_nm,
+                                    taps[0].width)
+
+    metal4_drop = Rect(pad.metal4.x0, landing.y0, pad.metal4.x1, pad.metal4.y0)
+    pad_side = {
+        "met5 pad": PAD_SPREAD_SQUARES * tech.SHEET_OHMS[tech.MET5],
+        "via4 under the pad": through_cuts(cell, tech.VIA4, [pad.metal4]),
+        "met4 to the landing": tech.SHEET_OHMS[tech.MET4]
+        * squares(metal4_drop.height, metal4_drop.width),
+        "via3 in the landing": through_cuts(cell, tech.VIA3, [landing]),
+        "via2 in the landing": through_cuts(cell, tech.VIA2, [landing]),
+        "met2 to Dp's strip bus": tech.SHEET_OHMS[tech.MET2]
+        * squares(landing.y0 - dp.strip_bus.y1, dp.strip_bus.width),
+        "via1 on Dp's strip bus": through_cuts(cell, tech.VIA1, [dp.strip_bus]),
+        "met1 strips": finger_ohms(cell, strips, dp.length_nm),
+        "mcon on the strips": through_cuts(cell, tech.MCON, strips),
+        "licon on the anodes": through_cuts(cell, tech.PDIODE_CONTACT, strips),
+    }
+    junction = junction_v(current_a, geometry.area_um2, geometry.perimeter_um, temp_c)
+    on_ohms = DIODE_ON_OHM_UM["p"] / geometry.tap_facing_edge_um
+
+    vdd = next(port.rect for port in cell.ports if port.name == "VDD")
+    straps = pad_cell.vdd_straps
+    stack = [Rect(strap.x0, vdd.y0, strap.x1, vdd.y1) for strap in straps]
+    pad_vdd = vdd.moved(0, slot_offset(slot, pad_cell.layout.name))
+    tap_side = {
+        "licon on the tap fingers": through_cuts(cell, tech.NTAP_CONTACT, taps),
+        "mcon on the tap fingers": through_cuts(cell, tech.MCON, taps),
+        "met1 tap fingers": finger_ohms(cell, taps, dp.length_nm),
+        "met1 straps to the VDD rail": tech.SHEET_OHMS[tech.MET1]
+        * squares(straps[0].height, sum(strap.width for strap in straps)),
+        "via1 at the VDD rail": through_cuts(cell, tech.VIA1, stack),
+        "via2 at the VDD rail": through_cuts(cell, tech.VIA2, stack),
+        "via3 onto the slot's VDD rail": through_cuts(slot.layout, tech.VIA3, [pad_vdd]),
+    }
+
+    rail = slot.vdd_rail
+    band = slot.band
+    clamp_dy = slot_offset(slot, clamp_cell.layout.name)
+    clamp_vdd = next(port.rect for port in clamp_cell.layout.ports if port.name == "VDD")
+    top_y0 = clamp_vdd.y0 + clamp_dy
+    clamp_top = clamp_cell.layout.bbox().y1 + clamp_dy
+    island = clamp_cell.gate
+    left, right = clamp_cell.trunks
+    wide = tech.RULES["m3.3d"]
+    pillars_nm = (island.x0 - wide - (left.x1 + wide)) + (right.x0 - wide - (island.x1 + wide))
+    sheet_4_5 = 1 / (1 / tech.SHEET_OHMS[tech.MET4] + 1 / tech.SHEET_OHMS[tech.MET5])
+    path = clamp_path(size)
+    vdd_side = {
+        "met4 and met5 down to the band": sheet_4_5 * squares(pad_vdd.y0 - band.y1, rail.width),
+        "via3 into the band": through_cuts(slot.layout, tech.VIA3,
+                                           [Rect(band.x0, rail.y0, band.x1, band.y1)]),
+        "met3 band": tech.SHEET_OHMS[tech.MET3]
+        * squares((band.y1 - clamp_top) // 2, band.width),
+        "met3 of the capacitor block": tech.SHEET_OHMS[tech.MET3]
+        * squares(clamp_top - top_y0, clamp_vdd.width),
+        "met3 beside the gate island": tech.SHEET_OHMS[tech.MET3]
+        * squares(island.height + 2 * wide, pillars_nm),
+        "drain plate, buses and contacts": DRAIN_WIRING_OHMS + path.drain_contact_ohms
+        + path.drain_metal_ohms,
+    }
+
+    coupling_low = weakest_coupling(size.width_um)
+    placed = replace(size, process=process, temp_c=temp_c)
+    clamp_v = clamp_drop_v(placed, current_a * MODEL_MARGIN, coupling_low)
+
+    trunks = [trunk.moved(0, clamp_dy) for trunk in clamp_cell.trunks]
+    vss_side = {
+        "via3 onto the VSS trunks and rail": through_cuts(slot.layout, tech.VIA3,
+                                                          trunks + [slot.vss_rail]),
+    }
+    return ZapBudget(current_a, pad_side, junction, on_ohms, tap_side, vdd_side, clamp_v,
+                     vss_side)
+
+
+def checked_zap(budget):
+    """The budget, if its PAD voltage is within the limit."""
+    if budget.pad_v > PAD_LIMIT_V:
+        raise SizingError(f"the positive zap's budget puts PAD at {budget.pad_v:.3f} V, over "
+                          f"{PAD_LIMIT_V} V")
+    return budget
+
+
+def slot_offset(slot, cell_name):
+    """Vertical offset of a placed cell in the slot."""
+    placed = [instance for instance in slot.layout.instances if instance.cell == cell_name]
+    if len(placed) != 1:
+        raise SizingError(f"the slot places {cell_name} {len(placed)} times")
+    return placed[0].y
+
+
+def zap_report(budget):
+    lines = [f"zap_current_a = {budget.current_a:.4f}"]
+    for group in (budget.pad_side, budget.tap_side, budget.vdd_side, budget.vss_side):
+        for name, ohms in group.items():
+            lines.append(f"zap_ohms[{name}] = {ohms:.4f}")
+    lines += [f"zap_junction_v = {budget.junction_v:.3f}",
+              f"zap_on_ohms = {budget.on_ohms:.4f}",
+              f"zap_pad_to_vdd_ohms = {budget.pad_to_vdd_ohms:.4f}",
+              f"zap_clamp_v = {budget.clamp_v:.3f}",
+              f"zap_pad_v = {budget.pad_v:.3f}",
+              f"zap_limit_v = {PAD_LIMIT_V:.1f}"]
+    return "\n".join(lines) + "\n"
 
 if __name__ == "__main__":
     print(report(), end="")

@@ -44,8 +44,8 @@ PEAK_WINDOW = 0.4e-9
 CHARGE_LEAD = 0.1e-9
 SUPPLY = ("supply_a", "-i(vdd)")
 
-RTIMER_POINTS_KOHM = (60, 80, 100, 120)
-CTIMER_POINTS_PF = (9, 11, 13, 15)
+RTIMER_POINTS_KOHM = (30, 40, 50, 60)
+CTIMER_POINTS_PF = (24, 28, 32, 36)
 # longest Rtimer and widest Ctimer plate a point may ask for
 LONGEST_NM = 1_000_000
 

@@ -25,6 +25,8 @@ VIA3 = "via3"
 MET4 = "m4"
 MIMCAP = "mimcap"
 MIMCAP_CONTACT = "mimcc"
+MIMCAP2 = "mimcap2"
+MIMCAP2_CONTACT = "mim2cc"
 HIGH_RES = "ppres"
 XHIGH_RES = "xres"
 RES_CONTACT = "xpc"
@@ -42,7 +44,7 @@ GLASS = "glass"
 LAYERS = (NDIFF, NDIFF_CONTACT, PTAP, PTAP_CONTACT, POLY, POLY_CONTACT,
           LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4, MIMCAP, MIMCAP_CONTACT,
           HIGH_RES, XHIGH_RES, RES_CONTACT, NWELL, NTAP, NTAP_CONTACT, PDIODE, PDIODE_CONTACT,
-          NDIODE, NDIODE_CONTACT, VIA4, MET5, GLASS)
+          NDIODE, NDIODE_CONTACT, VIA4, MET5, GLASS, MIMCAP2, MIMCAP2_CONTACT)
 
 # design rules in nm, under the kit's periphery rule names
 RULES = {
@@ -109,6 +111,12 @@ RULES = {
     "capm.5": 140,       # capm to a via3 cut outside it
     "capm.8": 140,       # capm to a via2 cut
     "capm.11": 1340,     # capm to unrelated met3 (Magic's value, KLayout asks 500)
+    "cap2m.2a": 840,     # capm2 spacing
+    "cap2m.3": 140,      # met4 around capm2
+    "cap2m.4": 10,       # capm2 around its contact
+    "cap2m.11": 1340,    # capm2 to unrelated met4
+    "m5.1": 1600,        # met5 width
+    "m5.2": 1600,        # met5 spacing
     "licon.1c": 2000,    # contact slot length in a precision resistor
     "poly.9": 480,       # precision resistor to other poly
     "rpm.1b": 350,       # narrowest precision resistor
@@ -132,6 +140,8 @@ CUTS = {
     MCON: (0, 170, 190),
     VIA1: (55, 150, 170),
     VIA2: (40, 200, 200),
+    VIA3: (60, 200, 200),
+    VIA4: (190, 800, 800),
 }
 
 # layer thickness, um, from the kit's process stack
@@ -139,10 +149,12 @@ THICKNESS_UM = {LI: 0.1, MET1: 0.36, MET2: 0.36, MET3: 0.845}
 
 # contact resistance per cut, Ohm, as the kit's Magic extraction counts it
 CUT_OHMS = {NDIFF_CONTACT: 185.0, PTAP_CONTACT: 585.0, POLY_CONTACT: 152.0,
-            MCON: 9.3, VIA1: 4.5, VIA2: 3.41}
+            NTAP_CONTACT: 185.0, PDIODE_CONTACT: 585.0, NDIODE_CONTACT: 185.0,
+            MCON: 9.3, VIA1: 4.5, VIA2: 3.41, VIA3: 3.41, VIA4: 0.38}
 
 # sheet resistance, Ohm per square, as the kit's Magic extraction counts it
-SHEET_OHMS = {POLY: 48.2, LI: 12.8, MET1: 0.125, MET2: 0.125}
+SHEET_OHMS = {POLY: 48.2, LI: 12.8, MET1: 0.125, MET2: 0.125, MET3: 0.047, MET4: 0.047,
+              MET5: 0.029}
 
 NFET = "sky130_fd_pr__nfet_01v8"
 

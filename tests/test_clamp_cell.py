@@ -2,7 +2,6 @@ import pytest
 
 from gasketpad import probes, sizing, tech
 from gasketpad.cells import clamp
-from gasketpad.primitives import mim_array
 
 
 @pytest.fixture(scope="module")
@@ -16,7 +15,7 @@ def test_ports_in_order(cell):
 
 
 def test_drawn_ctimer_is_the_sized_one(cell):
-    drawn = mim_array.total_pf(cell.plates)
+    drawn = clamp.both_pf(cell.plates)
     assert sizing.CTIMER_PF <= drawn < sizing.CTIMER_PF * 1.01
 
 

@@ -3,14 +3,15 @@
 from dataclasses import dataclass
 
 from .. import sizing, tech
-from ..magic import Layout, Rect, block_spans
+from ..magic import Layout, LayoutError, Rect, block_spans
 from ..primitives import bond_pad, diode_strip, guard_ring, poly_resistor
 
 RULES = tech.RULES
 
 SLOT_EDGE_NM = 700
 GAP_NM = 2000
-RAIL_NM = 4000
+RAIL_NM = 6000
+LANDING_NM = 4000
 CORE_BUS_NM = 1500
 STRAP_NM = 1000
 TIE_NM = 2000
@@ -29,6 +30,8 @@ class PadCell:
     diodes: dict
     resistor: object
     pad: object
+    landing: Rect
+    vdd_straps: list
 
 
 def stack(layout, rect, low, high):
@@ -94,10 +97,10 @@ def pad_cell(pad_size=None, name="gp_ain"):
     # primaries above the rails
     y = vdd.y1 + GAP_NM
     dp, dp_ring, dp_outer = ringed(layout, left, y, "p", pad_size.dp_strips, sizing.DIODE_LENGTH_NM,
-                                   pad_size.dp_width_nm, sizing.DIODE_TAP_NM)
+                                   pad_size.dp_width_nm, sizing.DIODE_TAP_NM["p"])
     dn, dn_ring, dn_outer = ringed(layout, dp_outer.x1 + sizing.PRIMARY_GAP_NM, y, "n",
                                    pad_size.dn_strips, sizing.DIODE_LENGTH_NM,
-                                   pad_size.dn_width_nm, sizing.DIODE_TAP_NM)
+                                   pad_size.dn_width_nm, sizing.DIODE_TAP_NM["n"])
 
     def tie_down(ring, rail, x0, x1):
         """A met1 strap from a ring's bottom side down to a rail, then via1 and via2."""
@@ -110,23 +113,33 @@ def pad_cell(pad_size=None, name="gp_ain"):
     straps = block_spans(dp_ring.outer.x0, dp_ring.outer.x1, TIE_NM, TIE_NM)
     for x0, x1 in straps:
         tie_down(dp_ring, vdd, x0, x1)
+    vdd_straps = [Rect(x0, vdd.y1, x1, dp_ring.sides()[0].y0) for x0, x1 in straps]
     tie_down(dn_ring, vss, dn_ring.outer.x1 - STRAP_NM, dn_ring.outer.x1)
-
-    # the secondaries' ties at their rings' right edges, clear of Riso's strap to CORE
-    tie(dp2_ring, vdd, dp2_ring.outer.x1 - STRAP_NM, dp2_ring.outer.x1)
-    tie(dn2_ring, vss, dn2_ring.outer.x1 - STRAP_NM, dn2_ring.outer.x1)
 
     # Riso beside Dn, its lower end down over the rails to CORE
     riso = poly_resistor.draw(layout, dn_outer.x1 + GAP_NM, y, sizing.RISO_KIND,
                               sizing.RISO_WIDTH_NM, sizing.RISO_LENGTH_NM, RISO_SEGMENT_MAX_NM)
     core_end, pad_end = riso.ends
 
+    # Riso's met2 strap down to CORE runs from the right side of its end, and
+    # the secondaries' ties go at whichever edge of their rings is clear of
+    # it, because the ties' via stacks hold met2
+    core_strap_x0 = core_end.x1 - STRAP_NM
+    keep_out = (core_strap_x0 - tech.RULES["m2.2"], core_end.x1 + tech.RULES["m2.2"])
+    for ring, rail in ((dp2_ring, vdd), (dn2_ring, vss)):
+        edges = [(ring.outer.x1 - STRAP_NM, ring.outer.x1), (ring.outer.x0, ring.outer.x0 + STRAP_NM)]
+        clear = [(x0, x1) for x0, x1 in edges if x1 <= keep_out[0] or x0 >= keep_out[1]]
+        if not clear:
+            raise LayoutError(f"both ties of the ring at {ring.outer} cross Riso's strap to CORE")
+        tie(ring, rail, *clear[0])
+
     # CORE: a met2 bus from Riso's lower end over the secondaries' strip buses,
     # with the port at the core edge
     core_bus = Rect(min(core_end.x0, dp2.strip_bus.x0), region_top + GAP_NM,
                     max(core_end.x1, dn2.strip_bus.x1), region_top + GAP_NM + CORE_BUS_NM)
     layout.paint(tech.MET2, core_bus)
-    layout.paint(tech.MET2, Rect(core_end.x0, core_bus.y0, core_end.x1, core_end.y1))
+    layout.paint(tech.MET2, core_end)
+    layout.paint(tech.MET2, Rect(core_strap_x0, core_bus.y0, core_end.x1, core_end.y1))
     layout.via_blocks(tech.VIA1, core_end.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
     for end in (dp2.strip_bus, dn2.strip_bus):
         layout.paint(tech.MET2, Rect(end.x0, end.y0, end.x1, core_bus.y1))
@@ -136,7 +149,7 @@ def pad_cell(pad_size=None, name="gp_ain"):
 
     # PAD: via1 along the primaries' strip buses into met2, up over their rings to the pad
     landing_y0 = max(dp_outer.y1, dn_outer.y1) + GAP_NM
-    landing = Rect(dp.strip_rects[0].x0, landing_y0, pad_end.x1, landing_y0 + RAIL_NM)
+    landing = Rect(dp.strip_rects[0].x0, landing_y0, pad_end.x1, landing_y0 + LANDING_NM)
     for block in (dp, dn):
         bus = block.strip_bus
         layout.paint(tech.MET2, Rect(bus.x0, bus.y0, bus.x1, landing.y0))
@@ -155,4 +168,4 @@ def pad_cell(pad_size=None, name="gp_ain"):
     layout.port("VDD", tech.MET3, vdd, use="power")
     layout.port("VSS", tech.MET3, vss, use="ground")
     diodes = {"dp": dp, "dn": dn, "dp2": dp2, "dn2": dn2}
-    return PadCell(layout, diodes, riso, pad)
+    return PadCell(layout, diodes, riso, pad, landing, vdd_straps)

@@ -24,6 +24,16 @@ CAPM_TO_VIA2_NM = tech.RULES["capm.8"]
 MIN_PLATE_NM = 2000
 ISLAND_NM = mim_array.STRAP_MIN_NM + tech.GRID
 ISLAND_GAP_NM = 500
+CORE_CHANNEL_NM = 2000
+# met3 to met5 strip above the capacitor block that ties the stacked plates'
+# met5 to VDD, clear of the stacked plates (cap2m.11)
+VDD_STRIP_NM = 4000
+
+
+def both_pf(plates):
+    """Ctimer of plates with their stacked plates, pF."""
+    stacked = [mim_array.stacked_plate(plate) for plate in plates]
+    return mim_array.total_pf(plates) + mim_array.total_pf(stacked)
 
 
 def via2_stack(layout, rect):
@@ -72,6 +82,9 @@ class ClampCell:
     plates: list
     resistor: object
     gate: Rect
+    trunks: list
+    stacked: list
+    vdd_strip: Rect
 
 
 def gate_island(layout, center_x, y0):
@@ -105,7 +118,8 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     trunk_left_x1 = left.x1
     trunk_right_x0 = right.x0
     fet_right = box.x1 + dx
-    slot_right = sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM
+    # the slot's CORE wire runs down the right edge, clear of this cell's metal
+    slot_right = sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM - CORE_CHANNEL_NM
 
     # gate: a met2 bridge from the clamp's gate pad over the ring to a via stack
     pad = moved(array.gate_pad)
@@ -149,16 +163,26 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     # the block above makes up the rest of Ctimer, to the grid step
     top_x0 = SLOT_EDGE_NM + tech.RULES["capm.3"]
     top_x1 = slot_right - tech.RULES["capm.3"]
-    missing_pf = timer_size.ctimer_pf - mim_array.total_pf(plates)
-    height_um = missing_pf * 1000 / mim_array.AREA_FF_PER_UM2["nom"] / ((top_x1 - top_x0) / 1000)
+    missing_pf = timer_size.ctimer_pf - both_pf(plates)
+    height_um = (missing_pf * 1000 / (2 * mim_array.AREA_FF_PER_UM2["nom"])
+                 / ((top_x1 - top_x0) / 1000))
     height = max(MIN_PLATE_NM, math.floor(height_um * 1000 / tech.GRID) * tech.GRID)
     top_plate = Rect(top_x0, island.y1 + CAPM_TO_METAL3_NM, top_x1,
                      island.y1 + CAPM_TO_METAL3_NM + height)
-    while mim_array.total_pf(plates + [top_plate]) < timer_size.ctimer_pf:
+    while both_pf(plates + [top_plate]) < timer_size.ctimer_pf:
         top_plate = Rect(top_x0, top_plate.y0, top_x1, top_plate.y1 + tech.GRID)
     plates.append(top_plate)
-    layout.paint(tech.MET3, Rect(SLOT_EDGE_NM, top_y0, slot_right,
-                                 top_plate.y1 + tech.RULES["capm.3"]))
+
+    # VDD strip above the block, from its met3 up to met5
+    strip_y0 = mim_array.stacked_plate(top_plate).y1 + tech.RULES["cap2m.11"]
+    vdd_strip = Rect(SLOT_EDGE_NM, strip_y0, slot_right, strip_y0 + VDD_STRIP_NM)
+    layout.paint(tech.MET3, Rect(SLOT_EDGE_NM, top_y0, slot_right, vdd_strip.y1))
+    for metal in (tech.MET4, tech.MET5):
+        layout.paint(metal, vdd_strip)
+    for via in (tech.VIA3, tech.VIA4):
+        block = mim_array.STACK_BLOCK_NM if via == tech.VIA4 else VIA_BLOCK_NM
+        layout.via_blocks(via, vdd_strip.grown(-tech.RULES["m5.3"]), block,
+                          mim_array.STACK_CONTACT_GAP_NM + 2 * tech.RULES["via4.4"])
 
     # met4 gate net joining every top plate and both islands
     over_plates = [plate for plate in plates if plate.x1 <= trunk_right_x0]
@@ -167,7 +191,12 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
                    max(plate.x1 for plate in over_plates), top_plate.y1),
               Rect(column_plate.x0, resistor_island.y0, column_plate.x1, top_plate.y1),
               Rect(resistor_island.x0, resistor_island.y0, column_plate.x1, resistor_island.y1)]
-    mim = mim_array.draw(layout, plates, straps)
+    mim = mim_array.draw(layout, plates, straps, stacked=True)
+
+    # met5 over every stacked plate, joined to the strip
+    layout.paint(tech.MET5, Rect(min(plate.x0 for plate in mim.stacked),
+                                 min(plate.y0 for plate in mim.stacked),
+                                 max(plate.x1 for plate in mim.stacked), vdd_strip.y1))
 
     # ports on the top cell's own metal
     vdd = layout.paint(tech.MET3, Rect(SLOT_EDGE_NM, top_y0, slot_right, top_y0 + MIN_PLATE_NM))
@@ -175,4 +204,6 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     layout.port("VDD", tech.MET3, vdd, use="power")
     layout.port("VSS", tech.MET3, rail, use="ground")
     layout.label("GATE", tech.MET4, island)
-    return ClampCell(layout, mim.plates, resistor, island)
+    trunks = [Rect(rail.x0, rail.y0, trunk_left_x1, outer.y1),
+              Rect(trunk_right_x0, rail.y0, rail.x1, outer.y1)]
+    return ClampCell(layout, mim.plates, resistor, island, trunks, mim.stacked, vdd_strip)

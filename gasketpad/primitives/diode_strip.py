@@ -22,7 +22,8 @@ MIN_LENGTH_NM = RULES["licon.1"] + 2 * RULES["licon.5c"]
 TAP_NM = RULES["licon.1"] + 2 * RULES["licon.7"]
 SPACING_NM = RULES["difftap.3"]
 END_INSET_NM = RULES["licon.5c"]
-BUS_NM = 500
+# buses tall enough for three rows of via1 to the met2 above them
+BUS_NM = 1500
 # A finger's met1 ends m1.5 past its contact row, and the bus of the other
 # comb lies m1.2 beyond that.
 BUS_GAP_NM = RULES["m1.5"] - END_INSET_NM + RULES["m1.2"]

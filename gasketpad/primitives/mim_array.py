@@ -1,4 +1,4 @@
-"""MIM capacitor plates (cap_mim_m3_1) on one met3 bottom plate, their tops joined on met4."""
+"""MIM capacitor plates (cap_mim_m3_1) on one met3 bottom plate, their tops joined on met4, and stacked plates above."""
 
 from dataclasses import dataclass, field
 
@@ -17,6 +17,17 @@ STRAP_MIN_NM = tech.WIDE_METAL + tech.GRID
 VIA_BLOCK_NM = 1000
 VIA_GAP_NM = 300
 
+# Stacked plates (cap_mim_m3_2) lie on the met4 tops, with met5 above them.
+# Their contacts must not cross the boundary of the capm contacts below
+# (cap2m.8), so each stacked plate covers every capm contact of its plate,
+# and the met4 top grows to enclose it (cap2m.3).
+STACK_CONTACT_NM = RULES["via4.1"] + 2 * RULES["via4.4"]
+STACK_CONTACT_GAP_NM = RULES["via4.2"] - 2 * RULES["via4.4"]
+STACK_METAL5_NM = RULES["m5.3"] - RULES["via4.4"]
+STACK_INSET_NM = CONTACT_INSET_NM - RULES["via3.4"]
+STACK_TOP_NM = RULES["cap2m.3"] - STACK_INSET_NM
+STACK_BLOCK_NM = 3200
+
 # sw_cap_mim_ca in fF/um2 and sw_cap_mim_dw in um, from the kit's
 # parameters_cap_{nom,low,high}.spice at corner_factor 1
 AREA_FF_PER_UM2 = {"nom": 2.0, "low": 1.78, "high": 2.23}
@@ -33,6 +44,7 @@ class MimArray:
     plates: list = field(default_factory=list)
     tops: list = field(default_factory=list)
     bbox: Rect = None
+    stacked: list = field(default_factory=list)
 
 
 def as_rect(plate, what):
@@ -119,14 +131,27 @@ def bottom_plates(plates):
         bottoms.append(hull(*close[0]))
 
 
-def draw(layout, plates, straps=()):
-    """Paint the plates with their met3, contacts and met4 tops, and the met4 straps between tops."""
+def stacked_plate(plate):
+    """The cap_mim_m3_2 plate over a cap_mim_m3_1 plate."""
+    return plate.grown(-STACK_INSET_NM)
+
+
+def draw(layout, plates, straps=(), stacked=False):
+    """Paint the plates with their met3, contacts and met4 tops, and the met4 straps between tops.
+
+    With `stacked`, each plate also gets a cap_mim_m3_2 plate on its met4
+    top, with its contacts and met5 over it; the caller ties that met5 to
+    the met3 below.
+    """
     plates = [as_rect(plate, "plate") for plate in plates]
     straps = [as_rect(strap, "strap") for strap in straps]
     if not plates:
         raise MimError("no plates given")
     check(plates, straps)
-    tops = [plate.grown(-TOP_INSET_NM) for plate in plates]
+    if stacked:
+        tops = [plate.grown(STACK_TOP_NM) for plate in plates]
+    else:
+        tops = [plate.grown(-TOP_INSET_NM) for plate in plates]
     if not joined(tops, straps):
         raise MimError("the straps do not join every top plate on met4")
 
@@ -142,10 +167,21 @@ def draw(layout, plates, straps=()):
     for strap in straps:
         layout.paint(tech.MET4, strap)
 
+    # stacked plates, their contacts and met5
+    stacked_plates = []
+    if stacked:
+        for plate in plates:
+            upper = stacked_plate(plate)
+            layout.paint(tech.MIMCAP2, upper)
+            inner = upper.grown(-(RULES["cap2m.4"] + STACK_METAL5_NM))
+            layout.via_blocks(tech.MIMCAP2_CONTACT, inner, STACK_BLOCK_NM, STACK_CONTACT_GAP_NM)
+            layout.paint(tech.MET5, upper)
+            stacked_plates.append(upper)
+
     drawn = bottoms + tops + straps
     bbox = Rect(min(rect.x0 for rect in drawn), min(rect.y0 for rect in drawn),
                 max(rect.x1 for rect in drawn), max(rect.y1 for rect in drawn))
-    return MimArray(plates, tops, bbox)
+    return MimArray(plates, tops, bbox, stacked_plates)
 
 
 def plate_pf(rect, corner="nom"):

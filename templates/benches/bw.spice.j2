@@ -1,11 +1,11 @@
-* bw: gp_ain from a 50 Ohm source at PAD, biased at VDD/2, to CORE loaded by 1 pF
+* bw: {{ cell }} from a 50 Ohm source at PAD, biased at VDD/2, to CORE loaded by 1 pF
 * {{ generated }}
 * The netlist below is this bench's own copy of the sign-off netlist, with
 * rs_int=0 set on each kit diode instance, which removes the model's internal
 * node whose near-zero resistance leaves rounding error in the current sums.
 .include {{ header }}
 .include {{ netlist }}
-Xdut pad core vdd 0 gp_ain
+Xdut pad core vdd 0 {{ cell }}
 Vdd vdd 0 {{ vdd }}
 Vsource source 0 dc {{ bias }} ac 1
 Rsource source pad 50

@@ -1,11 +1,11 @@
-* padcap: PAD capacitance of gp_ain at 1 GHz, PAD biased at VSS, VDD/2 and VDD, CORE open
+* padcap: PAD capacitance of {{ cell }} at 1 GHz, PAD biased at VSS, VDD/2 and VDD, CORE open
 * {{ generated }}
 * The netlist below is this bench's own copy of the sign-off netlist, with
 * rs_int=0 set on each kit diode instance, which removes the model's internal
 * node whose near-zero resistance leaves rounding error in the current sums.
 .include {{ header }}
 .include {{ netlist }}
-Xdut pad core vdd 0 gp_ain
+Xdut pad core vdd 0 {{ cell }}
 Vdd vdd 0 {{ vdd }}
 Vpad pad 0 dc 0 ac 1
 .control

@@ -1,0 +1,43 @@
+* hbm_ps: positive HBM zap of {{ volts }} V from PAD to VSS{% if netlist %} on {{ cell }}, unpowered{% else %} into a short{% endif %}
+* {{ generated }}
+{%- if netlist %}
+* The netlist below is this bench's own copy of the sign-off netlist. Each of
+* its {{ notes.diodes }} kit diodes has rs_int=0. The resistors that Magic put at the
+* diode's well terminal (the n-well's or p-well's sheet at low injection,
+* lumped with the tap contacts) are dropped, and the terminal is joined to its
+* port by a resistor of the diode's tap-facing edge (the two long sides of its
+* rectangle), gasketpad.sizing.diode_series_ohm_um(): {{ notes.ohm_um.p }} Ohm um for p+ in
+* n-well and {{ notes.ohm_um.n }} Ohm um for n+ in p-well. {{ notes.dropped }} of its {{ notes.resistors }} resistors are
+* then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes.
+.include {{ header }}
+.include {{ netlist }}
+Xdut pad core vdd 0 {{ cell }}
+Rvdd vdd 0 1g
+Ccore core 0 1p
+{%- else %}
+Vshort pad 0 0
+{%- endif %}
+* The 100 pF starts uncharged behind a step of the full voltage, which
+* drives the same current as a charged capacitor and needs no initial
+* condition. The inductor sets the 10 to 90 % rise into a short.
+Vhbm step 0 pwl(0 0 {{ edge }} {{ volts }})
+Chbm step charged {{ farads }}
+Rhbm charged coil {{ ohms }}
+Lhbm coil pad {{ henries }}
+* Gear integration, as in the other benches. At ngspice's default trtol and
+* reltol the source's peak current into a short comes out near 2 % high, so
+* both are tightened.
+.option method=gear trtol=1 reltol=2e-4
+.option klu
+* no listing of the initial solution, thousands of nodes long
+.option noinit
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {{ step }} {{ stop }} 0 {{ max_step }}
+wrdata {{ data }}{% if netlist %} v(pad) v(vdd) v(core){% endif %} i(lhbm)
+let points = length(time)
+print points
+.endc
+.end

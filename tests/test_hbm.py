@@ -1,0 +1,365 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from gasketpad import benches, hbm, netlist, probes, sizing
+
+CASES = Path(__file__).parent / "cases"
+ROUND_OHM_UM = {"p": 60.0, "n": 40.0}
+SLOT = ".subckt cell PAD CORE VDD VSS\n"
+WELL = "X0 PAD VDD__label1xt5 sky130_fd_pr__diode_pd2nw_05v5"
+
+
+def waves(pad, current=None, stop_s=hbm.STOP_S):
+    """Hand-built waveforms, evenly spaced up to the stop time."""
+    count = len(pad)
+    times = [stop_s * index / (count - 1) for index in range(count)]
+    current = current or [0.0] * count
+    return {"time": times, "v(pad)": pad, "v(vdd)": pad, "v(core)": pad, "i(lhbm)": current}
+
+
+# numbers
+def test_spice_numbers_take_scale_suffixes():
+    assert hbm.spice_number("2n") == pytest.approx(2e-9)
+    assert hbm.spice_number("10K") == pytest.approx(1e4)
+    assert hbm.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert hbm.spice_number("100m") == pytest.approx(0.1)
+    assert hbm.spice_number("1.30573") == 1.30573
+    assert hbm.spice_number("3.10884e+07") == 3.10884e7
+
+
+@pytest.mark.parametrize("text", ["1x", "", "k", "2ns", "1e3.5"])
+def test_garbled_spice_number_fails(text):
+    with pytest.raises(benches.BenchError, match="unparsed value"):
+        hbm.spice_number(text)
+
+
+# diodes: rs_int=0, and each well joined to its port through its series resistance
+def test_diode_rewrite_of_the_case_netlist():
+    text, count = hbm.rewritten((CASES / "hbm_diodes.spice").read_text(), ROUND_OHM_UM)
+    assert count == 3
+    assert text == (CASES / "hbm_diodes_expected.spice").read_text()
+
+
+def test_diode_rewrite_takes_its_figures_from_sizing():
+    text, _ = hbm.rewritten(f"{SLOT}{WELL} area=12 perim=14\n.ends cell\n")
+    expected = sizing.diode_series_ohm_um()["p"] / 8
+    assert f"Rhbm_X0 VDD__label1xt5 VDD {expected:.6g}" in text.splitlines()
+
+
+def test_tap_edge_is_the_two_long_sides():
+    assert hbm.tap_edge_um(12.7, 22.54) == pytest.approx(20.0)
+    assert hbm.tap_edge_um(0.49, 2.8) == pytest.approx(1.4)
+
+
+@pytest.mark.parametrize("parameters, message", [
+    ("perim=14", "no readable area"),
+    ("area=12", "no readable perim"),
+    ("area=1.2x perim=14", "no readable area"),
+    ("area= perim=14", "no readable area"),
+    ("area=12u perim=14", "no readable area"),
+    ("area=10 perim=10", "no rectangle"),
+    ("area=12 perim=14 rs_int=1", "already sets rs_int"),
+])
+def test_diode_rewrite_of_an_unreadable_diode_fails(parameters, message):
+    with pytest.raises(benches.BenchError, match=message):
+        hbm.rewritten(f"{SLOT}{WELL} {parameters}\n.ends cell\n", ROUND_OHM_UM)
+
+
+def test_diode_rewrite_of_a_used_name_fails():
+    with pytest.raises(benches.BenchError, match="already uses the name Rhbm_X0"):
+        hbm.rewritten(f"{SLOT}{WELL} area=12 perim=14\nRhbm_X0 PAD VSS 1\n.ends cell\n",
+                      ROUND_OHM_UM)
+
+
+def test_diode_well_off_every_port_fails():
+    with pytest.raises(benches.BenchError, match="not on a port's net"):
+        hbm.rewritten(f"{SLOT}X0 PAD NWELL__label4xt1 {hbm.P_DIODE} area=12 perim=14\n"
+                      ".ends cell\n", ROUND_OHM_UM)
+
+
+def test_diode_rewrite_without_a_subcircuit_fails():
+    with pytest.raises(benches.BenchError, match="one .subckt"):
+        hbm.rewritten(f"{WELL} area=12 perim=14\n", ROUND_OHM_UM)
+
+
+# reduction
+def test_reduction_of_the_case_netlist():
+    text, dropped, total = hbm.reduced((CASES / "hbm_reduce.spice").read_text())
+    assert (dropped, total) == (2, 9)
+    assert text == (CASES / "hbm_reduce_expected.spice").read_text()
+
+
+def test_resistor_exactly_at_the_ratio_is_kept():
+    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a b 9999\n")
+    assert dropped == 0
+
+
+def test_resistor_just_under_the_ratio_is_dropped():
+    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a b 10000\n")
+    assert dropped == 1
+    assert text == "R1 a b 1\n"
+
+
+def test_resistor_under_the_ratio_at_one_node_only_is_kept():
+    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a c 1meg\n")
+    assert dropped == 0
+
+
+@pytest.mark.parametrize("line", ["R2 a b 1x", "R2 a b", "R2 a b 0", "R2 a b 10 tc1=0.01"])
+def test_garbled_resistor_line_fails(line):
+    with pytest.raises(benches.BenchError):
+        hbm.reduced(f"R1 a b 1\n{line}\n")
+
+
+# figures
+def test_case_run_gives_its_figures():
+    points = probes.parse((CASES / "hbm_run.log").read_text(), "points")
+    figures = hbm.figures(hbm.waveforms(CASES / "hbm_run.dat", points))
+    assert figures == {"pad_peak_v": 10.3035761, "vdd_peak_v": 2.17412302,
+                       "core_peak_v": 4.71804152, "end_ratio": 1.80001628 / 10.3035761}
+
+
+def test_case_run_with_a_failure_line_fails():
+    with pytest.raises(probes.SimulationError, match="Timestep too small"):
+        probes.parse((CASES / "hbm_timestep.log").read_text(), "points")
+
+
+def test_run_that_stopped_short_is_refused():
+    with pytest.raises(probes.SimulationError, match="stopped at"):
+        hbm.figures(hbm.waveforms(CASES / "hbm_stopped_short.dat"))
+
+
+def test_last_time_within_the_tolerance_is_accepted():
+    stop_s = hbm.STOP_S * (1 - 0.9 * hbm.STOP_TOLERANCE)
+    assert hbm.figures(waves([0.0, 1.0, 0.5], stop_s=stop_s))["end_ratio"] == 0.5
+
+
+def test_zap_current_just_above_the_limit_is_refused():
+    with pytest.raises(probes.SimulationError, match="still carries 1.0001 mA"):
+        hbm.figures(hbm.waveforms(CASES / "hbm_zap_above.dat"))
+
+
+def test_zap_current_just_below_the_limit_is_accepted():
+    assert hbm.figures(hbm.waveforms(CASES / "hbm_zap_below.dat"))["pad_peak_v"] > 0
+
+
+def test_negative_zap_current_above_the_limit_is_refused():
+    with pytest.raises(probes.SimulationError, match="still carries"):
+        hbm.figures(waves([0.0, 1.0, 0.5], [0.0, 1.0, -1.0001e-3]))
+
+
+def test_end_ratio_of_a_waveform_still_climbing_is_one():
+    assert hbm.end_ratio([0.0, 1.0, 2.0, 3.0]) == 1.0
+
+
+def test_end_ratio_of_a_decaying_waveform():
+    assert hbm.end_ratio([0.0, 8.0, 4.0, 2.0]) == 0.25
+
+
+def test_end_ratio_without_a_positive_peak_fails():
+    with pytest.raises(probes.SimulationError, match="no positive peak"):
+        hbm.end_ratio([0.0, -1.0, -2.0])
+
+
+@pytest.mark.parametrize("values", [[1.0, 9.0, 2.0, 3.0], [3.0, 2.0, 1.0, 9.0], [9.0, 1.0, 2.0, 3.0]])
+def test_peak_is_the_greatest_value_wherever_it_falls(values):
+    assert hbm.peak(values) == 9.0
+
+
+def test_peaks_of_each_node_are_their_own():
+    run = waves([0.0, 5.0, 1.0])
+    run["v(vdd)"] = [0.0, 1.0, 2.0]
+    run["v(core)"] = [3.0, 1.0, 0.0]
+    figures = hbm.figures(run)
+    assert (figures["pad_peak_v"], figures["vdd_peak_v"], figures["core_peak_v"]) == (5.0, 2.0, 3.0)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(probes.SimulationError, match="no waveform file"):
+        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+
+
+def test_empty_waveform_file_fails(tmp_path):
+    (tmp_path / hbm.WAVEFORMS).write_text("")
+    with pytest.raises(probes.SimulationError, match="empty"):
+        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+
+
+def test_waveform_file_without_time_points_fails(tmp_path):
+    (tmp_path / hbm.WAVEFORMS).write_text((CASES / "hbm_run.dat").read_text().splitlines()[0])
+    with pytest.raises(probes.SimulationError, match="no time point"):
+        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+
+
+def test_garbled_waveform_line_fails():
+    with pytest.raises(probes.SimulationError, match="unparsed waveform line"):
+        hbm.waveforms(CASES / "hbm_garbled.dat")
+
+
+def test_non_finite_waveform_value_fails():
+    with pytest.raises(probes.SimulationError, match="unparsed waveform line"):
+        hbm.waveforms(CASES / "hbm_nan.dat")
+
+
+def test_waveform_file_shorter_than_the_run_fails():
+    points = probes.parse((CASES / "hbm_run.log").read_text(), "points")
+    with pytest.raises(probes.SimulationError, match="time points"):
+        hbm.waveforms(CASES / "hbm_row_missing.dat", points)
+
+
+# kit settings
+def test_spiceinit_takes_the_kit_loading_setting(tmp_path):
+    written = hbm.spiceinit(tmp_path)
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    assert written == tmp_path / ".spiceinit"
+    assert written.read_text() == f"* from {kit}\nset ng_nomodcheck\n"
+
+
+def test_spiceinit_without_the_kit_setting_fails(tmp_path, monkeypatch):
+    libs = tmp_path / "sky130A" / "libs.tech" / "ngspice"
+    libs.mkdir(parents=True)
+    (libs / "spinit").write_text("set ngbehavior=hsa\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(benches.BenchError, match="no line 'set ng_nomodcheck'"):
+        hbm.spiceinit(tmp_path)
+
+
+def test_spiceinit_without_the_kit_file_fails(tmp_path, monkeypatch):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(benches.BenchError, match="spinit are missing"):
+        hbm.spiceinit(tmp_path)
+
+
+def test_spiceinit_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(benches.BenchError, match="PDK_ROOT"):
+        hbm.spiceinit(tmp_path)
+
+
+# deck and command line
+def test_deck_has_no_initial_condition():
+    text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
+                    {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
+                     "ohm_um": {"p": "68.46", "n": "35.43"}})
+    assert "uic" not in text and ".ic" not in text
+    assert "Xdut pad core vdd 0 gp_ain_top" in text
+    assert "set num_threads=1" in text
+
+
+@pytest.mark.parametrize("rise_s, kv", [(0.0, 2.0), (2e-9, -2.0), (math.nan, 2.0)])
+def test_deck_of_a_non_zap_fails(rise_s, kv):
+    with pytest.raises(benches.BenchError, match="not a zap"):
+        hbm.deck(rise_s, kv)
+
+
+def test_command_line_failure_is_reported_without_a_traceback(tmp_path):
+    case = tmp_path / "cell.spice"
+    case.write_text(f".subckt gp_ain_top PAD CORE VDD VSS\n{WELL} perim=14\n.ends\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
+                       SIGNOFF_NETLIST=str(case), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8",
+                       SIGNOFF_HBM_RISE="2n")
+    done = subprocess.run([sys.executable, "-m", "gasketpad.benches", "hbm_ps"], cwd=netlist.ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.startswith("hbm_ps: diode X0 has no readable area")
+
+
+def test_missing_rise_fails(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.delenv("SIGNOFF_HBM_RISE", raising=False)
+    assert benches.main(["benches", "hbm_ps"]) == 1
+    assert "SIGNOFF_HBM_RISE is not set" in capsys.readouterr().err
+
+
+@pytest.fixture
+def signoff_environment(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HBM_RISE", "2n")
+    monkeypatch.delenv("SIGNOFF_HBM_KV", raising=False)
+    calls = []
+    monkeypatch.setattr(hbm, "hbm_ps", lambda *values: calls.append(values) or {"pad_peak_v": 1.0})
+    return monkeypatch, calls
+
+
+def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys):
+    _, calls = signoff_environment
+    assert benches.main(["benches", "hbm_ps"]) == 0
+    assert calls[0][3:] == (pytest.approx(2e-9), sizing.HBM_KV)
+    assert capsys.readouterr().out == "pad_peak_v = 1\n"
+
+
+def test_stretch_voltage_reaches_the_bench(signoff_environment):
+    monkeypatch, calls = signoff_environment
+    monkeypatch.setenv("SIGNOFF_HBM_KV", "4.0")
+    assert benches.main(["benches", "hbm_ps"]) == 0
+    assert calls[0][4] == 4.0
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_HBM_KV", "4kV"), ("SIGNOFF_HBM_RISE", "2ns")])
+def test_garbled_hbm_setting_fails(signoff_environment, capsys, name, value):
+    monkeypatch, calls = signoff_environment
+    monkeypatch.setenv(name, value)
+    assert benches.main(["benches", "hbm_ps"]) == 1
+    assert not calls
+    assert capsys.readouterr().out == ""
+
+
+# hand checks of the source
+def test_inductance_for_the_2ns_rise():
+    assert hbm.inductance(2e-9) == 2e-9 * sizing.HBM_OHMS / 2.2
+    assert hbm.inductance(2e-9) == pytest.approx(1.364e-6, rel=1e-3)
+    assert hbm.inductance(10e-9) == pytest.approx(6.82e-6, rel=1e-3)
+
+
+def crossing(times, values, level):
+    for index in range(1, len(values)):
+        if values[index] >= level:
+            share = (level - values[index - 1]) / (values[index] - values[index - 1])
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise AssertionError(f"never reaches {level}")
+
+
+@pytest.fixture(scope="module")
+def short_circuit(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("hbm_short")
+    run = hbm.zap(hbm.deck(2e-9, sizing.HBM_KV), folder)
+    return run["time"], run["i(lhbm)"]
+
+
+def test_source_into_a_short_rises_in_2ns(short_circuit):
+    times, current = short_circuit
+    top = max(current)
+    rise_s = crossing(times, current, 0.9 * top) - crossing(times, current, 0.1 * top)
+    assert rise_s == pytest.approx(2e-9, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the 100 pF loses about 2.5 % of its voltage while the current rises, so the "
+    "series RLC peaks at 1.300 A, not 1.333 A"))
+def test_source_into_a_short_peaks_at_the_full_voltage_over_1500_ohm(short_circuit):
+    _, current = short_circuit
+    assert max(current) == pytest.approx(sizing.HBM_KV * 1e3 / sizing.HBM_OHMS, rel=0.02)
+
+
+def test_source_into_a_short_peaks_as_the_series_rlc(short_circuit):
+    # overdamped series RLC behind a step V: i = V / (L (s1 - s2)) (exp(s1 t) - exp(s2 t)),
+    # greatest at t = ln(s2 / s1) / (s1 - s2)
+    volts, ohms, farads = sizing.HBM_KV * 1e3, sizing.HBM_OHMS, hbm.HBM_FARADS
+    henries = hbm.inductance(2e-9)
+    root = math.sqrt(ohms ** 2 - 4 * henries / farads)
+    s1, s2 = (-ohms + root) / (2 * henries), (-ohms - root) / (2 * henries)
+    at = math.log(s2 / s1) / (s1 - s2)
+    hand_a = volts / (henries * (s1 - s2)) * (math.exp(s1 * at) - math.exp(s2 * at))
+    _, current = short_circuit
+    assert max(current) == pytest.approx(hand_a, rel=0.01)

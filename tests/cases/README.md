@@ -27,3 +27,24 @@ The eight edited copies were made from sweep_good.txt with sed, one change each.
 | file | what it is |
 |---|---|
 | diode_pair.spice | two kit diodes, one of each kind, written in the form of Magic's extraction (area in um2, perimeter in um), for the rounding case of the diode rewrite |
+
+| file | what it is |
+|---|---|
+| hbm_diodes.spice | a kit diode of each kind in Magic's form on a well node of its own with resistors there, one with a continuation line, one whose well is the port itself, with a metal resistor and a poly resistor, for the diode rewrite of the hbm_ps bench |
+| hbm_diodes_expected.spice | the expected diode rewrite of hbm_diodes.spice at 60 Ohm um (p+ in n-well) and 40 Ohm um (n+ in p-well), over a tap-facing edge of 8 um for every diode (4 um by 3 um and 4 um by 1 um) |
+| hbm_reduce.spice | resistors exactly at, just under and under at one node only of the drop ratio, in subcircuits that repeat their node names, with scale suffixes and a continuation line |
+| hbm_reduce_expected.spice | the expected reduction of hbm_reduce.spice, without R2 of the subcircuits under and wide |
+
+| file | what it is |
+|---|---|
+| hbm_run.log | ngspice 45's log (`ngspice -b -o`) of `python3 -m gasketpad.benches hbm_ps` at ss_hot, 2 ns and 2 kV, on a stand-in gp_ain_top that joins the extracted gp_ain and gp_clamp, as written |
+| hbm_run.dat | the waveforms that run wrote (time, v(pad), v(vdd), v(core) and i(lhbm)), as written |
+| hbm_timestep.log | hbm_run.log with ngspice's `Timestep too small` line in place of the row count |
+| hbm_stopped_short.dat | hbm_run.dat with its last time point made 1.1999987e-06 s, just past the tolerance of the 1.2 us stop time |
+| hbm_zap_above.dat | hbm_run.dat with its last zap current made 1.0001 mA |
+| hbm_zap_below.dat | hbm_run.dat with its last zap current made 0.9999 mA |
+| hbm_garbled.dat | hbm_run.dat with one v(pad) value of row 99 made unreadable |
+| hbm_nan.dat | hbm_run.dat with the same value made nan |
+| hbm_row_missing.dat | hbm_run.dat without row 99 |
+
+The edited copies were made from hbm_run.log and hbm_run.dat with sed, one change each.
