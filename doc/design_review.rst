@@ -21,18 +21,18 @@ Failing cases of the first plan
    * - 2
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
-     - sizing.py budgets the whole PAD to VSS path against 5.0 V at ss_hot, the clamp is 5040 um, the diodes grow with tap fingers, and gp_ain_top is extracted "rc" or its HBM rows stay pending.
-     - For the capacitance, the pad_cap row met on gp_ain in the sign-off run and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``. The resistance is open, with the HBM benches on gp_ain_top. The clamp's drain current per um is held to the kit model in ``tests/test_sizing.py``.
+     - ``zap_budget`` in sizing.py adds every contact, via and metal square from PAD to VSS, Dp's junction and on-resistance over its tap-facing edge, and the clamp at ss and 85 C with Ctimer 12 % low, against 5.0 V, and ``make build`` fails over it. gp_ain_top is extracted "rc". The hbm_ps bench rewrites each kit diode (rs_int=0, its well joined to its port through the on-resistance and tap side over its own edge).
+     - The hbm_ps rows on the rc netlist in the sign-off run. ``test_path_resistance_matches_the_rc_netlist`` and ``test_path_check_catches_a_doubled_on_resistance`` (a DC run of the rewritten slot), ``test_junction_matches_a_single_diode_run`` and the budget's limit cases in ``tests/test_slot.py``. ``test_diode_rewrite_of_the_case_netlist`` in ``tests/test_hbm.py``. For the capacitance, the pad_cap row on gp_ain and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``.
    * - 3
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
      - high
      - The timer constant is at least 1 us at the low-resistor corner, and every HBM deck runs until the zap current is under 1 mA and prints end_ratio, held by a window row.
-     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_*_window rows and the long-form runs at the crossings are open, with the HBM benches.
+     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_ps_window rows in the sign-off run, and the bench's refusals of a run that stopped short or whose zap current is still over 1 mA, and end_ratio on a climbing and a decaying waveform, in ``tests/test_hbm.py``. The other zaps' window rows and the runs at the crossings are open.
    * - 4
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
      - Each HBM run is held to 20 s on the extracted gp_ain_top, three rebuilds are budgeted, and the budget is corrected from a timed 2-core run.
-     - The timed sign-off run in each closing note. The budget table is open, with the benches.
+     - The timed CI run on 2 cores in each closing note. The budget table is open, with the other zaps and the clamp's faults.
    * - 5
      - Dp's 88 um of perimeter counted every strip edge, but only 28 um faces n+, which carries 0.56 A at 20 mA per um.
      - medium
@@ -75,7 +75,7 @@ Failing cases of the clamp change
      - One 1.2 us HBM run on the extracted clamp array alone takes 2 to 4.6 minutes on one core, most of it netlist loading, against 20 s in the budget.
      - high
      - The HBM benches reduce their own copy of the netlist by a stated conductance rule, checked against the unreduced netlist at one point, and the step grows after the edge.
-     - Open, with the HBM benches on gp_ain_top, which bring one run timed before and after, reduced against unreduced, and the whole CI timed on 2 cores.
+     - ``test_reduction_of_the_case_netlist`` and the ratio's limit cases in ``tests/test_hbm.py``. One hbm_ps run on the extracted gp_ain_top timed before and after, and the reduced run against the unreduced one, in the closing note of the slot's change, with the whole CI timed on 2 cores.
    * - 11
      - ``coupling()`` derived the gate load from the two-thirds ratio itself, so it printed 0.643 for any Ctimer and any width.
      - high
@@ -84,12 +84,12 @@ Failing cases of the clamp change
    * - 12
      - Growing Ctimer to 15 to 20 pF is not needed, and the 1 us timer rule counted on Ctimer alone at low R and low C gives 0.86 us.
      - medium
-     - Ctimer is 12.7 pF, which keeps the clamp off the flat part of its width curve, and the timer rule counts the gate load.
+     - The timer rule counts the gate load. Ctimer was 12.7 pF for a 2.5 V clamp share. The positive zap's budget leaves the clamp 2.05 V, so Ctimer is now 32 pF, drawn as cap_mim_m3_2 stacked on cap_mim_m3_1 in the area of 16 pF.
      - ``test_timer_counts_the_gate_load`` in ``tests/test_sizing.py`` and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``.
    * - 13
      - Only about 5 pF of MIM fits over the clamp, in four strips between the via2 bands (capm.8 and capm.11), not 10 pF.
      - medium
-     - 5.5 pF over the clamp in five strips and the rest beside and above it inside gp_clamp, and the opened-Ctimer fault opens every part.
+     - 12.7 pF over the clamp in six strips of both MIM layers and the rest beside and above it inside gp_clamp, and the opened-Ctimer fault opens every part.
      - gp_clamp passes drc, lvs and pex in the sign-off run, and ``test_drawn_ctimer_is_the_sized_one`` in ``tests/test_clamp_cell.py``. The timer_cap_open fault is open, with the HBM benches.
 
 Cases from a second reading
@@ -108,7 +108,7 @@ Cases from a second reading
      - An HBM run that aborts early can pass its peak and window rows, because end_ratio reads the last sample whatever its time.
      - high
      - Every transient sign-off bench prints its last time point and exits non-zero with no figure unless it reached its stop time and, for HBM, the zap current fell under 1 mA.
-     - Open, with the HBM benches. The rule stands in the reasons of the pending HBM window rows.
+     - ``test_run_that_stopped_short_is_refused``, ``test_zap_current_just_above_the_limit_is_refused`` and their neighbours on committed logs and waveforms in ``tests/test_hbm.py``, for hbm_ps. The rule stands in the reasons of the other zaps' pending window rows.
    * - C2
      - No HBM zap runs with slow transistors and a low Ctimer, where the clamp is weakest, because the locked corners pair ss with high capacitors.
      - high
@@ -118,7 +118,7 @@ Cases from a second reading
      - The pad capacitance is measured only on gp_ain, but gp_ain_top can run met4 and met5 rails under the met5 pad (about 40 fF for one 10 um rail).
      - medium
      - padcap also runs on the extracted gp_ain_top against the same 300 fF.
-     - The pad_cap row is met on gp_ain. The run on gp_ain_top is open, as the reason of the pending row for hbm_ps_pad states.
+     - The pad_cap row is met on gp_ain. ``test_slot_pad_capacitance_is_within_the_limit`` in ``tests/test_slot.py`` runs padcap on gp_ain_top and is a listed miss at 313.6 fF, because CORE's wire down the slot adds about 23 fF through Riso. The rails themselves stay clear of the pad (``test_rails_stay_clear_of_the_pad_and_its_landing``).
 
 How the cases were found
 ------------------------

@@ -3,8 +3,9 @@ Hand analysis of the rail clamp
 
 The rail clamp must sink the peak of a 2 kV human-body-model zap, 2 kV over
 1.5 kOhm or 1.33 A, while the PAD voltage stays under 5.0 V. The path from PAD
-to VSS holds a primary diode, the wiring and the clamp, so the clamp is given
-2.5 V of drain voltage and the diode and the wiring share the rest.
+to VSS holds a primary diode, the wiring and the clamp. Dp's drop and the
+path take 2.95 V of the 5.0 V (the positive zap's budget, below), so the
+clamp is given 2.05 V of drain voltage.
 ``gasketpad/sizing.py`` sets the clamp's fingers, and the primitives set the
 layout geometry around them. Every number below is printed by
 ``python3 -m gasketpad.sizing`` or ``python3 -m gasketpad.probes`` on the
@@ -27,21 +28,21 @@ the zap. The drain side then holds only the overlap, and the source side holds
 the overlap and two thirds of the channel under the oxide. The kit's model for
 0.18 um by 7 um fingers gives 0.246 fF per um of overlap and fringe on each
 side and shortens the channel by 9.9 nm at each end for its capacitance. The
-oxide is 4.15 nm thick (8.32 fF per um2). For the drawn 5040 um this gives
-1.241 pF to the drain and 5.721 pF to the source.
+oxide is 4.15 nm thick (8.32 fF per um2). For the drawn 5880 um this gives
+1.448 pF to the drain and 6.675 pF to the source.
 
 Because every finger also loads the gate, a wider clamp couples less, and
 the width is solved together with its own coupling. With a small Ctimer this
-runs into a flat part, where more fingers hardly add current. Run with Ctimer
-at 10.8 pF, ``gasketpad.sizing`` finds no clamp that fits the slot and
-reaches its target, and at 11.5 pF it asks for 6300 um. Ctimer is therefore
-12.7 pF, where the clamp is 5040 um. The locked corners pair slow transistors with
-high capacitors, where the coupling is best, so the clamp is sized with
-Ctimer 12 % low, the kit's low-capacitance corner for a 30 um plate
-(11.6 %). The coupling is then 0.685 and the gate sits at 1.711 V when the
-drain is at 2.5 V. An AC run of the extracted gp_clamp_fet at that bias
-(2.5 V on VDD, the gate held at 1.711 V through 1 GOhm, an ideal Ctimer as a
-measurement aid, 10 MHz) gives:
+runs into a flat part, where more fingers hardly add current. At the clamp's
+2.05 V share, ``gasketpad.sizing`` finds no clamp that fits the slot under
+about 24 pF. Ctimer is therefore 32 pF, where the clamp is 5880 um, and it
+is drawn as cap_mim_m3_2 stacked on cap_mim_m3_1, so that it takes the area
+of 16 pF. The locked corners pair slow transistors with high capacitors,
+where the coupling is best, so the clamp is sized with Ctimer 12 % low, the
+kit's low-capacitance corner for a 30 um plate (11.6 %). The coupling is then
+0.816 and the gate sits at 1.673 V when the drain is at 2.05 V. An AC run of
+the extracted gp_clamp_fet at that bias (2.05 V on VDD, the gate held at
+1.673 V through 1 GOhm, an ideal Ctimer as a measurement aid, 10 MHz) gives:
 
 .. list-table::
    :header-rows: 1
@@ -49,18 +50,18 @@ measurement aid, 10 MHz) gives:
    * - Ctimer
      - hand
      - extracted, AC
-   * - 12.7 pF
-     - 0.709
-     - 0.713
-   * - 11.18 pF
-     - 0.685
-     - 0.689
+   * - 32 pF
+     - 0.834
+     - 0.837
+   * - 28.16 pF
+     - 0.816
+     - 0.820
 
 Note that the divider holds for a small step at the sizing bias. Over a
 whole ramp from 0 V the gate takes less charge below threshold, so it ends
 somewhat higher. A 2 ns ramp of VDD to 2.5 V on the extracted gp_clamp,
-with its drawn Ctimer and Rtimer, at tt and 27 C puts 0.729 of the step on
-the gate against 0.709 from the equations above.
+with its drawn Ctimer and Rtimer, at tt and 27 C puts 0.842 of the step on
+the gate against 0.834 from the equations above.
 
 Drain current per um
 --------------------
@@ -78,7 +79,7 @@ velocity of 8e4 m/s. The slow and fast corners take the threshold, mobility
 and saturation-velocity shifts of the kit's own corner files for nfet_01v8
 (15 mV, 2 % and 10 %). The clamp is sized at the weaker of the
 specification's slow corners, ss at 85 C and ss at -40 C, which is ss at 85 C.
-The kit model at the sizing bias (1.711 V, 2.5 V) gives:
+The kit model at the sizing bias (1.673 V, 2.05 V) gives:
 
 .. list-table::
    :header-rows: 1
@@ -88,17 +89,18 @@ The kit model at the sizing bias (1.711 V, 2.5 V) gives:
      - kit model, mA/um
      - hand over kit
    * - tt, 27 C
-     - 0.439
-     - 0.412
-     - 1.066
+     - 0.419
+     - 0.382
+     - 1.097
    * - ss, 85 C
-     - 0.367
-     - 0.338
-     - 1.086
+     - 0.350
+     - 0.314
+     - 1.117
 
-The clamp is sized to carry 1.12 times the peak, 1.49 A, in the hand model.
-The margin covers the model's own error and 2 % of wiring beyond the
-allowances below.
+The model has no channel-length modulation, so its error grows as the drain
+voltage falls (1.086 at ss and 85 C with 2.5 V on the drain). The clamp is
+sized to carry 1.14 times the peak, 1.52 A, in the hand model. The margin
+covers the model's own error and 2 % of wiring beyond the allowances below.
 
 Series resistance
 -----------------
@@ -107,23 +109,29 @@ Every source strip's contacts and met1, and the cell's wiring to its VSS port,
 lie between the sources and the rail that the gate voltage is counted from.
 Their drop takes gate drive away, so the clamp current solves
 I = W f(Vg - I Rs), with f the current per um above. Rs is the source strips'
-contacts (20 licon and 19 mcon on each, 0.027 Ohm for the whole clamp), their
-met1 (0.003 Ohm) and an allowance of 0.08 Ohm for the VSS rail, trunks and
+contacts (20 licon and 19 mcon on each, 0.023 Ohm for the whole clamp), their
+met1 (0.003 Ohm) and an allowance of 0.12 Ohm for the VSS rail, trunks and
 source sheets with the port at the rail. The drain side has the same contacts
 and an allowance of 0.03 Ohm for the met3 plate and drain buses, which only
 lowers the drain voltage and must leave the device in saturation.
 
-The clamp needs 5040 um, drawn as 8 rows of 90 fingers of 7 um by 0.18 um.
-Without the resistance 3634 um would carry 1.33 A at the same gate voltage.
-The hand model gives 1.501 A for the drawn clamp at the sizing bias.
+The clamp needs 5880 um, drawn as 10 rows of 84 fingers of 7 um by 0.18 um.
+Without the resistance 3805 um would carry 1.33 A at the same gate voltage.
+The hand model gives 1.525 A for the drawn clamp at the sizing bias.
 
 Against the extracted cell
 --------------------------
 
-The rc netlist of gp_clamp_fet from ``signoff extract``, held at 2.5 V on VDD
-and 1.711 V on GATE at ss and 85 C, carries 1.368 A, above the 1.33 A peak.
-The same clamp as one schematic device with no wiring carries 1.703 A. The
-hand figure is 1.097 times the extracted one, inside the 1.12 margin.
+The rc netlist of gp_clamp_fet from ``signoff extract``, held at 2.05 V on
+VDD and 1.673 V on GATE at ss and 85 C, carries 1.467 A, above the 1.33 A
+peak. The same clamp as one schematic device with no wiring carries 1.844 A.
+The hand figure is 1.039 times the extracted one, inside the 1.14 margin.
+
+The source allowance was set on an earlier candidate of 8 rows of 96
+fingers, whose extracted cell carried 1.254 A at 2.05 V and 1.66 V against
+1.496 A from the hand model with 0.08 Ohm. That ratio (1.19) was the model's
+own error and the source wiring together, and 0.12 Ohm leaves only the
+model's error in it.
 
 Magic's resistance extraction joins each drawn contact area at one node. A
 via array drawn as one long area therefore pushes all of its current along
@@ -138,10 +146,10 @@ Rows are added in pairs until a row fits the 75 um slot with 10 um to spare
 on each side and the gate bar of one row meets its delay limit (below). For
 each row count the fingers grow in pairs until the clamp carries its target.
 
-A drain strip's met1 (0.26 um wide) carries 3.7 mA at the peak. Metal is
+A drain strip's met1 (0.26 um wide) carries 3.2 mA at the peak. Metal is
 rated at the common ESD rule of thumb of 20 um of a 0.845 um thick layer for a
 2 kV zap, 79 mA per um2 of cross-section, which allows 7.4 mA on such a
-strip. Each drain bus takes two half rows, 0.33 A, through 576 via1 cuts
+strip. Each drain bus takes two half rows, 0.27 A, through 540 via1 cuts
 into its met2, and through via2 blocks along its whole length from the met3
 VDD plate above, so no drain current runs along a bus. Each source bus feeds
 a met2 sheet that covers the two rows beside it, and the sheets reach met2
@@ -157,10 +165,10 @@ Gate distribution
 -----------------
 
 The gates of a row hang from a poly bar 0.4 um wide with an li strap
-contacted along its length. The bar's poly and li in parallel give 1.49 kOhm
-from end to end, against 0.94 pF of gate oxide in the row. Met1 trunks feed
+contacted along its length. The bar's poly and li in parallel give 1.39 kOhm
+from end to end, against 0.88 pF of gate oxide in the row. Met1 trunks feed
 every bar from both ends, so the Elmore delay at the middle of a bar is
-R C / 8, 0.176 ns. An RC ladder of 40 sections in ngspice gives 0.176 ns.
+R C / 8, 0.153 ns. An RC ladder of 40 sections in ngspice gives 0.154 ns.
 The limit is a tenth of the 2 ns HBM rise, so that the far fingers turn on
 with the near ones.
 
@@ -180,37 +188,39 @@ the 150 ns decay of a 1.33 A peak, so tau must be at least 1 us at the
 low-resistor corners, with a margin of 1.2 for the hand figure. Those corners
 pair low capacitors (Ctimer 12 % low), and the resistor is lowest at the hot
 one, because res_xhigh_po falls by 2.5e-3 per K (the kit's tc1 at 2 kOhm per
-square). Rtimer is res_xhigh_po_0p69 of 28.62 um in two segments of 14.31 um
-in series, 90.3 kOhm at the nominal sheet and 25 C, and 66.2 kOhm at the low
-sheet (1.7 kOhm per square) and 85 C. With the gate's 6.96 pF the constant is
-1.20 us there and 1.78 us nominal. Without the gate load it would be 0.74 us
-at the low corner.
+square). Rtimer is res_xhigh_po_0p69 of 14.31 um in one segment, 45.1 kOhm
+at the nominal sheet and 25 C, and 33.1 kOhm at the low sheet (1.7 kOhm per
+square) and 85 C. With the gate's 7.43 pF the constant is 1.20 us there and
+1.81 us nominal. Without the gate load it would be 0.93 us at the low corner.
 
 On the extracted gp_clamp at tt and 27 C, a 2 ns step of VDD to 2.5 V that
-is then held lets the gate fall to 1/e of its settled value in 1.92 us,
-against 1.78 us from the equation above.
+is then held lets the gate fall to 1/e of its settled value in 1.99 us,
+against 1.81 us from the equation above.
 
-The drawn Ctimer is 12.73 pF at nominal (11.26 pF at the low corner). Its
-plates are 5.47 pF in five strips over the clamp, between the via2 bands of
-the drain buses, 1.95 pF in a column beside the clamp and 5.32 pF in a block
-above it, all on the VDD met3 plate with their met4 tops joined to the gate.
-gp_clamp is 73.6 um by 125.4 um.
+The drawn Ctimer is 32.06 pF at nominal (28.35 pF at the low corner), half
+of it in cap_mim_m3_1 on the VDD met3 plate and half in cap_mim_m3_2 on the
+met4 tops above, whose met5 plates are VDD again. The two are one gate net,
+because the met4 tops that join the lower plates to the gate are the upper
+plates' bottom plates. Over the clamp six strips between the via2 bands of
+the drain buses hold 12.7 pF, a column beside the clamp 6.0 pF and a block
+above it 13.4 pF. A met3 to met5 strip above the block, clear of the upper
+plates by cap2m.11, ties their met5 to VDD. gp_clamp is 73.6 um by 158.8 um.
 
 Glitch and power-up
 -------------------
 
-A 0.3 V glitch of 1 ns on VDD couples about 0.24 V onto the gate, under the
+A 0.3 V glitch of 1 ns on VDD couples about 0.25 V onto the gate, under the
 threshold. On the flat top Rtimer draws Vgate/Rtimer from the gate, and with
 the clamp off nearly all of the gate's capacitance ties it to VDD, so the
 supply carries nearly all of that current. At ss and -40 C on the schematic
-of gp_clamp the flat-top supply current is 2.16 uA against 2.27 uA for
+of gp_clamp the flat-top supply current is 5.33 uA against 5.06 uA for
 Vgate/Rtimer. On the extracted cell the supply current still carries the
 displacement current of Ctimer's plates and the gate net for about 0.5 ns
 after the edge (0.42 mA at 0.2 ns after it at tt), so the glitch bench reads
 the last 0.4 ns of the flat top.
 
 A 1 ms ramp of VDD lifts the gate by only about tau times the ramp rate,
-2.4 mV at tt in the power-up bench.
+a few mV in the power-up bench.
 
 Pad cell
 --------
@@ -226,7 +236,8 @@ needs 66.7 um of tap-facing edge.
 The edge is cheap, but the contacts on the PAD side are not. The zap current
 crosses Dp's p+ anode contacts (585 Ohm a cut) and Dn's n+ cathode contacts
 (185 Ohm a cut), and each contact costs PAD capacitance, while the tap
-contacts cost none and are made wide (1.61 um fingers, five columns). The
+contacts cost none and are made wide (Dp's tap fingers 2.29 um, Dn's
+1.61 um). The
 sizing searches strip widths of one to five contact columns and strip counts
 for the least of the larger of the two PAD-side contact resistances, with
 the worst PAD capacitance, times 1.05, within 300 fF at ss and 85 C (the
@@ -264,32 +275,148 @@ wiring measured on the extracted cell, and the secondaries through Riso.
      - extracted gp_ain, fF
    * - VSS
      - 271.7
-     - 274.4
+     - 277.2
    * - VDD/2
      - 264.4
-     - 267.1
+     - 269.9
    * - VDD
      - 284.8
-     - 287.7
+     - 290.5
 
 The extracted figures come from the padcap bench at ss_hot in the sign-off
-run. The stretch row pad_cap_half (150 fF) is missed at 287.7 fF. The PAD-side
-contact resistances above are the room that the HBM budget has to work with.
+run. The stretch row pad_cap_half (150 fF) is missed at 290.5 fF. On the
+extracted gp_ain_top the same bench reads 313.6 fF, over the 300 fF of
+pad_cap, because CORE's wire down the slot (below) adds about 23 fF to CORE,
+which PAD sees nearly whole through Riso at 1 GHz. The row is held on gp_ain,
+and the slot's figure stands in the pending list. The PAD-side
+contact resistances above are the largest item of the positive zap's budget.
 
 Riso is res_high_po_5p73 of 3.1 um, 221, 249 and 275 Ohm at the low, nominal
 and high sheet. With the 50 Ohm source and 1 pF on CORE the bandwidth is
 1/(2 pi (50 Ohm + Riso)(1 pF + C_core)), 476 MHz at high Riso. During a
 positive zap CORE is held a diode drop above VDD, so Riso sees at most the
-budget's 2.5 V for the diode and the path less 0.7 V, 8.2 mA at low Riso.
+budget's 2.95 V for the diode and the path less 0.7 V, 10.2 mA at low Riso.
 That is under 11.5 mA, the rating of 2 mA per um of width that this design
 sets for the poly.
+
+The slot
+--------
+
+gp_ain_top holds gp_ain at the outer edge of the 75 um slot and gp_clamp
+under it, toward the core. The slot's VDD rail is met4 and met5 across the
+full width, from the clamp's top strip up over gp_ain's VSS and VDD met3
+rails, with via3 onto gp_ain's VDD rail and onto a met3 band that joins the
+top of the clamp's capacitor block. Dp's current therefore reaches the
+clamp's VDD plate through the rail, the band, the block's met3 and the met3
+beside the gate island. The slot's VSS rail is met4 and met5 across the full
+width under the clamp's met3 rail, and met4 with via3 along both VSS trunks
+feeds the clamp's sources from above. gp_ain's VSS rail reaches the clamp's
+left trunk by a met1 and met2 channel 6 um wide at the slot's left edge, under
+the VDD rail. CORE leaves at the inner edge on met2 along the right edge,
+under the column of the capacitor. Both rails stay clear of the bond pad, its
+landing and the PAD wiring. CORE's wire is 0.5 um of met2 in a 2 um channel
+that gp_clamp leaves free at the right edge, and the met3 band stops 1 um
+short of gp_ain's CORE metal. The slot is 20,911 um2 in the sign-off run,
+against the 15,000 um2 of the stretch row slot_area.
+
+The positive zap's budget
+-------------------------
+
+``zap_budget`` in ``gasketpad/sizing.py`` adds the PAD to VSS voltage of the
+positive zap at its 1.33 A peak, item by item, on the drawn slot. Each via
+and contact group is counted as drawn with all its cuts in parallel, at the
+kit's Magic values per cut, and each metal run by its squares. Dp's junction
+uses the kit's pd2nw_05v5 card at 85 C. The clamp carries the peak times the
+1.14 model margin at ss and 85 C with Ctimer 12 % low. ``make build`` fails
+when the sum is over 5.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - Ohm
+     - V at 1.33 A
+   * - PAD to Dp's anodes (pad, via4, landing, met2, via1, met1, mcon)
+     - 0.125
+     - 0.17
+   * - Dp's 928 anode licons
+     - 0.630
+     - 0.84
+   * - Dp's junction
+     -
+     - 0.96
+   * - Dp's on-resistance over 160 um of edge
+     - 0.428
+     - 0.57
+   * - Dp's tap contacts, fingers, straps and vias to the slot's VDD rail
+     - 0.202
+     - 0.27
+   * - VDD rail to the clamp's drains
+     - 0.102
+     - 0.14
+   * - the clamp, VDD plate to VSS rail
+     -
+     - 2.05
+   * - via3 from the trunks and rail to the slot's VSS rail
+     - 0.001
+     - 0.00
+   * - total
+     -
+     - 4.99
+
+The junction drop follows the kit card as ngspice applies its temperature
+terms, Is(T) = Is exp((T/Tref - 1) Eg/Vt) (T/Tref)^XTI with the emission
+coefficient in neither term. A single kit diode of Dp's area and perimeter
+forced to 1.33 A in ngspice gives 1.062 V at 30 C and 0.960 V at 85 C,
+against 1.062 V and 0.959 V from the equation.
+
+Dp's on-resistance is the edge part of the series resistance in the kit's
+three esd_rf diode cards of each type (100, 200 and 300). Fitted as
+a + b/n to their resistances, with the number n in the card's name taken as
+um of junction edge, it gives 68.5 Ohm um for p+ in n-well and 35.4 Ohm um
+for n+ in p-well. The kit does not say what n measures, so this is an
+estimate of this project.
+
+Diodes in the HBM benches
+-------------------------
+
+Magic's rc extraction lumps each diode's well terminal at one point and
+joins it to points across the net through the well's sheet resistance at low
+injection (950 Ohm a square in the n-well, 4.4 kOhm in the p-well). On the
+first layout of gp_ain_top that network put Dp's wells 4.2 Ohm from VDD, with
+PAD at 9.75 V in a zap at ss and 85 C. Which points it joins also shifted
+between two extractions of the same pad cell, when only the clamp beside it
+had changed. An experiment on one extracted strip showed
+that the lumped resistor holds the tap contacts too (a quarter of the tap
+contacts raised it from 74 to 677 Ohm).
+
+The HBM benches therefore rewrite each kit diode in their own copy of the
+netlist. Each diode gets rs_int=0, every resistor at its well terminal is
+dropped, and the terminal is joined to its net's port (VDD or VSS) through a
+resistor of the diode's own edge. Per um of tap-facing edge that resistor
+is, for p+ in n-well, the on-resistance and Dp's whole tap side of the
+budget above (68.5 and 32.3 Ohm um), and for n+ in p-well the on-resistance
+and Dn's tap contacts (35.4 and 86.5 Ohm um). Dn's wiring from its ring to the VSS
+port is left out of the rewrite, because no zap of the positive mode drives
+Dn forward. The PAD side of every diode stays as Magic extracted it.
+
+A DC run of the rewritten gp_ain_top at ss and 85 C, with 1.33 A forced into
+PAD and VDD held at 0 V (``probes.zap_path_probe``), reads 1.396 Ohm from
+PAD to VDD outside the junction, against the budget's 1.386 Ohm, and 0.959 V
+across Dp's junctions, as the budget has it. Its tap side is the rewrite's
+own figure, so the run holds the PAD side, the rewrite and the wiring beyond
+the rail to the budget.
+
+In the sign-off run the positive zap puts PAD at 4.39 to 4.70 V over the
+corners and both rises, highest at ss_cold with the 2 ns rise, 0.30 V under
+the budget's 4.997 V. The budget is higher because it takes the clamp with
+Ctimer 12 % low and with the model margin, where the locked corners pair ss
+with high capacitors.
 
 What this does not cover
 ------------------------
 
-The clamp's drain voltage during a zap is judged by the HBM rows once the pad
-and the clamp are laid out whole, with the coupling and timer of the
-extracted gp_clamp. The met2 trunks and rail of this cell are
-not rated for the whole zap current along their length. The cell that holds
-the clamp must feed VSS along the rail and trunks from above and VDD onto the
-met3 plate.
+Dn's path to VSS in the negative zaps is not budgeted yet. The HBM rows hold
+the locked corners, where slow transistors meet high capacitors, and the
+corner crossings are open (the clamp's budget above assumes the crossing's
+low Ctimer).
