@@ -118,7 +118,7 @@ def test_garbled_resistor_line_fails(line):
 
 # figures
 def test_case_run_gives_its_figures():
-    points = probes.parse((CASES / "hbm_run.log").read_text(), "points")
+    points = probes.parse((CASES / "hbm_run_log.txt").read_text(), "points")
     figures = hbm.figures(hbm.waveforms(CASES / "hbm_run.dat", points))
     assert figures == {"pad_peak_v": 10.3035761, "vdd_peak_v": 2.17412302,
                        "core_peak_v": 4.71804152, "end_ratio": 1.80001628 / 10.3035761}
@@ -126,7 +126,7 @@ def test_case_run_gives_its_figures():
 
 def test_case_run_with_a_failure_line_fails():
     with pytest.raises(probes.SimulationError, match="Timestep too small"):
-        probes.parse((CASES / "hbm_timestep.log").read_text(), "points")
+        probes.parse((CASES / "hbm_timestep_log.txt").read_text(), "points")
 
 
 def test_run_that_stopped_short_is_refused():
@@ -207,7 +207,7 @@ def test_non_finite_waveform_value_fails():
 
 
 def test_waveform_file_shorter_than_the_run_fails():
-    points = probes.parse((CASES / "hbm_run.log").read_text(), "points")
+    points = probes.parse((CASES / "hbm_run_log.txt").read_text(), "points")
     with pytest.raises(probes.SimulationError, match="time points"):
         hbm.waveforms(CASES / "hbm_row_missing.dat", points)
 

@@ -37,9 +37,9 @@ The eight edited copies were made from sweep_good.txt with sed, one change each.
 
 | file | what it is |
 |---|---|
-| hbm_run.log | ngspice 45's log (`ngspice -b -o`) of `python3 -m gasketpad.benches hbm_ps` at ss_hot, 2 ns and 2 kV, on a stand-in gp_ain_top that joins the extracted gp_ain and gp_clamp, as written |
+| hbm_run_log.txt | ngspice 45's log (`ngspice -b -o`) of `python3 -m gasketpad.benches hbm_ps` at ss_hot, 2 ns and 2 kV, on a stand-in gp_ain_top that joins the extracted gp_ain and gp_clamp, as written |
 | hbm_run.dat | the waveforms that run wrote (time, v(pad), v(vdd), v(core) and i(lhbm)), as written |
-| hbm_timestep.log | hbm_run.log with ngspice's `Timestep too small` line in place of the row count |
+| hbm_timestep_log.txt | hbm_run_log.txt with ngspice's `Timestep too small` line in place of the row count |
 | hbm_stopped_short.dat | hbm_run.dat with its last time point made 1.1999987e-06 s, just past the tolerance of the 1.2 us stop time |
 | hbm_zap_above.dat | hbm_run.dat with its last zap current made 1.0001 mA |
 | hbm_zap_below.dat | hbm_run.dat with its last zap current made 0.9999 mA |
@@ -47,4 +47,4 @@ The eight edited copies were made from sweep_good.txt with sed, one change each.
 | hbm_nan.dat | hbm_run.dat with the same value made nan |
 | hbm_row_missing.dat | hbm_run.dat without row 99 |
 
-The edited copies were made from hbm_run.log and hbm_run.dat with sed, one change each.
+The edited copies were made from hbm_run_log.txt and hbm_run.dat with sed, one change each.
