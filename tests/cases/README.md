@@ -37,7 +37,7 @@ The eight edited copies were made from sweep_good.txt with sed, one change each.
 
 | file | what it is |
 |---|---|
-| hbm_run_log.txt | ngspice 45's log (`ngspice -b -o`) of `python3 -m gasketpad.benches hbm_ps` at ss_hot, 2 ns and 2 kV, on a stand-in gp_ain_top that joins the extracted gp_ain and gp_clamp, as written |
+| hbm_run_log.txt | ngspice 45's log (`ngspice -b -o`) of an earlier form of `python3 -m gasketpad.benches hbm_ps` (its diode resistors in their anodes) at ss_hot, 2 ns and 2 kV, on a stand-in gp_ain_top that joins the extracted gp_ain and gp_clamp, as written |
 | hbm_run.dat | the waveforms that run wrote (time, v(pad), v(vdd), v(core) and i(lhbm)), as written |
 | hbm_timestep_log.txt | hbm_run_log.txt with ngspice's `Timestep too small` line in place of the row count |
 | hbm_stopped_short.dat | hbm_run.dat with its last time point made 1.1999987e-06 s, just past the tolerance of the 1.2 us stop time |
