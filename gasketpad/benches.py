@@ -54,16 +54,22 @@ def run_deck(text, folder, *figures):
     return run(text, *figures, timeout=None, folder=folder, name="bench")
 
 
+def subcircuit(lines):
+    """Name and ports of the netlist's one .subckt."""
+    found = [line.split()[1:] for line in lines
+             if line.split()[:1] == [".subckt"] and len(line.split()) > 1]
+    if len(found) != 1:
+        raise BenchError(f"expected one .subckt in the netlist, found {len(found)}")
+    return found[0][0], found[0][1:]
+
+
 def prepared(folder, netlist_path):
     """This bench's own copy of the netlist, rewritten, and the name of its cell."""
     text, _ = rewrite(Path(netlist_path).read_text())
-    cells = [line.split()[1] for line in text.splitlines()
-             if line.split()[:1] == [".subckt"] and len(line.split()) > 1]
-    if len(cells) != 1:
-        raise BenchError(f"expected one .subckt in {netlist_path}, found {len(cells)}")
+    cell, _ = subcircuit(text.splitlines())
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
-    return copy, cells[0]
+    return copy, cell
 
 
 def padcap(header, netlist_path, vdd, folder):

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from . import netlist, sizing, tech
-from .benches import BenchError, joined_lines, rewrite, run_deck
+from .benches import BenchError, joined_lines, rewrite, run_deck, subcircuit
 from .probes import SimulationError
 
 P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
@@ -78,13 +78,6 @@ def diode_geometry(tokens):
     return values
 
 
-def subcircuit_ports(lines):
-    ports = [line.split()[2:] for line in lines if line.split()[:1] == [".subckt"]]
-    if len(ports) != 1:
-        raise BenchError(f"expected one .subckt in the netlist, found {len(ports)}")
-    return set(ports[0])
-
-
 def joined_wells(text, ohm_um):
     """The netlist with each kit diode's well joined to its port through its edge's series resistance.
 
@@ -95,7 +88,7 @@ def joined_wells(text, ohm_um):
     Returns the netlist and the count of diodes.
     """
     lines = joined_lines(text)
-    ports = subcircuit_ports(lines)
+    _, ports = subcircuit(lines)
     used = {token.lower() for line in lines for token in line.split()}
     wells = {}
     joins = []

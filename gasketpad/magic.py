@@ -112,6 +112,13 @@ class Layout:
             raise LayoutError(f"port {name} given twice")
         self.ports.append(Port(name, layer, rect, len(self.ports) + 1, use))
 
+    def port_rect(self, name):
+        """The box of a port, found by its name."""
+        for port in self.ports:
+            if port.name == name:
+                return port.rect
+        raise LayoutError(f"cell {self.name} has no port {name}")
+
     def label(self, name, layer, rect):
         """A net name that is not a port, for probes of the extracted netlist."""
         if layer not in tech.LAYERS:

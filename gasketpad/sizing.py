@@ -853,7 +853,7 @@ def zap_budget(slot, size=None, current_a=HBM_PEAK_A, corner=ZAP_CORNER):
     junction = junction_v(current_a, geometry.area_um2, geometry.perimeter_um, temp_c)
     on_ohms = DIODE_ON_OHM_UM["p"] / geometry.tap_facing_edge_um
 
-    vdd = next(port.rect for port in cell.ports if port.name == "VDD")
+    vdd = cell.port_rect("VDD")
     straps = pad_cell.vdd_straps
     stack = [Rect(strap.x0, vdd.y0, strap.x1, vdd.y1) for strap in straps]
     pad_vdd = vdd.moved(0, slot_offset(slot, pad_cell.layout.name))
@@ -871,7 +871,7 @@ def zap_budget(slot, size=None, current_a=HBM_PEAK_A, corner=ZAP_CORNER):
     rail = slot.vdd_rail
     band = slot.band
     clamp_dy = slot_offset(slot, clamp_cell.layout.name)
-    clamp_vdd = next(port.rect for port in clamp_cell.layout.ports if port.name == "VDD")
+    clamp_vdd = clamp_cell.layout.port_rect("VDD")
     top_y0 = clamp_vdd.y0 + clamp_dy
     clamp_top = clamp_cell.layout.bbox().y1 + clamp_dy
     island = clamp_cell.gate

@@ -96,6 +96,15 @@ def test_port_given_twice_is_refused():
         layout.port("G", "li", Rect(0, 0, 170, 170))
 
 
+def test_port_rect_finds_the_named_port():
+    layout = Layout("ports")
+    layout.port("A", "li", Rect(0, 0, 170, 170))
+    layout.port("B", "li", Rect(500, 0, 670, 170))
+    assert layout.port_rect("B") == Rect(500, 0, 670, 170)
+    with pytest.raises(LayoutError, match="no port C"):
+        layout.port_rect("C")
+
+
 def test_missing_magic_fails_clearly(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     script = tmp_path / "tiny.tcl"

@@ -51,7 +51,7 @@ def test_rails_stay_clear_of_the_pad_and_its_landing(slot):
 
 
 def test_core_leaves_at_the_inner_edge(slot):
-    core = next(port.rect for port in slot.layout.ports if port.name == "CORE")
+    core = slot.layout.port_rect("CORE")
     assert core.y0 == ain_top.SLOT_EDGE_NM
 
 

@@ -50,14 +50,10 @@ def vias(layout, layer, rect):
     layout.via_blocks(layer, rect.grown(-VIA_INSET_NM), block, gap)
 
 
-def port_rect(layout, name):
-    return next(port.rect for port in layout.ports if port.name == name)
-
-
 def pad_core_x0(pad_cell):
     """Left edge of gp_ain's CORE metal under its rails: Riso's strap, the secondaries and the port."""
     return min(pad_cell.resistor.ends[0].x0, pad_cell.diodes["dp2"].bbox.x0,
-               port_rect(pad_cell.layout, "CORE").x0)
+               pad_cell.layout.port_rect("CORE").x0)
 
 
 def slot(pad_cell=None, clamp_cell=None, name="gp_ain_top"):
@@ -81,18 +77,16 @@ def slot(pad_cell=None, clamp_cell=None, name="gp_ain_top"):
     def in_pad(rect):
         return rect.moved(0, pad_dy)
 
-    pad_vdd = in_pad(port_rect(pad_cell.layout, "VDD"))
-    pad_vss = in_pad(port_rect(pad_cell.layout, "VSS"))
-    clamp_rail = in_clamp(port_rect(clamp_cell.layout, "VSS"))
+    pad_vdd = in_pad(pad_cell.layout.port_rect("VDD"))
+    pad_vss = in_pad(pad_cell.layout.port_rect("VSS"))
+    clamp_rail = in_clamp(clamp_cell.layout.port_rect("VSS"))
     clamp_strip = in_clamp(clamp_cell.vdd_strip)
     clamp_metal5_y0 = min(rect.y0 for rect in clamp_cell.layout.on(tech.MET5)) + clamp_dy
 
     # VDD: met3 band from the clamp's VDD strip up to under gp_ain's VSS rail,
     # met4 and met5 from the strip up over gp_ain's rails
-    core_metal = [rect for rect in pad_cell.layout.on(tech.MET2) + pad_cell.layout.on(tech.MET1)
-                  if rect.y1 <= port_rect(pad_cell.layout, "VSS").y0 and rect.x0 >= pad_core_x0(pad_cell)]
-    band_x1 = min(rect.x0 for rect in core_metal) - CORE_CLEARANCE_NM
-    band = Rect(SLOT_EDGE_NM, clamp_top - RULES["m3.1"], band_x1, pad_vss.y0 - RULES["m3.3d"])
+    band = Rect(SLOT_EDGE_NM, clamp_top - RULES["m3.1"], pad_core_x0(pad_cell) - CORE_CLEARANCE_NM,
+                pad_vss.y0 - RULES["m3.3d"])
     layout.paint(tech.MET3, band)
     vdd_rail = Rect(SLOT_EDGE_NM, clamp_strip.y0, slot_right, pad_vdd.y1)
     for metal in (tech.MET4, tech.MET5):
@@ -121,15 +115,15 @@ def slot(pad_cell=None, clamp_cell=None, name="gp_ain_top"):
     channel = Rect(SLOT_EDGE_NM, left_trunk.y1 - CHANNEL_NM, SLOT_EDGE_NM + CHANNEL_NM, pad_vss.y1)
     for metal in (tech.MET1, tech.MET2):
         layout.paint(metal, channel)
-    landing = Rect(channel.x0, pad_vss.y0, channel.x1, pad_vss.y1)
-    ain.stack(layout, landing, tech.MET1, tech.MET3)
+    rail_stack = Rect(channel.x0, pad_vss.y0, channel.x1, pad_vss.y1)
+    ain.stack(layout, rail_stack, tech.MET1, tech.MET3)
     ain.stack(layout, Rect(channel.x0, channel.y0, channel.x1, left_trunk.y1), tech.MET1,
               tech.MET2)
 
     # CORE: a narrow met2 wire from gp_ain's port along its foot to the right
     # edge and down the clamp's free channel to the inner edge, clear of
     # the rails' met3 so that little capacitance reaches PAD through Riso
-    core = in_pad(port_rect(pad_cell.layout, "CORE"))
+    core = in_pad(pad_cell.layout.port_rect("CORE"))
     wire_x1 = slot_right - (clamp.CORE_CHANNEL_NM - CORE_WIRE_NM) // 2
     wire_x0 = wire_x1 - CORE_WIRE_NM
     route = [Rect(core.x0, core.y0, wire_x1, core.y0 + CORE_WIRE_NM),
@@ -139,8 +133,8 @@ def slot(pad_cell=None, clamp_cell=None, name="gp_ain_top"):
     core_port = Rect(wire_x0, SLOT_EDGE_NM, wire_x1, SLOT_EDGE_NM + CORE_NM)
 
     # ports on the top cell's own metal
-    layout.paint(tech.MET5, in_pad(port_rect(pad_cell.layout, "PAD")))
-    layout.port("PAD", tech.MET5, in_pad(port_rect(pad_cell.layout, "PAD")))
+    layout.paint(tech.MET5, in_pad(pad_cell.layout.port_rect("PAD")))
+    layout.port("PAD", tech.MET5, in_pad(pad_cell.layout.port_rect("PAD")))
     layout.port("CORE", tech.MET2, core_port)
     layout.port("VDD", tech.MET5, vdd_rail, use="power")
     layout.port("VSS", tech.MET5, vss_metal5, use="ground")

@@ -114,7 +114,7 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
 
     _, _, left, right = (moved(side) for side in ring.sides())
     outer = moved(ring.outer)
-    rail = moved(next(port.rect for port in fet.ports if port.name == "VSS"))
+    rail = moved(fet.port_rect("VSS"))
     trunk_left_x1 = left.x1
     trunk_right_x0 = right.x0
     fet_right = box.x1 + dx
