@@ -288,7 +288,8 @@ run. The stretch row pad_cap_half (150 fF) is missed at 290.5 fF. On the
 extracted gp_ain_top the same bench reads 313.6 fF, over the 300 fF of
 pad_cap, because CORE's wire down the slot (below) adds about 23 fF to CORE,
 which PAD sees nearly whole through Riso at 1 GHz. The row is held on gp_ain,
-and the slot's figure stands in the pending list. The PAD-side
+and the slot's figure is a listed miss of this project's own tests (the
+locked pending list has no row for it). The PAD-side
 contact resistances above are the largest item of the positive zap's budget.
 
 Riso is res_high_po_5p73 of 3.1 um, 221, 249 and 275 Ohm at the low, nominal
