@@ -9,7 +9,8 @@ clamp is given 2.05 V of drain voltage.
 ``gasketpad/sizing.py`` sets the clamp's fingers, and the primitives set the
 layout geometry around them. Every number below is printed by
 ``python3 -m gasketpad.sizing`` or ``python3 -m gasketpad.probes`` on the
-commit that carries this page, the second after ``make extract``.
+commit that carries this page, the second after ``make extract``, or comes
+from the run named beside it.
 
 Gate drive
 ----------
@@ -60,7 +61,7 @@ the extracted gp_clamp_fet at that bias (2.05 V on VDD, the gate held at
 Note that the divider holds for a small step at the sizing bias. Over a
 whole ramp from 0 V the gate takes less charge below threshold, so it ends
 somewhat higher. A 2 ns ramp of VDD to 2.5 V on the extracted gp_clamp,
-with its drawn Ctimer and Rtimer, at tt and 27 C puts 0.842 of the step on
+with its drawn Ctimer and Rtimer, at tt and 27 C puts 0.841 of the step on
 the gate against 0.834 from the equations above.
 
 Drain current per um
@@ -190,7 +191,7 @@ pair low capacitors (Ctimer 12 % low), and the resistor is lowest at the hot
 one, because res_xhigh_po falls by 2.5e-3 per K (the kit's tc1 at 2 kOhm per
 square). Rtimer is res_xhigh_po_0p69 of 14.31 um in one segment, 45.1 kOhm
 at the nominal sheet and 25 C, and 33.1 kOhm at the low sheet (1.7 kOhm per
-square) and 85 C. With the gate's 7.43 pF the constant is 1.20 us there and
+square) and 85 C. With the gate's 8.12 pF the constant is 1.20 us there and
 1.81 us nominal. Without the gate load it would be 0.93 us at the low corner.
 
 On the extracted gp_clamp at tt and 27 C, a 2 ns step of VDD to 2.5 V that
@@ -202,9 +203,10 @@ of it in cap_mim_m3_1 on the VDD met3 plate and half in cap_mim_m3_2 on the
 met4 tops above, whose met5 plates are VDD again. The two are one gate net,
 because the met4 tops that join the lower plates to the gate are the upper
 plates' bottom plates. Over the clamp six strips between the via2 bands of
-the drain buses hold 12.7 pF, a column beside the clamp 6.0 pF and a block
-above it 13.4 pF. A met3 to met5 strip above the block, clear of the upper
-plates by cap2m.11, ties their met5 to VDD. gp_clamp is 73.6 um by 158.8 um.
+the drain buses hold 12.7 pF, a column beside the clamp 5.3 pF and a block
+above it 14.0 pF. A met3 to met5 strip above the block, clear of the upper
+plates by cap2m.11, ties their met5 to VDD. The cell leaves 2 um free at the
+slot's right edge for CORE's wire, and it is 71.6 um by 162.4 um.
 
 Glitch and power-up
 -------------------
