@@ -7,11 +7,11 @@ from pathlib import Path
 
 from . import netlist, sizing, tech
 from .benches import BenchError, joined_lines, rewrite, run_deck, subcircuit
+from .primitives import diode_strip
 from .probes import SimulationError
 
-P_DIODE = "sky130_fd_pr__diode_pd2nw_05v5"
-N_DIODE = "sky130_fd_pr__diode_pw2nd_05v5"
-KINDS = {P_DIODE: "p", N_DIODE: "n"}
+KINDS = {diode_strip.KINDS[kind].device: kind for kind in ("p", "n")}
+P_DIODE = diode_strip.KINDS["p"].device
 # token of each kit diode's well terminal: pd2nw's cathode, pw2nd's anode
 WELL_TOKEN = {"p": 2, "n": 1}
 NUMBER = re.compile(r"(?P<number>[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?)(?P<suffix>meg|mil|[tgkmunpf])?",

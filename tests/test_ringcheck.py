@@ -74,6 +74,12 @@ def check(layout, tmp_path, capsys):
     return status, out.splitlines(), err
 
 
+def expect(layout, tmp_path, capsys, status, lines):
+    """The ring check's status and printed lines for the drawn layout."""
+    got_status, got_lines, _ = check(layout, tmp_path, capsys)
+    assert (got_status, got_lines) == (status, lines)
+
+
 def rewritten(gds, tmp_path, change):
     layout = db.Layout()
     layout.read(str(gds))
@@ -91,10 +97,9 @@ def opened(lines):
 def test_closed_ring_tied_to_vss_passes(tmp_path, capsys, draw, kind):
     layout = Layout("ringed")
     ringed(layout, draw(layout))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 0
-    assert lines == [f"ringed: 1 {kind}, each in a closed p+ ring with licons at most 2 um apart, "
-                     "tied to VSS"]
+    expect(layout, tmp_path, capsys, 0,
+           [f"ringed: 1 {kind}, each in a closed p+ ring with licons at most 2 um apart, "
+            "tied to VSS"])
 
 
 def test_one_grid_step_gap_opens_the_ring(tmp_path, capsys):
@@ -103,10 +108,9 @@ def test_one_grid_step_gap_opens_the_ring(tmp_path, capsys):
     middle = 1000
     split(layout, tech.PTAP, ring.sides()[0], middle, tech.GRID)
     split(layout, tech.PTAP_CONTACT, ring.sides(LICON_7)[0], middle, tech.GRID)
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: gapped nfet at (1.000, 0.210) um: "
-                     "no closed p+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: gapped nfet at (1.000, 0.210) um: "
+            "no closed p+ tap ring around it"])
 
 
 @pytest.mark.parametrize("draw, kind, where", [(nfet, "nfet", "(1.000, 0.210)"),
@@ -116,9 +120,8 @@ def test_no_ring_fails(tmp_path, capsys, draw, kind, where):
     draw(layout)
     layout.paint(tech.MET1, Rect(0, 3000, 1000, 3500))
     layout.port("VSS", tech.MET1, Rect(0, 3000, 1000, 3500))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == [f"guard ring open: bare {kind} at {where} um: no closed p+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           [f"guard ring open: bare {kind} at {where} um: no closed p+ tap ring around it"])
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -127,30 +130,27 @@ def test_one_ringed_of_two_fails(tmp_path, capsys, order):
     drawers = [lambda: ringed(layout, nfet(layout)), lambda: nfet(layout, 10000, 0)][::order]
     for draw in drawers:
         draw()
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: pair nfet at (11.000, 0.210) um: "
-                     "no closed p+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: pair nfet at (11.000, 0.210) um: "
+            "no closed p+ tap ring around it"])
 
 
 def test_ring_beside_the_device_fails(tmp_path, capsys):
     layout = Layout("beside")
     device = nfet(layout)
     ringed(layout, device.moved(6000, 0))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: beside nfet at (1.000, 0.210) um: "
-                     "no closed p+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: beside nfet at (1.000, 0.210) um: "
+            "no closed p+ tap ring around it"])
 
 
 def test_ring_side_in_the_nwell_opens_the_ring(tmp_path, capsys):
     layout = Layout("welled")
     ring = ringed(layout, nfet(layout))
     layout.paint(tech.NWELL, ring.sides()[2].grown(NWELL_OVER_TAP_NM))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: welled nfet at (1.000, 0.210) um: "
-                     "no closed p+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: welled nfet at (1.000, 0.210) um: "
+            "no closed p+ tap ring around it"])
 
 
 def test_p_tap_in_the_nwell_of_the_gds_opens_the_ring(tmp_path, capsys):
@@ -171,17 +171,15 @@ def test_ring_beside_its_label_is_not_tied(tmp_path, capsys):
     strap = Rect(ring.outer.x0, ring.outer.y0 - 1000, ring.outer.x1, ring.outer.y0 - 500)
     layout.paint(tech.MET1, strap)
     layout.port("VSS", tech.MET1, strap)
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: loose nfet at (1.000, 0.210) um: ring not tied to VSS"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: loose nfet at (1.000, 0.210) um: ring not tied to VSS"])
 
 
 def test_ring_tied_to_the_wrong_rail_fails(tmp_path, capsys):
     layout = Layout("wrong")
     ringed(layout, nfet(layout), rail="VDD")
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: wrong nfet at (1.000, 0.210) um: ring not tied to VSS"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: wrong nfet at (1.000, 0.210) um: ring not tied to VSS"])
 
 
 @pytest.mark.parametrize("via2, status", [(True, 0), (False, 1)])
@@ -297,18 +295,16 @@ def test_failures_of_the_inner_ring_are_reported(tmp_path, capsys, order):
 
     for draw in [lambda: guard_ring.ptap_ring(layout, device), gapped_outer][::order]:
         draw()
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: nested nfet at (1.000, 0.210) um: ring not tied to VSS"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: nested nfet at (1.000, 0.210) um: ring not tied to VSS"])
 
 
 def test_pdiode_in_an_nwell_ring_tied_to_vdd_passes(tmp_path, capsys):
     layout = Layout("pwell")
     ntap_ring(layout, pdiode(layout))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 0
-    assert lines == ["pwell: 1 p+ diode, each in a closed n+ ring with licons at most 2 um apart, "
-                     "tied to VDD"]
+    expect(layout, tmp_path, capsys, 0,
+           ["pwell: 1 p+ diode, each in a closed n+ ring with licons at most 2 um apart, "
+            "tied to VDD"])
 
 
 def test_ring_side_out_of_the_nwell_opens_the_ring(tmp_path, capsys):
@@ -318,18 +314,16 @@ def test_ring_side_out_of_the_nwell_opens_the_ring(tmp_path, capsys):
     margin = NWELL_OVER_TAP_NM
     layout.paint(tech.NWELL, Rect(ring.inner.x0, ring.outer.y0 - margin, ring.outer.x1 + margin,
                                   ring.outer.y1 + margin))
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: unwelled p+ diode at (0.500, 0.500) um: "
-                     "no closed n+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: unwelled p+ diode at (0.500, 0.500) um: "
+            "no closed n+ tap ring around it"])
 
 
 def test_pdiode_ring_tied_to_vss_fails(tmp_path, capsys):
     layout = Layout("pwrong")
     ntap_ring(layout, pdiode(layout), rail="VSS")
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: pwrong p+ diode at (0.500, 0.500) um: ring not tied to VDD"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: pwrong p+ diode at (0.500, 0.500) um: ring not tied to VDD"])
 
 
 def test_pdiode_in_a_p_ring_fails(tmp_path, capsys):
@@ -337,10 +331,9 @@ def test_pdiode_in_a_p_ring_fails(tmp_path, capsys):
     diode = pdiode(layout)
     layout.paint(tech.NWELL, diode.grown(200))
     ringed(layout, diode, rail="VDD")
-    status, lines, _ = check(layout, tmp_path, capsys)
-    assert status == 1
-    assert lines == ["guard ring open: pring p+ diode at (0.500, 0.500) um: "
-                     "no closed n+ tap ring around it"]
+    expect(layout, tmp_path, capsys, 1,
+           ["guard ring open: pring p+ diode at (0.500, 0.500) um: "
+            "no closed n+ tap ring around it"])
 
 
 def test_missing_gds_fails(tmp_path, capsys):

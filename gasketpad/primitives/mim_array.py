@@ -1,4 +1,4 @@
-"""MIM capacitor plates (cap_mim_m3_1) on one met3 bottom plate, their tops joined on met4, and stacked plates above."""
+"""MIM capacitor plates on one met3 bottom plate, their tops joined on met4, with stacked plates above."""
 
 from dataclasses import dataclass, field
 
