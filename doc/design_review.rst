@@ -22,12 +22,12 @@ Failing cases of the first plan
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
      - ``zap_budget`` in sizing.py adds every contact, via and metal square from PAD to VSS, Dp's junction and on-resistance over its tap-facing edge, and the clamp at ss and 85 C with Ctimer 12 % low, against 5.0 V, and ``make build`` fails over it. gp_ain_top is extracted "rc". The hbm_ps bench rewrites each kit diode (rs_int=0, its well joined to its port through the on-resistance and tap side over its own edge).
-     - The hbm_ps rows on the rc netlist in the sign-off run. ``test_path_resistance_matches_the_rc_netlist`` and ``test_path_check_catches_a_doubled_on_resistance`` (a DC run of the rewritten slot), ``test_junction_matches_a_single_diode_run`` and the budget's limit cases in ``tests/test_slot.py``. ``test_diode_rewrite_of_the_case_netlist`` in ``tests/test_hbm.py``. For the capacitance, the pad_cap row on gp_ain and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``.
+     - The hbm_ps, hbm_pd and hbm_rail rows on the rc netlist in the sign-off run. ``test_pad_to_vdd_budget_matches_its_bench`` and ``test_rail_budget_matches_its_bench`` (one hbm_pd and one hbm_rail run against the split budget) in ``tests/test_slot.py``. ``test_path_resistance_matches_the_rc_netlist`` and ``test_path_check_catches_a_doubled_on_resistance`` (a DC run of the rewritten slot), ``test_junction_matches_a_single_diode_run`` and the budget's limit cases in ``tests/test_slot.py``. ``test_diode_rewrite_of_the_case_netlist`` in ``tests/test_hbm.py``. For the capacitance, the pad_cap row on gp_ain and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``.
    * - 3
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
      - high
      - The timer constant is at least 1 us at the low-resistor corner, and every HBM deck runs until the zap current is under 1 mA and prints end_ratio, held by a window row.
-     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_ps_window rows in the sign-off run, and the bench's refusals of a run that stopped short or whose zap current is still over 1 mA, and end_ratio on a climbing and a decaying waveform, in ``tests/test_hbm.py``. The other zaps' window rows and the runs at the crossings are open.
+     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_ps_window rows in the sign-off run, and the bench's refusals of a run that stopped short or whose zap current is still over 1 mA, and end_ratio on a climbing and a decaying waveform, in ``tests/test_hbm.py``. The hbm_pd_window and hbm_rail_window rows in the sign-off run too. The negative zaps' window rows and the runs at the crossings are open.
    * - 4
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
@@ -47,7 +47,7 @@ Failing cases of the first plan
      - hbm_pd_rail printed max(VDD - VSS), which is negative (about -0.6 mV) because Dn lifts the floating VSS above VDD.
      - medium
      - rail_peak_v is the largest magnitude of VDD minus VSS.
-     - Open, with the HBM benches, which bring the hbm_pd figure against a hand-built waveform.
+     - ``test_rail_peak_takes_a_larger_negative_swing``, ``test_rail_peak_takes_a_larger_positive_swing``, ``test_rail_peak_of_two_moving_rails`` and ``test_pad_to_vdd_zap_figures`` in ``tests/test_hbm.py``, on hand-built waveforms. The hbm_pd_rail rows met in the sign-off run at 0.136 to 0.186 V, with VDD minus VSS negative over each whole run.
    * - 8
      - glitch.clamp_peak_ma (0.006 to 0.016 mA) and leak.pad_ua (about 1e-4 uA) are so small that signoff takes them for misprinted units, and about 7 uA of the glitch figure is Vgate/Rtimer.
      - medium
@@ -108,7 +108,7 @@ Cases from a second reading
      - An HBM run that aborts early can pass its peak and window rows, because end_ratio reads the last sample whatever its time.
      - high
      - Every transient sign-off bench prints its last time point and exits non-zero with no figure unless it reached its stop time and, for HBM, the zap current fell under 1 mA.
-     - ``test_run_that_stopped_short_is_refused``, ``test_zap_current_just_above_the_limit_is_refused`` and their neighbours on committed logs and waveforms in ``tests/test_hbm.py``, for hbm_ps. The rule stands in the reasons of the other zaps' pending window rows.
+     - ``test_run_that_stopped_short_is_refused``, ``test_zap_current_just_above_the_limit_is_refused`` and their neighbours on committed logs and waveforms in ``tests/test_hbm.py``, for hbm_ps, and ``test_other_zaps_refuse_a_run_that_stopped_short``, ``test_other_zaps_refuse_a_current_just_above_the_limit`` and ``test_other_zaps_accept_a_current_just_below_the_limit`` for hbm_pd and hbm_rail. The rule stands in the reasons of the negative zaps' pending window rows.
    * - C2
      - No HBM zap runs with slow transistors and a low Ctimer, where the clamp is weakest, because the locked corners pair ss with high capacitors.
      - high

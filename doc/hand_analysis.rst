@@ -416,6 +416,52 @@ the budget's 4.997 V. The budget is higher because it takes the clamp with
 Ctimer 12 % low and with the model margin, where the locked corners pair ss
 with high capacitors.
 
+The other positive zaps
+-----------------------
+
+The same budget splits at the slot's VDD rail into the two other positive
+zaps. When PAD is zapped against VDD (hbm_pd), only the part up to the VDD
+rail carries the current: the PAD side, Dp's junction, its on-resistance and
+its tap side. When VDD is zapped against VSS (hbm_rail), only the rest does:
+the rail down to the clamp, the clamp and the VSS rail. The PAD to VSS budget
+is their sum, and ``checked_zap`` holds each of the three against 5.0 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - zap
+     - budget, V
+     - bench at ss_hot, 2 ns, V
+     - sign-off run, V
+   * - PAD to VDD, PAD over VDD
+     - 2.806
+     - 2.773
+     - 2.67 to 2.99
+   * - VDD to VSS, VDD
+     - 2.190
+     - 1.863
+     - 1.66 to 1.86
+
+The bench figures are ``probes.zap_bench`` runs of hbm_pd and hbm_rail on
+the extracted gp_ain_top at ss and 85 C with the 2 ns rise, which
+``tests/test_slot.py`` holds within 20 % of the budgets. The sign-off run's
+ranges cover the five corners and both rises. The VDD to VSS budget is 18 %
+over its bench point, because it takes the clamp with Ctimer 12 % low and
+with the 1.14 model margin. With Ctimer 12 % high and no margin, as at the
+bench's corner, the same equation gives the clamp 1.841 V and VDD 1.978 V.
+
+In the zap from PAD to VDD the floating VSS is lifted above VDD, so VDD
+minus VSS stays negative over the whole run in the sign-off run's waveforms,
+down to -0.186 V at ff_cold with the 2 ns rise. The hbm_pd bench therefore
+prints the largest magnitude of VDD minus VSS as rail_peak_v, which is 0.136
+to 0.186 V.
+
+In the zap from VDD to VSS at ff_cold, VDD falls to 1.27 V at 0.4 us and then
+creeps back to 1.39 V at 1.2 us as Rtimer discharges the gate and the clamp
+lets go, with the zap current already under 1 mA. The creep is bounded by
+the charge left on the 100 pF source (about 1.9 V), and the window row reads
+0.83 there against its 0.95.
+
 What this does not cover
 ------------------------
 

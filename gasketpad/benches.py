@@ -94,15 +94,18 @@ def bw(header, netlist_path, vdd, folder):
     return {"bw_mhz": bandwidth}
 
 
-def hbm_ps(header, netlist_path, vdd, folder):
-    """Peaks of a positive HBM zap from PAD to VSS on the unpowered cell, V, and PAD's end over its peak."""
-    from . import hbm
-    rise_s = hbm.spice_number(environment("SIGNOFF_HBM_RISE"))
-    kv = float(os.environ.get("SIGNOFF_HBM_KV", sizing.HBM_KV))
-    return hbm.hbm_ps(header, netlist_path, folder, rise_s, kv)
+def zap_bench(bench):
+    """An HBM bench on the unpowered cell: its peaks, V, and the zapped node's end over its peak."""
+    def zapped(header, netlist_path, vdd, folder):
+        from . import hbm
+        rise_s = hbm.spice_number(environment("SIGNOFF_HBM_RISE"))
+        kv = float(os.environ.get("SIGNOFF_HBM_KV", sizing.HBM_KV))
+        return hbm.bench_figures(bench, header, netlist_path, folder, rise_s, kv)
+    return zapped
 
 
-BENCHES = {"padcap": padcap, "bw": bw, "hbm_ps": hbm_ps}
+BENCHES = {"padcap": padcap, "bw": bw,
+           **{name: zap_bench(name) for name in ("hbm_ps", "hbm_pd", "hbm_rail")}}
 
 
 def main(argv):

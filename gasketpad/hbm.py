@@ -1,8 +1,16 @@
-"""The hbm_ps command bench, a positive HBM zap from PAD to VSS on the unpowered slot."""
+"""The HBM command benches, positive zaps on the unpowered slot.
+
+hbm_ps zaps PAD against VSS with VDD floating, hbm_pd zaps PAD against VDD
+with VSS floating, and hbm_rail zaps VDD against VSS with PAD floating. Each
+runs on its own copy of the sign-off netlist, with the kit diodes rewritten
+and the weakest resistors dropped, and gives no figure unless the transient
+reached its stop time with the zap current under 1 mA.
+"""
 
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import netlist, sizing, tech
@@ -215,12 +223,39 @@ def inductance(rise_s, ohms=sizing.HBM_OHMS):
     return rise_s * ohms / RISE_PER_TAU
 
 
-def deck(rise_s, kv, header=None, netlist_path=None, notes=None):
+@dataclass(frozen=True)
+class Mode:
+    """Where a zap lands, the cell's nodes in port order, the node left floating and the saved nodes."""
+    about: str
+    zapped: str
+    nodes: str
+    floating: str
+    ground: str
+    saved: tuple
+
+
+MODES = {
+    "hbm_ps": Mode("PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
+                   ("v(pad)", "v(vdd)", "v(core)")),
+    "hbm_pd": Mode("PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)")),
+    "hbm_rail": Mode("VDD to VSS", "vdd", "pad core vdd 0", "pad", "0", ("v(vdd)", "v(pad)")),
+}
+
+
+def mode_of(bench):
+    if bench not in MODES:
+        raise BenchError(f"no HBM bench {bench!r}; the benches are {', '.join(MODES)}")
+    return MODES[bench]
+
+
+def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps"):
     """The zap deck; without a netlist the source discharges into a short."""
     if not (math.isfinite(rise_s) and rise_s > 0 and math.isfinite(kv) and kv > 0):
         raise BenchError(f"an HBM rise of {rise_s:g} s and {kv:g} kV is not a zap")
-    return netlist.render("benches/hbm_ps.spice.j2", header=header, netlist=netlist_path,
-                          cell=CELL, notes=notes, volts=f"{kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
+    mode = mode_of(bench)
+    return netlist.render("benches/hbm.spice.j2", header=header, netlist=netlist_path,
+                          cell=CELL, notes=notes, bench=bench, mode=mode,
+                          volts=f"{kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
                           farads=f"{HBM_FARADS:.6g}", ohms=f"{sizing.HBM_OHMS:.6g}",
                           henries=f"{inductance(rise_s):.6g}", step=f"{PRINT_STEP_S:.6g}",
                           stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}", data=WAVEFORMS)
@@ -267,9 +302,16 @@ def end_ratio(values):
     return values[-1] / top
 
 
-def figures(waves, stop_s=STOP_S):
-    """Peaks of PAD, VDD and CORE, V, and PAD's end over its peak, once the zap has run out."""
-    for name in ("time", "v(pad)", "v(vdd)", "v(core)", "i(lhbm)"):
+def rail_peak_v(vdd, vss):
+    """The largest magnitude of VDD less VSS, V, whichever way the rails are pushed."""
+    if not vdd or len(vdd) != len(vss):
+        raise SimulationError(f"VDD holds {len(vdd)} points and VSS {len(vss)}")
+    return max(abs(high - low) for high, low in zip(vdd, vss))
+
+
+def finished(waves, names, stop_s):
+    """Refuse a run that lacks a waveform, stopped short or still carries the zap."""
+    for name in ("time", "i(lhbm)") + names:
         if name not in waves:
             raise SimulationError(f"no {name} among the waveforms")
     last_s = waves["time"][-1]
@@ -278,8 +320,21 @@ def figures(waves, stop_s=STOP_S):
     end_a = waves["i(lhbm)"][-1]
     if not abs(end_a) < END_CURRENT_LIMIT_A:
         raise SimulationError(f"the zap still carries {end_a * 1e3:.6g} mA at the stop time")
-    return {"pad_peak_v": peak(waves["v(pad)"]), "vdd_peak_v": peak(waves["v(vdd)"]),
-            "core_peak_v": peak(waves["v(core)"]), "end_ratio": end_ratio(waves["v(pad)"])}
+
+
+def figures(waves, stop_s=STOP_S, bench="hbm_ps"):
+    """A bench's peaks, V, and the zapped node's end over its peak, once the zap has run out."""
+    mode = mode_of(bench)
+    finished(waves, mode.saved, stop_s)
+    if bench == "hbm_ps":
+        return {"pad_peak_v": peak(waves["v(pad)"]), "vdd_peak_v": peak(waves["v(vdd)"]),
+                "core_peak_v": peak(waves["v(core)"]), "end_ratio": end_ratio(waves["v(pad)"])}
+    if bench == "hbm_pd":
+        # VDD is the reference node, so VDD less VSS is minus v(vss)
+        vss = waves["v(vss)"]
+        return {"pad_peak_v": peak(waves["v(pad)"]), "rail_peak_v": rail_peak_v([0.0] * len(vss), vss),
+                "end_ratio": end_ratio(waves["v(pad)"])}
+    return {"vdd_peak_v": peak(waves["v(vdd)"]), "end_ratio": end_ratio(waves["v(vdd)"])}
 
 
 def zap(text, folder):
@@ -288,8 +343,9 @@ def zap(text, folder):
     return waveforms(Path(folder) / WAVEFORMS, points)
 
 
-def hbm_ps(header, netlist_path, folder, rise_s, kv=sizing.HBM_KV):
-    """Figures of the zap on the rewritten and reduced copy of the netlist."""
+def bench_figures(bench, header, netlist_path, folder, rise_s, kv=sizing.HBM_KV):
+    """Figures of one zap on the rewritten and reduced copy of the netlist."""
+    mode_of(bench)
     folder = Path(folder)
     spiceinit(folder)
     ohm_um = sizing.diode_series_ohm_um()
@@ -297,9 +353,9 @@ def hbm_ps(header, netlist_path, folder, rise_s, kv=sizing.HBM_KV):
     text, dropped, resistors = reduced(text)
     copy = folder / NETLIST_COPY
     copy.write_text(text)
-    print(f"hbm_ps: {dropped} of {resistors} resistors dropped", file=sys.stderr)
+    print(f"{bench}: {dropped} of {resistors} resistors dropped", file=sys.stderr)
     notes = {"diodes": diodes, "dropped": dropped, "resistors": resistors,
              "ratio": f"{DROP_RATIO:g}",
              "ohm_um": {kind: f"{value:.4g}" for kind, value in ohm_um.items()}}
-    text = deck(rise_s, kv, Path(header).resolve(), copy.resolve(), notes)
-    return figures(zap(text, folder), window_s(kv))
+    text = deck(rise_s, kv, Path(header).resolve(), copy.resolve(), notes, bench)
+    return figures(zap(text, folder), window_s(kv), bench)

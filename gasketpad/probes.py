@@ -300,6 +300,16 @@ def zap_path_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, pro
     return (pad_v - junction_v) / current_a, junction_v
 
 
+def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT, process="ss",
+              temp_c=85.0, res="high", cap="high"):
+    """An HBM bench at one corner on the extracted slot, in a folder of its own."""
+    from . import hbm
+    source = extracted_file(netlist_path)
+    with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
+        header = corner_header(folder, process, temp_c, res, cap)
+        return hbm.bench_figures(bench, header, source, folder, rise_s)
+
+
 def junction_probe(current_a, area_um2, perimeter_um, temp_c):
     """Forward drop of one kit p+ diode at a forced current, V."""
     deck = netlist.render("probes/junction.spice.j2", models=tech.model_library(),

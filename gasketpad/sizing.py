@@ -12,9 +12,11 @@ HBM_KV = 2.0
 HBM_OHMS = 1500.0
 HBM_PEAK_A = HBM_KV * 1e3 / HBM_OHMS
 
-# PAD to VSS budget at ss and 85 C, and the clamp's share of it: what is
-# left after Dp's drop and the path (zap_budget)
+# zap budgets at ss and 85 C against the PAD and VDD limits, and the
+# clamp's share of the PAD to VSS budget: what is left after Dp's drop and
+# the path (zap_budget)
 PAD_LIMIT_V = 5.0
+RAIL_LIMIT_V = 5.0
 CLAMP_SHARE_V = 2.05
 
 # timer capacitor, cap_mim_m3_1 with cap_mim_m3_2 stacked on it, large
@@ -810,9 +812,20 @@ class ZapBudget:
         return sum(self.pad_side.values()) + self.on_ohms + sum(self.tap_side.values())
 
     @property
+    def pad_over_vdd_v(self):
+        """PAD over the VDD port when PAD is zapped against VDD: Dp forward and its wiring."""
+        return self.current_a * self.pad_to_vdd_ohms + self.junction_v
+
+    @property
+    def rail_v(self):
+        """VDD over VSS when VDD is zapped against VSS: the rails and the clamp."""
+        wiring = sum(self.vdd_side.values()) + sum(self.vss_side.values())
+        return self.current_a * wiring + self.clamp_v
+
+    @property
     def pad_v(self):
-        wiring = self.pad_to_vdd_ohms + sum(self.vdd_side.values()) + sum(self.vss_side.values())
-        return self.current_a * wiring + self.junction_v + self.clamp_v
+        """PAD over VSS when PAD is zapped against VSS: both paths above in series."""
+        return self.pad_over_vdd_v + self.rail_v
 
 
 def zap_budget(slot, size=None, current_a=HBM_PEAK_A, corner=ZAP_CORNER):
@@ -908,10 +921,14 @@ def zap_budget(slot, size=None, current_a=HBM_PEAK_A, corner=ZAP_CORNER):
 
 
 def checked_zap(budget):
-    """The budget, if its PAD voltage is within the limit."""
-    if budget.pad_v > PAD_LIMIT_V:
-        raise SizingError(f"the positive zap's budget puts PAD at {budget.pad_v:.3f} V, over "
-                          f"{PAD_LIMIT_V} V")
+    """The budget, if each of its three zaps keeps its node within the limit."""
+    for zap, node, volts, limit in (
+            ("PAD to VDD", "PAD over VDD", budget.pad_over_vdd_v, PAD_LIMIT_V),
+            ("VDD to VSS", "VDD", budget.rail_v, RAIL_LIMIT_V),
+            ("PAD to VSS", "PAD", budget.pad_v, PAD_LIMIT_V)):
+        if volts > limit:
+            raise SizingError(f"the budget of the zap from {zap} puts {node} at {volts:.3f} V, "
+                              f"over {limit} V")
     return budget
 
 
@@ -933,7 +950,10 @@ def zap_report(budget):
               f"zap_pad_to_vdd_ohms = {budget.pad_to_vdd_ohms:.4f}",
               f"zap_clamp_v = {budget.clamp_v:.3f}",
               f"zap_pad_v = {budget.pad_v:.3f}",
-              f"zap_limit_v = {PAD_LIMIT_V:.1f}"]
+              f"zap_pad_over_vdd_v = {budget.pad_over_vdd_v:.3f}",
+              f"zap_rail_v = {budget.rail_v:.3f}",
+              f"zap_limit_v = {PAD_LIMIT_V:.1f}",
+              f"zap_rail_limit_v = {RAIL_LIMIT_V:.1f}"]
     return "\n".join(lines) + "\n"
 
 if __name__ == "__main__":

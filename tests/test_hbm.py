@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,7 +20,8 @@ def waves(pad, current=None, stop_s=hbm.STOP_S):
     count = len(pad)
     times = [stop_s * index / (count - 1) for index in range(count)]
     current = current or [0.0] * count
-    return {"time": times, "v(pad)": pad, "v(vdd)": pad, "v(core)": pad, "i(lhbm)": current}
+    return {"time": times, "v(pad)": pad, "v(vdd)": pad, "v(core)": pad, "v(vss)": pad,
+            "i(lhbm)": current}
 
 
 # numbers
@@ -153,6 +155,76 @@ def test_negative_zap_current_above_the_limit_is_refused():
         hbm.figures(waves([0.0, 1.0, 0.5], [0.0, 1.0, -1.0001e-3]))
 
 
+@pytest.mark.parametrize("bench", ["hbm_pd", "hbm_rail"])
+def test_other_zaps_refuse_a_run_that_stopped_short(bench):
+    with pytest.raises(probes.SimulationError, match="stopped at"):
+        hbm.figures(waves([0.0, 1.0, 0.5], stop_s=0.9 * hbm.STOP_S), bench=bench)
+
+
+@pytest.mark.parametrize("bench", ["hbm_pd", "hbm_rail"])
+@pytest.mark.parametrize("end_a", [1.0001e-3, -1.0001e-3])
+def test_other_zaps_refuse_a_current_just_above_the_limit(bench, end_a):
+    with pytest.raises(probes.SimulationError, match="still carries"):
+        hbm.figures(waves([0.0, 1.0, 0.5], [0.0, 1.0, end_a]), bench=bench)
+
+
+@pytest.mark.parametrize("bench", ["hbm_pd", "hbm_rail"])
+def test_other_zaps_accept_a_current_just_below_the_limit(bench):
+    assert hbm.figures(waves([0.0, 1.0, 0.5], [0.0, 1.0, 0.9999e-3]), bench=bench)["end_ratio"] == 0.5
+
+
+@pytest.mark.parametrize("bench, missing", [("hbm_pd", "v(vss)"), ("hbm_rail", "v(vdd)")])
+def test_other_zaps_without_their_node_fail(bench, missing):
+    run = waves([0.0, 1.0, 0.5])
+    del run[missing]
+    with pytest.raises(probes.SimulationError, match=f"no {re.escape(missing)}"):
+        hbm.figures(run, bench=bench)
+
+
+def test_unknown_zap_fails():
+    with pytest.raises(benches.BenchError, match="no HBM bench 'nokit_zap'"):
+        hbm.figures(waves([0.0, 1.0, 0.5]), bench="nokit_zap")
+
+
+# figures of the zap from PAD to VDD: VDD is the reference, VSS floats
+def test_rail_peak_takes_a_larger_negative_swing():
+    # VDD - VSS goes to -0.4 V, then to +0.1 V
+    assert hbm.rail_peak_v([0.0] * 4, [0.0, 0.4, -0.1, 0.0]) == pytest.approx(0.4)
+
+
+def test_rail_peak_takes_a_larger_positive_swing():
+    # VDD - VSS goes to -0.1 V, then to +0.4 V
+    assert hbm.rail_peak_v([0.0] * 4, [0.0, 0.1, -0.4, 0.0]) == pytest.approx(0.4)
+
+
+def test_rail_peak_of_two_moving_rails():
+    assert hbm.rail_peak_v([1.0, 2.0, 1.5], [0.5, 2.5, 0.0]) == pytest.approx(1.5)
+    assert hbm.rail_peak_v([0.5, 2.5, 0.0], [1.0, 2.0, 1.5]) == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("vdd, vss", [([], []), ([0.0, 1.0], [0.0])])
+def test_rail_peak_of_unequal_or_empty_waveforms_fails(vdd, vss):
+    with pytest.raises(probes.SimulationError, match="points"):
+        hbm.rail_peak_v(vdd, vss)
+
+
+@pytest.mark.parametrize("vss", [[0.0, 0.3, -0.1], [0.0, 0.1, -0.3]])
+def test_pad_to_vdd_zap_figures(vss):
+    run = waves([0.0, 3.0, 0.6])
+    run["v(vss)"] = vss
+    figures = hbm.figures(run, bench="hbm_pd")
+    assert set(figures) == {"pad_peak_v", "rail_peak_v", "end_ratio"}
+    assert figures["pad_peak_v"] == 3.0
+    assert figures["rail_peak_v"] == pytest.approx(0.3)
+    assert figures["end_ratio"] == pytest.approx(0.2)
+
+
+def test_rail_zap_figures_are_of_vdd():
+    run = waves([0.0, 9.0, 9.0])
+    run["v(vdd)"] = [0.0, 2.0, 0.5]
+    assert hbm.figures(run, bench="hbm_rail") == {"vdd_peak_v": 2.0, "end_ratio": 0.25}
+
+
 def test_end_ratio_of_a_waveform_still_climbing_is_one():
     assert hbm.end_ratio([0.0, 1.0, 2.0, 3.0]) == 1.0
 
@@ -243,6 +315,24 @@ def test_spiceinit_without_pdk_root_fails(tmp_path, monkeypatch):
 
 
 # deck and command line
+@pytest.mark.parametrize("bench, lines", [
+    ("hbm_ps", ["Xdut pad core vdd 0 gp_ain_top", "Rvdd vdd 0 1g", "Ccore core 0 1p",
+                "Lhbm coil pad "]),
+    ("hbm_pd", ["Xdut pad core 0 vss gp_ain_top", "Rvss vss 0 1g", "Ccore core vss 1p",
+                "Lhbm coil pad "]),
+    ("hbm_rail", ["Xdut pad core vdd 0 gp_ain_top", "Rpad pad 0 1g", "Ccore core 0 1p",
+                  "Lhbm coil vdd "]),
+])
+def test_deck_of_each_zap(bench, lines):
+    text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
+                    {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
+                     "ohm_um": {"p": "68.46", "n": "35.43"}}, bench)
+    for line in lines:
+        assert any(deck_line.startswith(line) for deck_line in text.splitlines()), line
+    saved = " ".join(hbm.MODES[bench].saved)
+    assert f"wrdata {hbm.WAVEFORMS} {saved} i(lhbm)" in text
+
+
 def test_deck_has_no_initial_condition():
     text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
                     {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
@@ -288,14 +378,17 @@ def signoff_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HBM_RISE", "2n")
     monkeypatch.delenv("SIGNOFF_HBM_KV", raising=False)
     calls = []
-    monkeypatch.setattr(hbm, "hbm_ps", lambda *values: calls.append(values) or {"pad_peak_v": 1.0})
+    monkeypatch.setattr(hbm, "bench_figures",
+                        lambda *values: calls.append(values) or {"pad_peak_v": 1.0})
     return monkeypatch, calls
 
 
-def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys):
+@pytest.mark.parametrize("bench", ["hbm_ps", "hbm_pd", "hbm_rail"])
+def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys, bench):
     _, calls = signoff_environment
-    assert benches.main(["benches", "hbm_ps"]) == 0
-    assert calls[0][3:] == (pytest.approx(2e-9), sizing.HBM_KV)
+    assert benches.main(["benches", bench]) == 0
+    assert calls[0][0] == bench
+    assert calls[0][4:] == (pytest.approx(2e-9), sizing.HBM_KV)
     assert capsys.readouterr().out == "pad_peak_v = 1\n"
 
 
@@ -303,7 +396,7 @@ def test_stretch_voltage_reaches_the_bench(signoff_environment):
     monkeypatch, calls = signoff_environment
     monkeypatch.setenv("SIGNOFF_HBM_KV", "4.0")
     assert benches.main(["benches", "hbm_ps"]) == 0
-    assert calls[0][4] == 4.0
+    assert calls[0][5] == 4.0
 
 
 @pytest.mark.parametrize("name, value", [("SIGNOFF_HBM_KV", "4kV"), ("SIGNOFF_HBM_RISE", "2ns")])

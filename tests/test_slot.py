@@ -1,4 +1,5 @@
 import dataclasses
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -65,21 +66,34 @@ def test_budget_is_within_the_limit(budget):
     assert budget.pad_v <= sizing.PAD_LIMIT_V
 
 
-def test_budget_just_past_the_limit_fails(budget, monkeypatch):
-    monkeypatch.setattr(sizing, "PAD_LIMIT_V", budget.pad_v - 0.001)
-    with pytest.raises(sizing.SizingError, match="positive zap's budget"):
+def test_budgets_of_the_other_zaps_are_within_their_limits(budget):
+    assert budget.pad_over_vdd_v <= sizing.PAD_LIMIT_V
+    assert budget.rail_v <= sizing.RAIL_LIMIT_V
+
+
+@pytest.mark.parametrize("limit, figure, zap", [
+    ("PAD_LIMIT_V", "pad_v", "PAD to VSS"),
+    ("PAD_LIMIT_V", "pad_over_vdd_v", "PAD to VDD"),
+    ("RAIL_LIMIT_V", "rail_v", "VDD to VSS"),
+])
+def test_budget_just_past_the_limit_fails(budget, monkeypatch, limit, figure, zap):
+    monkeypatch.setattr(sizing, limit, getattr(budget, figure) - 0.001)
+    with pytest.raises(sizing.SizingError, match=f"zap from {zap} puts"):
         sizing.checked_zap(budget)
 
 
-def test_budget_at_the_limit_passes(budget, monkeypatch):
-    monkeypatch.setattr(sizing, "PAD_LIMIT_V", budget.pad_v)
+@pytest.mark.parametrize("limit, figure", [("PAD_LIMIT_V", "pad_v"), ("RAIL_LIMIT_V", "rail_v")])
+def test_budget_at_the_limit_passes(budget, monkeypatch, limit, figure):
+    monkeypatch.setattr(sizing, limit, getattr(budget, figure))
     assert sizing.checked_zap(budget) is budget
 
 
 def test_budget_adds_its_items(budget):
-    wiring = (sum(budget.pad_side.values()) + budget.on_ohms + sum(budget.tap_side.values())
-              + sum(budget.vdd_side.values()) + sum(budget.vss_side.values()))
-    assert budget.pad_v == pytest.approx(budget.current_a * wiring + budget.junction_v
+    to_vdd = sum(budget.pad_side.values()) + budget.on_ohms + sum(budget.tap_side.values())
+    rails = sum(budget.vdd_side.values()) + sum(budget.vss_side.values())
+    assert budget.pad_over_vdd_v == pytest.approx(budget.current_a * to_vdd + budget.junction_v)
+    assert budget.rail_v == pytest.approx(budget.current_a * rails + budget.clamp_v)
+    assert budget.pad_v == pytest.approx(budget.current_a * (to_vdd + rails) + budget.junction_v
                                          + budget.clamp_v)
 
 
@@ -133,3 +147,31 @@ def test_path_check_catches_a_doubled_on_resistance(budget, path_probe):
 def test_slot_pad_capacitance_is_within_the_limit():
     figures = probes.pad_bench("padcap", netlist_path=probes.EXTRACTED_SLOT)
     assert figures["pad_cap_ff"] <= sizing.PAD_CAP_LIMIT_FF
+
+
+# the other zaps' budgets against one bench point each, ss at 85 C, 2 ns rise
+@pytest.fixture(scope="module")
+def zaps():
+    benches = ("hbm_pd", "hbm_rail")
+    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
+        return dict(zip(benches, pool.map(probes.zap_bench, benches)))
+
+
+def test_pad_to_vdd_budget_matches_its_bench(budget, zaps):
+    probes.agree(budget.pad_over_vdd_v, zaps["hbm_pd"]["pad_peak_v"])
+
+
+def test_rail_budget_matches_its_bench(budget, zaps):
+    probes.agree(budget.rail_v, zaps["hbm_rail"]["vdd_peak_v"])
+
+
+def test_pad_to_vdd_check_catches_a_doubled_junction(budget, zaps):
+    doubled = dataclasses.replace(budget, junction_v=2 * budget.junction_v)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(doubled.pad_over_vdd_v, zaps["hbm_pd"]["pad_peak_v"])
+
+
+def test_rail_check_catches_a_halved_clamp(budget, zaps):
+    halved = dataclasses.replace(budget, clamp_v=budget.clamp_v / 2)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(halved.rail_v, zaps["hbm_rail"]["vdd_peak_v"])

@@ -1,4 +1,4 @@
-* hbm_ps: positive HBM zap of {{ volts }} V from PAD to VSS{% if netlist %} on {{ cell }}, unpowered{% else %} into a short{% endif %}
+* {{ bench }}: positive HBM zap of {{ volts }} V {% if netlist %}from {{ mode.about }} on {{ cell }}, unpowered{% else %}into a short{% endif %}
 * {{ generated }}
 {%- if netlist %}
 * The netlist below is this bench's own copy of the sign-off netlist. Each of
@@ -11,11 +11,12 @@
 * then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes.
 .include {{ header }}
 .include {{ netlist }}
-Xdut pad core vdd 0 {{ cell }}
-Rvdd vdd 0 1g
-Ccore core 0 1p
+* the cell's ports in order PAD CORE VDD VSS, node 0 the zap's return
+Xdut {{ mode.nodes }} {{ cell }}
+R{{ mode.floating }} {{ mode.floating }} 0 1g
+Ccore core {{ mode.ground }} 1p
 {%- else %}
-Vshort pad 0 0
+Vshort {{ mode.zapped }} 0 0
 {%- endif %}
 * The 100 pF starts uncharged behind a step of the full voltage, which
 * drives the same current as a charged capacitor and needs no initial
@@ -23,7 +24,7 @@ Vshort pad 0 0
 Vhbm step 0 pwl(0 0 {{ edge }} {{ volts }})
 Chbm step charged {{ farads }}
 Rhbm charged coil {{ ohms }}
-Lhbm coil pad {{ henries }}
+Lhbm coil {{ mode.zapped }} {{ henries }}
 * Gear integration, as in the other benches. At ngspice's default trtol and
 * reltol the source's peak current into a short comes out near 2 % high, so
 * both are tightened.
@@ -36,7 +37,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran {{ step }} {{ stop }} 0 {{ max_step }}
-wrdata {{ data }}{% if netlist %} v(pad) v(vdd) v(core){% endif %} i(lhbm)
+wrdata {{ data }}{% if netlist %} {{ mode.saved | join(' ') }}{% endif %} i(lhbm)
 let points = length(time)
 print points
 .endc
