@@ -32,7 +32,7 @@ Failing cases of the first plan
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
      - Each HBM run is held to 20 s on the extracted gp_ain_top, three rebuilds are budgeted, and the budget is corrected from a timed 2-core run.
-     - The timed CI run on 2 cores in each closing note. The budget table is open, with the other zaps and the clamp's faults.
+     - The timed CI run on 2 cores in each closing note, and the budget table in ``doc/ci_budget.rst`` from a whole run on 2 cores with the hbm_pd and hbm_rail benches and the clamp's faults (2262 s).
    * - 5
      - Dp's 88 um of perimeter counted every strip edge, but only 28 um faces n+, which carries 0.56 A at 20 mA per um.
      - medium
@@ -90,7 +90,7 @@ Failing cases of the clamp change
      - Only about 5 pF of MIM fits over the clamp, in four strips between the via2 bands (capm.8 and capm.11), not 10 pF.
      - medium
      - 12.7 pF over the clamp in six strips of both MIM layers and the rest beside and above it inside gp_clamp, and the opened-Ctimer fault opens every part.
-     - gp_clamp passes drc, lvs and pex in the sign-off run, and ``test_drawn_ctimer_is_the_sized_one`` in ``tests/test_clamp_cell.py``. The timer_cap_open fault is open, with the HBM benches.
+     - gp_clamp passes drc, lvs and pex in the sign-off run, and ``test_drawn_ctimer_is_the_sized_one`` in ``tests/test_clamp_cell.py``. The sign-off run's faults check plants timer_cap_open, which removes every MIM plate of Ctimer, and clamp_width_tenth, which leaves a tenth of the clamp's fingers. hbm_ps_pad catches both at every corner and rise, with PAD at 6.99 to 8.71 V and at 8.18 to 9.62 V.
 
 Cases from a second reading
 ---------------------------

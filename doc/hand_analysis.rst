@@ -462,6 +462,40 @@ lets go, with the zap current already under 1 mA. The creep is bounded by
 the charge left on the 100 pF source (about 1.9 V), and the window row reads
 0.83 there against its 0.95.
 
+Planted faults of the clamp
+---------------------------
+
+Two faults guard the clamp in the sign-off run's faults check. Each is a
+patch in ``tests/faults/`` that the check applies to a copy of the project,
+which then builds, extracts gp_ain_top and runs the hbm_ps_pad row alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - fault
+     - what the patch draws
+     - PAD in hbm_ps, V
+   * - clamp_width_tenth
+     - the n+ diffusion of one of the ten rows only, so 84 of the 840 fingers form transistors
+     - 8.18 to 9.62 (ff_hot, 2 ns)
+   * - timer_cap_open
+     - no capm or cap2m plate and no capacitor contact, so no part of Ctimer couples the gate to VDD
+     - 6.99 to 8.71 (ff_cold, 2 ns)
+
+Both patches leave the zap budget as it is, because the budget is drawn from
+the sized clamp and the wiring, which they do not touch. A tenth of the
+fingers cannot be drawn as one row (the array pairs its rows about the drain
+buses), and a smaller array makes the capacitor block above it taller, which
+puts the budget over 5.0 V and stops the build.
+
+Opening Ctimer at the gate islands' via3 was tried first. Rtimer reaches the
+gate only through the met4 of Ctimer's plates and straps, so that patch
+leaves the clamp's gate with no DC path. ngspice then reports failed gmin and
+source stepping before it finds the operating point by a transient, and the
+bench refuses every run on those lines, so the fault is not caught. Read from
+the waveforms that those runs left, PAD reached 7.7 to 8.3 V. The planted
+fault removes the plates instead, which leaves the gate on Rtimer.
+
 What this does not cover
 ------------------------
 

@@ -35,5 +35,5 @@ make test       # builds, extracts the cells, runs the ring check and the tests
 | `templates/` | Jinja2 templates of schematics, benches, probes and studies |
 | `cells/` | rendered schematics, committed with a generated-by line |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
-| `doc/` | design review and hand analysis notes |
+| `doc/` | design review, hand analysis, glitch study and CI budget notes |
 | `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files taken from elsewhere |
