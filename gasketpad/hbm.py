@@ -223,44 +223,6 @@ def inductance(rise_s, ohms=sizing.HBM_OHMS):
     return rise_s * ohms / RISE_PER_TAU
 
 
-@dataclass(frozen=True)
-class Mode:
-    """Where a zap lands, the cell's nodes in port order, the node left floating and the saved nodes."""
-    about: str
-    zapped: str
-    nodes: str
-    floating: str
-    ground: str
-    saved: tuple
-
-
-MODES = {
-    "hbm_ps": Mode("PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
-                   ("v(pad)", "v(vdd)", "v(core)")),
-    "hbm_pd": Mode("PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)")),
-    "hbm_rail": Mode("VDD to VSS", "vdd", "pad core vdd 0", "pad", "0", ("v(vdd)", "v(pad)")),
-}
-
-
-def mode_of(bench):
-    if bench not in MODES:
-        raise BenchError(f"no HBM bench {bench!r}; the benches are {', '.join(MODES)}")
-    return MODES[bench]
-
-
-def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps"):
-    """The zap deck; without a netlist the source discharges into a short."""
-    if not (math.isfinite(rise_s) and rise_s > 0 and math.isfinite(kv) and kv > 0):
-        raise BenchError(f"an HBM rise of {rise_s:g} s and {kv:g} kV is not a zap")
-    mode = mode_of(bench)
-    return netlist.render("benches/hbm.spice.j2", header=header, netlist=netlist_path,
-                          cell=CELL, notes=notes, bench=bench, mode=mode,
-                          volts=f"{kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
-                          farads=f"{HBM_FARADS:.6g}", ohms=f"{sizing.HBM_OHMS:.6g}",
-                          henries=f"{inductance(rise_s):.6g}", step=f"{PRINT_STEP_S:.6g}",
-                          stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}", data=WAVEFORMS)
-
-
 def waveforms(path, points=None):
     """Columns of a wrdata file with its names on the first line, each a list by name."""
     path = Path(path)
@@ -322,19 +284,68 @@ def finished(waves, names, stop_s):
         raise SimulationError(f"the zap still carries {end_a * 1e3:.6g} mA at the stop time")
 
 
+def pad_to_vss(waves):
+    return {"pad_peak_v": peak(waves["v(pad)"]), "vdd_peak_v": peak(waves["v(vdd)"]),
+            "core_peak_v": peak(waves["v(core)"]), "end_ratio": end_ratio(waves["v(pad)"])}
+
+
+def pad_to_vdd(waves):
+    # VDD is the reference node, so VDD less VSS is minus v(vss)
+    vss = waves["v(vss)"]
+    return {"pad_peak_v": peak(waves["v(pad)"]), "rail_peak_v": rail_peak_v([0.0] * len(vss), vss),
+            "end_ratio": end_ratio(waves["v(pad)"])}
+
+
+def vdd_to_vss(waves):
+    return {"vdd_peak_v": peak(waves["v(vdd)"]), "end_ratio": end_ratio(waves["v(vdd)"])}
+
+
+@dataclass(frozen=True)
+class Mode:
+    """Where a zap lands, the cell's nodes in port order, the floating node, the saved nodes, the figures."""
+    about: str
+    zapped: str
+    nodes: str
+    floating: str
+    ground: str
+    saved: tuple
+    figures: object
+
+
+MODES = {
+    "hbm_ps": Mode("PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
+                   ("v(pad)", "v(vdd)", "v(core)"), pad_to_vss),
+    "hbm_pd": Mode("PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)"),
+                   pad_to_vdd),
+    "hbm_rail": Mode("VDD to VSS", "vdd", "pad core vdd 0", "pad", "0", ("v(vdd)", "v(pad)"),
+                     vdd_to_vss),
+}
+
+
+def mode_of(bench):
+    if bench not in MODES:
+        raise BenchError(f"no HBM bench {bench!r}; the benches are {', '.join(MODES)}")
+    return MODES[bench]
+
+
 def figures(waves, stop_s=STOP_S, bench="hbm_ps"):
     """A bench's peaks, V, and the zapped node's end over its peak, once the zap has run out."""
     mode = mode_of(bench)
     finished(waves, mode.saved, stop_s)
-    if bench == "hbm_ps":
-        return {"pad_peak_v": peak(waves["v(pad)"]), "vdd_peak_v": peak(waves["v(vdd)"]),
-                "core_peak_v": peak(waves["v(core)"]), "end_ratio": end_ratio(waves["v(pad)"])}
-    if bench == "hbm_pd":
-        # VDD is the reference node, so VDD less VSS is minus v(vss)
-        vss = waves["v(vss)"]
-        return {"pad_peak_v": peak(waves["v(pad)"]), "rail_peak_v": rail_peak_v([0.0] * len(vss), vss),
-                "end_ratio": end_ratio(waves["v(pad)"])}
-    return {"vdd_peak_v": peak(waves["v(vdd)"]), "end_ratio": end_ratio(waves["v(vdd)"])}
+    return mode.figures(waves)
+
+
+def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps"):
+    """The zap deck; without a netlist the source discharges into a short."""
+    if not (math.isfinite(rise_s) and rise_s > 0 and math.isfinite(kv) and kv > 0):
+        raise BenchError(f"an HBM rise of {rise_s:g} s and {kv:g} kV is not a zap")
+    mode = mode_of(bench)
+    return netlist.render("benches/hbm.spice.j2", header=header, netlist=netlist_path,
+                          cell=CELL, notes=notes, bench=bench, mode=mode,
+                          volts=f"{kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
+                          farads=f"{HBM_FARADS:.6g}", ohms=f"{sizing.HBM_OHMS:.6g}",
+                          henries=f"{inductance(rise_s):.6g}", step=f"{PRINT_STEP_S:.6g}",
+                          stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}", data=WAVEFORMS)
 
 
 def zap(text, folder):
@@ -345,6 +356,7 @@ def zap(text, folder):
 
 def bench_figures(bench, header, netlist_path, folder, rise_s, kv=sizing.HBM_KV):
     """Figures of one zap on the rewritten and reduced copy of the netlist."""
+    # an unknown bench fails before the netlist is read
     mode_of(bench)
     folder = Path(folder)
     spiceinit(folder)
