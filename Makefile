@@ -7,8 +7,11 @@ STAMP := $(BUILD)/.setup
 
 all: signoff
 
-$(STAMP): pyproject.toml
-	$(PYTHON) -m pip install --quiet --no-cache-dir -e '.[test]'
+# the packages that the project imports, never the project itself
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	$(PYTHON) -c 'import klayout.db' 2>/dev/null \
+		|| $(PYTHON) -m pip install --quiet --no-cache-dir 'klayout>=0.28'
 	mkdir -p $(BUILD) && touch $@
 
 setup: $(STAMP)

@@ -100,7 +100,8 @@ def zap_bench(bench):
         from . import hbm
         rise_s = hbm.spice_number(environment("SIGNOFF_HBM_RISE"))
         kv = float(os.environ.get("SIGNOFF_HBM_KV", sizing.HBM_KV))
-        return hbm.bench_figures(bench, header, netlist_path, folder, rise_s, kv)
+        ron_scale = float(os.environ.get("SIGNOFF_DIODE_RON_SCALE", 1.0))
+        return hbm.bench_figures(bench, header, netlist_path, folder, rise_s, kv, ron_scale)
     return zapped
 
 

@@ -354,20 +354,22 @@ def zap(text, folder):
     return waveforms(Path(folder) / WAVEFORMS, points)
 
 
-def bench_figures(bench, header, netlist_path, folder, rise_s, kv=sizing.HBM_KV):
-    """Figures of one zap on the rewritten and reduced copy of the netlist."""
-    # an unknown bench fails before the netlist is read
+def bench_figures(bench, header, netlist_path, folder, rise_s, kv=sizing.HBM_KV, ron_scale=1.0):
+    """Figures of one zap on the rewritten and reduced copy of the netlist, and the on-resistance scale."""
+    # an unknown bench or scale fails before the netlist is read
     mode_of(bench)
+    if not (math.isfinite(ron_scale) and ron_scale > 0):
+        raise BenchError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
     folder = Path(folder)
     spiceinit(folder)
-    ohm_um = sizing.diode_series_ohm_um()
+    ohm_um = sizing.diode_series_ohm_um(ron_scale=ron_scale)
     text, diodes = rewritten(Path(netlist_path).read_text(), ohm_um)
     text, dropped, resistors = reduced(text)
     copy = folder / NETLIST_COPY
     copy.write_text(text)
     print(f"{bench}: {dropped} of {resistors} resistors dropped", file=sys.stderr)
     notes = {"diodes": diodes, "dropped": dropped, "resistors": resistors,
-             "ratio": f"{DROP_RATIO:g}",
+             "ratio": f"{DROP_RATIO:g}", "ron_scale": f"{ron_scale:g}",
              "ohm_um": {kind: f"{value:.4g}" for kind, value in ohm_um.items()}}
     text = deck(rise_s, kv, Path(header).resolve(), copy.resolve(), notes, bench)
-    return figures(zap(text, folder), window_s(kv), bench)
+    return {**figures(zap(text, folder), window_s(kv), bench), "diode_ron_scale": ron_scale}

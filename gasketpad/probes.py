@@ -301,13 +301,13 @@ def zap_path_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, pro
 
 
 def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT, process="ss",
-              temp_c=85.0, res="high", cap="high"):
+              temp_c=85.0, res="high", cap="high", ron_scale=1.0):
     """An HBM bench at one corner on the extracted slot, in a folder of its own."""
     from . import hbm
     source = extracted_file(netlist_path)
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
         header = corner_header(folder, process, temp_c, res, cap)
-        return hbm.bench_figures(bench, header, source, folder, rise_s)
+        return hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale)
 
 
 def junction_probe(current_a, area_um2, perimeter_um, temp_c):

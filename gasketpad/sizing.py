@@ -552,7 +552,7 @@ def tap_contact_ohm_um(kind, block):
     return tech.CUT_OHMS[contact] / block.tap_contacts * block.tap_facing_edge_um
 
 
-def diode_series_ohm_um(budget=None):
+def diode_series_ohm_um(budget=None, ron_scale=1.0):
     """What the HBM benches put between each kit diode's well and its port, Ohm times um of its edge.
 
     Magic's rc netlist joins each diode's lumped well terminal to points
@@ -563,14 +563,19 @@ def diode_series_ohm_um(budget=None):
     the positive zap's budget, up to the slot's VDD rail, over Dp's edge. For
     n+ in p-well it is the on-resistance and Dn's tap contacts, because no
     positive zap drives Dn forward and its wiring to VSS is not budgeted yet.
+    The on-resistance part alone is multiplied by ron_scale, not the contacts
+    and metal.
     """
+    if not (math.isfinite(ron_scale) and ron_scale > 0):
+        raise SizingError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
     if budget is None:
         # the slot is drawn here, because its cells take their sizes from this module
         from .cells import ain_top
         budget = zap_budget(ain_top.slot())
     size = pad()
-    return {"p": (budget.on_ohms + sum(budget.tap_side.values())) * size.dp.tap_facing_edge_um,
-            "n": DIODE_ON_OHM_UM["n"] + tap_contact_ohm_um("n", size.dn)}
+    edge_um = size.dp.tap_facing_edge_um
+    return {"p": (ron_scale * budget.on_ohms + sum(budget.tap_side.values())) * edge_um,
+            "n": ron_scale * DIODE_ON_OHM_UM["n"] + tap_contact_ohm_um("n", size.dn)}
 
 
 # junction capacitance of the kit's diode models: cj (fF/um2) and cjsw

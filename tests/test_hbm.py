@@ -3,13 +3,16 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from gasketpad import benches, hbm, netlist, probes, sizing
+from gasketpad.cells import ain_top
 
 CASES = Path(__file__).parent / "cases"
+BENCH_FIGURES = hbm.bench_figures
 ROUND_OHM_UM = {"p": 60.0, "n": 40.0}
 SLOT = ".subckt cell PAD CORE VDD VSS\n"
 WELL = "X0 PAD VDD__label1xt5 sky130_fd_pr__diode_pd2nw_05v5"
@@ -326,7 +329,7 @@ def test_spiceinit_without_pdk_root_fails(tmp_path, monkeypatch):
 def test_deck_of_each_zap(bench, lines):
     text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
                     {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
-                     "ohm_um": {"p": "68.46", "n": "35.43"}}, bench)
+                     "ron_scale": "1", "ohm_um": {"p": "68.46", "n": "35.43"}}, bench)
     for line in lines:
         assert any(deck_line.startswith(line) for deck_line in text.splitlines()), line
     saved = " ".join(hbm.MODES[bench].saved)
@@ -336,7 +339,7 @@ def test_deck_of_each_zap(bench, lines):
 def test_deck_has_no_initial_condition():
     text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
                     {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
-                     "ohm_um": {"p": "68.46", "n": "35.43"}})
+                     "ron_scale": "1", "ohm_um": {"p": "68.46", "n": "35.43"}})
     assert "uic" not in text and ".ic" not in text
     assert "Xdut pad core vdd 0 gp_ain_top" in text
     assert "set num_threads=1" in text
@@ -377,6 +380,7 @@ def signoff_environment(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_HBM_RISE", "2n")
     monkeypatch.delenv("SIGNOFF_HBM_KV", raising=False)
+    monkeypatch.delenv("SIGNOFF_DIODE_RON_SCALE", raising=False)
     calls = []
     monkeypatch.setattr(hbm, "bench_figures",
                         lambda *values: calls.append(values) or {"pad_peak_v": 1.0})
@@ -388,7 +392,7 @@ def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys, b
     _, calls = signoff_environment
     assert benches.main(["benches", bench]) == 0
     assert calls[0][0] == bench
-    assert calls[0][4:] == (pytest.approx(2e-9), sizing.HBM_KV)
+    assert calls[0][4:] == (pytest.approx(2e-9), sizing.HBM_KV, 1.0)
     assert capsys.readouterr().out == "pad_peak_v = 1\n"
 
 
@@ -399,13 +403,48 @@ def test_stretch_voltage_reaches_the_bench(signoff_environment):
     assert calls[0][5] == 4.0
 
 
-@pytest.mark.parametrize("name, value", [("SIGNOFF_HBM_KV", "4kV"), ("SIGNOFF_HBM_RISE", "2ns")])
+@pytest.mark.parametrize("bench", ["hbm_ps", "hbm_pd", "hbm_rail"])
+def test_on_resistance_scale_reaches_the_bench(signoff_environment, bench):
+    monkeypatch, calls = signoff_environment
+    monkeypatch.setenv("SIGNOFF_DIODE_RON_SCALE", "2.0")
+    assert benches.main(["benches", bench]) == 0
+    assert calls[0][6] == 2.0
+
+
+@pytest.mark.parametrize("name, value", [("SIGNOFF_HBM_KV", "4kV"), ("SIGNOFF_HBM_RISE", "2ns"),
+                                         ("SIGNOFF_DIODE_RON_SCALE", "2x")])
 def test_garbled_hbm_setting_fails(signoff_environment, capsys, name, value):
     monkeypatch, calls = signoff_environment
     monkeypatch.setenv(name, value)
     assert benches.main(["benches", "hbm_ps"]) == 1
     assert not calls
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0, math.nan, math.inf])
+def test_on_resistance_scale_that_is_no_positive_number_fails(tmp_path, scale):
+    with pytest.raises(benches.BenchError, match="not a positive number"):
+        hbm.bench_figures("hbm_ps", tmp_path / "header.spice", tmp_path / "netlist.spice",
+                          tmp_path, 2e-9, ron_scale=scale)
+
+
+@pytest.mark.parametrize("scale", ["0", "-2", "nan", "inf"])
+def test_on_resistance_scale_that_is_no_positive_number_fails_at_the_command_line(
+        signoff_environment, capsys, scale):
+    monkeypatch, _ = signoff_environment
+    monkeypatch.setattr(hbm, "bench_figures", BENCH_FIGURES)
+    monkeypatch.setenv("SIGNOFF_DIODE_RON_SCALE", scale)
+    assert benches.main(["benches", "hbm_ps"]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert "not a positive number" in output.err
+
+
+def test_on_resistance_scale_leaves_the_contacts_and_metal():
+    # the scale adds one more on-resistance of each kind over the same edge
+    once, twice = sizing.diode_series_ohm_um(), sizing.diode_series_ohm_um(ron_scale=2.0)
+    for kind in ("p", "n"):
+        assert twice[kind] - once[kind] == pytest.approx(sizing.DIODE_ON_OHM_UM[kind], rel=1e-9)
 
 
 # hand checks of the source
@@ -437,12 +476,22 @@ def test_source_into_a_short_rises_in_2ns(short_circuit):
     assert rise_s == pytest.approx(2e-9, rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason=(
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
     "the 100 pF loses about 2.5 % of its voltage while the current rises, so the "
     "series RLC peaks at 1.300 A, not 1.333 A"))
 def test_source_into_a_short_peaks_at_the_full_voltage_over_1500_ohm(short_circuit):
     _, current = short_circuit
     assert max(current) == pytest.approx(sizing.HBM_KV * 1e3 / sizing.HBM_OHMS, rel=0.02)
+
+
+# the short-circuit peak current band of the human-body-model test standard at 2 kV
+SHORT_PEAK_BAND_A = (1.20, 1.48)
+
+
+def test_source_into_a_short_peaks_within_the_standard_band(short_circuit):
+    _, current = short_circuit
+    low, high = SHORT_PEAK_BAND_A
+    assert low <= max(current) <= high
 
 
 def test_source_into_a_short_peaks_as_the_series_rlc(short_circuit):
@@ -456,3 +505,19 @@ def test_source_into_a_short_peaks_as_the_series_rlc(short_circuit):
     hand_a = volts / (henries * (s1 - s2)) * (math.exp(s1 * at) - math.exp(s2 * at))
     _, current = short_circuit
     assert max(current) == pytest.approx(hand_a, rel=0.01)
+
+
+# one zap at ss and 85 C with the fitted and the doubled on-resistance
+@pytest.fixture(scope="module")
+def scaled_zaps():
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda scale: probes.zap_bench("hbm_ps", ron_scale=scale), (1.0, 2.0)))
+
+
+def test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop(scaled_zaps):
+    fitted, doubled = scaled_zaps
+    assert (fitted["diode_ron_scale"], doubled["diode_ron_scale"]) == (1.0, 2.0)
+    # Dp carries the zap, so PAD rises by the peak current times one more Dp on-resistance
+    budget = sizing.zap_budget(ain_top.slot())
+    hand_v = budget.current_a * budget.on_ohms
+    assert doubled["pad_peak_v"] - fitted["pad_peak_v"] == pytest.approx(hand_v, rel=0.1)

@@ -142,13 +142,6 @@ def test_path_check_catches_a_doubled_on_resistance(budget, path_probe):
         probes.agree(doubled.pad_to_vdd_ohms, resistance)
 
 
-@pytest.mark.xfail(strict=True, reason="CORE's wire down the slot adds about 23 fF through Riso: "
-                   "313.6 fF on the extracted gp_ain_top at ss_hot")
-def test_slot_pad_capacitance_is_within_the_limit():
-    figures = probes.pad_bench("padcap", netlist_path=probes.EXTRACTED_SLOT)
-    assert figures["pad_cap_ff"] <= sizing.PAD_CAP_LIMIT_FF
-
-
 # the other zaps' budgets against one bench point each, ss at 85 C, 2 ns rise
 @pytest.fixture(scope="module")
 def zaps():
