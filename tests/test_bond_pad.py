@@ -1,20 +1,15 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from gasketpad import tech
+from gasketpad.build import write_cell
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import bond_pad
 from gasketpad.primitives.bond_pad import PadError
 
-from magic_check import check_cell
-
 ENCLOSURE = bond_pad.ENCLOSURE_NM
 INSET = bond_pad.VIA_INSET_NM
 BLOCK = bond_pad.VIA_BLOCK_NM
-
-SPICE_SCALE = {"a": 1e-3, "f": 1.0, "p": 1e3}
 
 
 def inside(inner, outer, by=0):
@@ -185,33 +180,16 @@ def test_metal5_substrate_ff_of_no_pad_is_refused(pad):
         bond_pad.metal5_substrate_ff(pad)
 
 
-# the written cell in Magic
-
-def substrate_ff(netlist, net):
-    """Sum of the capacitors from `net` to the substrate VSUBS, fF."""
-    total, found = 0.0, 0
-    for line in netlist.splitlines():
-        fields = line.split()
-        if not fields or not fields[0].startswith("C") or sorted(fields[1:3]) != sorted([net, "VSUBS"]):
-            continue
-        match = re.fullmatch(r"([\d.]+(?:e-?\d+)?)([afp])", fields[3])
-        assert match, line
-        total += float(match[1]) * SPICE_SCALE[match[2]]
-        found += 1
-    assert found, netlist
-    return total
-
+# the written cell
 
 @pytest.fixture(scope="module", params=[60000, 72345])
 def written(request, tmp_path_factory):
     build = tmp_path_factory.mktemp(f"pad_{request.param}")
     layout = Layout("gp_pad_test")
     pad = bond_pad.draw(layout, 0, 0, request.param)
-    layout.port("PAD", tech.MET5, pad.opening)
-    checked = check_cell(layout, build, "parasitic")
     shapes = db.Layout()
-    shapes.read(str(checked.gds))
-    return layout, pad, checked, shapes
+    shapes.read(str(write_cell(layout, build)))
+    return layout, pad, shapes
 
 
 def gds_region(shapes, layer, datatype):
@@ -221,31 +199,8 @@ def gds_region(shapes, layer, datatype):
     return db.Region(shapes.top_cell().begin_shapes_rec(index)).merged()
 
 
-def test_pad_is_drc_clean_in_magic(written):
-    _, _, checked, _ = written
-    assert checked.count == 0, checked.why
-
-
-def test_extracted_substrate_capacitance_matches_the_hand_value(written):
-    _, pad, checked, _ = written
-    extracted = substrate_ff(checked.netlist, "PAD")
-    assert extracted == pytest.approx(bond_pad.metal5_substrate_ff(pad), rel=0.2)
-
-    # Magic counts the met4 strip in the pad net. The strip's area takes the
-    # met4 value in place of the met5 value, and its perimeter adds 36.68 aF/um
-    # on top of the met5 fringe, so the extracted value reads 12 to 15 %
-    # above metal5_substrate_ff for these pads.
-    strip = pad.metal4
-    area_um2 = strip.width * strip.height / 1e6
-    perimeter_um = 2 * (strip.width + strip.height) / 1000
-    assert kit_capacitance("allm4", "metal4") == {"defaultareacap": [8.42], "defaultperimeter": [36.68]}
-    summed = (bond_pad.metal5_substrate_ff(pad)
-              + ((8.42 - bond_pad.AREA_AF_PER_UM2) * area_um2 + 36.68 * perimeter_um) / 1000)
-    assert extracted == pytest.approx(summed, rel=0.01)
-
-
 def test_gds_holds_the_metals_and_one_via4_cut_per_block(written):
-    layout, pad, _, shapes = written
+    layout, pad, shapes = written
     assert (gds_region(shapes, 72, 20) ^ region([pad.metal5])).is_empty()
     assert (gds_region(shapes, 71, 20) ^ region([pad.metal4])).is_empty()
     cuts = list(gds_region(shapes, 71, 44).each())
@@ -259,5 +214,5 @@ def test_gds_holds_the_metals_and_one_via4_cut_per_block(written):
 
 
 def test_gds_holds_the_passivation_opening(written):
-    _, pad, _, shapes = written
+    _, pad, shapes = written
     assert (gds_region(shapes, 76, 20) ^ region([pad.opening])).is_empty()

@@ -3,18 +3,18 @@ from collections import defaultdict
 import klayout.db as db
 import pytest
 
-from gasketpad import tech
+from gasketpad import sizing, tech
+from gasketpad.build import write_cell
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import diode_strip, guard_ring
 from gasketpad.primitives.diode_strip import DiodeError
 
-from magic_check import check_cell
+from extracted_netlist import kit_devices
 
-# blocks of the checked cell: kind, strips, length, width and the ports of
-# the strip bus and the tap bus
-BLOCKS = [("p", 2, 5000, 500, "A", "K"),
-          ("n", 3, 3000, 250, "NK", "NA"),
-          ("p", 1, 290, 250, "LA", "LK")]
+# blocks of the written cell: kind, strips, length and width
+BLOCKS = [("p", 2, 5000, 500),
+          ("n", 3, 3000, 250),
+          ("p", 1, 290, 250)]
 # the kit's difftap.11, p+ tap to n-well
 PTAP_TO_WELL_NM = 130
 
@@ -166,7 +166,7 @@ def test_combs_reach_their_own_bus_and_never_touch(kind):
 def place(layout):
     """The three blocks of BLOCKS in a row, each in its own guard ring."""
     blocks, x, last = [], 0, None
-    for kind, strips, length, width, strip_port, tap_port in BLOCKS:
+    for kind, strips, length, width in BLOCKS:
         if last is not None:
             edge = last.well.x1 if isinstance(last, guard_ring.WellRing) else last.outer.x1
             x = edge + PTAP_TO_WELL_NM + guard_ring.RING_NM + guard_ring.CLEARANCE_NM
@@ -174,54 +174,21 @@ def place(layout):
                 x += tech.RULES["difftap.10"]
         block = diode_strip.draw(layout, x, 0, kind, strips, length, width, well=False)
         last = (guard_ring.ntap_ring if kind == "p" else guard_ring.ptap_ring)(layout, block.bbox)
-        layout.port(strip_port, tech.MET1, block.strip_bus)
-        layout.port(tap_port, tech.MET1, block.tap_bus)
         blocks.append(block)
     return blocks
 
 
 @pytest.fixture(scope="module")
-def checked(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("diodes")
+def written(tmp_path_factory):
     layout = Layout("gp_diode_test")
     blocks = place(layout)
-    return blocks, check_cell(layout, folder, "lvs")
+    return blocks, write_cell(layout, tmp_path_factory.mktemp("diodes"))
 
 
-def test_blocks_in_their_rings_are_drc_clean(checked):
-    _, result = checked
-    assert result.count == 0, result.why
-
-
-def test_each_strip_extracts_as_one_kit_diode(checked):
-    _, result = checked
-    devices = defaultdict(list)
-    for line in result.netlist.splitlines():
-        if line.startswith("X"):
-            _, anode, cathode, name, *parameters = line.split()
-            values = dict(parameter.split("=") for parameter in parameters)
-            # The kit's diode models take the area in um2 times 1e12 and the
-            # perimeter in um times 1e6, which Magic writes as they stand.
-            devices[(anode, cathode, name)].append((float(values["area"]) / 1e12,
-                                                    float(values["perim"]) / 1e6))
-    expected = {}
-    for kind, strips, length, width, strip_port, tap_port in BLOCKS:
-        terminals = (strip_port, tap_port) if kind == "p" else (tap_port, strip_port)
-        expected[terminals + (diode_strip.kit_device(kind),)] = (strips, kind, length, width)
-    assert sorted(devices) == sorted(expected)
-    for key, (strips, kind, length, width) in expected.items():
-        shape = diode_strip.geometry(kind, strips, length, width)
-        found = devices[key]
-        assert len(found) == strips
-        assert all(area == pytest.approx(length * width / 1e6, rel=1e-9) for area, _ in found)
-        assert sum(area for area, _ in found) == pytest.approx(shape.area_um2, rel=1e-9)
-        assert sum(perimeter for _, perimeter in found) == pytest.approx(shape.perimeter_um, rel=1e-9)
-
-
-def test_contact_counts_match_the_written_cuts(checked):
-    blocks, result = checked
+def test_contact_counts_match_the_written_cuts(written):
+    blocks, gds = written
     library = db.Layout()
-    library.read(str(result.gds))
+    library.read(str(gds))
     top = library.top_cell()
     scale = round(1 / library.dbu / 1000)
     cuts = db.Region(top.begin_shapes_rec(library.layer(66, 44)))
@@ -232,21 +199,19 @@ def test_contact_counts_match_the_written_cuts(checked):
                            for rect in rects])
         return cuts.inside(boxes).count()
 
-    for block, (kind, strips, length, width, *_) in zip(blocks, BLOCKS):
+    for block, (kind, strips, length, width) in zip(blocks, BLOCKS):
         shape = diode_strip.geometry(kind, strips, length, width)
         assert (inside(block.strip_rects), inside(block.tap_rects)) == (shape.strip_contacts,
                                                                          shape.tap_contacts)
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
-def test_wide_strips_and_taps_are_contacted_across_and_clean(tmp_path, kind):
+def test_wide_strips_and_taps_are_contacted_across(tmp_path, kind):
     layout = Layout(f"gp_wide_{kind}")
     block = diode_strip.draw(layout, 0, 0, kind, 2, 3000, 1610, well=False, tap_nm=1610)
     (guard_ring.ntap_ring if kind == "p" else guard_ring.ptap_ring)(layout, block.bbox)
-    result = check_cell(layout, tmp_path, "lvs")
-    assert result.count == 0
     library = db.Layout()
-    library.read(str(result.gds))
+    library.read(str(write_cell(layout, tmp_path)))
     cuts = db.Region(library.top_cell().begin_shapes_rec(library.layer(66, 44)))
     cuts.merged_semantics = False
 
@@ -262,3 +227,26 @@ def test_wide_strips_and_taps_are_contacted_across_and_clean(tmp_path, kind):
 def test_tap_under_its_least_width_is_refused():
     with pytest.raises(DiodeError, match="tap width"):
         diode_strip.geometry("p", 2, 3000, 1610, tap_nm=diode_strip.TAP_NM - tech.GRID)
+
+
+# the diodes in the signed-off gp_ain
+
+def test_each_strip_of_the_signed_off_pad_is_one_kit_diode_of_the_sized_shape():
+    pad = sizing.pad()
+    # name: kind, anode, cathode, strips, length, width, hand shape
+    blocks = {"dp": ("p", "PAD", "VDD", pad.dp_strips, sizing.DIODE_LENGTH_NM, pad.dp_width_nm, pad.dp),
+              "dn": ("n", "VSS", "PAD", pad.dn_strips, sizing.DIODE_LENGTH_NM, pad.dn_width_nm, pad.dn),
+              "dp2": ("p", "CORE", "VDD", 1, sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM, pad.dp2),
+              "dn2": ("n", "VSS", "CORE", 1, sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM, pad.dn2)}
+    found = defaultdict(list)
+    for kind in ("p", "n"):
+        for line in kit_devices("gp_ain", diode_strip.kit_device(kind)):
+            found[(kind,) + line.nets].append((line.values["area"], line.values["perim"]))
+    assert sorted(found) == sorted((kind, anode, cathode) for kind, anode, cathode, *_ in blocks.values())
+    for name, (kind, anode, cathode, strips, length, width, shape) in blocks.items():
+        strips_found = found[(kind, anode, cathode)]
+        assert len(strips_found) == strips, name
+        assert all(area == pytest.approx(length * width / 1e6, rel=1e-9) for area, _ in strips_found), name
+        assert sum(area for area, _ in strips_found) == pytest.approx(shape.area_um2, rel=1e-9), name
+        perimeter_um = sum(perimeter for _, perimeter in strips_found)
+        assert perimeter_um == pytest.approx(shape.perimeter_um, rel=1e-9), name

@@ -5,8 +5,6 @@ from gasketpad.magic import Layout, Rect
 from gasketpad.cells import clamp
 from gasketpad.primitives import guard_ring
 
-from magic_check import check_cell
-
 INSIDE = Rect(0, 0, 4000, 3000)
 
 
@@ -134,13 +132,3 @@ def test_ntap_ring_one_grid_step_inside_the_least_clearance_is_refused():
 def test_ntap_ring_too_narrow_for_its_contacts_is_refused():
     with pytest.raises(guard_ring.RingError, match="no room"):
         guard_ring.ntap_ring(Layout("narrow"), INSIDE, width=guard_ring.RING_NM - tech.GRID)
-
-
-def test_ntap_ring_round_a_p_diode_is_drc_clean(tmp_path):
-    layout = Layout("gp_nring_test")
-    diode = layout.paint(tech.PDIODE, Rect(0, 0, 1000, 1000))
-    contact = layout.paint(tech.PDIODE_CONTACT, Rect(415, 415, 585, 585))
-    layout.paint(tech.LI, Rect(contact.x0, contact.y0 - 80, contact.x1, contact.y1 + 80))
-    guard_ring.ntap_ring(layout, diode, clearance=tech.RULES["difftap.3"])
-    checked = check_cell(layout, tmp_path)
-    assert checked.count == 0, checked.why

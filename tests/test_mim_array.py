@@ -1,12 +1,14 @@
 import klayout.db as db
 import pytest
 
-from gasketpad import probes, tech
+from gasketpad import probes, sizing, tech
+from gasketpad.build import write_cell
+from gasketpad.cells import clamp
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import mim_array
 from gasketpad.primitives.mim_array import MimError
 
-from magic_check import check_cell
+from extracted_netlist import kit_devices
 
 RULES = tech.RULES
 STRAP = mim_array.STRAP_MIN_NM
@@ -307,7 +309,7 @@ def test_fitted_plates_are_drawn():
     assert array.plates == plates
 
 
-# the written cell in Magic
+# the written cell
 
 def pair_layout():
     layout = Layout("mim_pair")
@@ -315,27 +317,35 @@ def pair_layout():
     first, second, _ = column(8000, 1000)
     strap = Rect(4000, 6000, 8000, 11000)
     array = mim_array.draw(layout, [first, second], [strap])
-    layout.port("TOP", tech.MET4, strap)
-    layout.port("BOT", tech.MET3, Rect(-2000, -2000, -1000, -1000))
     return layout, array
 
 
-def test_pair_is_clean_in_magic_and_extracts_two_plates(tmp_path):
+def test_pair_gds_capm_is_the_plates(tmp_path):
     layout, array = pair_layout()
-    checked = check_cell(layout, tmp_path, "lvs", output=f"{layout.name}.spice")
-    assert checked.count == 0, checked.why
-
-    devices = []
-    for line in checked.netlist.splitlines():
-        if line.startswith("X"):
-            fields = line.split()
-            values = dict(field.split("=") for field in fields[4:])
-            devices.append((fields[1], fields[2], fields[3], float(values["w"]), float(values["l"])))
-    assert sorted(devices) == [("TOP", "BOT", mim_array.DEVICE, 12.0, 6.0),
-                               ("TOP", "BOT", mim_array.DEVICE, 12.0, 8.0)]
-
-    # capm in the GDS is exactly the plates
     written = db.Layout()
-    written.read(str(checked.gds))
+    written.read(str(write_cell(layout, tmp_path)))
     capm = db.Region(written.top_cell().begin_shapes_rec(written.find_layer(89, 44))).merged()
     assert (capm ^ region(array.plates)).is_empty()
+
+
+# Ctimer in the signed-off gp_clamp
+
+STACKED_DEVICE = "sky130_fd_pr__cap_mim_m3_2"
+
+
+def extracted_plates(device):
+    return [Rect(0, 0, round(line.values["w"] * 1000), round(line.values["l"] * 1000))
+            for line in kit_devices("gp_clamp", device)]
+
+
+def sizes(plates):
+    return sorted((plate.width, plate.height) for plate in plates)
+
+
+def test_ctimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one():
+    cell = clamp.clamp_cell()
+    plates, stacked = extracted_plates(mim_array.DEVICE), extracted_plates(STACKED_DEVICE)
+    assert sizes(plates) == sizes(cell.plates)
+    assert sizes(stacked) == sizes(cell.stacked)
+    extracted_pf = mim_array.total_pf(plates) + mim_array.total_pf(stacked)
+    assert sizing.CTIMER_PF <= extracted_pf < sizing.CTIMER_PF * 1.01

@@ -1,15 +1,15 @@
 import re
-from collections import Counter
 
 import klayout.db as db
 import pytest
 
-from gasketpad import probes, tech
+from gasketpad import probes, sizing, tech
+from gasketpad.cells import ain, clamp
 from gasketpad.magic import Layout
 from gasketpad.primitives import poly_resistor
 from gasketpad.primitives.poly_resistor import ResistorError
 
-from magic_check import check_cell
+from extracted_netlist import kit_devices
 
 DECK = """* kit poly resistor segments, each on its own ideal source
 .lib {models} tt
@@ -159,17 +159,34 @@ def test_hand_value_against_the_kit_model():
         assert poly_resistor.ohms(kind, width, length) == pytest.approx(ohms, rel=0.02), name
 
 
-def test_layout_is_drc_clean_and_extracts_the_kit_device(tmp_path):
-    layout = Layout("gp_res_test")
-    resistor = poly_resistor.draw(layout, 0, 0, "xhigh", 690, 20000, 10000)
-    layout.port("A", tech.MET1, resistor.ends[0])
-    layout.port("B", tech.MET1, resistor.ends[1])
-    checked = check_cell(layout, tmp_path, "lvs")
-    assert checked.count == 0, checked.why
+# Rtimer and Riso in the signed-off cells
 
-    devices = [line.split() for line in checked.netlist.splitlines() if line.startswith("X")]
-    assert [device[4] for device in devices] == [poly_resistor.kit_device("xhigh", 690)] * 2
-    assert all(device[5:] == ["l=10"] for device in devices)
-    nodes = Counter(node for device in devices for node in device[1:3])
-    assert nodes["A"] == nodes["B"] == 1
-    assert sorted(nodes.values()) == [1, 1, 2]
+def extracted_ohms(cell, kind, width_nm):
+    """Segment lengths in nm and their summed hand resistance, of one kit resistor in the cell's netlist."""
+    lengths = [round(line.values["l"] * 1000)
+               for line in kit_devices(cell, poly_resistor.kit_device(kind, width_nm))]
+    return lengths, sum(poly_resistor.ohms(kind, width_nm, length) for length in lengths)
+
+
+def test_rtimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one():
+    drawn = clamp.clamp_cell().resistor
+    lengths, ohms = extracted_ohms("gp_clamp", sizing.RTIMER_KIND, sizing.RTIMER_WIDTH_NM)
+    assert lengths == [drawn.segment_length_nm] * drawn.segments
+    timer = sizing.timer()
+    assert sum(lengths) == timer.rtimer_length_nm
+    assert ohms == pytest.approx(timer.rtimer_ohms["nom"], rel=1e-9)
+
+
+def test_riso_in_the_signed_off_pad_is_the_drawn_and_sized_one():
+    drawn = ain.pad_cell().resistor
+    lengths, ohms = extracted_ohms("gp_ain", sizing.RISO_KIND, sizing.RISO_WIDTH_NM)
+    assert lengths == [drawn.segment_length_nm] * drawn.segments == [sizing.RISO_LENGTH_NM]
+    assert ohms == pytest.approx(sizing.riso_ohms(), rel=1e-9)
+
+
+def test_missing_netlist_or_device_line_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="signoff extract"):
+        kit_devices("gp_clamp", poly_resistor.kit_device("xhigh", 690), tmp_path)
+    (tmp_path / "gp_clamp.spice").write_text("* no devices\n.subckt gp_clamp VDD VSS\n.ends\n")
+    with pytest.raises(AssertionError, match="no sky130_fd_pr__res_xhigh_po_0p69 line"):
+        kit_devices("gp_clamp", poly_resistor.kit_device("xhigh", 690), tmp_path)
