@@ -235,6 +235,16 @@ survived 8 kV in Co-Design on Broadband CMOS RF Distributed Amplifier With
 On-Chip ESD Protection Circuit (sections III and IV). Each primary therefore
 needs 66.7 um of tap-facing edge.
 
+The fingers of a diode block run along y in the order tap, strip, tap and so
+on, with a tap at each end, at the kit's least diffusion spacing
+(difftap.3). Both long edges of every strip therefore face a tap. Every
+finger holds one contact area under li, mcon and a met1 strip, and a finger
+wide enough for several contact columns is contacted across its whole
+width. The strips' met1 runs up to a bus across the top of the block and the
+taps' met1 runs down to a bus across the bottom, so the two combs never
+touch. In gp_ain the primaries' strip buses carry PAD, and each block's tap
+bus joins the bottom side of its guard ring.
+
 The edge is cheap, but the contacts on the PAD side are not. The zap current
 crosses Dp's p+ anode contacts (585 Ohm a cut) and Dn's n+ cathode contacts
 (185 Ohm a cut), and each contact costs PAD capacitance, while the tap
@@ -322,6 +332,21 @@ that gp_clamp leaves free at the right edge, and the met3 band stops 1 um
 short of gp_ain's CORE metal. The slot is 20,911 um2 in the sign-off run,
 against the 15,000 um2 of the stretch row slot_area.
 
+Guard rings
+-----------
+
+Every nfet and every n+ diode must lie inside a closed p+ tap ring tied to
+VSS, and every p+ diode inside a closed n+ tap ring in the n-well tied to
+VDD. The ring check (``python3 -m gasketpad.ringcheck`` on one or more GDS
+files, run by ``make ringcheck`` on the built cells) reads this from the GDS
+that Magic writes, with the top cell flattened. A ring is a polygon of the
+merged tap of its type with a hole that holds the whole device. Its licons
+must leave no stretch of more than 2 um bare along some loop of the ring.
+Its net is traced from the tap through licon, li and the metals and vias up
+to met5, and it must carry the rail's label of the top cell. A GDS with a
+layer that Magic does not write for these layouts, or with no device to
+check, is refused.
+
 The positive zap's budget
 -------------------------
 
@@ -380,8 +405,47 @@ um of junction edge, it gives 68.5 Ohm um for p+ in n-well and 35.4 Ohm um
 for n+ in p-well. The kit does not say what n measures, so this is an
 estimate of this project.
 
-Diodes in the HBM benches
--------------------------
+The HBM benches
+---------------
+
+The HBM benches zap the unpowered slot from the 100 pF source at 2 kV
+through 1.5 kOhm, with a series inductance that sets the rise of the
+sign-off run's point (2 ns or 10 ns).
+Each bench zaps one port against a return, which is node 0 of its deck, and
+holds the floating rail at the return through 1 GOhm. CORE carries 1 pF to
+VSS in every bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - zapped port
+     - return
+     - floating rail
+     - figures
+   * - hbm_ps
+     - PAD
+     - VSS
+     - VDD
+     - pad_peak_v, vdd_peak_v, core_peak_v, end_ratio
+   * - hbm_pd
+     - PAD
+     - VDD
+     - VSS
+     - pad_peak_v, rail_peak_v, end_ratio
+   * - hbm_rail
+     - VDD
+     - VSS
+     - PAD
+     - vdd_peak_v, end_ratio
+
+The peaks of PAD, VDD and CORE are read against the return, and end_ratio
+is the zapped port's last value over its peak. The section on the other
+positive zaps explains rail_peak_v. Each bench runs on its own copy of the
+extracted gp_ain_top, in which the kit diodes are rewritten and the weakest
+resistors are dropped, as described below. A run gives no figure unless its
+transient reached the stop time, 1.2 us for a 2 kV zap, with the zap
+current then under 1 mA.
 
 Magic's rc extraction lumps each diode's well terminal at one point and
 joins it to points across the net through the well's sheet resistance at low
@@ -409,6 +473,12 @@ PAD to VDD outside the junction, against the budget's 1.386 Ohm, and 0.959 V
 across Dp's junctions, as the budget has it. Its tap side is the rewrite's
 own figure, so the run holds the PAD side, the rewrite and the wiring beyond
 the rail to the budget.
+
+After the rewrite each bench reduces its copy to shorten the transient.
+Every resistor whose conductance is under 1e-4 of the total resistor
+conductance at both of its nodes is dropped, with the totals taken on the
+whole netlist before any resistor is dropped. The deck's opening comments
+state how many were dropped. The DC run above is made on the rewrite alone.
 
 In the sign-off run the positive zap puts PAD at 4.39 to 4.70 V over the
 corners and both rises, highest at ss_cold with the 2 ns rise, 0.30 V under

@@ -1,11 +1,4 @@
-"""The HBM command benches, positive zaps on the unpowered slot.
-
-hbm_ps zaps PAD against VSS with VDD floating, hbm_pd zaps PAD against VDD
-with VSS floating, and hbm_rail zaps VDD against VSS with PAD floating. Each
-runs on its own copy of the sign-off netlist, with the kit diodes rewritten
-and the weakest resistors dropped, and gives no figure unless the transient
-reached its stop time with the zap current under 1 mA.
-"""
+"""HBM benches of positive zaps on the unpowered slot."""
 
 import math
 import re

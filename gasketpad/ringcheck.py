@@ -1,12 +1,4 @@
-"""Guard-ring check of Magic's sky130 GDS (python -m gasketpad.ringcheck GDS...).
-
-Every nfet and n+ diode must lie inside a closed p+ tap ring tied to VSS, and
-every p+ diode inside a closed n+ tap ring in the n-well tied to VDD. A ring is
-a polygon of the merged tap of its type with a hole that holds the whole
-device. Its licons must leave no stretch over GAP_NM bare along some loop of
-it, and its net, traced from the tap up to met5 in the flattened top cell,
-must carry the rail's label of the top cell.
-"""
+"""Guard-ring check of the GDS that Magic writes."""
 
 import sys
 from dataclasses import dataclass

@@ -1,14 +1,4 @@
-"""The slot gp_ain_top: the pad cell over the rail clamp, with the slot's rails on met4 and met5.
-
-gp_ain sits at the outer edge and gp_clamp under it, toward the core. The VDD
-rail covers gp_ain's VDD and VSS met3 rails and the strip of gp_ain under
-them, so the primaries' VDD reaches the clamp's VDD met3 through it and
-through a met3 band onto the top of the clamp's capacitor block. The VSS rail
-runs under the clamp's met3 rail at the inner edge, and met4 over both trunks
-feeds it from above. gp_ain's VSS rail reaches the clamp's left trunk by a
-met1 and met2 channel at the slot's left edge, under the VDD rail, and CORE
-leaves at the inner edge on met2 along the right edge.
-"""
+"""The slot gp_ain_top, the pad cell over the rail clamp."""
 
 from dataclasses import dataclass
 

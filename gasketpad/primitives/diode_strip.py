@@ -1,12 +1,4 @@
-"""Diode strips between tap fingers of the opposite type, at the least diffusion spacing.
-
-The fingers run along y in the order tap, strip, tap, ..., tap, so both long
-edges of every strip face a tap. Each finger holds a contact area under li,
-mcon and a met1 strip, across the whole width of a strip wide enough for
-several contact columns. The strips' met1 runs up to a bus across the top of the
-block and the taps' met1 down to a bus across the bottom, so the two combs
-never touch.
-"""
+"""Diode strips between tap fingers of the opposite type."""
 
 from dataclasses import dataclass
 
