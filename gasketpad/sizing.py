@@ -456,6 +456,11 @@ def report():
     ]
     pad_size = pad()
     anode_ohms, cathode_ohms = pad_side_ohms(pad_size.dp, pad_size.dn)
+    # the slot is drawn here, because its cells take their sizes from this module
+    from .cells import ain_top
+    budget = checked_zap(zap_budget(ain_top.slot()))
+    zap = pad_zap(budget)
+    checked_riso(pad_size, zap)
     lines += [
         f"dp_strips = {pad_size.dp_strips}",
         f"dp_strip_width_um = {pad_size.dp_width_nm / 1000:.3f}",
@@ -479,13 +484,11 @@ def report():
         f"riso_ohms_nominal = {pad_size.riso_ohms['nom']:.1f}",
         f"riso_ohms_high = {pad_size.riso_ohms['high']:.1f}",
         f"bandwidth_mhz_high_riso = {pad_size.bandwidth_mhz['high']:.1f}",
-        f"riso_zap_ma = {pad_size.riso_peak_a * 1e3:.2f}",
-        f"riso_rating_ma = {RISO_RATING_A_PER_UM * RISO_WIDTH_NM / 1000 * 1e3:.2f}",
+        f"riso_zap_ma = {zap.riso_a * 1e3:.2f}",
+        f"riso_bound_ma = {pad_size.riso_peak_a * 1e3:.2f}",
+        f"riso_rating_ma = {riso_rating_a() * 1e3:.2f}",
     ]
-    # the slot is drawn here, because its cells take their sizes from this module
-    from .cells import ain_top
-    budget = checked_zap(zap_budget(ain_top.slot()))
-    return "\n".join(lines) + "\n" + zap_report(budget)
+    return "\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
 
 
 # pad: primary diode edge at 20 mA per um of tap-facing edge, a factor of 2.5
@@ -524,7 +527,7 @@ RISO_KIND = "high"
 RISO_WIDTH_NM = 5730
 RISO_LENGTH_NM = 3100
 RISO_RATING_A_PER_UM = 0.002
-# the voltage across Riso during a zap: PAD over CORE is at most the budget's
+# a bound on the voltage across Riso at the zap's peak: the budget's
 # diode-and-path half less the secondary diode's drop, CORE being clamped to VDD
 SECONDARY_DROP_V = 0.7
 # the bandwidth bench: a 50 Ohm source and 1 pF on CORE
@@ -955,6 +958,86 @@ def zap_report(budget):
               f"zap_limit_v = {PAD_LIMIT_V:.1f}",
               f"zap_rail_limit_v = {RAIL_LIMIT_V:.1f}"]
     return "\n".join(lines) + "\n"
+
+
+def corner_ctimer_pf(cap):
+    """Ctimer at a corner's capacitors, pF: nominal, or the spread low or high."""
+    shifts = {None: 0.0, "low": -CTIMER_SPREAD, "high": CTIMER_SPREAD}
+    if cap not in shifts:
+        raise ValueError(f"capacitor corner {cap!r} is not low, high or nominal")
+    return CTIMER_PF * (1.0 + shifts[cap])
+
+
+def bench_budget(slot, process, temp_c, cap, size=None):
+    """The zap budget at a bench's corner: Ctimer at its capacitors and the clamp without the model margin."""
+    size = size or clamp()
+    budget = zap_budget(slot, size, corner=(process, temp_c))
+    placed = replace(size, process=process, temp_c=temp_c)
+    drive = coupling(corner_ctimer_pf(cap), size.width_um, size.finger_l_nm)
+    return replace(budget, clamp_v=clamp_drop_v(placed, budget.current_a, drive))
+
+
+@dataclass(frozen=True)
+class PadZap:
+    pad_v: float
+    vdd_v: float
+    core_v: float
+    riso_a: float
+    riso_ohms: float
+    secondary_v: float
+    secondary_ohms: float
+
+
+def pad_zap(budget, temp_c=ZAP_CORNER[1], riso=None, secondary=None):
+    """PAD, VDD and CORE at the peak of the zap from PAD to VSS, and Riso's current.
+
+    The zap current takes the budget's path, so PAD is the whole budget and
+    VDD its rail part. CORE sits above VDD by Dp2's forward drop and its own
+    series resistance at Riso's current, and that current is PAD less CORE
+    over Riso; the two are solved together by bisection.
+    """
+    riso = riso_ohms("low") if riso is None else riso
+    secondary = secondary or pad().dp2
+    if not riso > 0 or not math.isfinite(riso):
+        raise SizingError(f"Riso of {riso} Ohm")
+    if not budget.pad_over_vdd_v > 0:
+        raise SizingError(f"PAD over VDD of {budget.pad_over_vdd_v} V in the budget")
+    series = zap_ohms("p", secondary)
+
+    def junction(current):
+        return junction_v(current, secondary.area_um2, secondary.perimeter_um, temp_c)
+
+    low, high = 0.0, budget.pad_over_vdd_v / riso
+    for _ in range(60):
+        current = (low + high) / 2
+        if junction(current) + current * (series + riso) < budget.pad_over_vdd_v:
+            low = current
+        else:
+            high = current
+    current = (low + high) / 2
+    core_v = budget.rail_v + junction(current) + current * series
+    return PadZap(budget.pad_v, budget.rail_v, core_v, current, riso, junction(current), series)
+
+
+def riso_rating_a():
+    return RISO_RATING_A_PER_UM * RISO_WIDTH_NM / 1000
+
+
+def checked_riso(pad_size, zap):
+    """The larger of Riso's bound and its hand current at the zap's peak, if both are within the rating."""
+    for name, current in (("bound", pad_size.riso_peak_a), ("current at the zap's peak", zap.riso_a)):
+        if not current <= riso_rating_a():
+            raise SizingError(f"Riso's {name} of {current * 1e3:.3f} mA is over its rating of "
+                              f"{riso_rating_a() * 1e3:.3f} mA")
+    return max(pad_size.riso_peak_a, zap.riso_a)
+
+
+def pad_zap_report(zap):
+    return "\n".join([f"zap_vdd_v = {zap.vdd_v:.3f}",
+                      f"zap_core_v = {zap.core_v:.3f}",
+                      f"zap_dp2_junction_v = {zap.secondary_v:.3f}",
+                      f"zap_dp2_ohms = {zap.secondary_ohms:.2f}"]) + "\n"
+
 
 if __name__ == "__main__":
     print(report(), end="")
