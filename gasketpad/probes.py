@@ -1,5 +1,6 @@
 """ngspice probes that hold figures of the hand analysis to the kit model."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -308,6 +309,47 @@ def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SL
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
         header = corner_header(folder, process, temp_c, res, cap)
         return hbm.bench_figures(bench, header, source, folder, rise_s)
+
+
+def zap_waves(bench, folder, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
+              process="ss", temp_c=85.0, res="high", cap="high"):
+    """An HBM bench at one corner on the extracted slot in the given folder: its figures and its waveforms."""
+    from . import hbm
+    source = extracted_file(netlist_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corner_header(folder, process, temp_c, res, cap)
+    figures = hbm.bench_figures(bench, header, source, folder, rise_s)
+    return figures, hbm.waveforms(folder / hbm.WAVEFORMS)
+
+
+def node_difference(waves, high, low):
+    """One saved node less another at every time point, V."""
+    for name in (high, low):
+        if name not in waves:
+            raise SimulationError(f"no {name} among the waveforms")
+    first, second = waves[high], waves[low]
+    if not first or len(first) != len(second):
+        raise SimulationError(f"{high} holds {len(first)} points and {low} {len(second)}")
+    values = [one - other for one, other in zip(first, second)]
+    if not all(math.isfinite(value) for value in values):
+        raise SimulationError(f"{high} less {low} is not finite at every point")
+    return values
+
+
+def largest_difference(waves, high="v(pad)", low="v(core)"):
+    return max(node_difference(waves, high, low))
+
+
+def difference_at_peak(waves, high="v(pad)", low="v(core)", current="i(lhbm)"):
+    """One node less another when the zap current is largest, V."""
+    values = node_difference(waves, high, low)
+    if current not in waves or len(waves[current]) != len(values):
+        raise SimulationError(f"no {current} of {len(values)} points among the waveforms")
+    if not all(math.isfinite(value) for value in waves[current]):
+        raise SimulationError(f"{current} is not finite at every point")
+    peak = max(range(len(values)), key=lambda index: waves[current][index])
+    return values[peak]
 
 
 def junction_probe(current_a, area_um2, perimeter_um, temp_c):
