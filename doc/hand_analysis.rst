@@ -297,10 +297,13 @@ contact resistances above are the largest item of the positive zap's budget.
 Riso is res_high_po_5p73 of 3.1 um, 221, 249 and 275 Ohm at the low, nominal
 and high sheet. With the 50 Ohm source and 1 pF on CORE the bandwidth is
 1/(2 pi (50 Ohm + Riso)(1 pF + C_core)), 476 MHz at high Riso. During a
-positive zap CORE is held a diode drop above VDD, so Riso sees at most the
-budget's 2.95 V for the diode and the path less 0.7 V, 10.2 mA at low Riso.
-That is under 11.5 mA, the rating of 2 mA per um of width that this design
-sets for the poly.
+positive zap CORE is held a diode drop above VDD, so at the zap's peak Riso
+sees no more than the budget's 2.95 V for the diode and the path less 0.7 V,
+a bound of 10.2 mA at low Riso. The section on PAD, VDD and CORE in the
+positive zap (below) gives Riso's own current at the peak, 7.33 mA, and the
+rating check takes the larger of the two. Both are under 11.5 mA, the rating
+of 2 mA per um of width that this design sets for the poly. The zap's first
+edge puts more across Riso than the bound, as that section shows.
 
 The slot
 --------
@@ -462,6 +465,115 @@ lets go, with the zap current already under 1 mA. The creep is bounded by
 the charge left on the 100 pF source (about 1.9 V), and the window row reads
 0.83 there against its 0.95.
 
+PAD, VDD and CORE in the positive zap
+-------------------------------------
+
+In the zap from PAD to VSS (hbm_ps) VDD floats, and the zap current reaches
+it through Dp before the clamp takes it to VSS. VDD's peak is therefore the
+rail part of the budget at the same current, as in the zap from VDD to VSS,
+and PAD's peak is the whole budget:
+
+.. math::
+
+   V_{VDD} = I (R_{rail} + R_{VSS}) + V_{clamp}(I),
+   \qquad V_{PAD} = V_{VDD} + I R_{PAD,VDD} + V_{Dp}(I)
+
+CORE follows PAD through Riso and is held above VDD by the secondary diode
+Dp2, which carries Riso's current. Dp2's drop is its kit junction at that
+current (the pd2nw_05v5 card at 4.0 um2 and 8.2 um of perimeter) and its own
+series resistance. That resistance is its 35 anode licons, the 68.5 Ohm um
+of on-resistance over its 5.0 um of tap-facing edge and its 14 tap licons,
+43.6 Ohm in all:
+
+.. math::
+
+   V_{CORE} = V_{VDD} + V_{Dp2}(I_{iso}) + I_{iso} R_{Dp2},
+   \qquad I_{iso} R_{iso} = V_{PAD} - V_{CORE}
+
+``pad_zap`` in ``gasketpad/sizing.py`` solves the two together by bisection.
+Note that VDD, and with it the clamp, drops out of Riso's current, which is
+set by Dp and its path against Dp2 and its resistance. At the budget's corner
+(ss and 85 C, Ctimer 12 % low, the clamp with the 1.14 model margin, Riso at
+its low sheet) the equations give VDD 2.190 V, Dp2's junction 0.870 V, CORE
+3.380 V and 7.33 mA in Riso. ``python3 -m gasketpad.sizing`` prints them as
+zap_vdd_v, zap_dp2_junction_v, zap_core_v and riso_zap_ma, and the bound
+above as riso_bound_ma.
+
+For a bench point, ``bench_budget`` takes the budget at the bench's process
+and temperature, with Ctimer at the corner's capacitors and the clamp without
+the model margin. The same equations then follow the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - hand, budget's corner
+     - hand, bench's corner
+     - hbm_ps
+     - corner
+   * - PAD, V
+     - 4.997
+     - 4.791
+     - 4.634
+     - ss_hot
+   * - VDD, V
+     - 2.190
+     - 1.984
+     - 1.862
+     - ss_hot
+   * - CORE, V
+     - 3.380
+     - 3.252
+     - 3.082
+     - ff_cold
+   * - Riso's current at the zap's peak, mA
+     - 7.33
+     - 7.21
+     - 7.21
+     - ff_cold
+
+The hbm_ps figures come from two ``probes.zap_waves`` runs of hbm_ps on the
+extracted gp_ain_top with the 2 ns rise, at ss_hot and at ff_cold, which
+``tests/test_zap_hand.py`` runs once and holds within 20 % of the hand
+figures. The PAD figure is held to the budget itself, and the others to the
+hand figures at the bench's corner. VDD's worst corner in the sign-off run is
+ss_hot and CORE's is ff_cold (3.082 V), so each is compared at its row's worst
+corner. The bench's current in Riso is PAD less CORE at the time of the
+largest zap current (1.590 V), over Riso at the low sheet. A DC run of one
+res_high_po_5p73 of 3.1 um under the ff_cold model header gives 209 Ohm,
+because the kit's head is 12.5 % low at the low corner and its body falls by
+0.51e-3 per K, so the current in the resistor is about 6 % over the figure in
+the table. The hand current takes the full 1.33 A, where the
+bench peaks at 1.30 A after the source's own decay.
+
+Each check has a neighbour that it must fail, and does. PAD taken as the
+budget without its rail part reads 39 % low, and VDD with the clamp's drop
+halved 43 % low. CORE with Dp2's junction left out reads 25 % low at ff_cold.
+At ss_hot the same fault reads only 17 % low, because Dp2's drop is 0.26 V
+smaller there, so CORE is compared at ff_cold. Riso doubled halves its
+current (45 % low), and Riso's current with CORE less PAD in place of PAD less
+CORE is negative and refused.
+
+The HBM rewrite puts 100.8 Ohm um between each p+ diode's well and VDD, which
+is Dp's on-resistance and tap side from the budget over Dp's edge. The PAD
+figure and Riso's current therefore hold that part of Dp's path (0.63 Ohm,
+0.84 V at 1.33 A) as both sides share it, and test the rest of the path. The
+CORE figure takes Dp2's own series resistance, not the rewrite's 20.2 Ohm
+over Dp2's edge. The two share only the on-resistance per um, 13.7 Ohm at
+Dp2 or 0.10 V at 7.2 mA.
+
+Riso's largest current is not at the zap's peak but on its first edge. For
+the first 0.15 ns the clamp is still off, and the rising current charges VDD
+to 1.65 V and PAD to 3.0 V while the bench's 1 pF on CORE holds CORE near
+0.7 V behind Riso. The clamp then turns on and VDD falls back to 1.27 V. PAD less CORE
+reaches 2.29 V at ff_cold, 10.38 mA at Riso's low sheet and 10.96 mA in the
+kit's 209 Ohm, against 1.59 V at the peak. That is over the 10.20 mA bound,
+which the rating check takes, but under the 11.46 mA rating. No hand figure
+covers this edge yet. The hand current and the rating check's figure, each
+held to the largest simulated current, are listed misses of
+``tests/test_zap_hand.py``. Only ss_hot and ff_cold with the
+2 ns rise were read for this edge.
+
 Planted faults of the clamp
 ---------------------------
 
@@ -499,7 +611,8 @@ fault removes the plates instead, which leaves the gate on Rtimer.
 What this does not cover
 ------------------------
 
-Dn's path to VSS in the negative zaps is not budgeted yet. The HBM rows hold
-the locked corners, where slow transistors meet high capacitors, and the
-corner crossings are open (the clamp's budget above assumes the crossing's
-low Ctimer).
+Dn's path to VSS in the negative zaps is not budgeted yet. Riso's current on
+the positive zap's first edge, while the clamp is still off, has no hand
+figure. The HBM rows hold the locked corners, where slow transistors meet
+high capacitors, and the corner crossings are open (the clamp's budget above
+assumes the crossing's low Ctimer).
