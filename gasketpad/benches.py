@@ -51,7 +51,7 @@ def environment(name):
 
 
 def run_deck(text, folder, *figures):
-    return run(text, *figures, timeout=None, folder=folder, name="bench")
+    return run(text, *figures, folder=folder, name="bench")
 
 
 def subcircuit(lines):

@@ -191,14 +191,14 @@ def magic_binary():
     return path
 
 
-def run_batch(script, workdir, log, done_marker=None, timeout=900):
+def run_batch(script, workdir, log, done_marker=None):
     """Run one Tcl script in Magic with the kit's set-up."""
     binary = magic_binary()
     workdir = Path(workdir)
     command = [binary, "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), str(script)]
     with open(log, "w") as out:
         done = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+                              stderr=subprocess.STDOUT)
     text = Path(log).read_text(errors="replace")
     if done.returncode != 0:
         raise RuntimeError(f"magic exited {done.returncode}; see {log}")

@@ -40,7 +40,7 @@ def parse(text, figure):
     return values[0]
 
 
-def run(text, figure, *more, timeout=300, folder=None, name="probe"):
+def run(text, figure, *more, folder=None, name="probe"):
     """Run one deck and return its figure, or a tuple for several; any failure raises.
 
     The deck and its log go to `folder` when one is given, else to a folder
@@ -51,12 +51,12 @@ def run(text, figure, *more, timeout=300, folder=None, name="probe"):
         raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as scratch:
-            return run(text, figure, *more, timeout=timeout, folder=scratch, name=name)
+            return run(text, figure, *more, folder=scratch, name=name)
     deck = Path(folder) / f"{name}.spice"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
     done = subprocess.run([binary, "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode}; see {log}: "
                               f"{done.stderr.strip()[-400:]}")
@@ -194,7 +194,7 @@ def timer_deck(netlist_path, process="tt", temp_c=27.0, vdd=2.5):
 def probe_timer(netlist_path=EXTRACTED_CLAMP):
     """Coupling and timer constant of the extracted gp_clamp at tt, 27 C, nominal R and C."""
     deck = timer_deck(netlist_path)
-    coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us", timeout=900)
+    coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us")
     stop_us = 3 * sizing.timer().constant_us["nom"]
     if last_us < stop_us * (1 - 1e-3):
         raise SimulationError(f"the transient stopped at {last_us:.3f} us of {stop_us:.3f} us")
@@ -218,7 +218,7 @@ def glitch_probe(netlists=None, process="ss", temp_c=-40.0, vdd=1.62):
     probe = {"models": tech.model_library(), "process": process, "temp": temp_c, "vdd": vdd,
              "includes": [extracted_file(path) for path in netlists or SCHEMATICS]}
     return run(netlist.bench("glitch", probe), "clamp_peak_a", "gate_v", "glitch_charge_c",
-               "last_time_ns", timeout=900)
+               "last_time_ns")
 
 
 def glitch_floor_a(gate_v, temp_c=-40.0):

@@ -25,10 +25,6 @@ MODULE = "python3 -m gasketpad.sweep"
 # a transient may end short of its stop time by this share
 STOP_TOLERANCE = 1e-6
 
-# hang guard for one ngspice run: start-up, then each point
-START_TIMEOUT_S = 120
-POINT_TIMEOUT_S = 30
-
 SHIFTS = ("high", "low")
 
 # glitch on VDD, timed as in templates/benches/glitch.spice.j2
@@ -234,15 +230,10 @@ def ngspice():
 
 def run_deck(binary, text, corner, study, count):
     """One ngspice process in its own folder: the figures of its points, in order."""
-    timeout = START_TIMEOUT_S + POINT_TIMEOUT_S * count
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-sweep-{corner}-") as folder:
         Path(folder, "sweep.spice").write_text(text)
-        try:
-            done = subprocess.run([binary, "-b", "-o", "ngspice.log", "sweep.spice"], cwd=folder,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SweepError(f"corner {corner}: ngspice ran past {timeout} s") from None
+        done = subprocess.run([binary, "-b", "-o", "ngspice.log", "sweep.spice"], cwd=folder,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
         log_path = Path(folder, "ngspice.log")
         log = log_path.read_text(errors="replace") if log_path.is_file() else None
     if done.returncode != 0:
@@ -260,14 +251,15 @@ def run_deck(binary, text, corner, study, count):
 
 
 def run(study, jobs):
-    """Results of (corner, points) jobs, one ngspice process each in a pool sized to the cores.
+    """Results of (corner, points) jobs, one ngspice process each.
 
-    Every deck is rendered and its windows checked before the first process
-    starts. A failed job raises, the first in job order.
+    The pool is sized to the cores that this process may use. Every deck is
+    rendered and its windows checked before the first process starts. A
+    failed job raises, the first in job order.
     """
     binary = ngspice()
     decks = [deck(study, corner, points) for corner, points in jobs]
-    workers = min(os.cpu_count() or 1, len(jobs))
+    workers = min(len(os.sched_getaffinity(0)), len(jobs))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_deck, binary, text, corner.name, study, len(points))
                    for text, (corner, points) in zip(decks, jobs)]

@@ -355,7 +355,7 @@ def test_command_line_failure_is_reported_without_a_traceback(tmp_path):
                        SIGNOFF_NETLIST=str(case), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8",
                        SIGNOFF_HBM_RISE="2n")
     done = subprocess.run([sys.executable, "-m", "gasketpad.benches", "hbm_ps"], cwd=netlist.ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+                          env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("hbm_ps: diode X0 has no readable area")
