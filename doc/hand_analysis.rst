@@ -58,6 +58,11 @@ the extracted gp_clamp_fet at that bias (2.05 V on VDD, the gate held at
      - 0.816
      - 0.820
 
+The tests hold the hand coupling within 5 % of the AC run at both points.
+That is close enough to catch the equations with the drain and source sides
+of the gate load swapped (1.15 and 1.17 of the AC figures above) or with
+Ctimer halved (0.86 and 0.85).
+
 Note that the divider holds for a small step at the sizing bias. Over a
 whole ramp from 0 V the gate takes less charge below threshold, so it ends
 somewhat higher. A 2 ns ramp of VDD to 2.5 V on the extracted gp_clamp,

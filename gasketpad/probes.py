@@ -12,6 +12,8 @@ from . import netlist, sizing, tech
 LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 0.20
+# tight enough to catch the gate load's sides swapped (1.15) or Ctimer halved (0.86)
+COUPLING_TOLERANCE = 0.05
 EXTRACTED = netlist.ROOT / "build" / "extracted" / "gp_clamp_fet.spice"
 EXTRACTED_CLAMP = netlist.ROOT / "build" / "extracted" / "gp_clamp.spice"
 # above the bias network's corner, below the gate distribution's
@@ -166,7 +168,7 @@ def compare_coupling(probe, size=None):
     for name, ctimer in coupling_points():
         hand = sizing.coupling(ctimer, size.width_um, size.finger_l_nm)
         simulated = probe.coupling[name]
-        compared[name] = (hand, simulated, agree(hand, simulated))
+        compared[name] = (hand, simulated, agree(hand, simulated, COUPLING_TOLERANCE))
     return compared
 
 
@@ -206,7 +208,8 @@ def compare_timer(coupling, timer_us):
     size = sizing.clamp()
     hand_coupling = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
     hand_timer = sizing.timer(size).constant_us["nom"]
-    return {"coupling": (hand_coupling, coupling, agree(hand_coupling, coupling)),
+    return {"coupling": (hand_coupling, coupling,
+                         agree(hand_coupling, coupling, COUPLING_TOLERANCE)),
             "timer_us": (hand_timer, timer_us, agree(hand_timer, timer_us))}
 
 

@@ -50,10 +50,37 @@ def timer_probe():
     return probes.probe_timer()
 
 
-@pytest.mark.parametrize("name", ["coupling", "timer_us"])
-def test_clamp_matches_its_hand_timer(timer_probe, name):
+@pytest.mark.parametrize("name, tolerance", [("coupling", probes.COUPLING_TOLERANCE),
+                                             ("timer_us", probes.TOLERANCE)])
+def test_clamp_matches_its_hand_timer(timer_probe, name, tolerance):
     hand, simulated, ratio = probes.compare_timer(*timer_probe)[name]
-    assert 0.8 <= ratio <= 1.2
+    assert abs(ratio - 1) <= tolerance
+
+
+GATE_LOAD = sizing.gate_load
+COUPLING = sizing.coupling
+
+
+def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
+    load = GATE_LOAD(width_um, length_nm)
+    return sizing.GateLoad(load.source_pf, load.drain_pf)
+
+
+def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
+    return COUPLING(ctimer_pf / 2, width_um, length_nm)
+
+
+@pytest.mark.parametrize("name, planted", [("gate_load", swapped_gate_load),
+                                           ("coupling", halved_ctimer_coupling)])
+def test_hand_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(timer_probe, monkeypatch,
+                                                                         name, planted):
+    # the drawn clamp, not one sized with the planted formula
+    size = sizing.clamp()
+    monkeypatch.setattr(sizing, "clamp", lambda: size)
+    monkeypatch.setattr(sizing, name, planted)
+    hand = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
+    with pytest.raises(probes.SimulationError, match=f"hand {hand:.4e} and simulated"):
+        probes.compare_timer(*timer_probe)
 
 
 def test_missing_extracted_clamp_fails(tmp_path):

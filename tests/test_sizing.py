@@ -48,6 +48,18 @@ def test_agreement_with_a_zero_or_negative_figure_fails(hand, simulated):
         probes.agree(hand, simulated)
 
 
+@pytest.mark.parametrize("hand, simulated", [(1.0501, 1.0), (0.9499, 1.0), (1.0, 0.9523),
+                                             (1.0, 1.0527)])
+def test_coupling_agreement_just_past_its_tolerance_fails(hand, simulated):
+    with pytest.raises(probes.SimulationError):
+        probes.agree(hand, simulated, probes.COUPLING_TOLERANCE)
+
+
+@pytest.mark.parametrize("hand, simulated", [(1.0499, 1.0), (0.9501, 1.0)])
+def test_coupling_agreement_just_inside_its_tolerance_passes(hand, simulated):
+    probes.agree(hand, simulated, probes.COUPLING_TOLERANCE)
+
+
 def test_gate_load_hand_check():
     # 1000 um of 0.18 um fingers: overlap 0.24631 fF/um (cgso 0.24491 plus cf
     # 0.00141) on each side; channel 0.18 - 2 x 0.00988 = 0.16024 um under
@@ -254,7 +266,35 @@ def test_extracted_clamp_carries_the_hbm_peak(extracted):
 @pytest.mark.parametrize("name", ["coupling_nominal", "coupling_low"])
 def test_coupling_matches_ac_of_extracted_array(extracted, name):
     hand, simulated, ratio = probes.compare_coupling(extracted)[name]
-    assert 0.8 <= ratio <= 1.2
+    assert 0.95 <= ratio <= 1.05
+
+
+GATE_LOAD = sizing.gate_load
+COUPLING = sizing.coupling
+
+
+def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
+    load = GATE_LOAD(width_um, length_nm)
+    return sizing.GateLoad(load.source_pf, load.drain_pf)
+
+
+def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
+    return COUPLING(ctimer_pf / 2, width_um, length_nm)
+
+
+# the gate load's sides swapped puts the hand coupling at 1.15 (nominal) and
+# 1.17 (low) of the AC figure, Ctimer halved at 0.86 and 0.85
+@pytest.mark.parametrize("name", ["coupling_nominal", "coupling_low"])
+@pytest.mark.parametrize("function, planted", [("gate_load", swapped_gate_load),
+                                               ("coupling", halved_ctimer_coupling)])
+def test_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(extracted, monkeypatch, name,
+                                                                    function, planted):
+    size = sizing.clamp()
+    ctimer = dict(probes.coupling_points())[name]
+    monkeypatch.setattr(probes, "coupling_points", lambda: [(name, ctimer)])
+    monkeypatch.setattr(sizing, function, planted)
+    with pytest.raises(probes.SimulationError, match="differ by"):
+        probes.compare_coupling(extracted, size)
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
