@@ -89,7 +89,7 @@ def bw(header, netlist_path, vdd, folder):
     text = netlist.render("benches/bw.spice.j2", header=header, netlist=copy, cell=cell,
                           vdd=f"{vdd:g}", bias=f"{vdd / 2:g}")
     bandwidth, stop = run_deck(text, folder, "bw_mhz", "stop_hz")
-    if stop < 9.99e9:
+    if not stop >= 9.99e9:
         raise SimulationError(f"the AC sweep stopped at {stop:g} Hz")
     return {"bw_mhz": bandwidth}
 

@@ -66,7 +66,7 @@ def tap_edge_um(area, perim):
     discriminant = half * half - 4 * area
     if -SQUARE_ROUNDING * half * half < discriminant < 0:
         discriminant = 0.0
-    if area <= 0 or perim <= 0 or discriminant < 0:
+    if not (area > 0 and perim > 0 and discriminant >= 0):
         raise BenchError(f"no rectangle has area {area:g} um2 and perimeter {perim:g} um")
     return half + math.sqrt(discriminant)
 
@@ -153,7 +153,7 @@ def resistor(tokens):
     if len(tokens) != 4:
         raise BenchError(f"unparsed resistor line: {' '.join(tokens)}")
     ohms = spice_number(tokens[3])
-    if ohms <= 0:
+    if not ohms > 0:
         raise BenchError(f"resistor of {ohms:g} Ohm: {' '.join(tokens)}")
     return tokens[1].lower(), tokens[2].lower(), 1 / ohms
 
@@ -259,7 +259,7 @@ def peak(values):
 def end_ratio(values):
     """The last value over the peak."""
     top = peak(values)
-    if top <= 0:
+    if not top > 0:
         raise SimulationError(f"no positive peak, the largest value is {top:g}")
     return values[-1] / top
 
@@ -277,7 +277,7 @@ def finished(waves, names, stop_s):
         if name not in waves:
             raise SimulationError(f"no {name} among the waveforms")
     last_s = waves["time"][-1]
-    if last_s < stop_s * (1 - STOP_TOLERANCE):
+    if not last_s >= stop_s * (1 - STOP_TOLERANCE):
         raise SimulationError(f"the transient stopped at {last_s:.6g} s of {stop_s:.6g} s")
     end_a = waves["i(lhbm)"][-1]
     if not abs(end_a) < END_CURRENT_LIMIT_A:

@@ -1,5 +1,6 @@
 """ngspice probes that hold figures of the hand analysis to the kit model."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -94,10 +95,12 @@ def simulate_gate(bar_ohms, row_farads):
 
 def agree(hand, simulated, tolerance=TOLERANCE):
     """Hand over simulated; fails when they differ by more than the tolerance."""
-    if simulated <= 0 or hand <= 0:
+    if not (math.isfinite(hand) and math.isfinite(simulated)):
+        raise SimulationError(f"non-finite figure: hand {hand}, simulated {simulated}")
+    if not (simulated > 0 and hand > 0):
         raise SimulationError(f"non-positive figure: hand {hand}, simulated {simulated}")
     ratio = hand / simulated
-    if abs(ratio - 1.0) > tolerance:
+    if not abs(ratio - 1.0) <= tolerance:
         raise SimulationError(f"hand {hand:.4e} and simulated {simulated:.4e} "
                               f"differ by {100 * (ratio - 1):+.1f} %")
     return ratio
@@ -198,7 +201,7 @@ def probe_timer(netlist_path=EXTRACTED_CLAMP):
     deck = timer_deck(netlist_path)
     coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us")
     stop_us = 3 * sizing.timer().constant_us["nom"]
-    if last_us < stop_us * (1 - 1e-3):
+    if not last_us >= stop_us * (1 - 1e-3):
         raise SimulationError(f"the transient stopped at {last_us:.3f} us of {stop_us:.3f} us")
     return coupling, timer_us
 

@@ -291,7 +291,7 @@ def clamp_current(size, vd, vg, process=None, temp_c=None):
         else:
             high = current
     current = (low + high) / 2
-    if vd - current * (source + drain) < vg - current * source - threshold(temp_c, process):
+    if not vd - current * (source + drain) >= vg - current * source - threshold(temp_c, process):
         raise SizingError(f"the clamp leaves saturation at {vd} V on its drain")
     return current
 
@@ -309,7 +309,7 @@ def sized(rows, fingers_per_row):
     vgs = coupling_low * vds
     process, temp_c = weakest_corner(vgs, SIZING_CORNERS)
     per_um = drain_current_per_um(vgs, temp_c, process)
-    if per_um <= 0:
+    if not per_um > 0:
         raise SizingError(f"{rows} rows of {fingers_per_row} fingers couple only {vgs:.3f} V "
                           f"onto the gate, under the threshold")
     return Clamp(vds, vgs, coupling_low, per_um, HBM_PEAK_A / per_um, rows, fingers_per_row,
@@ -400,7 +400,10 @@ def timer(size=None):
         segments = math.ceil(length / RTIMER_SEGMENT_MAX_NM)
         length = math.ceil(length / (segments * tech.GRID)) * segments * tech.GRID
         lowest = lowest_rtimer_ohms(length, segments, TIMER_CORNERS)
-        if timer_constant_us(lowest, low_pf, gate_pf) >= needed_us:
+        constant_us = timer_constant_us(lowest, low_pf, gate_pf)
+        if not math.isfinite(constant_us):
+            raise SizingError(f"the timer constant at {length} nm is {constant_us}")
+        if constant_us >= needed_us:
             break
         length += step
     ohms = {"low": lowest_rtimer_ohms(length, segments, TIMER_CORNERS),
@@ -703,8 +706,10 @@ def pad(pad_ff=None):
             if primary_blocks_nm(dp, dn) > room_nm:
                 continue
             caps = pad_capacitance(dp, dn, dp2, dn2, pad_ff)
+            if not all(math.isfinite(value) for value in caps.values()):
+                raise SizingError(f"PAD capacitance of {caps} fF")
             worst = max(caps.values())
-            if worst * PAD_CAP_MARGIN > PAD_CAP_LIMIT_FF:
+            if not worst * PAD_CAP_MARGIN <= PAD_CAP_LIMIT_FF:
                 continue
             score = (max(pad_side_ohms(dp, dn)), worst, dp_strips, dn_strips, dp_width, dn_width)
             if best is None or score < best[0]:
@@ -926,7 +931,9 @@ def checked_zap(budget):
             ("PAD to VDD", "PAD over VDD", budget.pad_over_vdd_v, PAD_LIMIT_V),
             ("VDD to VSS", "VDD", budget.rail_v, RAIL_LIMIT_V),
             ("PAD to VSS", "PAD", budget.pad_v, PAD_LIMIT_V)):
-        if volts > limit:
+        if not math.isfinite(volts):
+            raise SizingError(f"the budget of the zap from {zap} puts {node} at {volts} V")
+        if not volts <= limit:
             raise SizingError(f"the budget of the zap from {zap} puts {node} at {volts:.3f} V, "
                               f"over {limit} V")
     return budget

@@ -150,7 +150,7 @@ def check_windows(study, corner):
         if not 0 <= measure.start < measure.end:
             raise SweepError(f"{where(corner.name, 0)}: the window of {measure.name} "
                              f"({measure.start:g} to {measure.end:g} s) is empty or negative")
-        if measure.end > study.stop:
+        if not measure.end <= study.stop:
             raise SweepError(f"{where(corner.name, 0)}: the window of {measure.name} ends at "
                              f"{measure.end:g} s, past the stop time {study.stop:g} s")
 
@@ -215,7 +215,7 @@ def read(log, corner, study, count):
         for name in names:
             if name not in figures:
                 raise SweepError(f"{where(corner, index)}: no {name} line")
-        if figures["last_time"] < study.stop * (1 - STOP_TOLERANCE):
+        if not figures["last_time"] >= study.stop * (1 - STOP_TOLERANCE):
             raise SweepError(f"{where(corner, index)}: the transient ended at "
                              f"{figures['last_time']:g} s, short of {study.stop:g} s")
     return [{name: figures[name] for name in study.figures} for figures in found]
@@ -383,7 +383,7 @@ def largest_shift(results, others, figure):
 def check_settled(accuracy, settling):
     """No figure may move more with the longer run than with the finer steps."""
     for figure, (move, result) in settling.items():
-        if move > accuracy[figure][0]:
+        if not move <= accuracy[figure][0]:
             raise SweepError(f"{where(result.corner, result.index)}: {figure} moves by {move:.3e} "
                              f"with the stop time times {SETTLE_FACTOR}, more than its accuracy "
                              f"{accuracy[figure][0]:.3e}, so the transient is too short")

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from gasketpad import probes, sizing, tech
@@ -86,3 +88,16 @@ def test_hand_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(timer_p
 def test_missing_extracted_clamp_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make extract"):
         probes.probe_timer(tmp_path / "gp_clamp.spice")
+
+
+@pytest.mark.parametrize("share, fails", [(1.2e-3, True), (0.8e-3, False), (math.nan, True)])
+def test_timer_run_that_stopped_short_is_refused(tmp_path, monkeypatch, share, fails):
+    netlist = tmp_path / "gp_clamp.spice"
+    netlist.write_text("")
+    last_us = 3 * sizing.timer().constant_us["nom"] * (1 - share)
+    monkeypatch.setattr(probes, "run", lambda text, *figures: (0.84, 1.5, last_us))
+    if fails:
+        with pytest.raises(probes.SimulationError, match="the transient stopped at"):
+            probes.probe_timer(netlist)
+    else:
+        assert probes.probe_timer(netlist) == (0.84, 1.5)

@@ -58,6 +58,12 @@ def test_tap_edge_is_the_two_long_sides():
     assert hbm.tap_edge_um(0.49, 2.8) == pytest.approx(1.4)
 
 
+@pytest.mark.parametrize("area, perim", [(math.nan, 22.54), (12.7, math.nan)])
+def test_tap_edge_of_a_nan_geometry_fails(area, perim):
+    with pytest.raises(benches.BenchError, match="no rectangle"):
+        hbm.tap_edge_um(area, perim)
+
+
 @pytest.mark.parametrize("parameters, message", [
     ("perim=14", "no readable area"),
     ("area=12", "no readable perim"),
@@ -134,6 +140,13 @@ def test_case_run_with_a_failure_line_fails():
 def test_run_that_stopped_short_is_refused():
     with pytest.raises(probes.SimulationError, match="stopped at"):
         hbm.figures(hbm.waveforms(CASES / "hbm_stopped_short.dat"))
+
+
+def test_nan_last_time_is_refused():
+    run = waves([0.0, 1.0, 0.5])
+    run["time"][-1] = math.nan
+    with pytest.raises(probes.SimulationError, match="stopped at nan"):
+        hbm.figures(run)
 
 
 def test_last_time_within_the_tolerance_is_accepted():
@@ -233,9 +246,10 @@ def test_end_ratio_of_a_decaying_waveform():
     assert hbm.end_ratio([0.0, 8.0, 4.0, 2.0]) == 0.25
 
 
-def test_end_ratio_without_a_positive_peak_fails():
+@pytest.mark.parametrize("values", [[0.0, -1.0, -2.0], [math.nan]])
+def test_end_ratio_without_a_positive_peak_fails(values):
     with pytest.raises(probes.SimulationError, match="no positive peak"):
-        hbm.end_ratio([0.0, -1.0, -2.0])
+        hbm.end_ratio(values)
 
 
 @pytest.mark.parametrize("values", [[1.0, 9.0, 2.0, 3.0], [3.0, 2.0, 1.0, 9.0], [9.0, 1.0, 2.0, 3.0]])

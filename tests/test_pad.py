@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import pytest
 
@@ -48,6 +49,12 @@ def test_limit_at_the_pick_keeps_it(pad, monkeypatch):
 
 def test_no_primaries_inside_a_tiny_limit_fails(monkeypatch):
     monkeypatch.setattr(sizing, "PAD_CAP_LIMIT_FF", 100.0)
+    with pytest.raises(sizing.SizingError, match="PAD capacitance"):
+        sizing.pad()
+
+
+def test_nan_pad_capacitance_fails(monkeypatch):
+    monkeypatch.setattr(sizing, "junction_ff", lambda *values, **options: math.nan)
     with pytest.raises(sizing.SizingError, match="PAD capacitance"):
         sizing.pad()
 

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
@@ -45,6 +46,13 @@ def test_agreement_just_inside_tolerance_passes(hand, simulated):
 @pytest.mark.parametrize("hand, simulated", [(0.0, 1.0), (1.0, 0.0), (-1.0, -1.0), (1.0, -1.0)])
 def test_agreement_with_a_zero_or_negative_figure_fails(hand, simulated):
     with pytest.raises(probes.SimulationError, match="non-positive"):
+        probes.agree(hand, simulated)
+
+
+@pytest.mark.parametrize("hand, simulated", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0),
+                                             (1.0, math.inf), (-math.inf, 1.0), (1.0, -math.inf)])
+def test_agreement_with_a_non_finite_figure_fails(hand, simulated):
+    with pytest.raises(probes.SimulationError, match="non-finite"):
         probes.agree(hand, simulated)
 
 
@@ -352,6 +360,33 @@ def test_timer_counts_the_gate_load():
     assert without_gate < timer.constant_us["low"]
 
 
+def test_nan_current_per_um_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "drain_current_per_um", lambda *values: math.nan)
+    with pytest.raises(sizing.SizingError):
+        sizing.sized(8, 90)
+
+
+def test_nan_drain_voltage_is_refused():
+    size = sizing.clamp()
+    with pytest.raises(sizing.SizingError, match="saturation at nan V"):
+        sizing.clamp_current(size, math.nan, size.vgs)
+
+
+def test_nan_timer_constant_is_refused(monkeypatch):
+    # only the first length's constant is nan, so a loop that passes over it
+    # ends on a later length without an error
+    size = sizing.clamp()
+    constant = sizing.timer_constant_us
+    calls = []
+
+    def first_nan(*values):
+        calls.append(values)
+        return math.nan if len(calls) == 1 else constant(*values)
+    monkeypatch.setattr(sizing, "timer_constant_us", first_nan)
+    with pytest.raises(sizing.SizingError, match="timer constant"):
+        sizing.timer(size)
+
+
 def test_gate_under_threshold_is_refused(monkeypatch):
     # with no Ctimer only the overlap lifts the gate, 0.18 of the drain voltage
     monkeypatch.setattr(sizing, "CTIMER_PF", 0.0)
@@ -360,3 +395,31 @@ def test_gate_under_threshold_is_refused(monkeypatch):
         sizing.sized(8, 90)
     with pytest.raises(sizing.SizingError, match="under the threshold"):
         sizing.clamp()
+
+
+# 2.0 V from PAD over VDD, 1.5 V on VDD and 3.5 V on PAD
+BUDGET = sizing.ZapBudget(1.0, {"pad": 1.0}, 1.0, 0.0, {}, {"rail": 0.5}, 1.0, {})
+
+
+def planted(figure, value):
+    """BUDGET with one zap figure set to the value."""
+    kind = type("Planted", (sizing.ZapBudget,), {figure: property(lambda self: value)})
+    return kind(**{field.name: getattr(BUDGET, field.name) for field in dataclasses.fields(BUDGET)})
+
+
+def test_budget_within_every_limit_is_accepted():
+    assert (BUDGET.pad_over_vdd_v, BUDGET.rail_v, BUDGET.pad_v) == (2.0, 1.5, 3.5)
+    assert sizing.checked_zap(BUDGET) is BUDGET
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("figure, zap", [("pad_over_vdd_v", "PAD to VDD"),
+                                         ("rail_v", "VDD to VSS"), ("pad_v", "PAD to VSS")])
+def test_budget_with_a_non_finite_zap_fails(figure, zap, value):
+    with pytest.raises(sizing.SizingError, match=f"zap from {zap} puts"):
+        sizing.checked_zap(planted(figure, value))
+
+
+def test_budget_with_a_nan_clamp_drop_fails():
+    with pytest.raises(sizing.SizingError, match="zap from VDD to VSS puts VDD at nan V"):
+        sizing.checked_zap(dataclasses.replace(BUDGET, clamp_v=math.nan))

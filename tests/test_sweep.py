@@ -238,6 +238,13 @@ def test_stop_time_tolerance(study, share, fails):
         assert len(sweep.read(text, "tt", study, 2)) == 2
 
 
+def test_stop_time_check_of_a_nan_move_fails():
+    result = shifted([1.0e-15])[0]
+    with pytest.raises(sweep.SweepError, match="glitch_charge_c moves by nan"):
+        sweep.check_settled({"glitch_charge_c": (1.0e-15, result)},
+                            {"glitch_charge_c": (math.nan, result)})
+
+
 def test_each_point_clears_its_vectors_before_its_transient(study):
     heads = sweep.deck(study, TT, TWO).split("echo point = ")[:-1]
     assert len(heads) == 2
