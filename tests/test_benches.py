@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -55,3 +56,39 @@ def test_missing_signoff_environment_fails(monkeypatch, capsys):
 
 def test_unknown_bench_fails(capsys):
     assert benches.main(["benches", "nobench"]) == 2
+
+
+@pytest.fixture
+def bench_run(monkeypatch, tmp_path):
+    """A bench whose deck returns the given figures without ngspice, and the names it asked for."""
+    asked = []
+
+    def answer(values):
+        monkeypatch.setattr(benches, "prepared",
+                            lambda folder, netlist_path: (tmp_path / "netlist.spice", "gp_ain"))
+        monkeypatch.setattr(benches, "run_deck",
+                            lambda text, folder, *figures: asked.extend(figures) or values)
+        return asked
+    return answer
+
+
+@pytest.mark.parametrize("values", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
+def test_pad_capacitance_is_the_largest_of_the_three_biases(bench_run, tmp_path, values):
+    asked = bench_run(values)
+    figures = benches.padcap("header.spice", "netlist.spice", 1.8, tmp_path)
+    assert asked == ["cap_vss", "cap_half", "cap_vdd"]
+    assert figures == {"pad_cap_ff": 3.0, "pad_cap_vss_ff": values[0],
+                       "pad_cap_half_ff": values[1], "pad_cap_vdd_ff": values[2]}
+
+
+@pytest.mark.parametrize("stop", [9.98e9, math.nan])
+def test_bandwidth_sweep_stopped_short_is_refused(bench_run, tmp_path, stop):
+    bench_run((250.0, stop))
+    with pytest.raises(probes.SimulationError, match="the AC sweep stopped at"):
+        benches.bw("header.spice", "netlist.spice", 1.8, tmp_path)
+
+
+def test_bandwidth_sweep_at_its_stop_is_accepted(bench_run, tmp_path):
+    asked = bench_run((250.0, 9.99e9))
+    assert benches.bw("header.spice", "netlist.spice", 1.8, tmp_path) == {"bw_mhz": 250.0}
+    assert asked == ["bw_mhz", "stop_hz"]

@@ -423,6 +423,16 @@ def test_garbled_hbm_setting_fails(signoff_environment, capsys, name, value):
 
 
 # hand checks of the source
+def test_window_at_2kv_is_the_floor():
+    # 1.1 x 150 ns x ln(1.333 A / 1 mA) = 1.187 us, under the 1.2 us floor
+    assert hbm.window_s(2.0) == 1.2e-6
+
+
+def test_window_at_4kv_outlasts_the_source_decay():
+    # 1.1 x 150 ns x ln(2.667 A / 1 mA) = 1.1 x 150 ns x 7.8886 = 1.3016 us
+    assert hbm.window_s(4.0) == pytest.approx(1.3016e-6, rel=1e-4)
+
+
 def test_inductance_for_the_2ns_rise():
     assert hbm.inductance(2e-9) == 2e-9 * sizing.HBM_OHMS / 2.2
     assert hbm.inductance(2e-9) == pytest.approx(1.364e-6, rel=1e-3)

@@ -360,6 +360,29 @@ def test_timer_counts_the_gate_load():
     assert without_gate < timer.constant_us["low"]
 
 
+def highest_threshold():
+    return max(sizing.threshold(temp_c, process) for process, temp_c in sizing.SIZING_CORNERS)
+
+
+def share_for_gate_v(gate_v, rows=8, fingers_per_row=90):
+    """The clamp's share of the budget that couples gate_v onto the gate of this array."""
+    width_um = rows * fingers_per_row * sizing.FINGER_W_NM / 1000
+    return gate_v / sizing.weakest_coupling(width_um)
+
+
+def test_gate_just_under_threshold_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() - 1e-3))
+    with pytest.raises(sizing.SizingError, match="under the threshold"):
+        sizing.sized(8, 90)
+
+
+def test_gate_just_over_threshold_is_accepted(monkeypatch):
+    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() + 1e-3))
+    size = sizing.sized(8, 90)
+    assert size.vgs == pytest.approx(highest_threshold() + 1e-3)
+    assert size.current_per_um > 0
+
+
 def test_nan_current_per_um_is_refused(monkeypatch):
     monkeypatch.setattr(sizing, "drain_current_per_um", lambda *values: math.nan)
     with pytest.raises(sizing.SizingError):
@@ -387,12 +410,10 @@ def test_nan_timer_constant_is_refused(monkeypatch):
         sizing.timer(size)
 
 
-def test_gate_under_threshold_is_refused(monkeypatch):
+def test_clamp_without_ctimer_is_refused(monkeypatch):
     # with no Ctimer only the overlap lifts the gate, 0.18 of the drain voltage
     monkeypatch.setattr(sizing, "CTIMER_PF", 0.0)
     monkeypatch.setattr(sizing, "CLAMP_SHARE_V", 2.0)
-    with pytest.raises(sizing.SizingError, match="under the threshold"):
-        sizing.sized(8, 90)
     with pytest.raises(sizing.SizingError, match="under the threshold"):
         sizing.clamp()
 

@@ -177,7 +177,11 @@ def test_document_marks_the_design_point(study):
     ("sweep_failed.txt", "point 1: ngspice reported a failure:  ?meas tran .* failed!"),
     ("sweep_missing.txt", "point 1: no glitch_charge_c line"),
     ("sweep_repeated.txt", "point 1: clamp_peak_a printed twice"),
-    ("sweep_unparsed.txt", "point 1: unparsed figure line: 'clamp_peak_a = 2.520443e-06 A'")])
+    ("sweep_unparsed.txt", "point 1: unparsed figure line: 'clamp_peak_a = 2.520443e-06 A'"),
+    ("sweep_never_started.txt", "point 1: never started"),
+    ("sweep_out_of_order.txt", "point 0: point 2 out of order"),
+    ("sweep_no_first_point.txt", "before the first point: figure line before the first point: "
+                                 "'clamp_peak_a = 3.266467e-06'")])
 def test_garbled_log_fails(study, tmp_path, monkeypatch, case, message):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path / "bin", CASES / case))
     with pytest.raises(sweep.SweepError, match=f"corner tt, {message}"):
@@ -226,9 +230,9 @@ def test_empty_window_fails(study):
                             TT)
 
 
-@pytest.mark.parametrize("share, fails", [(2e-6, True), (0.5e-6, False)])
+@pytest.mark.parametrize("share, fails", [(1.2e-6, True), (0.8e-6, False)])
 def test_stop_time_tolerance(study, share, fails):
-    short = f"{study.stop * (1 - share):.6e}"
+    short = f"{study.stop * (1 - share):.9e}"
     text = (CASES / "sweep_good.txt").read_text().replace("last_time = 3.000000e-09",
                                                            f"last_time = {short}")
     if fails:

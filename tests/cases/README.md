@@ -21,8 +21,11 @@ The four edited copies were made from ngspice_good.txt with sed, one change each
 | sweep_missing.txt | the same with point 1's glitch_charge_c line removed |
 | sweep_repeated.txt | the same with point 1's clamp_peak_a line printed twice |
 | sweep_unparsed.txt | the same with a unit appended to point 1's clamp_peak_a line |
+| sweep_never_started.txt | the same with point 1's lines removed, from ngspice's reset to its last_time line |
+| sweep_out_of_order.txt | the same with point 1's `point = 1` line made `point = 2` |
+| sweep_no_first_point.txt | the same with point 0's `point = 0` line removed |
 
-The eight edited copies were made from sweep_good.txt with sed, one change each. The inserted ngspice lines are in the form ngspice 45 prints them. A window past the stop time has no log case, because ngspice clips such a window without a message (an integ to 3.5 ns over a 3 ns run reports to=3e-09), so the runner refuses it before ngspice starts.
+The eleven edited copies were made from sweep_good.txt with sed, one change each. The inserted ngspice lines are in the form ngspice 45 prints them. A window past the stop time has no log case, because ngspice clips such a window without a message (an integ to 3.5 ns over a 3 ns run reports to=3e-09), so the runner refuses it before ngspice starts.
 
 | file | what it is |
 |---|---|
