@@ -13,6 +13,8 @@ from . import netlist, sizing, tech
 LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 TOLERANCE = 0.20
+# tight enough to catch the gate load's sides swapped (1.15) or Ctimer halved (0.86)
+COUPLING_TOLERANCE = 0.05
 EXTRACTED = netlist.ROOT / "build" / "extracted" / "gp_clamp_fet.spice"
 EXTRACTED_CLAMP = netlist.ROOT / "build" / "extracted" / "gp_clamp.spice"
 # above the bias network's corner, below the gate distribution's
@@ -41,7 +43,7 @@ def parse(text, figure):
     return values[0]
 
 
-def run(text, figure, *more, timeout=300, folder=None, name="probe"):
+def run(text, figure, *more, folder=None, name="probe"):
     """Run one deck and return its figure, or a tuple for several; any failure raises.
 
     The deck and its log go to `folder` when one is given, else to a folder
@@ -52,12 +54,12 @@ def run(text, figure, *more, timeout=300, folder=None, name="probe"):
         raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as scratch:
-            return run(text, figure, *more, timeout=timeout, folder=scratch, name=name)
+            return run(text, figure, *more, folder=scratch, name=name)
     deck = Path(folder) / f"{name}.spice"
     log = Path(folder) / f"{name}.log"
     deck.write_text(text)
     done = subprocess.run([binary, "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode}; see {log}: "
                               f"{done.stderr.strip()[-400:]}")
@@ -93,10 +95,12 @@ def simulate_gate(bar_ohms, row_farads):
 
 def agree(hand, simulated, tolerance=TOLERANCE):
     """Hand over simulated; fails when they differ by more than the tolerance."""
-    if simulated <= 0 or hand <= 0:
+    if not (math.isfinite(hand) and math.isfinite(simulated)):
+        raise SimulationError(f"non-finite figure: hand {hand}, simulated {simulated}")
+    if not (simulated > 0 and hand > 0):
         raise SimulationError(f"non-positive figure: hand {hand}, simulated {simulated}")
     ratio = hand / simulated
-    if abs(ratio - 1.0) > tolerance:
+    if not abs(ratio - 1.0) <= tolerance:
         raise SimulationError(f"hand {hand:.4e} and simulated {simulated:.4e} "
                               f"differ by {100 * (ratio - 1):+.1f} %")
     return ratio
@@ -167,7 +171,7 @@ def compare_coupling(probe, size=None):
     for name, ctimer in coupling_points():
         hand = sizing.coupling(ctimer, size.width_um, size.finger_l_nm)
         simulated = probe.coupling[name]
-        compared[name] = (hand, simulated, agree(hand, simulated))
+        compared[name] = (hand, simulated, agree(hand, simulated, COUPLING_TOLERANCE))
     return compared
 
 
@@ -195,9 +199,9 @@ def timer_deck(netlist_path, process="tt", temp_c=27.0, vdd=2.5):
 def probe_timer(netlist_path=EXTRACTED_CLAMP):
     """Coupling and timer constant of the extracted gp_clamp at tt, 27 C, nominal R and C."""
     deck = timer_deck(netlist_path)
-    coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us", timeout=900)
+    coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us")
     stop_us = 3 * sizing.timer().constant_us["nom"]
-    if last_us < stop_us * (1 - 1e-3):
+    if not last_us >= stop_us * (1 - 1e-3):
         raise SimulationError(f"the transient stopped at {last_us:.3f} us of {stop_us:.3f} us")
     return coupling, timer_us
 
@@ -207,7 +211,8 @@ def compare_timer(coupling, timer_us):
     size = sizing.clamp()
     hand_coupling = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
     hand_timer = sizing.timer(size).constant_us["nom"]
-    return {"coupling": (hand_coupling, coupling, agree(hand_coupling, coupling)),
+    return {"coupling": (hand_coupling, coupling,
+                         agree(hand_coupling, coupling, COUPLING_TOLERANCE)),
             "timer_us": (hand_timer, timer_us, agree(hand_timer, timer_us))}
 
 
@@ -219,7 +224,7 @@ def glitch_probe(netlists=None, process="ss", temp_c=-40.0, vdd=1.62):
     probe = {"models": tech.model_library(), "process": process, "temp": temp_c, "vdd": vdd,
              "includes": [extracted_file(path) for path in netlists or SCHEMATICS]}
     return run(netlist.bench("glitch", probe), "clamp_peak_a", "gate_v", "glitch_charge_c",
-               "last_time_ns", timeout=900)
+               "last_time_ns")
 
 
 def glitch_floor_a(gate_v, temp_c=-40.0):

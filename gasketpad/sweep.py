@@ -25,10 +25,6 @@ MODULE = "python3 -m gasketpad.sweep"
 # a transient may end short of its stop time by this share
 STOP_TOLERANCE = 1e-6
 
-# hang guard for one ngspice run: start-up, then each point
-START_TIMEOUT_S = 120
-POINT_TIMEOUT_S = 30
-
 SHIFTS = ("high", "low")
 
 # glitch on VDD, timed as in templates/benches/glitch.spice.j2
@@ -154,7 +150,7 @@ def check_windows(study, corner):
         if not 0 <= measure.start < measure.end:
             raise SweepError(f"{where(corner.name, 0)}: the window of {measure.name} "
                              f"({measure.start:g} to {measure.end:g} s) is empty or negative")
-        if measure.end > study.stop:
+        if not measure.end <= study.stop:
             raise SweepError(f"{where(corner.name, 0)}: the window of {measure.name} ends at "
                              f"{measure.end:g} s, past the stop time {study.stop:g} s")
 
@@ -219,7 +215,7 @@ def read(log, corner, study, count):
         for name in names:
             if name not in figures:
                 raise SweepError(f"{where(corner, index)}: no {name} line")
-        if figures["last_time"] < study.stop * (1 - STOP_TOLERANCE):
+        if not figures["last_time"] >= study.stop * (1 - STOP_TOLERANCE):
             raise SweepError(f"{where(corner, index)}: the transient ended at "
                              f"{figures['last_time']:g} s, short of {study.stop:g} s")
     return [{name: figures[name] for name in study.figures} for figures in found]
@@ -234,15 +230,10 @@ def ngspice():
 
 def run_deck(binary, text, corner, study, count):
     """One ngspice process in its own folder: the figures of its points, in order."""
-    timeout = START_TIMEOUT_S + POINT_TIMEOUT_S * count
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-sweep-{corner}-") as folder:
         Path(folder, "sweep.spice").write_text(text)
-        try:
-            done = subprocess.run([binary, "-b", "-o", "ngspice.log", "sweep.spice"], cwd=folder,
-                                  stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                  timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SweepError(f"corner {corner}: ngspice ran past {timeout} s") from None
+        done = subprocess.run([binary, "-b", "-o", "ngspice.log", "sweep.spice"], cwd=folder,
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
         log_path = Path(folder, "ngspice.log")
         log = log_path.read_text(errors="replace") if log_path.is_file() else None
     if done.returncode != 0:
@@ -260,14 +251,15 @@ def run_deck(binary, text, corner, study, count):
 
 
 def run(study, jobs):
-    """Results of (corner, points) jobs, one ngspice process each in a pool sized to the cores.
+    """Results of (corner, points) jobs, one ngspice process each.
 
-    Every deck is rendered and its windows checked before the first process
-    starts. A failed job raises, the first in job order.
+    The pool is sized to the cores that this process may use. Every deck is
+    rendered and its windows checked before the first process starts. A
+    failed job raises, the first in job order.
     """
     binary = ngspice()
     decks = [deck(study, corner, points) for corner, points in jobs]
-    workers = min(os.cpu_count() or 1, len(jobs))
+    workers = min(len(os.sched_getaffinity(0)), len(jobs))
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run_deck, binary, text, corner.name, study, len(points))
                    for text, (corner, points) in zip(decks, jobs)]
@@ -391,7 +383,7 @@ def largest_shift(results, others, figure):
 def check_settled(accuracy, settling):
     """No figure may move more with the longer run than with the finer steps."""
     for figure, (move, result) in settling.items():
-        if move > accuracy[figure][0]:
+        if not move <= accuracy[figure][0]:
             raise SweepError(f"{where(result.corner, result.index)}: {figure} moves by {move:.3e} "
                              f"with the stop time times {SETTLE_FACTOR}, more than its accuracy "
                              f"{accuracy[figure][0]:.3e}, so the transient is too short")

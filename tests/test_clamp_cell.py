@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from gasketpad import probes, sizing, tech
@@ -50,12 +52,52 @@ def timer_probe():
     return probes.probe_timer()
 
 
-@pytest.mark.parametrize("name", ["coupling", "timer_us"])
-def test_clamp_matches_its_hand_timer(timer_probe, name):
+@pytest.mark.parametrize("name, tolerance", [("coupling", probes.COUPLING_TOLERANCE),
+                                             ("timer_us", probes.TOLERANCE)])
+def test_clamp_matches_its_hand_timer(timer_probe, name, tolerance):
     hand, simulated, ratio = probes.compare_timer(*timer_probe)[name]
-    assert 0.8 <= ratio <= 1.2
+    assert abs(ratio - 1) <= tolerance
+
+
+GATE_LOAD = sizing.gate_load
+COUPLING = sizing.coupling
+
+
+def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
+    load = GATE_LOAD(width_um, length_nm)
+    return sizing.GateLoad(load.source_pf, load.drain_pf)
+
+
+def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
+    return COUPLING(ctimer_pf / 2, width_um, length_nm)
+
+
+@pytest.mark.parametrize("name, planted", [("gate_load", swapped_gate_load),
+                                           ("coupling", halved_ctimer_coupling)])
+def test_hand_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(timer_probe, monkeypatch,
+                                                                         name, planted):
+    # the drawn clamp, not one sized with the planted formula
+    size = sizing.clamp()
+    monkeypatch.setattr(sizing, "clamp", lambda: size)
+    monkeypatch.setattr(sizing, name, planted)
+    hand = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
+    with pytest.raises(probes.SimulationError, match=f"hand {hand:.4e} and simulated"):
+        probes.compare_timer(*timer_probe)
 
 
 def test_missing_extracted_clamp_fails(tmp_path):
     with pytest.raises(FileNotFoundError, match="make extract"):
         probes.probe_timer(tmp_path / "gp_clamp.spice")
+
+
+@pytest.mark.parametrize("share, fails", [(1.2e-3, True), (0.8e-3, False), (math.nan, True)])
+def test_timer_run_that_stopped_short_is_refused(tmp_path, monkeypatch, share, fails):
+    netlist = tmp_path / "gp_clamp.spice"
+    netlist.write_text("")
+    last_us = 3 * sizing.timer().constant_us["nom"] * (1 - share)
+    monkeypatch.setattr(probes, "run", lambda text, *figures: (0.84, 1.5, last_us))
+    if fails:
+        with pytest.raises(probes.SimulationError, match="the transient stopped at"):
+            probes.probe_timer(netlist)
+    else:
+        assert probes.probe_timer(netlist) == (0.84, 1.5)

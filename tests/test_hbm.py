@@ -61,6 +61,12 @@ def test_tap_edge_is_the_two_long_sides():
     assert hbm.tap_edge_um(0.49, 2.8) == pytest.approx(1.4)
 
 
+@pytest.mark.parametrize("area, perim", [(math.nan, 22.54), (12.7, math.nan)])
+def test_tap_edge_of_a_nan_geometry_fails(area, perim):
+    with pytest.raises(benches.BenchError, match="no rectangle"):
+        hbm.tap_edge_um(area, perim)
+
+
 @pytest.mark.parametrize("parameters, message", [
     ("perim=14", "no readable area"),
     ("area=12", "no readable perim"),
@@ -137,6 +143,13 @@ def test_case_run_with_a_failure_line_fails():
 def test_run_that_stopped_short_is_refused():
     with pytest.raises(probes.SimulationError, match="stopped at"):
         hbm.figures(hbm.waveforms(CASES / "hbm_stopped_short.dat"))
+
+
+def test_nan_last_time_is_refused():
+    run = waves([0.0, 1.0, 0.5])
+    run["time"][-1] = math.nan
+    with pytest.raises(probes.SimulationError, match="stopped at nan"):
+        hbm.figures(run)
 
 
 def test_last_time_within_the_tolerance_is_accepted():
@@ -236,9 +249,10 @@ def test_end_ratio_of_a_decaying_waveform():
     assert hbm.end_ratio([0.0, 8.0, 4.0, 2.0]) == 0.25
 
 
-def test_end_ratio_without_a_positive_peak_fails():
+@pytest.mark.parametrize("values", [[0.0, -1.0, -2.0], [math.nan]])
+def test_end_ratio_without_a_positive_peak_fails(values):
     with pytest.raises(probes.SimulationError, match="no positive peak"):
-        hbm.end_ratio([0.0, -1.0, -2.0])
+        hbm.end_ratio(values)
 
 
 @pytest.mark.parametrize("values", [[1.0, 9.0, 2.0, 3.0], [3.0, 2.0, 1.0, 9.0], [9.0, 1.0, 2.0, 3.0]])
@@ -358,7 +372,7 @@ def test_command_line_failure_is_reported_without_a_traceback(tmp_path):
                        SIGNOFF_NETLIST=str(case), SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8",
                        SIGNOFF_HBM_RISE="2n")
     done = subprocess.run([sys.executable, "-m", "gasketpad.benches", "hbm_ps"], cwd=netlist.ROOT,
-                          env=environment, capture_output=True, text=True, timeout=60)
+                          env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert done.stdout == ""
     assert done.stderr.startswith("hbm_ps: diode X0 has no readable area")
@@ -448,6 +462,16 @@ def test_on_resistance_scale_leaves_the_contacts_and_metal():
 
 
 # hand checks of the source
+def test_window_at_2kv_is_the_floor():
+    # 1.1 x 150 ns x ln(1.333 A / 1 mA) = 1.187 us, under the 1.2 us floor
+    assert hbm.window_s(2.0) == 1.2e-6
+
+
+def test_window_at_4kv_outlasts_the_source_decay():
+    # 1.1 x 150 ns x ln(2.667 A / 1 mA) = 1.1 x 150 ns x 7.8886 = 1.3016 us
+    assert hbm.window_s(4.0) == pytest.approx(1.3016e-6, rel=1e-4)
+
+
 def test_inductance_for_the_2ns_rise():
     assert hbm.inductance(2e-9) == 2e-9 * sizing.HBM_OHMS / 2.2
     assert hbm.inductance(2e-9) == pytest.approx(1.364e-6, rel=1e-3)

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from pathlib import Path
 
 import pytest
@@ -46,6 +47,25 @@ def test_agreement_just_inside_tolerance_passes(hand, simulated):
 def test_agreement_with_a_zero_or_negative_figure_fails(hand, simulated):
     with pytest.raises(probes.SimulationError, match="non-positive"):
         probes.agree(hand, simulated)
+
+
+@pytest.mark.parametrize("hand, simulated", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0),
+                                             (1.0, math.inf), (-math.inf, 1.0), (1.0, -math.inf)])
+def test_agreement_with_a_non_finite_figure_fails(hand, simulated):
+    with pytest.raises(probes.SimulationError, match="non-finite"):
+        probes.agree(hand, simulated)
+
+
+@pytest.mark.parametrize("hand, simulated", [(1.0501, 1.0), (0.9499, 1.0), (1.0, 0.9523),
+                                             (1.0, 1.0527)])
+def test_coupling_agreement_just_past_its_tolerance_fails(hand, simulated):
+    with pytest.raises(probes.SimulationError):
+        probes.agree(hand, simulated, probes.COUPLING_TOLERANCE)
+
+
+@pytest.mark.parametrize("hand, simulated", [(1.0499, 1.0), (0.9501, 1.0)])
+def test_coupling_agreement_just_inside_its_tolerance_passes(hand, simulated):
+    probes.agree(hand, simulated, probes.COUPLING_TOLERANCE)
 
 
 def test_gate_load_hand_check():
@@ -254,7 +274,35 @@ def test_extracted_clamp_carries_the_hbm_peak(extracted):
 @pytest.mark.parametrize("name", ["coupling_nominal", "coupling_low"])
 def test_coupling_matches_ac_of_extracted_array(extracted, name):
     hand, simulated, ratio = probes.compare_coupling(extracted)[name]
-    assert 0.8 <= ratio <= 1.2
+    assert 0.95 <= ratio <= 1.05
+
+
+GATE_LOAD = sizing.gate_load
+COUPLING = sizing.coupling
+
+
+def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
+    load = GATE_LOAD(width_um, length_nm)
+    return sizing.GateLoad(load.source_pf, load.drain_pf)
+
+
+def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
+    return COUPLING(ctimer_pf / 2, width_um, length_nm)
+
+
+# the gate load's sides swapped puts the hand coupling at 1.15 (nominal) and
+# 1.17 (low) of the AC figure, Ctimer halved at 0.86 and 0.85
+@pytest.mark.parametrize("name", ["coupling_nominal", "coupling_low"])
+@pytest.mark.parametrize("function, planted", [("gate_load", swapped_gate_load),
+                                               ("coupling", halved_ctimer_coupling)])
+def test_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(extracted, monkeypatch, name,
+                                                                    function, planted):
+    size = sizing.clamp()
+    ctimer = dict(probes.coupling_points())[name]
+    monkeypatch.setattr(probes, "coupling_points", lambda: [(name, ctimer)])
+    monkeypatch.setattr(sizing, function, planted)
+    with pytest.raises(probes.SimulationError, match="differ by"):
+        probes.compare_coupling(extracted, size)
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
@@ -312,11 +360,87 @@ def test_timer_counts_the_gate_load():
     assert without_gate < timer.constant_us["low"]
 
 
-def test_gate_under_threshold_is_refused(monkeypatch):
+def highest_threshold():
+    return max(sizing.threshold(temp_c, process) for process, temp_c in sizing.SIZING_CORNERS)
+
+
+def share_for_gate_v(gate_v, rows=8, fingers_per_row=90):
+    """The clamp's share of the budget that couples gate_v onto the gate of this array."""
+    width_um = rows * fingers_per_row * sizing.FINGER_W_NM / 1000
+    return gate_v / sizing.weakest_coupling(width_um)
+
+
+def test_gate_just_under_threshold_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() - 1e-3))
+    with pytest.raises(sizing.SizingError, match="under the threshold"):
+        sizing.sized(8, 90)
+
+
+def test_gate_just_over_threshold_is_accepted(monkeypatch):
+    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() + 1e-3))
+    size = sizing.sized(8, 90)
+    assert size.vgs == pytest.approx(highest_threshold() + 1e-3)
+    assert size.current_per_um > 0
+
+
+def test_nan_current_per_um_is_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "drain_current_per_um", lambda *values: math.nan)
+    with pytest.raises(sizing.SizingError):
+        sizing.sized(8, 90)
+
+
+def test_nan_drain_voltage_is_refused():
+    size = sizing.clamp()
+    with pytest.raises(sizing.SizingError, match="saturation at nan V"):
+        sizing.clamp_current(size, math.nan, size.vgs)
+
+
+def test_nan_timer_constant_is_refused(monkeypatch):
+    # only the first length's constant is nan, so a loop that passes over it
+    # ends on a later length without an error
+    size = sizing.clamp()
+    constant = sizing.timer_constant_us
+    calls = []
+
+    def first_nan(*values):
+        calls.append(values)
+        return math.nan if len(calls) == 1 else constant(*values)
+    monkeypatch.setattr(sizing, "timer_constant_us", first_nan)
+    with pytest.raises(sizing.SizingError, match="timer constant"):
+        sizing.timer(size)
+
+
+def test_clamp_without_ctimer_is_refused(monkeypatch):
     # with no Ctimer only the overlap lifts the gate, 0.18 of the drain voltage
     monkeypatch.setattr(sizing, "CTIMER_PF", 0.0)
     monkeypatch.setattr(sizing, "CLAMP_SHARE_V", 2.0)
     with pytest.raises(sizing.SizingError, match="under the threshold"):
-        sizing.sized(8, 90)
-    with pytest.raises(sizing.SizingError, match="under the threshold"):
         sizing.clamp()
+
+
+# 2.0 V from PAD over VDD, 1.5 V on VDD and 3.5 V on PAD
+BUDGET = sizing.ZapBudget(1.0, {"pad": 1.0}, 1.0, 0.0, {}, {"rail": 0.5}, 1.0, {})
+
+
+def planted(figure, value):
+    """BUDGET with one zap figure set to the value."""
+    kind = type("Planted", (sizing.ZapBudget,), {figure: property(lambda self: value)})
+    return kind(**{field.name: getattr(BUDGET, field.name) for field in dataclasses.fields(BUDGET)})
+
+
+def test_budget_within_every_limit_is_accepted():
+    assert (BUDGET.pad_over_vdd_v, BUDGET.rail_v, BUDGET.pad_v) == (2.0, 1.5, 3.5)
+    assert sizing.checked_zap(BUDGET) is BUDGET
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("figure, zap", [("pad_over_vdd_v", "PAD to VDD"),
+                                         ("rail_v", "VDD to VSS"), ("pad_v", "PAD to VSS")])
+def test_budget_with_a_non_finite_zap_fails(figure, zap, value):
+    with pytest.raises(sizing.SizingError, match=f"zap from {zap} puts"):
+        sizing.checked_zap(planted(figure, value))
+
+
+def test_budget_with_a_nan_clamp_drop_fails():
+    with pytest.raises(sizing.SizingError, match="zap from VDD to VSS puts VDD at nan V"):
+        sizing.checked_zap(dataclasses.replace(BUDGET, clamp_v=math.nan))
