@@ -317,14 +317,14 @@ def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SL
 
 
 def zap_waves(bench, folder, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
-              process="ss", temp_c=85.0, res="high", cap="high"):
+              process="ss", temp_c=85.0, res="high", cap="high", ron_scale=1.0):
     """An HBM bench at one corner on the extracted slot in the given folder: its figures and its waveforms."""
     from . import hbm
     source = extracted_file(netlist_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(folder, process, temp_c, res, cap)
-    figures = hbm.bench_figures(bench, header, source, folder, rise_s)
+    figures = hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale)
     return figures, hbm.waveforms(folder / hbm.WAVEFORMS)
 
 

@@ -3,7 +3,6 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -533,9 +532,8 @@ def test_source_into_a_short_peaks_as_the_series_rlc(short_circuit):
 
 # one zap at ss and 85 C with the fitted and the doubled on-resistance
 @pytest.fixture(scope="module")
-def scaled_zaps():
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return list(pool.map(lambda scale: probes.zap_bench("hbm_ps", ron_scale=scale), (1.0, 2.0)))
+def scaled_zaps(zap_runs):
+    return [zap_runs[name][0] for name in ("hbm_ps_ss_hot", "hbm_ps_ss_hot_ron2x")]
 
 
 def test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop(scaled_zaps):

@@ -1,6 +1,5 @@
 import dataclasses
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
@@ -43,13 +42,8 @@ def hand(bench_budgets):
 
 
 @pytest.fixture(scope="module")
-def zaps(tmp_path_factory):
-    def one(name):
-        process, temp_c, res, cap = CORNERS[name]
-        return probes.zap_waves("hbm_ps", tmp_path_factory.mktemp(f"hbm_ps_{name}"),
-                                process=process, temp_c=temp_c, res=res, cap=cap)
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        return dict(zip(CORNERS, pool.map(one, CORNERS)))
+def zaps(zap_runs):
+    return {name: zap_runs[f"hbm_ps_{name}"] for name in CORNERS}
 
 
 def riso_current_at_peak(zaps, name, high="v(pad)", low="v(core)"):
