@@ -274,32 +274,6 @@ def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=
 EXTRACTED_SLOT = netlist.ROOT / "build" / "extracted" / "gp_ain_top.spice"
 
 
-def zap_path_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, process="ss",
-                   temp_c=85.0):
-    """PAD to VDD resistance outside Dp's junction, Ohm, and that junction's drop, V.
-
-    A DC run of the HBM benches' rewrite of the extracted slot, with the
-    current forced into PAD and VDD held at VSS. The junction drop is the mean
-    over Dp's strips, from each one's anode node to its well node.
-    """
-    from . import hbm
-    source = extracted_file(netlist_path)
-    text, _ = hbm.rewritten(source.read_text())
-    strips = [(tokens[1], tokens[2]) for tokens in map(str.split, text.splitlines())
-              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE
-              and tokens[1].upper().startswith("PAD")]
-    if not strips:
-        raise SimulationError(f"no p+ diode on PAD in {source}")
-    with tempfile.TemporaryDirectory(prefix="gasketpad-zap-path-") as folder:
-        header = corner_header(folder, process, temp_c, "high", "high")
-        copy = Path(folder) / "slot.spice"
-        copy.write_text(text)
-        deck = netlist.render("probes/zap_path.spice.j2", header=header, netlist=copy,
-                              current=f"{current_a:.6g}", strips=strips)
-        pad_v, junction_v = run(deck, "pad_v", "junction_v", folder=folder, name="zap_path")
-    return (pad_v - junction_v) / current_a, junction_v
-
-
 def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT, process="ss",
               temp_c=85.0, res="high", cap="high"):
     """An HBM bench at one corner on the extracted slot, in a folder of its own."""
@@ -316,6 +290,351 @@ def junction_probe(current_a, area_um2, perimeter_um, temp_c):
                           temp=f"{temp_c:g}", current=f"{current_a:.6g}",
                           area=f"{area_um2:.6g}", perim=f"{perimeter_um:.6g}")
     return run(deck, "junction_v")
+
+
+@dataclass(frozen=True)
+class PadSide:
+    ohms: float
+    junction_v: float
+    share: float
+
+
+def dp_strips(text):
+    """Dp's strips in the HBM rewrite of the slot: anode, well, and the Ohm from the well to VDD."""
+    from . import hbm
+    lines = [line.split() for line in text.splitlines()]
+    joins = {tokens[0]: tokens for tokens in lines if tokens[:1] and tokens[0].startswith("Rhbm_")}
+    strips = []
+    for tokens in lines:
+        if (len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE
+                and tokens[1].upper().startswith("PAD__")):
+            join = joins.get(f"Rhbm_{tokens[0]}")
+            if join is None or len(join) != 4 or join[1] != tokens[2]:
+                raise SimulationError(f"no resistor joins the well of {tokens[0]} to its port")
+            strips.append((tokens[1], tokens[2], join[3]))
+    if not strips:
+        raise SimulationError("no p+ diode on PAD in the slot")
+    return strips
+
+
+def pad_side_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, process="ss",
+                   temp_c=85.0):
+    """PAD to Dp's anode nodes, Ohm, Dp's junction drop, V, and Dp's share of the forced current.
+
+    A DC run of the HBM benches' rewrite of the extracted slot, with the
+    current forced into PAD and VDD held at VSS. Each strip's current is read
+    from the resistor that joins its well to VDD. Both drops are means over
+    the strips weighted by that current, so the PAD side comes out as the one
+    resistor that dissipates what the extracted network does.
+    """
+    from . import hbm
+    source = extracted_file(netlist_path)
+    text, _ = hbm.rewritten(source.read_text())
+    strips = dp_strips(text)
+    with tempfile.TemporaryDirectory(prefix="gasketpad-pad-side-") as folder:
+        header = corner_header(folder, process, temp_c, "high", "high")
+        copy = Path(folder) / "slot.spice"
+        copy.write_text(text)
+        deck = netlist.render("probes/pad_side.spice.j2", header=header, netlist=copy,
+                              current=f"{current_a:.6g}", strips=strips)
+        drop_v, junction_v, strip_a = run(deck, "pad_side_v", "junction_v", "strip_a",
+                                          folder=folder, name="pad_side")
+    if not strip_a > 0:
+        raise SimulationError(f"Dp's strips carry {strip_a:g} A of the forced current")
+    return PadSide(drop_v / strip_a, junction_v, strip_a / current_a)
+
+
+# Magic's rc extraction of the slot, before the sign-off reduces its nodes
+RC_SLOT = (netlist.ROOT / "build" / "signoff" / "gasketpad.extract.gp_clamp_fet" / "cells"
+           / "gp_ain_top" / "rc")
+PIECE = re.compile(r"[nt]\d+")
+
+
+def magic_base(text, net):
+    """The name that Magic gives a port's net, from the sign-off's node names (NET__basePIECE)."""
+    bases = set()
+    for token in text.split():
+        found, mark, rest = token.partition("__")
+        match = re.fullmatch(r"(\w+?)([nt]\d+)", rest) if mark and found == net else None
+        if match:
+            bases.add(match[1])
+    if len(bases) != 1:
+        raise SimulationError(f"the netlist names the net {net} {len(bases)} ways: {sorted(bases)}")
+    return bases.pop()
+
+
+def signoff_name(node, base, net):
+    """A node of Magic's rc extraction under the sign-off's name, or None off the net."""
+    if node == base:
+        return net
+    head, dot, piece = node.partition(".")
+    if head != base or not dot:
+        return None
+    if not PIECE.fullmatch(piece):
+        raise SimulationError(f"unparsed node name {node!r}")
+    return f"{net}__{base}{piece}"
+
+
+def rc_network(text, base, net):
+    """The resistors of one net of Magic's rc netlist, (node, node, Ohm), under the sign-off's names."""
+    from .benches import joined_lines
+    resistors = []
+    for line in joined_lines(text):
+        tokens = line.split()
+        if not tokens or tokens[0][:1] not in "Rr":
+            continue
+        if len(tokens) != 4:
+            raise SimulationError(f"unparsed resistor line: {line.strip()}")
+        first, second = (signoff_name(node, base, net) for node in tokens[1:3])
+        if first is None and second is None:
+            continue
+        if first is None or second is None:
+            raise SimulationError(f"a resistor joins {net} to another net: {line.strip()}")
+        try:
+            ohms = float(tokens[3])
+        except ValueError:
+            raise SimulationError(f"unparsed resistor line: {line.strip()}") from None
+        if not 0 < ohms < float("inf"):
+            raise SimulationError(f"a resistor of {ohms:g} Ohm: {line.strip()}")
+        resistors.append((first, second, ohms))
+    if not resistors:
+        raise SimulationError(f"the rc netlist holds no resistor on {net}")
+    return resistors
+
+
+def rc_points(text, base, net):
+    """Magic's point of each node of one net in its rc extraction (.res.ext), in Magic's units."""
+    points = {}
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens[:1] != ["rnode"]:
+            continue
+        if len(tokens) != 7 or not all(re.fullmatch(r"-?\d+", token) for token in tokens[4:6]):
+            raise SimulationError(f"unparsed node line: {line.strip()}")
+        name = signoff_name(tokens[1].strip('"'), base, net)
+        if name is not None:
+            points[name] = (int(tokens[4]), int(tokens[5]))
+    if not points:
+        raise SimulationError(f"the rc extraction places no node of {net}")
+    return points
+
+
+def rc_unit_nm(points, wells, strips):
+    """Nanometres in one unit of Magic's node points.
+
+    Magic puts each diode's well terminal at the middle of its strip, so the
+    unit is found by matching Dp's well terminals to its strips' centres.
+    """
+    placed = sorted(points[node] for node in wells)
+    centres = sorted(((strip.x0 + strip.x1) / 2, (strip.y0 + strip.y1) / 2) for strip in strips)
+    if len(placed) != len(centres):
+        raise SimulationError(f"{len(placed)} well terminals for {len(centres)} strips")
+    units = [centre / point for pair in zip(centres, placed) for centre, point in zip(*pair)
+             if point]
+    if len(units) != 2 * len(centres) or max(units) - min(units) > 1e-9 * max(units):
+        raise SimulationError("Dp's well terminals do not lie at its strips' centres in one unit")
+    return units[0]
+
+
+def tap_fingers(slot):
+    """Dp's tap fingers in the slot, nm: each contact's centre and the lower end of its met1."""
+    pad_cell = slot.pad
+    offset = sizing.slot_offset(slot, pad_cell.layout.name)
+    fingers = []
+    for tap in pad_cell.diodes["dp"].tap_rects:
+        contacts = [rect for rect in pad_cell.layout.on(tech.NTAP_CONTACT)
+                    if tap.x0 <= rect.x0 and rect.x1 <= tap.x1 and tap.y0 <= rect.y0
+                    and rect.y1 <= tap.y1]
+        metal = [rect for rect in pad_cell.layout.on(tech.MET1)
+                 if tap.x0 <= rect.x0 and rect.x1 <= tap.x1 and rect.y0 < tap.y1
+                 and tap.y0 < rect.y1]
+        if len(contacts) != 1 or len(metal) != 1:
+            raise SimulationError(f"a tap finger at x = {tap.x0} nm holds {len(contacts)} contact "
+                                  f"areas and {len(metal)} met1 fingers")
+        contact = contacts[0]
+        fingers.append(((contact.x0 + contact.x1) / 2, (contact.y0 + contact.y1) / 2 + offset,
+                        metal[0].y0 + offset))
+    return fingers
+
+
+def finger_nodes(resistors, points, unit_nm, finger):
+    """A tap finger's node in the n-well and the nodes of its met1, in Magic's rc network.
+
+    Magic writes a tap finger's contacts and met1 as one resistor, from a
+    node at the contact's middle to one at the lower end of the finger's
+    met1. Where such a node shares its x with another node in the same
+    tile, Magic merges the two and keeps the other's point, so the finger's
+    resistors are found as those that cross from the contact's middle to the
+    met1's end along the finger's own x.
+    """
+    x_nm, middle_nm, end_nm = finger
+    upper, lower = set(), set()
+    for first, second, _ in resistors:
+        ends = [(node, tuple(value * unit_nm for value in points[node]))
+                for node in (first, second)]
+        if not all(abs(point[0] - x_nm) < unit_nm / 2 for _, point in ends):
+            continue
+        for (top, top_point), (bottom, bottom_point) in (ends, ends[::-1]):
+            if top_point[1] >= middle_nm and bottom_point[1] <= end_nm:
+                upper.add(top)
+                lower.add(bottom)
+    if len(upper) != 1:
+        raise SimulationError(f"{len(upper)} nodes of the tap finger at x = {x_nm:g} nm lie in the "
+                              f"n-well, expected 1")
+    return upper.pop(), sorted(lower)
+
+
+@dataclass(frozen=True)
+class TapSide:
+    finger_ohms: float
+    metal_ohms: float
+    fingers: int
+
+
+def letters(index):
+    """A figure name's suffix for an index: a, b, ... z, ba, bb ..."""
+    word = ""
+    while True:
+        index, digit = divmod(index, 26)
+        word = chr(ord("a") + digit) + word
+        if not index:
+            return word
+
+
+def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
+                   current_a=sizing.HBM_PEAK_A):
+    """Dp's tap fingers to their met1, and their met1 to the VDD port, Ohm, in Magic's rc network.
+
+    A DC run of the VDD net of the rc extraction as Magic wrote it, before
+    the sign-off's reduction and without the HBM rewrite, with the current
+    forced in equal shares into each finger's node in the n-well and the VDD
+    port held at 0 V. A finger's met1 is the lowest in voltage of the nodes
+    that its resistors reach.
+    """
+    from . import hbm
+    folder = Path(rc_folder)
+    flat, placed = folder / "flat.spice", folder / "flat.res.ext"
+    for path in (flat, placed):
+        if not path.is_file():
+            raise FileNotFoundError(f"no rc extraction of the slot at {path}")
+    reduced = extracted_file(reduced_path).read_text()
+    base, pad = magic_base(reduced, "VDD"), magic_base(reduced, "PAD")
+    flat_text = flat.read_text()
+    resistors = rc_network(flat_text, base, "VDD")
+    points = rc_points(placed.read_text(), base, "VDD")
+    diodes = [tokens for tokens in map(str.split, flat_text.splitlines())
+              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE]
+    wells = [signoff_name(tokens[2], base, "VDD") for tokens in diodes
+             if tokens[1].split(".")[0] == pad]
+    if not wells or None in wells:
+        raise SimulationError("the rc netlist has no p+ diode on PAD with its well on VDD")
+    missing = [node for node in wells + [node for pair in resistors for node in pair[:2]]
+               if node not in points]
+    if missing:
+        raise SimulationError(f"the rc extraction places no point for {missing[:3]}")
+    offset = sizing.slot_offset(slot, slot.pad.layout.name)
+    strips = [strip.moved(0, offset) for strip in slot.pad.diodes["dp"].strip_rects]
+    unit = rc_unit_nm(points, wells, strips)
+    nodes = [finger_nodes(resistors, points, unit, finger) for finger in tap_fingers(slot)]
+
+    printed = [(f"tap_{letters(index)}", node) for index, node in
+               enumerate(sorted({node for upper, lower in nodes for node in [upper] + lower}))]
+    figures = {node: name for name, node in printed}
+    with tempfile.TemporaryDirectory(prefix="gasketpad-tap-side-") as scratch:
+        network = Path(scratch) / "vdd_net.spice"
+        network.write_text("".join(f"R{index} {first} {second} {ohms!r}\n"
+                                   for index, (first, second, ohms) in enumerate(resistors)))
+        deck = netlist.render("probes/tap_side.spice.j2", network=network, port="VDD",
+                              contacts=[upper for upper, _ in nodes],
+                              current=f"{current_a / len(nodes):.6g}", probes=printed)
+        values = dict(zip(figures.values(), run(deck, *figures.values(), folder=scratch,
+                                                name="tap_side")))
+    volts = {node: values[name] for node, name in figures.items()}
+    fingers = [(volts[upper], min(volts[node] for node in lower)) for upper, lower in nodes]
+    finger_v = sum(upper - metal for upper, metal in fingers) / len(fingers)
+    metal_v = sum(metal for _, metal in fingers) / len(fingers)
+    return TapSide(finger_v / current_a, metal_v / current_a, len(fingers))
+
+
+# the kit's esd_rf diode cards, whose series resistor the on-resistance is fitted to
+ESD_CARDS = {"p": "sky130_fd_pr__esd_rf_diode_pd2nw_11v0_{}",
+             "n": "sky130_fd_pr__esd_rf_diode_pw2nd_11v0_{}"}
+ESD_SIZES = (100, 200, 300)
+
+
+def kit_cards():
+    return tech.kit_path() / "libs.ref" / "sky130_fd_pr" / "spice"
+
+
+def esd_card_ohms(kind, size, folder=None):
+    """The resistor in series with the junction in one of the kit's esd_rf diode cards, Ohm."""
+    from .benches import joined_lines
+    name = ESD_CARDS[kind].format(size)
+    path = Path(folder or kit_cards()) / f"{name}.model.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"no kit card {path}")
+    body, ports = None, []
+    for line in joined_lines(path.read_text(errors="replace")):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if keyword == ".subckt" and tokens[1:2] == [name]:
+            body, ports = [], tokens[2:]
+        elif keyword == ".ends" and body is not None:
+            break
+        elif body is not None:
+            body.append(tokens)
+    if body is None or not ports:
+        raise SimulationError(f"{path} holds no subcircuit {name}")
+    resistors = [tokens for tokens in body if tokens[0][:1].lower() == "r"]
+    diodes = [tokens for tokens in body if tokens[0][:1].lower() == "d"]
+    if len(resistors) != 1 or len(diodes) != 1 or len(diodes[0]) < 3:
+        raise SimulationError(f"{path} holds {len(resistors)} resistors and {len(diodes)} diodes, "
+                              "expected one of each")
+    resistor = resistors[0]
+    if len(resistor) < 4 or {resistor[1], resistor[2]} != {ports[0], diodes[0][1]}:
+        raise SimulationError(f"the resistor of {path} is not in series with its diode's anode: "
+                              f"{' '.join(resistor)}")
+    match = re.fullmatch(r"(?:r\s*=\s*)?([-+]?\d+\.?\d*(?:e[-+]?\d+)?)", " ".join(resistor[3:]),
+                         re.IGNORECASE)
+    if not match or not 0 < float(match[1]) < float("inf"):
+        raise SimulationError(f"unparsed resistor value in {path}: {' '.join(resistor)}")
+    return float(match[1])
+
+
+def esd_on_ohm_um(kind, folder=None):
+    """Edge part b of a least-squares fit of a + b/n to the kit's esd_rf cards of a kind, Ohm um."""
+    inverse = [1 / size for size in ESD_SIZES]
+    ohms = [esd_card_ohms(kind, size, folder) for size in ESD_SIZES]
+    mean_x, mean_y = sum(inverse) / len(inverse), sum(ohms) / len(ohms)
+    return (sum((x - mean_x) * (y - mean_y) for x, y in zip(inverse, ohms))
+            / sum((x - mean_x) ** 2 for x in inverse))
+
+
+SLOT_GDS = netlist.ROOT / "build" / "gds" / "gp_ain_top.gds"
+
+
+def gds_cuts(gds_path, layer, rects):
+    """Cuts of a drawn layer (ringcheck's name) wholly inside any of the rectangles (nm), flattened."""
+    import klayout.db as db
+    from .ringcheck import DRAWN
+    path = Path(gds_path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no GDS at {path}")
+    layout = db.Layout()
+    layout.read(str(path))
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise SimulationError(f"{path} has a database unit of {layout.dbu} um, not 1 nm")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise SimulationError(f"{path} has {len(tops)} top cells")
+    index = layout.find_layer(*DRAWN[layer])
+    if index is None:
+        raise SimulationError(f"{path} has no {layer} layer {DRAWN[layer]}")
+    cuts = db.Region(tops[0].begin_shapes_rec(index))
+    areas = db.Region([db.Box(rect.x0, rect.y0, rect.x1, rect.y1) for rect in rects])
+    return cuts.inside(areas).count()
 
 
 def main():

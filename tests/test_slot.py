@@ -124,22 +124,168 @@ def test_junction_matches_a_single_diode_run(temp_c):
     assert hand == pytest.approx(simulated, abs=0.005)
 
 
+# each part of the PAD to VDD path against a figure that does not hold it
+PATH_TOLERANCE = 0.10
+ANODE_LICON = "licon on the anodes"
+TAP_LICON = "licon on the tap fingers"
+# Magic writes each tap contact as two licons in series, from the n-well to
+# the tap and from the tap to li, so its fingers hold the licon item twice
+FINGER_ITEMS = {TAP_LICON: 2, "mcon on the tap fingers": 1, "met1 tap fingers": 1}
+METAL_ITEMS = ("met1 straps to the VDD rail", "via1 at the VDD rail", "via2 at the VDD rail",
+               "via3 onto the slot's VDD rail")
+
+
+def changed(items, name, factor):
+    """The items with one of them scaled, or deleted for no factor."""
+    items = dict(items)
+    if factor is None:
+        del items[name]
+    else:
+        items[name] *= factor
+    return items
+
+
+def finger_ohms(items):
+    return sum(FINGER_ITEMS[name] * ohms for name, ohms in items.items() if name in FINGER_ITEMS)
+
+
 @pytest.fixture(scope="module")
-def path_probe():
-    return probes.zap_path_probe()
+def pad_side():
+    return probes.pad_side_probe()
 
 
-def test_path_resistance_matches_the_rc_netlist(budget, path_probe):
-    resistance, junction = path_probe
-    probes.agree(budget.pad_to_vdd_ohms, resistance)
-    assert junction == pytest.approx(budget.junction_v, abs=0.02)
+@pytest.fixture(scope="module")
+def tap_side(slot):
+    return probes.tap_side_probe(slot)
 
 
-def test_path_check_catches_a_doubled_on_resistance(budget, path_probe):
-    resistance, _ = path_probe
-    doubled = dataclasses.replace(budget, on_ohms=2 * budget.on_ohms)
+def test_pad_side_matches_the_rc_netlist(budget, pad_side):
+    probes.agree(sum(budget.pad_side.values()), pad_side.ohms, PATH_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [None, 2.0])
+def test_pad_side_check_catches_a_wrong_anode_licon(budget, pad_side, factor):
+    items = changed(budget.pad_side, ANODE_LICON, factor)
     with pytest.raises(probes.SimulationError):
-        probes.agree(doubled.pad_to_vdd_ohms, resistance)
+        probes.agree(sum(items.values()), pad_side.ohms, PATH_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_pad_side_check_catches_a_factor_of_two(budget, pad_side, factor):
+    with pytest.raises(probes.SimulationError):
+        probes.agree(factor * sum(budget.pad_side.values()), pad_side.ohms, PATH_TOLERANCE)
+
+
+def test_dp_carries_the_zap_in_the_pad_side_run(pad_side):
+    assert 0.99 < pad_side.share <= 1.0
+
+
+def test_junction_matches_the_slot_run(budget, pad_side):
+    assert pad_side.junction_v == pytest.approx(budget.junction_v, abs=0.02)
+
+
+def test_tap_fingers_match_the_rc_network(budget, tap_side):
+    assert set(FINGER_ITEMS) <= set(budget.tap_side)
+    probes.agree(finger_ohms(budget.tap_side), tap_side.finger_ohms, PATH_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [None, 2.0])
+def test_tap_finger_check_catches_a_wrong_tap_licon(budget, tap_side, factor):
+    items = changed(budget.tap_side, TAP_LICON, factor)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(finger_ohms(items), tap_side.finger_ohms, PATH_TOLERANCE)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2.0])
+def test_tap_finger_check_catches_a_factor_of_two(budget, tap_side, factor):
+    with pytest.raises(probes.SimulationError):
+        probes.agree(factor * finger_ohms(budget.tap_side), tap_side.finger_ohms, PATH_TOLERANCE)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="Magic's rc network of gp_ain_top puts 0.077 Ohm from the tap fingers' "
+                   "met1 to the VDD port where the budget's straps and vias hold 0.0555 Ohm, "
+                   "because it joins each strap to its top via1 square through 0.60 Ohm")
+def test_tap_metal_matches_the_rc_network(budget, tap_side):
+    hand = sum(budget.tap_side[name] for name in METAL_ITEMS)
+    assert abs(hand / tap_side.metal_ohms - 1) <= PATH_TOLERANCE, (hand, tap_side.metal_ohms)
+
+
+def test_tap_side_runs_on_every_finger(slot, tap_side):
+    assert tap_side.fingers == len(slot.pad.diodes["dp"].tap_rects)
+
+
+def test_tap_side_without_the_rc_extraction_fails(slot, tmp_path):
+    with pytest.raises(FileNotFoundError, match="no rc extraction"):
+        probes.tap_side_probe(slot, rc_folder=tmp_path)
+
+
+def test_unparsed_rc_node_line_fails():
+    with pytest.raises(probes.SimulationError, match="unparsed node line"):
+        probes.rc_points('rnode "label1x.n1" 0 1.5 1827 0\n', "label1x", "VDD")
+
+
+def test_resistor_across_nets_fails():
+    with pytest.raises(probes.SimulationError, match="joins VDD to another net"):
+        probes.rc_network("R1 label1x.n1 label0x.n2 1.0\n", "label1x", "VDD")
+
+
+def test_rc_unit_needs_the_wells_at_the_strips_centres():
+    strips = [Rect(0, 0, 10, 20), Rect(20, 0, 30, 20)]
+    points = {"a": (1, 2), "b": (5, 2)}
+    assert probes.rc_unit_nm(points, ["a", "b"], strips) == 5.0
+    points["b"] = (6, 2)
+    with pytest.raises(probes.SimulationError, match="one unit"):
+        probes.rc_unit_nm(points, ["a", "b"], strips)
+
+
+@pytest.mark.parametrize("item, layer, cut", [
+    (TAP_LICON, "licon", tech.NTAP_CONTACT),
+    ("mcon on the tap fingers", "mcon", tech.MCON),
+])
+def test_tap_contacts_match_the_gds(slot, budget, item, layer, cut):
+    offset = sizing.slot_offset(slot, slot.pad.layout.name)
+    taps = [tap.moved(0, offset) for tap in slot.pad.diodes["dp"].tap_rects]
+    cuts = probes.gds_cuts(probes.SLOT_GDS, layer, taps)
+    assert budget.tap_side[item] == pytest.approx(tech.CUT_OHMS[cut] / cuts, rel=1e-9)
+
+
+def test_tap_contacts_without_the_gds_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        probes.gds_cuts(tmp_path / "gp_ain_top.gds", "licon", [Rect(0, 0, 10, 10)])
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_on_resistance_matches_the_kit_cards(kind):
+    probes.agree(sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind), PATH_TOLERANCE)
+
+
+@pytest.mark.parametrize("kind", ["p", "n"])
+def test_on_resistance_check_catches_a_doubled_fit(kind):
+    with pytest.raises(probes.SimulationError):
+        probes.agree(2 * sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind),
+                     PATH_TOLERANCE)
+
+
+def test_missing_kit_card_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="no kit card"):
+        probes.esd_card_ohms("p", 100, tmp_path)
+
+
+@pytest.mark.parametrize("edit", [
+    ("r = 1.1994", "r = 1.1994x"),
+    ("resd_pdiode_h_100 c0     a1  r = 1.1994\n", ""),
+    ("resd_pdiode_h_100 c0     a1", "resd_pdiode_h_100 c0     c1"),
+    ("resd_pdiode_h_100", "resd_pdiode_h_100 c0 a1 r = 1.0\nrextra"),
+    (".subckt  sky130_fd_pr__esd_rf_diode_pd2nw_11v0_100", ".subckt  nokit_diode"),
+])
+def test_unreadable_kit_card_fails(tmp_path, edit):
+    name = probes.ESD_CARDS["p"].format(100) + ".model.spice"
+    text = (probes.kit_cards() / name).read_text()
+    assert edit[0] in text
+    (tmp_path / name).write_text(text.replace(edit[0], edit[1]))
+    with pytest.raises(probes.SimulationError):
+        probes.esd_card_ohms("p", 100, tmp_path)
 
 
 @pytest.mark.xfail(strict=True, reason="CORE's wire down the slot adds about 23 fF through Riso: "
@@ -157,8 +303,20 @@ def zaps():
         return dict(zip(benches, pool.map(probes.zap_bench, benches)))
 
 
+def injected_v(budget):
+    """What the bench's joins of Dp's wells to VDD drop at the zap's peak, V.
+
+    The HBM benches join each well to VDD through the budget's own
+    on-resistance and tap side, so that part is taken out of both figures.
+    The bench's peak current is within 0.2 % of the budget's.
+    """
+    ohm_um = sizing.diode_series_ohm_um(budget)["p"]
+    return budget.current_a * ohm_um / sizing.pad().dp.tap_facing_edge_um
+
+
 def test_pad_to_vdd_budget_matches_its_bench(budget, zaps):
-    probes.agree(budget.pad_over_vdd_v, zaps["hbm_pd"]["pad_peak_v"])
+    probes.agree(budget.pad_over_vdd_v - injected_v(budget),
+                 zaps["hbm_pd"]["pad_peak_v"] - injected_v(budget))
 
 
 def test_rail_budget_matches_its_bench(budget, zaps):
@@ -168,7 +326,8 @@ def test_rail_budget_matches_its_bench(budget, zaps):
 def test_pad_to_vdd_check_catches_a_doubled_junction(budget, zaps):
     doubled = dataclasses.replace(budget, junction_v=2 * budget.junction_v)
     with pytest.raises(probes.SimulationError):
-        probes.agree(doubled.pad_over_vdd_v, zaps["hbm_pd"]["pad_peak_v"])
+        probes.agree(doubled.pad_over_vdd_v - injected_v(budget),
+                     zaps["hbm_pd"]["pad_peak_v"] - injected_v(budget))
 
 
 def test_rail_check_catches_a_halved_clamp(budget, zaps):
