@@ -403,12 +403,33 @@ and Dn's tap contacts (35.4 and 86.5 Ohm um). Dn's wiring from its ring to the V
 port is left out of the rewrite, because no zap of the positive mode drives
 Dn forward. The PAD side of every diode stays as Magic extracted it.
 
-A DC run of the rewritten gp_ain_top at ss and 85 C, with 1.33 A forced into
-PAD and VDD held at 0 V (``probes.zap_path_probe``), reads 1.396 Ohm from
-PAD to VDD outside the junction, against the budget's 1.386 Ohm, and 0.959 V
-across Dp's junctions, as the budget has it. Its tap side is the rewrite's
-own figure, so the run holds the PAD side, the rewrite and the wiring beyond
-the rail to the budget.
+Each part of the PAD to VDD path is held to a figure that does not contain
+the rewrite. A DC run of the rewritten gp_ain_top at ss and 85 C, with 1.33 A
+forced into PAD and VDD held at 0 V (``probes.pad_side_probe``), puts
+0.772 Ohm between PAD and Dp's anode nodes against the budget's 0.756 Ohm for
+the PAD side, and 0.959 V across Dp's junctions. Both are means over the
+strips weighted by each strip's current, so the PAD side reads as the one
+resistor that dissipates what the extracted network does. Dp's strips carry
+99.6 % of the forced current.
+
+The tap side is held to Magic's own rc network of the slot's VDD net, as
+Magic wrote it before the sign-off reduced its nodes and without the rewrite
+(``probes.tap_side_probe``, a DC run with 1.33 A shared equally among the
+nine tap fingers and the VDD port at 0 V). Magic writes each finger's
+contacts and met1 as one resistor, from a node in the n-well to the lower end
+of the finger's met1, and it counts each tap licon twice, from the well to
+the tap and from the tap to li. A finger's resistor is 2.488 Ohm, which is
+2 x 185/174 Ohm of licons, 9.3/162 Ohm of mcons and 0.304 Ohm of met1 from
+the finger's middle to its end, and the guard ring's contacts show the same
+two 185 Ohm steps. The fingers read 0.259 Ohm in the run, against 0.265 Ohm
+for the budget's finger items with the licon counted twice. From the
+fingers' met1 to the VDD port the run reads 0.077 Ohm, against 0.0555 Ohm for
+the budget's straps and vias, because Magic joins each strap to its top via1
+square through 0.60 Ohm. That comparison is a listed miss. The tap licons and
+mcons are also counted in the GDS (1566 and 1458 cuts, as the budget has
+them), and a least-squares fit of a + b/n over all three kit cards gives
+67.9 Ohm um for p+ in n-well and 33.3 Ohm um for n+ in p-well, against the
+68.5 and 35.4 Ohm um that the budget takes through the 100 and 300 cards.
 
 In the sign-off run the positive zap puts PAD at 4.39 to 4.70 V over the
 corners and both rises, highest at ss_cold with the 2 ns rise, 0.30 V under
@@ -444,7 +465,10 @@ is their sum, and ``checked_zap`` holds each of the three against 5.0 V.
 
 The bench figures are ``probes.zap_bench`` runs of hbm_pd and hbm_rail on
 the extracted gp_ain_top at ss and 85 C with the 2 ns rise, which
-``tests/test_slot.py`` holds within 20 % of the budgets. The sign-off run's
+``tests/test_slot.py`` holds within 20 % of the budgets. The hbm_pd bench
+joins Dp's wells to VDD through the budget's own on-resistance and tap side
+(0.630 Ohm, 0.84 V at the peak), so that part is taken out of both figures
+before they are compared. The sign-off run's
 ranges cover the five corners and both rises. The VDD to VSS budget is 18 %
 over its bench point, because it takes the clamp with Ctimer 12 % low and
 with the 1.14 model margin. With Ctimer 12 % high and no margin, as at the
