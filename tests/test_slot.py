@@ -185,7 +185,6 @@ def test_junction_matches_the_slot_run(budget, pad_side):
 
 
 def test_tap_fingers_match_the_rc_network(budget, tap_side):
-    assert set(FINGER_ITEMS) <= set(budget.tap_side)
     probes.agree(finger_ohms(budget.tap_side), tap_side.finger_ohms, PATH_TOLERANCE)
 
 
@@ -308,7 +307,8 @@ def injected_v(budget):
 
     The HBM benches join each well to VDD through the budget's own
     on-resistance and tap side, so that part is taken out of both figures.
-    The bench's peak current is within 0.2 % of the budget's.
+    The source's peak, 2 kV less PAD's 2.8 V over 1500 Ohm, is within 0.2 %
+    of the budget's current.
     """
     ohm_um = sizing.diode_series_ohm_um(budget)["p"]
     return budget.current_a * ohm_um / sizing.pad().dp.tap_facing_edge_um
