@@ -118,7 +118,111 @@ Cases from a second reading
      - The pad capacitance is measured only on gp_ain, but gp_ain_top can run met4 and met5 rails under the met5 pad (about 40 fF for one 10 um rail).
      - medium
      - padcap also runs on the extracted gp_ain_top against the same 300 fF.
-     - The pad_cap row is met on gp_ain. ``test_slot_pad_capacitance_is_within_the_limit`` in ``tests/test_slot.py`` runs padcap on gp_ain_top and is a listed miss at 313.6 fF, because CORE's wire down the slot adds about 23 fF through Riso. The rails themselves stay clear of the pad (``test_rails_stay_clear_of_the_pad_and_its_landing``).
+     - The pad_cap row is met on gp_ain. The pad_cap_top row runs padcap on gp_ain_top in the sign-off run and stands in ``signoff/pending`` at PADCAP_TOP fF, because CORE's wire down the slot adds about 23 fF through Riso. The rails themselves stay clear of the pad (``test_rails_stay_clear_of_the_pad_and_its_landing``).
+
+Failing cases of the slot
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The diodes' on-resistance that the HBM benches add (68.5 Ohm um on p+) is a fit that reads the number in each kit ESD diode card's name as um of edge, and the margin of the PAD to VSS zap is gone at about 1.5 times it.
+     - high
+     - Rows hbm_ps_pad_ron2x and hbm_nd_pad_ron2x repeat the zaps with each diode's on-resistance doubled. The HBM benches read the row's scale, multiply the on-resistance part alone by it and print it. The fit is compared with the kit's cards read from its model files.
+     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at RON2X V. ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
+   * - 15
+     - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
+     - medium
+     - Every simulation runs in the kit's mode, and the channel moves off the edge or the weaker bin is a stated derating.
+     - Open. The HBM benches still write a .spiceinit of their own with the kit's ng_nomodcheck line alone.
+   * - 16
+     - The diode fingers carry their strip current from one end, so at 1.33 A Dn's cathode finger is at 13.7 times the metal rule and Dp's anode finger at 4.7 times.
+     - high
+     - The metal rule holds for every conductor of every zap path, checked in the build, with a list of the conductors over it that may only shrink.
+     - Open, with the negative zaps. The pending list holds the rows ``unbuilt:metal:*`` that the locked list allows.
+   * - 17
+     - The negative zap against VDD puts PAD 6.01 V below VDD in a square-pulse probe, and the rewrite joins each well straight to its port, so Dn's real way to VSS is never simulated.
+     - high
+     - Each well joins the extracted node of its own tap metal, the negative zaps are built and measured, and the pad cell is redrawn where they miss.
+     - Open. The hbm_ns and hbm_nd rows now run at all five corners and stand in ``signoff/pending``.
+   * - 18
+     - The slot's PAD capacitance is 313.6 fF against 300 fF, because CORE runs 175 um of met2 past the clamp.
+     - high
+     - Rows pad_cap_top and bandwidth_top on the slot, with CORE's port at the slot's core edge.
+     - The padcap_top and bw_top benches in the sign-off run (the padcap and bw scripts on gp_ain_top). pad_cap_top stands in ``signoff/pending`` at PADCAP_TOP fF. bandwidth_top is met at BW_TOP MHz.
+   * - 19
+     - Own checks that cannot fail on their defect: the PAD to VDD comparisons read back the on-resistance that the budget injected, the coupling's 20 % tolerance passes a formula with the gate load's sides swapped, and NaN passes the zap budget and ``agree``.
+     - high
+     - Each part of the path is compared with something that does not contain it, the coupling is held to 5 %, and non-finite figures are refused.
+     - The repairs 1 to 3 below.
+   * - 20
+     - The locked rows ask for 61 HBM runs and 25 runs on the slot's full netlist, which at 45 to 58 s a run do not fit 60 minutes on 2 cores.
+     - high
+     - One HBM run at most 20 s of one core, by stated reduction rules each checked against the unreduced netlist.
+     - Open, with the negative zaps.
+   * - 21
+     - The primitives' tests ran Magic's full DRC and an extraction of their own, a second sign-off beside the sign-off.
+     - medium
+     - Those asserts go, and the comparisons of drawn values move onto the netlists that ``signoff extract`` writes.
+     - Repair 7 below.
+   * - 22
+     - Every clone installed itself as the machine's editable gasketpad, so a second clone moved the first one's imports.
+     - medium
+     - Only the packages that the project imports are installed, and every command runs from the clone's root with ``python3 -m``.
+     - ``test_each_clone_imports_its_own_code`` and ``test_setup_installs_the_packages_and_not_the_project`` in ``tests/test_clone.py``.
+
+Repairs of the own checks
+-------------------------
+
+The review of the slot also changed the code of the project's own checks in a copy to see which tests notice. Each repair below names the test that now fails on the defect. Where the defect was a missing test, the test was run against the defect applied to a copy of the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - No.
+     - Repair
+     - Test
+   * - 0
+     - The specification's new rows: pad_cap_top, bandwidth_top and pad_cap_half read the slot, the negative zaps run at all five corners, two rows repeat the zaps with the on-resistance doubled, and ``unbuilt:lef`` stands in the pending list.
+     - The sign-off run. ``test_on_resistance_scale_reaches_the_bench``, ``test_on_resistance_scale_that_is_no_positive_number_fails``, ``test_on_resistance_scale_that_is_no_positive_number_fails_at_the_command_line``, ``test_garbled_hbm_setting_fails``, ``test_on_resistance_scale_leaves_the_contacts_and_metal`` and ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py``.
+   * - 1
+     - The PAD to VDD comparisons no longer read back what the budget injected. The PAD side is compared with a DC run from PAD to Dp's anodes, the tap fingers with Magic's rc network of the VDD net, the tap cuts with the GDS and the on-resistance fit with the kit's cards. The hbm_pd bench point takes the injected drop out of both sides.
+     - ``test_pad_side_matches_the_rc_netlist``, ``test_tap_fingers_match_the_rc_network``, ``test_tap_contacts_match_the_gds``, ``test_on_resistance_matches_the_kit_cards`` and their neighbours (an item deleted, doubled or halved) in ``tests/test_slot.py``. The tap metal from the fingers to the VDD port is the listed miss ``test_tap_metal_matches_the_rc_network``, 0.077 Ohm in Magic's network against 0.0555 Ohm in the budget.
+   * - 2
+     - The coupling is held to 5 % of the AC and transient runs.
+     - ``test_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught`` in ``tests/test_sizing.py`` and ``test_hand_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught`` in ``tests/test_clamp_cell.py``.
+   * - 3
+     - Every limit test refuses NaN, and ``agree`` and ``checked_zap`` refuse non-finite figures.
+     - ``test_agreement_with_a_non_finite_figure_fails``, ``test_budget_with_a_non_finite_zap_fails`` and ``test_budget_with_a_nan_clamp_drop_fails``, with the NaN cases of the other limit tests.
+   * - 4
+     - Missing cases: the padcap bench's largest of three, the bw bench's stopped sweep, the HBM window at 2 and 4 kV, the sweep's stop tolerance at 1.2 and 0.8 of it, the gate a millivolt either side of the threshold, and three sweep logs.
+     - ``test_pad_capacitance_is_the_largest_of_the_three_biases``, ``test_bandwidth_sweep_stopped_short_is_refused``, ``test_bandwidth_sweep_at_its_stop_is_accepted``, ``test_window_at_2kv_is_the_floor``, ``test_window_at_4kv_outlasts_the_source_decay``, ``test_stop_time_tolerance``, ``test_gate_just_under_threshold_is_refused``, ``test_gate_just_over_threshold_is_accepted`` and the three new cases of ``test_garbled_log_fails``.
+   * - 5
+     - Hand figures of the positive zap that nothing simulated: PAD, VDD, CORE and Riso's current, each against an hbm_ps run.
+     - ``test_pad_budget_matches_its_bench``, ``test_vdd_matches_its_bench``, ``test_core_matches_its_bench_at_the_rows_worst_corner`` and ``test_riso_current_matches_its_bench_at_the_zaps_peak`` in ``tests/test_zap_hand.py``, each with neighbours that must fail. Riso's largest current falls on the zap's first 0.15 ns, which no hand figure covers yet, so ``test_riso_current_matches_the_largest_simulated`` and ``test_rating_figure_covers_the_largest_simulated_current`` are listed misses.
+   * - 6
+     - The listed misses catch only a failed assert, so a crash no longer shows as the known miss, and the source's short-circuit peak is held to the band of the human-body-model test standard for 2 kV.
+     - ``test_source_into_a_short_peaks_within_the_standard_band`` in ``tests/test_hbm.py``. The slot's PAD capacitance left the tests for the pad_cap_top row.
+   * - 7
+     - The tests run no DRC or extraction of their own. Ctimer, Rtimer, Riso and the pad's diodes are compared with their hand figures on the netlists that ``signoff extract`` writes.
+     - ``test_ctimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one``, ``test_rtimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one``, ``test_riso_in_the_signed_off_pad_is_the_drawn_and_sized_one``, ``test_each_strip_of_the_signed_off_pad_is_one_kit_diode_of_the_sized_shape`` and ``test_missing_netlist_or_device_line_fails``.
+   * - 8
+     - No run of the project stops after a number of seconds, and the sweep's pool takes the cores that the process may use.
+     - No test, because a time-out shows only on a loaded machine. No module or test of the project passes a time-out.
+   * - 9
+     - The project installs the packages it imports, never itself.
+     - ``test_each_clone_imports_its_own_code`` and ``test_setup_installs_the_packages_and_not_the_project`` in ``tests/test_clone.py``.
+   * - 10
+     - The HBM benches, the ring check, the slot and the diode strips open with one line each, and their modes, rules and geometry are in the hand analysis.
+     - No test.
 
 How the cases were found
 ------------------------

@@ -280,16 +280,6 @@ def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=
 EXTRACTED_SLOT = netlist.ROOT / "build" / "extracted" / "gp_ain_top.spice"
 
 
-def zap_bench(bench, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT, process="ss",
-              temp_c=85.0, res="high", cap="high", ron_scale=1.0):
-    """An HBM bench at one corner on the extracted slot, in a folder of its own."""
-    from . import hbm
-    source = extracted_file(netlist_path)
-    with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
-        header = corner_header(folder, process, temp_c, res, cap)
-        return hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale)
-
-
 def zap_waves(bench, folder, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
               process="ss", temp_c=85.0, res="high", cap="high", ron_scale=1.0):
     """An HBM bench at one corner on the extracted slot in the given folder: its figures and its waveforms."""

@@ -3,7 +3,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from gasketpad import probes
+from gasketpad import probes, sizing
+from gasketpad.cells import ain_top
 
 # HBM runs on the extracted slot with the 2 ns rise that several test files
 # compare with: bench, process, temp, res, cap and the on-resistance scale
@@ -14,6 +15,16 @@ ZAP_RUNS = {
     "hbm_pd_ss_hot": ("hbm_pd", "ss", 85.0, "high", "high", 1.0),
     "hbm_rail_ss_hot": ("hbm_rail", "ss", 85.0, "high", "high", 1.0),
 }
+
+
+@pytest.fixture(scope="session")
+def slot():
+    return ain_top.slot()
+
+
+@pytest.fixture(scope="session")
+def budget(slot):
+    return sizing.zap_budget(slot)
 
 
 @pytest.fixture(scope="session")

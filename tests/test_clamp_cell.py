@@ -4,6 +4,7 @@ import pytest
 
 from gasketpad import probes, sizing, tech
 from gasketpad.cells import clamp
+from wrong_coupling import halved_ctimer_coupling, swapped_gate_load
 
 
 @pytest.fixture(scope="module")
@@ -57,19 +58,6 @@ def timer_probe():
 def test_clamp_matches_its_hand_timer(timer_probe, name, tolerance):
     hand, simulated, ratio = probes.compare_timer(*timer_probe)[name]
     assert abs(ratio - 1) <= tolerance
-
-
-GATE_LOAD = sizing.gate_load
-COUPLING = sizing.coupling
-
-
-def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
-    load = GATE_LOAD(width_um, length_nm)
-    return sizing.GateLoad(load.source_pf, load.drain_pf)
-
-
-def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
-    return COUPLING(ctimer_pf / 2, width_um, length_nm)
 
 
 @pytest.mark.parametrize("name, planted", [("gate_load", swapped_gate_load),

@@ -8,7 +8,6 @@ from pathlib import Path
 import pytest
 
 from gasketpad import benches, hbm, netlist, probes, sizing
-from gasketpad.cells import ain_top
 
 CASES = Path(__file__).parent / "cases"
 BENCH_FIGURES = hbm.bench_figures
@@ -536,10 +535,9 @@ def scaled_zaps(zap_runs):
     return [zap_runs[name][0] for name in ("hbm_ps_ss_hot", "hbm_ps_ss_hot_ron2x")]
 
 
-def test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop(scaled_zaps):
+def test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop(scaled_zaps, budget):
     fitted, doubled = scaled_zaps
     assert (fitted["diode_ron_scale"], doubled["diode_ron_scale"]) == (1.0, 2.0)
     # Dp carries the zap, so PAD rises by the peak current times one more Dp on-resistance
-    budget = sizing.zap_budget(ain_top.slot())
     hand_v = budget.current_a * budget.on_ohms
     assert doubled["pad_peak_v"] - fitted["pad_peak_v"] == pytest.approx(hand_v, rel=0.1)

@@ -6,6 +6,7 @@ import pytest
 
 from gasketpad import probes, sizing, tech
 from gasketpad.primitives import clamp_nmos
+from wrong_coupling import halved_ctimer_coupling, swapped_gate_load
 
 CASES = Path(__file__).parent / "cases"
 
@@ -275,19 +276,6 @@ def test_extracted_clamp_carries_the_hbm_peak(extracted):
 def test_coupling_matches_ac_of_extracted_array(extracted, name):
     hand, simulated, ratio = probes.compare_coupling(extracted)[name]
     assert 0.95 <= ratio <= 1.05
-
-
-GATE_LOAD = sizing.gate_load
-COUPLING = sizing.coupling
-
-
-def swapped_gate_load(width_um, length_nm=sizing.FINGER_L_NM):
-    load = GATE_LOAD(width_um, length_nm)
-    return sizing.GateLoad(load.source_pf, load.drain_pf)
-
-
-def halved_ctimer_coupling(ctimer_pf, width_um, length_nm=sizing.FINGER_L_NM):
-    return COUPLING(ctimer_pf / 2, width_um, length_nm)
 
 
 # the gate load's sides swapped puts the hand coupling at 1.15 (nominal) and

@@ -1,21 +1,10 @@
 import dataclasses
-from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
 from gasketpad import probes, sizing, tech
 from gasketpad.cells import ain_top
 from gasketpad.magic import Rect
-
-
-@pytest.fixture(scope="module")
-def slot():
-    return ain_top.slot()
-
-
-@pytest.fixture(scope="module")
-def budget(slot):
-    return sizing.zap_budget(slot)
 
 
 def overlaps(first, second):
@@ -289,10 +278,8 @@ def test_unreadable_kit_card_fails(tmp_path, edit):
 
 # the other zaps' budgets against one bench point each, ss at 85 C, 2 ns rise
 @pytest.fixture(scope="module")
-def zaps():
-    benches = ("hbm_pd", "hbm_rail")
-    with ThreadPoolExecutor(max_workers=len(benches)) as pool:
-        return dict(zip(benches, pool.map(probes.zap_bench, benches)))
+def zaps(zap_runs):
+    return {bench: zap_runs[f"{bench}_ss_hot"][0] for bench in ("hbm_pd", "hbm_rail")}
 
 
 def injected_v(budget):

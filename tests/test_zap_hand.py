@@ -4,20 +4,9 @@ import math
 import pytest
 
 from gasketpad import probes, sizing
-from gasketpad.cells import ain_top
 
 # hbm_ps with the 2 ns rise at two locked corners: process, temp, res, cap
 CORNERS = {"ss_hot": ("ss", 85.0, "high", "high"), "ff_cold": ("ff", -40.0, "low", "low")}
-
-
-@pytest.fixture(scope="module")
-def slot():
-    return ain_top.slot()
-
-
-@pytest.fixture(scope="module")
-def budget(slot):
-    return sizing.zap_budget(slot)
 
 
 @pytest.fixture(scope="module")
