@@ -10,6 +10,9 @@ Vdd vdd 0 {{ vdd }}
 Vsource source 0 dc {{ bias }} ac 1
 Rsource source pad 50
 Cload core 0 1p
+* KLU, because the slot's netlist takes several times longer to factor in
+* ngspice's default solver at each frequency
+.option klu
 .control
 set num_threads=1
 ac dec 100 1meg 10g

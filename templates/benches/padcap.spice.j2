@@ -8,6 +8,9 @@
 Xdut pad core vdd 0 {{ cell }}
 Vdd vdd 0 {{ vdd }}
 Vpad pad 0 dc 0 ac 1
+* KLU, because the slot's netlist takes several times longer to factor in
+* ngspice's default solver at each frequency
+.option klu
 .control
 set num_threads=1
 {%- for name, bias in biases %}
