@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from gasketpad import probes, sizing
+from gasketpad import benches, probes, sizing
 
 
 @pytest.fixture(scope="module")
@@ -85,3 +85,36 @@ def test_bandwidth_with_riso_left_out_is_caught(pad):
     figures = probes.pad_bench("bw", process="tt", temp_c=27.0, vdd=1.8, res=None, cap=None)
     with pytest.raises(probes.SimulationError):
         probes.agree(sizing.bandwidth_mhz(0.0, 0.0), figures["bw_mhz"])
+
+
+# the bench's figure against a whole sweep at 100 points a decade on the same deck
+WHOLE_SWEEP = """.control
+set num_threads=1
+ac dec 100 1meg 10g
+let gain_db = vdb(core)
+meas ac reference find gain_db at=1meg
+let corner_db = reference - 3
+meas ac corner_hz when gain_db=$&corner_db fall=1
+let bw_mhz = corner_hz / 1e6
+print bw_mhz
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("process, temp_c, vdd, res, cap", [("tt", 27.0, 1.8, None, None),
+                                                             ("ss", 85.0, 1.62, "high", "high")])
+def test_bandwidth_is_that_of_a_whole_sweep(monkeypatch, process, temp_c, vdd, res, cap):
+    whole = []
+    run_deck = benches.run_deck
+
+    def with_whole_sweep(text, folder, *figures):
+        deck = text[:text.index(".control")] + WHOLE_SWEEP
+        whole.append(probes.run(deck, "bw_mhz", folder=folder, name="whole"))
+        return run_deck(text, folder, *figures)
+
+    monkeypatch.setattr(benches, "run_deck", with_whole_sweep)
+    figure = probes.pad_bench("bw", process=process, temp_c=temp_c, vdd=vdd, res=res,
+                              cap=cap)["bw_mhz"]
+    assert len(whole) == 1
+    assert figure == pytest.approx(whole[0], rel=1e-6)
