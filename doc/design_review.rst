@@ -118,7 +118,7 @@ Cases from a second reading
      - The pad capacitance is measured only on gp_ain, but gp_ain_top can run met4 and met5 rails under the met5 pad (about 40 fF for one 10 um rail).
      - medium
      - padcap also runs on the extracted gp_ain_top against the same 300 fF.
-     - The pad_cap row is met on gp_ain. The pad_cap_top row runs padcap on gp_ain_top in the sign-off run and stands in ``signoff/pending`` at PADCAP_TOP fF, because CORE's wire down the slot adds about 23 fF through Riso. The rails themselves stay clear of the pad (``test_rails_stay_clear_of_the_pad_and_its_landing``).
+     - The pad_cap row is met on gp_ain. The pad_cap_top row runs padcap on gp_ain_top in the sign-off run and stands in ``signoff/pending`` at 313.6 fF (ss_hot), because CORE's wire down the slot adds about 23 fF through Riso. The rails themselves stay clear of the pad (``test_rails_stay_clear_of_the_pad_and_its_landing``).
 
 Failing cases of the slot
 -------------------------
@@ -136,7 +136,7 @@ Failing cases of the slot
      - The diodes' on-resistance that the HBM benches add (68.5 Ohm um on p+) is a fit that reads the number in each kit ESD diode card's name as um of edge, and the margin of the PAD to VSS zap is gone at about 1.5 times it.
      - high
      - Rows hbm_ps_pad_ron2x and hbm_nd_pad_ron2x repeat the zaps with each diode's on-resistance doubled. The HBM benches read the row's scale, multiply the on-resistance part alone by it and print it. The fit is compared with the kit's cards read from its model files.
-     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at RON2X V. ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
+     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at 5.184 to 5.249 V (worst ss_cold, 2 ns). ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
    * - 15
      - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
      - medium
@@ -156,7 +156,7 @@ Failing cases of the slot
      - The slot's PAD capacitance is 313.6 fF against 300 fF, because CORE runs 175 um of met2 past the clamp.
      - high
      - Rows pad_cap_top and bandwidth_top on the slot, with CORE's port at the slot's core edge.
-     - The padcap_top and bw_top benches in the sign-off run (the padcap and bw scripts on gp_ain_top). pad_cap_top stands in ``signoff/pending`` at PADCAP_TOP fF. bandwidth_top is met at BW_TOP MHz.
+     - The padcap_top and bw_top benches in the sign-off run (the padcap and bw scripts on gp_ain_top). pad_cap_top stands in ``signoff/pending`` at 313.6 fF (ss_hot). bandwidth_top is met at 391.4 to 493.9 MHz (worst ss_hot).
    * - 19
      - Own checks that cannot fail on their defect: the PAD to VDD comparisons read back the on-resistance that the budget injected, the coupling's 20 % tolerance passes a formula with the gate load's sides swapped, and NaN passes the zap budget and ``agree``.
      - high

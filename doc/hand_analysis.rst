@@ -503,6 +503,19 @@ them), and a least-squares fit of a + b/n over all three kit cards gives
 67.9 Ohm um for p+ in n-well and 33.3 Ohm um for n+ in p-well, against the
 68.5 and 35.4 Ohm um that the budget takes through the 100 and 300 cards.
 
+The on-resistance is an estimate, because the kit's diode model has none, so
+the rows hbm_ps_pad_ron2x and hbm_nd_pad_ron2x repeat the zaps with it
+doubled. The sign-off run gives each HBM bench the row's scale as
+``SIGNOFF_DIODE_RON_SCALE`` (1 where a row sets none). The bench multiplies
+the on-resistance part of each join by it, while the tap side stays as it
+is, prints the scale as diode_ron_scale, and refuses a scale that is not a
+positive number. At ss and 85 C with the 2 ns rise PAD reads 4.634 V with
+the fitted on-resistance and 5.184 V with twice it. The rise of 0.550 V
+compares with 0.571 V for the budget's 1.333 A times Dp's 0.428 Ohm of
+on-resistance (the test session's zaps of ``tests/test_hbm.py``). Over the
+row's three corners the sign-off run reads 5.184 to 5.249 V, worst at
+ss_cold, so hbm_ps_pad_ron2x is open.
+
 After the rewrite each bench reduces its copy to shorten the transient.
 Every resistor whose conductance is under 1e-4 of the total resistor
 conductance at both of its nodes is dropped, with the totals taken on the
