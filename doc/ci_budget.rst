@@ -3,30 +3,40 @@ CI budget
 
 CI must end within 60 minutes on a 2-core machine. The table below is one
 whole ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 0,1``), at the commit that added the hbm_pd and hbm_rail
-benches and the clamp's two planted faults. It took 2262 s (37.7 minutes).
-Phase times are wall times, read from the CI log and from the times of the
-files that each phase wrote. The sign-off run's checks give their own
-seconds in ``build/signoff/gasketpad/report.json``.
+(``taskset -c 6,7``), at the commit that added the benches on the slot
+(padcap_top and bw_top), the rows with the on-resistance doubled and the
+tests that compare the positive zap's hand figures with hbm_ps runs
+(92b6b1f). It took 4606 s (76.8 minutes), over the 60 minutes. Phase times
+are wall times, read from the CI log and from the times of the files that
+each phase wrote. The sign-off run's checks give their own seconds in
+``build/signoff/gasketpad/report.json``.
 
 .. list-table::
    :header-rows: 1
 
    * - phase
      - wall time, s
-   * - tests: pip install, build, extraction of the four cells, ring check and pytest (533 passed, 2 listed misses, 420 s by pytest's count)
-     - 472
-   * - sign-off: build
-     - 6
-   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 35 s, lvs 35 s, pex 53 s and spec 1213 s by their own counts)
-     - 1213
+   * - tests: pip check, build and extraction of the four cells
+     - 77
+   * - tests: ring check and pytest (676 passed, 4 listed misses, 740 s by pytest's count)
+     - 758
+   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 92 s, lvs 29 s, pex 64 s and spec 2605 s by their own counts)
+     - 2605
    * - sign-off: faults
-     - 569
+     - 1166
    * - whole run
-     - 2262
+     - 4606
 
-The spec check shares the two cores among its runs. Summed over the runs,
-each on one core, the benches take:
+One HBM run took 86 to 96 s of one core in this run (the mean of each HBM
+bench), against 52 s (777 s for 15 hbm_ps runs) in the run that the previous
+version of this page held, 2262 s for the whole CI at the commit that added
+hbm_pd and hbm_rail. The bench was the same
+but for the printed scale, and an hbm_ps run alone on an idle core of the
+same machine took 113 s while this CI ran on two other cores, so the
+machine itself ran at about half the speed of that earlier run. Every
+figure below is from the run above.
+
+Summed over the runs, each on one core, the spec check's benches take:
 
 .. list-table::
    :header-rows: 1
@@ -34,73 +44,71 @@ each on one core, the benches take:
    * - bench
      - runs
      - one core, s
-     - longest run, s
-   * - hbm_ps (10 rows' runs and 5 at 4 kV)
-     - 15
-     - 777
-     - 68
-   * - hbm_rail
-     - 10
-     - 498
-     - 72
+   * - hbm_ps (10 rows' runs, 5 at 4 kV and 3 with the on-resistance doubled)
+     - 18
+     - 1743
    * - glitch (5 corners and 10 mismatch samples)
      - 15
-     - 475
-     - 49
+     - 957
    * - hbm_pd
      - 10
-     - 385
-     - 42
+     - 890
+   * - hbm_rail
+     - 10
+     - 865
    * - powerup
      - 5
-     - 125
-     - 26
-   * - padcap and bw
+     - 291
+   * - bw_top
+     - 5
+     - 196
+   * - padcap_top
+     - 5
+     - 89
+   * - padcap and bw on gp_ain
      - 10
-     - under 10
-     - 1
+     - 13
    * - total
-     - 65
-     - about 2270
-     -
+     - 78
+     - 5044
 
-Half of that sum is about 1135 s, against the spec check's 1213 s.
+Half of that sum is 2522 s, against the spec check's 2605 s. bw_top was
+first written as a whole sweep at 100 points a decade in ngspice's default
+solver, about 10 minutes a run on the slot. With KLU and the sweep of one
+point a decade followed by the -3 dB point's decade it takes 39 s a run,
+with the same figure.
 
-The faults check starts once the spec check has ended. Each fault builds
-its own copy of the project and runs its nested check on one core, so the
-two spec faults' 10 hbm_ps runs each go one after the other.
+The faults check starts once the spec check has ended. Each fault builds its
+own copy of the project and runs its nested check on one core.
 
 .. list-table::
    :header-rows: 1
 
    * - fault
-     - build, s
      - nested run, s
      - what it runs
    * - guard_ring_deleted
-     - 5
-     - about 10
-     - the ring check
+     - 17
+     - the build and the ring check
    * - clamp_width_tenth
-     - 5
-     - 66
-     - extraction and 10 hbm_ps runs
+     - 147
+     - the build, extraction and 10 hbm_ps runs
    * - timer_cap_open
-     - 3
-     - 543
-     - extraction and 10 hbm_ps runs
+     - 1107
+     - the build, extraction and 10 hbm_ps runs
 
-The faults check's 569 s are set by timer_cap_open alone. Its nested run
-holds one core for about 8 minutes after the other two faults have ended, so
-the other core is idle then. The nested run of clamp_width_tenth takes 66 s
-for its extraction and all 10 runs, against about 50 s for one hbm_ps run of
-the design.
+The faults check's 1166 s are set by timer_cap_open alone, whose 10 hbm_ps
+runs go one after the other on one core while the other core is idle.
+
+After that run the tests' five HBM runs were moved to the background, where
+they start once collection has selected a test that needs them and leave
+one core to the other tests. That commit was not timed on two cores.
 
 What is left
 ------------
 
-The run leaves 22 minutes of the 60. The negative zaps (hbm_ns and hbm_nd,
-6 runs each) at about 50 s of one core a run would add about 5 minutes on
-two cores. If the corner crossings add 16 runs of hbm_ps and hbm_nd, they
-would add about 7 minutes more. That estimate brings CI to about 50 minutes,
-so the next change that adds benches must time the whole run again.
+At this machine's speed the whole run is 17 minutes over the limit, and 63
+of its runs are HBM runs (38 in spec, 20 in the faults and 5 in the
+tests). The negative zaps add 20 more HBM runs to spec and the crossings
+more still. One HBM run must therefore come down to about 20 s of one core,
+as the plan asks, before the next bench is added.

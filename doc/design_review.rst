@@ -32,7 +32,7 @@ Failing cases of the first plan
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
      - Each HBM run is held to 20 s on the extracted gp_ain_top, three rebuilds are budgeted, and the budget is corrected from a timed 2-core run.
-     - The timed CI run on 2 cores in each closing note, and the budget table in ``doc/ci_budget.rst`` from a whole run on 2 cores with the hbm_pd and hbm_rail benches and the clamp's faults (2262 s).
+     - The timed CI run on 2 cores in each closing note, and the budget table in ``doc/ci_budget.rst`` from a whole run on 2 cores with the benches on the slot and the rows with the on-resistance doubled (4606 s, over the 60 minutes at about half the earlier speed of one HBM run). The cut of one HBM run to 20 s is open.
    * - 5
      - Dp's 88 um of perimeter counted every strip edge, but only 28 um faces n+, which carries 0.56 A at 20 mA per um.
      - medium
