@@ -543,11 +543,11 @@ BANDWIDTH_LIMIT_MHZ = 100.0
 # junction and well part of a diode's on-resistance, Ohm times um of
 # tap-facing edge. The kit's three esd_rf diode cards of each type (100, 200
 # and 300) put 1.1994, 0.86977 and 0.74299 Ohm (p+ in n-well) and 1.1101,
-# 0.97922 and 0.87392 Ohm (n+ in p-well) in series with the junction. A fit
-# of a + b/n to them, taking the number n in the card's name as um of junction
-# edge (the kit does not say what it measures), gives the edge part b below;
-# the fixed part a is the card's own contacts and metal, which the extracted
-# netlist holds for our diodes.
+# 0.97922 and 0.87392 Ohm (n+ in p-well) in series with the junction. The
+# line a + b/n through the 100 and 300 cards, taking the number n in the
+# card's name as um of junction edge (the kit does not say what it measures),
+# gives the edge part b below; the fixed part a is the card's own contacts and
+# metal, which the extracted netlist holds for our diodes.
 DIODE_ON_OHM_UM = {"p": (1.1994 - 0.74299) / (1 / 100 - 1 / 300),
                    "n": (1.1101 - 0.87392) / (1 / 100 - 1 / 300)}
 
