@@ -120,11 +120,16 @@ def test_rating_check_takes_the_larger_in_either_order(pad_size, design, monkeyp
     assert sizing.checked_riso(pad_size, zap) == max(pad_size.riso_peak_a, zap.riso_a)
 
 
+def with_larger(design, pad_size, larger):
+    """The design's zap, or one whose current at the peak is 1.5 times the bound."""
+    if larger == "bound":
+        return design
+    return dataclasses.replace(design, riso_a=1.5 * pad_size.riso_peak_a)
+
+
 @pytest.mark.parametrize("larger", ["bound", "current at the zap's peak"])
 def test_rating_just_under_the_larger_fails(pad_size, design, monkeypatch, larger):
-    zap = design
-    if larger != "bound":
-        zap = dataclasses.replace(design, riso_a=1.5 * pad_size.riso_peak_a)
+    zap = with_larger(design, pad_size, larger)
     top = max(pad_size.riso_peak_a, zap.riso_a)
     monkeypatch.setattr(sizing, "riso_rating_a", lambda: top * (1 - 1e-6))
     with pytest.raises(sizing.SizingError, match=f"Riso's {larger} of"):
@@ -133,9 +138,7 @@ def test_rating_just_under_the_larger_fails(pad_size, design, monkeypatch, large
 
 @pytest.mark.parametrize("larger", ["bound", "current at the zap's peak"])
 def test_rating_at_the_larger_passes(pad_size, design, monkeypatch, larger):
-    zap = design
-    if larger != "bound":
-        zap = dataclasses.replace(design, riso_a=1.5 * pad_size.riso_peak_a)
+    zap = with_larger(design, pad_size, larger)
     top = max(pad_size.riso_peak_a, zap.riso_a)
     monkeypatch.setattr(sizing, "riso_rating_a", lambda: top)
     assert sizing.checked_riso(pad_size, zap) == top
