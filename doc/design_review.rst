@@ -21,7 +21,7 @@ Failing cases of the first plan
    * - 2
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
-     - ``zap_budget`` in sizing.py adds every contact, via and metal square from PAD to VSS, Dp's junction and on-resistance over its tap-facing edge, and the clamp at ss and 85 C with Ctimer 12 % low, against 5.0 V, and ``make build`` fails over it. gp_ain_top is extracted "rc". The hbm_ps bench rewrites each kit diode (rs_int=0, its well joined to its port through the on-resistance and tap side over its own edge).
+     - ``zap_budget`` in slot_budget.py adds every contact, via and metal square from PAD to VSS, Dp's junction and on-resistance over its tap-facing edge, and the clamp at ss and 85 C with Ctimer 12 % low, against 5.0 V, and ``make build`` fails over it. gp_ain_top is extracted "rc". The hbm_ps bench rewrites each kit diode (rs_int=0, its well joined to its port through the on-resistance and tap side over its own edge).
      - The hbm_ps, hbm_pd and hbm_rail rows on the rc netlist in the sign-off run. ``test_pad_to_vdd_budget_matches_its_bench`` and ``test_rail_budget_matches_its_bench`` (one hbm_pd and one hbm_rail run against the split budget) in ``tests/test_slot.py``. ``test_pad_side_matches_the_rc_netlist`` (a DC run of the rewritten slot, PAD to Dp's anodes), ``test_tap_fingers_match_the_rc_network`` (a DC run of Magic's rc network of the VDD net), ``test_tap_contacts_match_the_gds`` and ``test_on_resistance_matches_the_kit_cards``, each with its neighbours that must fail, and the listed miss ``test_tap_metal_matches_the_rc_network``, ``test_junction_matches_a_single_diode_run`` and the budget's limit cases in ``tests/test_slot.py``. ``test_diode_rewrite_of_the_case_netlist`` in ``tests/test_hbm.py``. For the capacitance, the pad_cap row on gp_ain and ``test_pad_capacitance_matches_the_hand_budget`` in ``tests/test_pad.py``.
    * - 3
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
@@ -36,12 +36,12 @@ Failing cases of the first plan
    * - 5
      - Dp's 88 um of perimeter counted every strip edge, but only 28 um faces n+, which carries 0.56 A at 20 mA per um.
      - medium
-     - A tap finger of the opposite type lies between every pair of strips, and sizing.py counts only tap-facing edge.
+     - A tap finger of the opposite type lies between every pair of strips, and pad_sizing.py counts only tap-facing edge.
      - ``test_tap_facing_edge_of_a_small_block`` in ``tests/test_diode_strip.py``, and ``test_primaries_carry_the_hbm_peak_on_their_tap_facing_edge`` in ``tests/test_pad.py``.
    * - 6
      - The plan's 184 MHz bandwidth needs about 860 Ohm, while the named res_high_po_5p73 gives 250 to 380 Ohm, and the CORE peak rested on an unstated Riso.
      - medium
-     - sizing.py states Riso by its length (3.1 um) and its value at each corner (221 to 275 Ohm), and computes the zap current from it.
+     - pad_sizing.py states Riso by its length (3.1 um) and its value at each corner (221 to 275 Ohm), and computes the zap current from it.
      - ``test_bandwidth_matches_the_hand_figure`` in ``tests/test_pad.py``, and the bandwidth row met in the sign-off run.
    * - 7
      - hbm_pd_rail printed max(VDD - VSS), which is negative (about -0.6 mV) because Dn lifts the floating VSS above VDD.

@@ -6,9 +6,9 @@ The rail clamp must sink the peak of a 2 kV human-body-model zap, 2 kV over
 to VSS holds a primary diode, the wiring and the clamp. Dp's drop and the
 path take 2.95 V of the 5.0 V (the positive zap's budget, below), so the
 clamp is given 2.05 V of drain voltage.
-``gasketpad/sizing.py`` sets the clamp's fingers, and the primitives set the
+``gasketpad/clamp_sizing.py`` sets the clamp's fingers, and the primitives set the
 layout geometry around them. Every number below is printed by
-``python3 -m gasketpad.sizing`` or ``python3 -m gasketpad.probes`` on the
+``python3 -m gasketpad.slot_budget`` or ``python3 -m gasketpad.probes`` on the
 commit that carries this page, the second after ``make extract``, or comes
 from the run named beside it.
 
@@ -35,7 +35,7 @@ oxide is 4.15 nm thick (8.32 fF per um2). For the drawn 5880 um this gives
 Because every finger also loads the gate, a wider clamp couples less, and
 the width is solved together with its own coupling. With a small Ctimer this
 runs into a flat part, where more fingers hardly add current. At the clamp's
-2.05 V share, ``gasketpad.sizing`` finds no clamp that fits the slot under
+2.05 V share, ``gasketpad.clamp_sizing`` finds no clamp that fits the slot under
 about 24 pF. Ctimer is therefore 32 pF, where the clamp is 5880 um, and it
 is drawn as cap_mim_m3_2 stacked on cap_mim_m3_1, so that it takes the area
 of 16 pF. The locked corners pair slow transistors with high capacitors,
@@ -358,7 +358,7 @@ check, is refused.
 The positive zap's budget
 -------------------------
 
-``zap_budget`` in ``gasketpad/sizing.py`` adds the PAD to VSS voltage of the
+``zap_budget`` in ``gasketpad/slot_budget.py`` adds the PAD to VSS voltage of the
 positive zap at its 1.33 A peak, item by item, on the drawn slot. Each via
 and contact group is counted as drawn with all its cuts in parallel, at the
 kit's Magic values per cut, and each metal run by its squares. Dp's junction
@@ -602,12 +602,12 @@ of on-resistance over its 5.0 um of tap-facing edge and its 14 tap licons,
    V_{CORE} = V_{VDD} + V_{Dp2}(I_{iso}) + I_{iso} R_{Dp2},
    \qquad I_{iso} R_{iso} = V_{PAD} - V_{CORE}
 
-``pad_zap`` in ``gasketpad/sizing.py`` solves the two together by bisection.
+``pad_zap`` in ``gasketpad/slot_budget.py`` solves the two together by bisection.
 Note that VDD, and with it the clamp, drops out of Riso's current, which is
 set by Dp and its path against Dp2 and its resistance. At the budget's corner
 (ss and 85 C, Ctimer 12 % low, the clamp with the 1.14 model margin, Riso at
 its low sheet) the equations give VDD 2.190 V, Dp2's junction 0.870 V, CORE
-3.380 V and 7.33 mA in Riso. ``python3 -m gasketpad.sizing`` prints them as
+3.380 V and 7.33 mA in Riso. ``python3 -m gasketpad.slot_budget`` prints them as
 zap_vdd_v, zap_dp2_junction_v, zap_core_v and riso_zap_ma, and the bound
 above as riso_bound_ma.
 

@@ -4,43 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from . import netlist, sizing
-from .probes import SimulationError, run
+from . import clamp_sizing, hbm, netlist, rewrite
+from .ngspice import SimulationError, run
+from .rewrite import BenchError
 
-DIODES = ("sky130_fd_pr__diode_pd2nw_05v5", "sky130_fd_pr__diode_pw2nd_05v5")
 PAD_CAP_FREQUENCY = "1e9"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def joined_lines(text):
-    """Netlist lines with their '+' continuations joined on."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def rewrite(text):
-    """The netlist with rs_int=0 on every kit diode instance, and the count of them."""
-    lines = []
-    count = 0
-    for line in joined_lines(text):
-        tokens = line.split()
-        if tokens and tokens[0][:1] in "Xx" and any(token in DIODES for token in tokens):
-            if any(token.lower().startswith("rs_int") for token in tokens):
-                raise BenchError(f"a diode already sets rs_int: {line.strip()}")
-            line = f"{line} rs_int=0"
-            count += 1
-        lines.append(line)
-    if not count:
-        raise BenchError("no kit diode instance in the netlist to rewrite")
-    return "\n".join(lines) + "\n", count
 
 
 def environment(name):
@@ -54,19 +22,10 @@ def run_deck(text, folder, *figures):
     return run(text, *figures, folder=folder, name="bench")
 
 
-def subcircuit(lines):
-    """Name and ports of the netlist's one .subckt."""
-    found = [line.split()[1:] for line in lines
-             if line.split()[:1] == [".subckt"] and len(line.split()) > 1]
-    if len(found) != 1:
-        raise BenchError(f"expected one .subckt in the netlist, found {len(found)}")
-    return found[0][0], found[0][1:]
-
-
 def prepared(folder, netlist_path):
     """This bench's own copy of the netlist, rewritten, and the name of its cell."""
-    text, _ = rewrite(Path(netlist_path).read_text())
-    cell, _ = subcircuit(text.splitlines())
+    text, _ = rewrite.rs_int_zero(Path(netlist_path).read_text())
+    cell, _ = rewrite.subcircuit(text.splitlines())
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
     return copy, cell
@@ -97,9 +56,8 @@ def bw(header, netlist_path, vdd, folder):
 def zap_bench(bench):
     """An HBM bench on the unpowered cell: its peaks, V, and the zapped node's end over its peak."""
     def zapped(header, netlist_path, vdd, folder):
-        from . import hbm
-        rise_s = hbm.spice_number(environment("SIGNOFF_HBM_RISE"))
-        kv = float(os.environ.get("SIGNOFF_HBM_KV", sizing.HBM_KV))
+        rise_s = rewrite.spice_number(environment("SIGNOFF_HBM_RISE"))
+        kv = float(os.environ.get("SIGNOFF_HBM_KV", clamp_sizing.HBM_KV))
         ron_scale = float(os.environ.get("SIGNOFF_DIODE_RON_SCALE", 1.0))
         return hbm.bench_figures(bench, header, netlist_path, folder, rise_s, kv, ron_scale)
     return zapped
@@ -128,7 +86,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    # Run the package's module rather than this __main__ copy, so that the
-    # BenchError that hbm raises is the class that main catches.
-    from gasketpad import benches
-    sys.exit(benches.main(sys.argv))
+    sys.exit(main(sys.argv))

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import magic, netlist, sizing
+from . import clamp_sizing, magic, netlist, slot_budget
 from .cells import ain, ain_top, clamp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,13 +13,13 @@ BENCHES = ("glitch", "powerup")
 
 
 def layouts(cell, pad, top):
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     fet, _, _ = clamp.clamp_fet(size)
     return [fet, cell.layout, pad.layout, top.layout]
 
 
 def schematics(cell, pad):
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     return {"gp_clamp_fet": netlist.clamp_fet(size), "gp_clamp": netlist.clamp(cell),
             "gp_ain": netlist.pad(pad), "gp_ain_top": netlist.slot()}
 
@@ -45,7 +45,7 @@ def write_cell(layout, build):
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
     build.mkdir(parents=True, exist_ok=True)
-    (build / "sizing.txt").write_text(sizing.report())
+    (build / "sizing.txt").write_text(slot_budget.report())
     cell = clamp.clamp_cell()
     pad = ain.pad_cell()
     top = ain_top.slot(pad, cell)

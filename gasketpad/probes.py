@@ -2,16 +2,17 @@
 
 import math
 import re
-import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import netlist, sizing, tech
+import klayout.db as db
 
-LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
-FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
+from . import benches, clamp_sizing, hbm, netlist, ngspice, rewrite, slot_budget, tech
+from .ngspice import SimulationError, run
+from .ringcheck import DRAWN
+from .sweep import Corner, corner_files
+
 TOLERANCE = 0.20
 # tight enough to catch the gate load's sides swapped (1.15) or Ctimer halved (0.86)
 COUPLING_TOLERANCE = 0.05
@@ -21,57 +22,8 @@ EXTRACTED_CLAMP = netlist.ROOT / "build" / "extracted" / "gp_clamp.spice"
 AC_FREQUENCY = 10e6
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
-def parse(text, figure):
-    """The one value printed as 'figure = number', and a failure for anything else."""
-    for line in text.splitlines():
-        if FAILURE.search(line):
-            raise SimulationError(f"ngspice reported a failure: {line.strip()}")
-    values = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if stripped.startswith(f"{figure} ") or stripped.startswith(f"{figure}="):
-            match = LINE.match(stripped)
-            if not match or match["name"] != figure:
-                raise SimulationError(f"unparsed figure line: {stripped!r}")
-            values.append(float(match["value"]))
-    if len(values) != 1:
-        raise SimulationError(f"expected one {figure} line, found {len(values)}")
-    return values[0]
-
-
-def run(text, figure, *more, folder=None, name="probe"):
-    """Run one deck and return its figure, or a tuple for several; any failure raises.
-
-    The deck and its log go to `folder` when one is given, else to a folder
-    of their own that is removed afterwards.
-    """
-    binary = shutil.which("ngspice")
-    if not binary:
-        raise FileNotFoundError("ngspice is not on PATH; install ngspice to run the probes")
-    if folder is None:
-        with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as scratch:
-            return run(text, figure, *more, folder=scratch, name=name)
-    deck = Path(folder) / f"{name}.spice"
-    log = Path(folder) / f"{name}.log"
-    deck.write_text(text)
-    done = subprocess.run([binary, "-b", "-o", log.name, deck.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited {done.returncode}; see {log}: "
-                              f"{done.stderr.strip()[-400:]}")
-    output = (log.read_text(errors="replace") if log.is_file() else "") + "\n" + done.stdout
-    output += "\n" + done.stderr
-    if more:
-        return tuple(parse(output, name) for name in (figure,) + more)
-    return parse(output, figure)
-
-
-def drain_deck(vgs, vds, temp_c=27.0, process="tt", w_nm=sizing.FINGER_W_NM,
-               l_nm=sizing.FINGER_L_NM):
+def drain_deck(vgs, vds, temp_c=27.0, process="tt", w_nm=clamp_sizing.FINGER_W_NM,
+               l_nm=clamp_sizing.FINGER_L_NM):
     return netlist.render("probes/drain_current.spice.j2", models=tech.model_library(),
                           process=process, temp=temp_c, vgs=f"{vgs:.4f}", vds=f"{vds:.4f}",
                           w_um=netlist.microns(w_nm), l_um=netlist.microns(l_nm))
@@ -108,15 +60,15 @@ def agree(hand, simulated, tolerance=TOLERANCE):
 
 def compare_drain(process="tt", temp_c=27.0):
     """The hand analysis's bias point, simulated at one corner."""
-    size = sizing.clamp()
-    hand = sizing.drain_current_per_um(size.vgs, temp_c, process)
+    size = clamp_sizing.clamp()
+    hand = clamp_sizing.drain_current_per_um(size.vgs, temp_c, process)
     simulated = simulate_drain(size.vgs, size.vds, temp_c, process)
     return hand, simulated, agree(hand, simulated)
 
 
 def compare_gate():
     """Elmore delay of one row's gate bar: hand R C / 8 against a ladder."""
-    path = sizing.clamp_path(sizing.clamp())
+    path = clamp_sizing.clamp_path(clamp_sizing.clamp())
     hand = path.gate_tau_ns * 1e-9
     simulated = simulate_gate(path.bar_ohms, path.row_gate_pf * 1e-12)
     return hand, simulated, agree(hand, simulated)
@@ -124,8 +76,8 @@ def compare_gate():
 
 def coupling_points():
     """Ctimer values at which the extracted gate's coupling is probed, by figure name."""
-    low, _ = sizing.timer_capacitors()
-    return [("coupling_nominal", sizing.CTIMER_PF), ("coupling_low", low)]
+    low, _ = clamp_sizing.timer_capacitors()
+    return [("coupling_nominal", clamp_sizing.CTIMER_PF), ("coupling_low", low)]
 
 
 def extracted_deck(netlist_path, size):
@@ -148,7 +100,7 @@ class ExtractedProbe:
 
 def probe_extracted(netlist_path=EXTRACTED, size=None):
     """Extracted and schematic clamp currents at the sizing bias, and the extracted gate's coupling."""
-    size = size or sizing.clamp()
+    size = size or clamp_sizing.clamp()
     if not Path(netlist_path).is_file():
         raise FileNotFoundError(f"no extracted netlist at {netlist_path}; run make extract first")
     names = [name for name, _ in coupling_points()]
@@ -159,17 +111,17 @@ def probe_extracted(netlist_path=EXTRACTED, size=None):
 
 def compare_extracted(probe, size=None):
     """Hand clamp current with its drawn resistance against the extracted cell."""
-    size = size or sizing.clamp()
-    hand = sizing.clamp_current(size, size.vds, size.vgs)
+    size = size or clamp_sizing.clamp()
+    hand = clamp_sizing.clamp_current(size, size.vds, size.vgs)
     return hand, probe.extracted_a, agree(hand, probe.extracted_a)
 
 
 def compare_coupling(probe, size=None):
     """Hand coupling of the drawn gate against the AC run, by figure name: (hand, simulated, ratio)."""
-    size = size or sizing.clamp()
+    size = size or clamp_sizing.clamp()
     compared = {}
     for name, ctimer in coupling_points():
-        hand = sizing.coupling(ctimer, size.width_um, size.finger_l_nm)
+        hand = clamp_sizing.coupling(ctimer, size.width_um, size.finger_l_nm)
         simulated = probe.coupling[name]
         compared[name] = (hand, simulated, agree(hand, simulated, COUPLING_TOLERANCE))
     return compared
@@ -177,7 +129,7 @@ def compare_coupling(probe, size=None):
 
 def device_current(vds, coupling=None):
     """The clamp's devices alone in the kit model, the gate at the low coupling by default."""
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     coupling = size.coupling_low if coupling is None else coupling
     return size.width_um * simulate_drain(coupling * vds, vds, size.temp_c, size.process)
 
@@ -189,7 +141,7 @@ def extracted_file(netlist_path):
 
 
 def timer_deck(netlist_path, process="tt", temp_c=27.0, vdd=2.5):
-    stop_s = 3 * sizing.timer().constant_us["nom"] * 1e-6
+    stop_s = 3 * clamp_sizing.timer().constant_us["nom"] * 1e-6
     return netlist.render("probes/clamp_timer.spice.j2", models=tech.model_library(),
                           extracted=extracted_file(netlist_path), process=process, temp=temp_c,
                           vdd=f"{vdd:.3f}", rise="2n", settle="6n", stop=f"{stop_s:.4g}",
@@ -200,17 +152,16 @@ def probe_timer(netlist_path=EXTRACTED_CLAMP):
     """Coupling and timer constant of the extracted gp_clamp at tt, 27 C, nominal R and C."""
     deck = timer_deck(netlist_path)
     coupling, timer_us, last_us = run(deck, "coupling", "timer_us", "last_time_us")
-    stop_us = 3 * sizing.timer().constant_us["nom"]
-    if not last_us >= stop_us * (1 - 1e-3):
-        raise SimulationError(f"the transient stopped at {last_us:.3f} us of {stop_us:.3f} us")
+    stop_us = 3 * clamp_sizing.timer().constant_us["nom"]
+    ngspice.reached(last_us * 1e-6, stop_us * 1e-6, 1e-3)
     return coupling, timer_us
 
 
 def compare_timer(coupling, timer_us):
     """Hand coupling and timer constant at nominal R and C against the simulated ones."""
-    size = sizing.clamp()
-    hand_coupling = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
-    hand_timer = sizing.timer(size).constant_us["nom"]
+    size = clamp_sizing.clamp()
+    hand_coupling = clamp_sizing.coupling(clamp_sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
+    hand_timer = clamp_sizing.timer(size).constant_us["nom"]
     return {"coupling": (hand_coupling, coupling,
                          agree(hand_coupling, coupling, COUPLING_TOLERANCE)),
             "timer_us": (hand_timer, timer_us, agree(hand_timer, timer_us))}
@@ -234,18 +185,18 @@ def glitch_floor_a(gate_v, temp_c=-40.0):
     overlaps) ties it to VDD, so the supply carries nearly all of the current
     that Rtimer draws from the gate.
     """
-    timer_size = sizing.timer()
-    ohms = sizing.rtimer_ohms(timer_size.rtimer_length_nm, timer_size.segments, "nom", temp_c)
+    timer_size = clamp_sizing.timer()
+    ohms = clamp_sizing.rtimer_ohms(timer_size.rtimer_length_nm, timer_size.segments, "nom", temp_c)
     return gate_v / ohms
 
 
 def diode_leak_a(netlist_path, rewritten, process="tt", temp_c=27.0, vdd=1.8):
     """PAD current of the diode pair fixture with PAD at VDD/2, with or without the rs_int rewrite."""
-    from .benches import rewrite
     source = Path(netlist_path)
     with tempfile.TemporaryDirectory(prefix="gasketpad-leak-") as folder:
         copy = Path(folder) / "pair.spice"
-        copy.write_text(rewrite(source.read_text())[0] if rewritten else source.read_text())
+        copy.write_text(rewrite.rs_int_zero(source.read_text())[0] if rewritten
+                        else source.read_text())
         deck = netlist.render("probes/diode_leak.spice.j2", models=tech.model_library(),
                               netlist=copy, process=process, temp=temp_c, vdd=f"{vdd:g}",
                               pad=f"{vdd / 2:g}")
@@ -254,7 +205,6 @@ def diode_leak_a(netlist_path, rewritten, process="tt", temp_c=27.0, vdd=1.8):
 
 def corner_header(folder, process, temp_c, res=None, cap=None):
     """A model header as a sign-off corner has it, with the batch runner's corner files."""
-    from .sweep import Corner, corner_files
     lines = [f".lib {tech.model_library()} {process}"]
     corner = Corner("probe", process, 0.0, temp_c, res, cap)
     lines += [f".include {path}" for path in corner_files(corner)]
@@ -270,7 +220,6 @@ EXTRACTED_PAD = netlist.ROOT / "build" / "extracted" / "gp_ain.spice"
 def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=1.62, res="high",
               cap="high"):
     """A gp_ain command bench at one corner, on the extracted netlist by default."""
-    from . import benches
     source = extracted_file(netlist_path)
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-{bench}-") as folder:
         header = corner_header(folder, process, temp_c, res, cap)
@@ -280,16 +229,15 @@ def pad_bench(bench, netlist_path=EXTRACTED_PAD, process="ss", temp_c=85.0, vdd=
 EXTRACTED_SLOT = netlist.ROOT / "build" / "extracted" / "gp_ain_top.spice"
 
 
-def zap_waves(bench, folder, rise_s=sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
+def zap_waves(bench, folder, rise_s=clamp_sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
               process="ss", temp_c=85.0, res="high", cap="high", ron_scale=1.0):
     """An HBM bench at one corner on the extracted slot in the given folder: its figures and its waveforms."""
-    from . import hbm
     source = extracted_file(netlist_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(folder, process, temp_c, res, cap)
     figures = hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale)
-    return figures, hbm.waveforms(folder / hbm.WAVEFORMS)
+    return figures, ngspice.waveforms(folder / hbm.WAVEFORMS)
 
 
 def node_difference(waves, high, low):
@@ -338,12 +286,11 @@ class PadSide:
 
 def dp_strips(text):
     """Dp's strips in the HBM rewrite of the slot: anode, well, and the Ohm from the well to VDD."""
-    from . import hbm
     lines = [line.split() for line in text.splitlines()]
     joins = {tokens[0]: tokens for tokens in lines if tokens[:1] and tokens[0].startswith("Rhbm_")}
     strips = []
     for tokens in lines:
-        if (len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE
+        if (len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == rewrite.P_DIODE
                 and tokens[1].upper().startswith("PAD__")):
             join = joins.get(f"Rhbm_{tokens[0]}")
             if join is None or len(join) != 4 or join[1] != tokens[2]:
@@ -354,7 +301,7 @@ def dp_strips(text):
     return strips
 
 
-def pad_side_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, process="ss",
+def pad_side_probe(netlist_path=EXTRACTED_SLOT, current_a=clamp_sizing.HBM_PEAK_A, process="ss",
                    temp_c=85.0):
     """PAD to Dp's anode nodes, Ohm, Dp's junction drop, V, and Dp's share of the forced current.
 
@@ -364,9 +311,8 @@ def pad_side_probe(netlist_path=EXTRACTED_SLOT, current_a=sizing.HBM_PEAK_A, pro
     the strips weighted by that current, so the PAD side comes out as the one
     resistor that dissipates what the extracted network does.
     """
-    from . import hbm
     source = extracted_file(netlist_path)
-    text, _ = hbm.rewritten(source.read_text())
+    text, _ = rewrite.rewritten(source.read_text(), slot_budget.diode_series_ohm_um())
     strips = dp_strips(text)
     with tempfile.TemporaryDirectory(prefix="gasketpad-pad-side-") as folder:
         header = corner_header(folder, process, temp_c, "high", "high")
@@ -414,9 +360,8 @@ def signoff_name(node, base, net):
 
 def rc_network(text, base, net):
     """The resistors of one net of Magic's rc netlist, (node, node, Ohm), under the sign-off's names."""
-    from .benches import joined_lines
     resistors = []
-    for line in joined_lines(text):
+    for line in rewrite.joined_lines(text):
         tokens = line.split()
         if not tokens or tokens[0][:1] not in "Rr":
             continue
@@ -476,7 +421,7 @@ def rc_unit_nm(points, wells, strips):
 def tap_fingers(slot):
     """Dp's tap fingers in the slot, nm: each contact's centre and the lower end of its met1."""
     pad_cell = slot.pad
-    offset = sizing.slot_offset(slot, pad_cell.layout.name)
+    offset = slot_budget.slot_offset(slot, pad_cell.layout.name)
     fingers = []
     for tap in pad_cell.diodes["dp"].tap_rects:
         contacts = [rect for rect in pad_cell.layout.on(tech.NTAP_CONTACT)
@@ -539,7 +484,7 @@ def letters(index):
 
 
 def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
-                   current_a=sizing.HBM_PEAK_A):
+                   current_a=clamp_sizing.HBM_PEAK_A):
     """Dp's tap fingers to their met1, and their met1 to the VDD port, Ohm, in Magic's rc network.
 
     A DC run of the VDD net of the rc extraction as Magic wrote it, before
@@ -548,7 +493,6 @@ def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
     port held at 0 V. A finger's met1 is the lowest in voltage of the nodes
     that its resistors reach.
     """
-    from . import hbm
     folder = Path(rc_folder)
     flat, placed = folder / "flat.spice", folder / "flat.res.ext"
     for path in (flat, placed):
@@ -560,7 +504,7 @@ def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
     resistors = rc_network(flat_text, base, "VDD")
     points = rc_points(placed.read_text(), base, "VDD")
     diodes = [tokens for tokens in map(str.split, flat_text.splitlines())
-              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == hbm.P_DIODE]
+              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == rewrite.P_DIODE]
     wells = [signoff_name(tokens[2], base, "VDD") for tokens in diodes
              if tokens[1].split(".")[0] == pad]
     if not wells or None in wells:
@@ -569,7 +513,7 @@ def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
                if node not in points]
     if missing:
         raise SimulationError(f"the rc extraction places no point for {missing[:3]}")
-    offset = sizing.slot_offset(slot, slot.pad.layout.name)
+    offset = slot_budget.slot_offset(slot, slot.pad.layout.name)
     strips = [strip.moved(0, offset) for strip in slot.pad.diodes["dp"].strip_rects]
     unit = rc_unit_nm(points, wells, strips)
     nodes = [finger_nodes(resistors, points, unit, finger) for finger in tap_fingers(slot)]
@@ -605,13 +549,12 @@ def kit_cards():
 
 def esd_card_ohms(kind, size, folder=None):
     """The resistor in series with the junction in one of the kit's esd_rf diode cards, Ohm."""
-    from .benches import joined_lines
     name = ESD_CARDS[kind].format(size)
     path = Path(folder or kit_cards()) / f"{name}.model.spice"
     if not path.is_file():
         raise FileNotFoundError(f"no kit card {path}")
     body, ports = None, []
-    for line in joined_lines(path.read_text(errors="replace")):
+    for line in rewrite.joined_lines(path.read_text(errors="replace")):
         tokens = line.split()
         if not tokens or tokens[0].startswith("*"):
             continue
@@ -654,8 +597,6 @@ SLOT_GDS = netlist.ROOT / "build" / "gds" / "gp_ain_top.gds"
 
 def gds_cuts(gds_path, layer, rects):
     """Cuts of a drawn layer (ringcheck's name) wholly inside any of the rectangles (nm), flattened."""
-    import klayout.db as db
-    from .ringcheck import DRAWN
     path = Path(gds_path)
     if not path.is_file():
         raise FileNotFoundError(f"no GDS at {path}")
@@ -680,10 +621,10 @@ def main():
         print(f"{process}_{temp_c:.0f}c_hand_ma_per_um = {hand * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_kit_ma_per_um = {simulated * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_ratio = {ratio:.3f}")
-    size = sizing.clamp()
-    high = sizing.coupling(sizing.timer_capacitors()[1], size.width_um)
-    print(f"devices_a_low_ctimer = {device_current(sizing.CLAMP_SHARE_V):.4f}")
-    print(f"devices_a_high_ctimer = {device_current(sizing.CLAMP_SHARE_V, high):.4f}")
+    size = clamp_sizing.clamp()
+    high = clamp_sizing.coupling(clamp_sizing.timer_capacitors()[1], size.width_um)
+    print(f"devices_a_low_ctimer = {device_current(clamp_sizing.CLAMP_SHARE_V):.4f}")
+    print(f"devices_a_high_ctimer = {device_current(clamp_sizing.CLAMP_SHARE_V, high):.4f}")
     probe = probe_extracted(size=size)
     hand, extracted, ratio = compare_extracted(probe, size)
     print(f"hand_clamp_a = {hand:.4f}")

@@ -2,20 +2,17 @@
 
 import math
 import os
-import shutil
-import subprocess
 import tempfile
 import textwrap
 import time
 import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field, replace
-from pathlib import Path
 
-from . import netlist, sizing, tech
+from . import clamp_sizing, netlist, ngspice, tech
 from .magic import Rect
 from .primitives import mim_array, poly_resistor
-from .probes import FAILURE, LINE, SimulationError
+from .ngspice import FAILURE, LINE, SimulationError
 
 LIMITS = netlist.ROOT / "signoff" / "gasketpad.limits.toml"
 DOCUMENT = netlist.ROOT / "doc" / "glitch_study.rst"
@@ -221,33 +218,22 @@ def read(log, corner, study, count):
     return [{name: figures[name] for name in study.figures} for figures in found]
 
 
-def ngspice():
-    binary = shutil.which("ngspice")
-    if not binary:
-        raise SweepError("ngspice is not on PATH; install ngspice to run the sweep")
-    return binary
-
-
-def run_deck(binary, text, corner, study, count):
+def run_deck(text, corner, study, count):
     """One ngspice process in its own folder: the figures of its points, in order."""
     with tempfile.TemporaryDirectory(prefix=f"gasketpad-sweep-{corner}-") as folder:
-        Path(folder, "sweep.spice").write_text(text)
-        done = subprocess.run([binary, "-b", "-o", "ngspice.log", "sweep.spice"], cwd=folder,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        log_path = Path(folder, "ngspice.log")
-        log = log_path.read_text(errors="replace") if log_path.is_file() else None
-    if done.returncode != 0:
-        index = last_point(log or "")
-        raise SweepError(f"{where(corner, index)}: ngspice exited {done.returncode}: "
-                         f"{done.stderr.strip()[-400:]}")
+        done = ngspice.execute(text, folder, "sweep")
+    if done.code != 0:
+        index = last_point(done.log or "")
+        raise SweepError(f"{where(corner, index)}: ngspice exited {done.code}: "
+                         f"{done.console.strip()[-400:]}")
     # with -o, only the banner is left on the console
-    for line in (done.stdout + "\n" + done.stderr).splitlines():
+    for line in done.console.splitlines():
         if FAILURE.search(line):
             raise SweepError(f"corner {corner}: ngspice reported a failure outside its log: "
                              f"{line.strip()}")
-    if log is None:
+    if done.log is None:
         raise SweepError(f"corner {corner}: ngspice wrote no log")
-    return read(log, corner, study, count)
+    return read(done.log, corner, study, count)
 
 
 def run(study, jobs):
@@ -257,11 +243,14 @@ def run(study, jobs):
     rendered and its windows checked before the first process starts. A
     failed job raises, the first in job order.
     """
-    binary = ngspice()
+    try:
+        ngspice.binary()
+    except FileNotFoundError as error:
+        raise SweepError(str(error)) from error
     decks = [deck(study, corner, points) for corner, points in jobs]
     workers = min(len(os.sched_getaffinity(0)), len(jobs))
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(run_deck, binary, text, corner.name, study, len(points))
+        futures = [pool.submit(run_deck, text, corner.name, study, len(points))
                    for text, (corner, points) in zip(decks, jobs)]
         values = [future.result() for future in futures]
     return [Result(corner.name, index, point, figures)
@@ -292,7 +281,7 @@ def nanometres(um):
 
 def rtimer_ohms(length_nm):
     """Rtimer as one device of the sizing's kind and width, at the kit's nominal sheet."""
-    return poly_resistor.ohms(sizing.RTIMER_KIND, sizing.RTIMER_WIDTH_NM, length_nm)
+    return poly_resistor.ohms(clamp_sizing.RTIMER_KIND, clamp_sizing.RTIMER_WIDTH_NM, length_nm)
 
 
 def ctimer_pf(side_nm):
@@ -316,7 +305,7 @@ def nearest_on_grid(value, target, what):
 
 def glitch_study(size=None):
     """The supply current and charge under a glitch, and the clamp's own drain current."""
-    size = size or sizing.clamp()
+    size = size or clamp_sizing.clamp()
     rise_end = GLITCH_START + GLITCH_EDGE
     fall_start = rise_end + GLITCH_FLAT
     supply = SUPPLY[0]
@@ -328,7 +317,7 @@ def glitch_study(size=None):
               "rise_end": f"{rise_end:g}", "fall_start": f"{fall_start:g}",
               "fall_end": f"{fall_start + GLITCH_EDGE:g}", "fingers": size.fingers,
               "w_um": netlist.microns(size.finger_w_nm), "l_um": netlist.microns(size.finger_l_nm),
-              "resistor": poly_resistor.kit_device(sizing.RTIMER_KIND, sizing.RTIMER_WIDTH_NM)}
+              "resistor": poly_resistor.kit_device(clamp_sizing.RTIMER_KIND, clamp_sizing.RTIMER_WIDTH_NM)}
     return Study("sweeps/glitch.spice.j2", GLITCH_STOP, GLITCH_STEP, GLITCH_MAX_STEP,
                  measures, values, (SUPPLY,))
 
@@ -342,7 +331,7 @@ def glitch_points():
 
 
 def design_point(timer):
-    """sizing.timer()'s Rtimer as one device of its whole length and its Ctimer as one plate."""
+    """clamp_sizing.timer()'s Rtimer as one device of its whole length and its Ctimer as one plate."""
     side = nearest_on_grid(ctimer_pf, timer.ctimer_pf, "Ctimer side")
     return {"rlen": timer.rtimer_length_nm / 1000, "cside": side / 1000}
 
@@ -495,7 +484,7 @@ def document(study, table, points, results, size, timer, accuracy, settling):
             costs little supply current. This page gives the supply current and
             charge under the glitch of the sign-off bench over Rtimer, Ctimer and the
             corners of the specification, with the design point of
-            ``gasketpad.sizing.timer()`` among them."""),
+            ``gasketpad.clamp_sizing.timer()`` among them."""),
         "Set-up\n------",
         paragraph(f"""The bench ``templates/sweeps/glitch.spice.j2`` holds the clamp NMOS
             (nfet_01v8, {size.fingers} fingers of {values['w_um']} um by
@@ -529,7 +518,7 @@ def document(study, table, points, results, size, timer, accuracy, settling):
             the grid value whose nominal resistance (``poly_resistor.ohms``) or
             capacitance (``mim_array.plate_pf``) comes nearest the target, and these
             nominal values label the results. The design point takes the Rtimer of
-            ``sizing.timer()`` as one device of its whole length
+            ``clamp_sizing.timer()`` as one device of its whole length
             ({timer.rtimer_length_nm / 1000:g} um, drawn as {timer.segments}
             segments of {timer.rtimer_length_nm / timer.segments / 1000:g} um in
             series) and its Ctimer of {timer.ctimer_pf:g} pF as one plate. The grid
@@ -581,10 +570,10 @@ def document(study, table, points, results, size, timer, accuracy, settling):
 
 
 def main():
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     study = glitch_study(size)
     table = corners()
-    timer = sizing.timer(size)
+    timer = clamp_sizing.timer(size)
     points = glitch_points() + [design_point(timer)]
     started = time.perf_counter()
     results = sweep(study, table, points)

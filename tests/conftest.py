@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import probes, sizing
+from gasketpad import probes, slot_budget
 from gasketpad.cells import ain_top
 
 # HBM runs on the extracted slot with the 2 ns rise that several test files
@@ -71,7 +71,7 @@ def slot():
 
 @pytest.fixture(scope="session")
 def budget(slot):
-    return sizing.zap_budget(slot)
+    return slot_budget.zap_budget(slot)
 
 
 @pytest.fixture(scope="session")

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import benches, probes
+from gasketpad import benches, probes, rewrite
 
 CASES = Path(__file__).parent / "cases"
 PAIR = CASES / "diode_pair.spice"
@@ -15,26 +15,26 @@ HAND_PAD_A = 9.1e-14 - 7.32e-14
 
 
 def test_rewrite_sets_rs_int_on_every_kit_diode():
-    text, count = benches.rewrite(PAIR.read_text())
+    text, count = rewrite.rs_int_zero(PAIR.read_text())
     assert count == 2
     diodes = [line for line in text.splitlines() if "sky130_fd_pr__diode" in line]
     assert all(line.endswith(" rs_int=0") for line in diodes)
 
 
 def test_rewrite_joins_continuation_lines():
-    text, count = benches.rewrite("X0 a b\n+ sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n")
+    text, count = rewrite.rs_int_zero("X0 a b\n+ sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4\n")
     assert count == 1
     assert text.strip() == "X0 a b sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=0"
 
 
 def test_rewrite_of_a_netlist_without_diodes_fails():
     with pytest.raises(benches.BenchError, match="no kit diode"):
-        benches.rewrite("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
+        rewrite.rs_int_zero("X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
 
 
 def test_rewrite_of_a_diode_with_rs_int_fails():
     with pytest.raises(benches.BenchError, match="already"):
-        benches.rewrite("X0 a b sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=1\n")
+        rewrite.rs_int_zero("X0 a b sky130_fd_pr__diode_pw2nd_05v5 area=1 perim=4 rs_int=1\n")
 
 
 def test_rewritten_pair_leaks_as_its_junctions():

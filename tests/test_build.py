@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gasketpad import sizing
+from gasketpad import clamp_sizing
 from gasketpad.cells import clamp
 from gasketpad.primitives import clamp_nmos
 
@@ -29,8 +29,8 @@ def test_ports_in_order():
 
 
 def test_cut_counts_agree_with_the_gds():
-    size = sizing.clamp()
-    path = sizing.clamp_path(size)
+    size = clamp_sizing.clamp()
+    path = clamp_sizing.clamp_path(size)
     layout = built()
     licon, mcon, via1 = shapes(layout, 66, 44), shapes(layout, 67, 44), shapes(layout, 68, 44)
     y0 = clamp_nmos.TAP_NM + clamp_nmos.BAR_GAP_NM + clamp_nmos.BAR_NM + clamp_nmos.FINGER_EXTENSION_NM
@@ -45,7 +45,7 @@ def test_cut_counts_agree_with_the_gds():
 
 
 def test_gds_has_every_finger():
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     layout = built()
     poly, diffusion = shapes(layout, 66, 20), shapes(layout, 65, 20)
     gates = (poly & diffusion).merged()

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from gasketpad import probes, sizing, tech
+from gasketpad import clamp_sizing, probes, tech
 from gasketpad.cells import clamp
 from wrong_coupling import halved_ctimer_coupling, swapped_gate_load
 
@@ -19,19 +19,19 @@ def test_ports_in_order(cell):
 
 def test_drawn_ctimer_is_the_sized_one(cell):
     drawn = clamp.both_pf(cell.plates)
-    assert sizing.CTIMER_PF <= drawn < sizing.CTIMER_PF * 1.01
+    assert clamp_sizing.CTIMER_PF <= drawn < clamp_sizing.CTIMER_PF * 1.01
 
 
 def test_drawn_rtimer_is_the_sized_one(cell):
-    timer = sizing.timer()
+    timer = clamp_sizing.timer()
     assert cell.resistor.segments == timer.segments
     assert cell.resistor.segments * cell.resistor.segment_length_nm == timer.rtimer_length_nm
-    assert cell.resistor.width_nm == sizing.RTIMER_WIDTH_NM
+    assert cell.resistor.width_nm == clamp_sizing.RTIMER_WIDTH_NM
 
 
 def test_cell_fits_the_slot(cell):
     box = cell.layout.bbox()
-    assert box.x0 >= 0 and box.x1 <= sizing.SLOT_WIDTH_NM
+    assert box.x0 >= 0 and box.x1 <= clamp_sizing.SLOT_WIDTH_NM
 
 
 def test_glitch_floor_is_the_timer_current():
@@ -65,10 +65,10 @@ def test_clamp_matches_its_hand_timer(timer_probe, name, tolerance):
 def test_hand_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(timer_probe, monkeypatch,
                                                                          name, planted):
     # the drawn clamp, not one sized with the planted formula
-    size = sizing.clamp()
-    monkeypatch.setattr(sizing, "clamp", lambda: size)
-    monkeypatch.setattr(sizing, name, planted)
-    hand = sizing.coupling(sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
+    size = clamp_sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "clamp", lambda: size)
+    monkeypatch.setattr(clamp_sizing, name, planted)
+    hand = clamp_sizing.coupling(clamp_sizing.CTIMER_PF, size.width_um, size.finger_l_nm)
     with pytest.raises(probes.SimulationError, match=f"hand {hand:.4e} and simulated"):
         probes.compare_timer(*timer_probe)
 
@@ -82,7 +82,7 @@ def test_missing_extracted_clamp_fails(tmp_path):
 def test_timer_run_that_stopped_short_is_refused(tmp_path, monkeypatch, share, fails):
     netlist = tmp_path / "gp_clamp.spice"
     netlist.write_text("")
-    last_us = 3 * sizing.timer().constant_us["nom"] * (1 - share)
+    last_us = 3 * clamp_sizing.timer().constant_us["nom"] * (1 - share)
     monkeypatch.setattr(probes, "run", lambda text, *figures: (0.84, 1.5, last_us))
     if fails:
         with pytest.raises(probes.SimulationError, match="the transient stopped at"):

@@ -3,7 +3,7 @@ from collections import defaultdict
 import klayout.db as db
 import pytest
 
-from gasketpad import sizing, tech
+from gasketpad import pad_sizing, tech
 from gasketpad.build import write_cell
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import diode_strip, guard_ring
@@ -232,12 +232,12 @@ def test_tap_under_its_least_width_is_refused():
 # the diodes in the signed-off gp_ain
 
 def test_each_strip_of_the_signed_off_pad_is_one_kit_diode_of_the_sized_shape():
-    pad = sizing.pad()
+    pad = pad_sizing.pad()
     # name: kind, anode, cathode, strips, length, width, hand shape
-    blocks = {"dp": ("p", "PAD", "VDD", pad.dp_strips, sizing.DIODE_LENGTH_NM, pad.dp_width_nm, pad.dp),
-              "dn": ("n", "VSS", "PAD", pad.dn_strips, sizing.DIODE_LENGTH_NM, pad.dn_width_nm, pad.dn),
-              "dp2": ("p", "CORE", "VDD", 1, sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM, pad.dp2),
-              "dn2": ("n", "VSS", "CORE", 1, sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM, pad.dn2)}
+    blocks = {"dp": ("p", "PAD", "VDD", pad.dp_strips, pad_sizing.DIODE_LENGTH_NM, pad.dp_width_nm, pad.dp),
+              "dn": ("n", "VSS", "PAD", pad.dn_strips, pad_sizing.DIODE_LENGTH_NM, pad.dn_width_nm, pad.dn),
+              "dp2": ("p", "CORE", "VDD", 1, pad_sizing.SECONDARY_LENGTH_NM, pad_sizing.DIODE_STRIP_NM, pad.dp2),
+              "dn2": ("n", "VSS", "CORE", 1, pad_sizing.SECONDARY_LENGTH_NM, pad_sizing.DIODE_STRIP_NM, pad.dn2)}
     found = defaultdict(list)
     for kind in ("p", "n"):
         for line in kit_devices("gp_ain", diode_strip.kit_device(kind)):

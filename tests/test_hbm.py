@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import benches, hbm, netlist, probes, sizing
+from gasketpad import benches, clamp_sizing, hbm, netlist, ngspice, pad_sizing, probes, rewrite, slot_budget
 
 CASES = Path(__file__).parent / "cases"
 BENCH_FIGURES = hbm.bench_figures
@@ -27,42 +27,42 @@ def waves(pad, current=None, stop_s=hbm.STOP_S):
 
 # numbers
 def test_spice_numbers_take_scale_suffixes():
-    assert hbm.spice_number("2n") == pytest.approx(2e-9)
-    assert hbm.spice_number("10K") == pytest.approx(1e4)
-    assert hbm.spice_number("2.5meg") == pytest.approx(2.5e6)
-    assert hbm.spice_number("100m") == pytest.approx(0.1)
-    assert hbm.spice_number("1.30573") == 1.30573
-    assert hbm.spice_number("3.10884e+07") == 3.10884e7
+    assert rewrite.spice_number("2n") == pytest.approx(2e-9)
+    assert rewrite.spice_number("10K") == pytest.approx(1e4)
+    assert rewrite.spice_number("2.5meg") == pytest.approx(2.5e6)
+    assert rewrite.spice_number("100m") == pytest.approx(0.1)
+    assert rewrite.spice_number("1.30573") == 1.30573
+    assert rewrite.spice_number("3.10884e+07") == 3.10884e7
 
 
 @pytest.mark.parametrize("text", ["1x", "", "k", "2ns", "1e3.5"])
 def test_garbled_spice_number_fails(text):
     with pytest.raises(benches.BenchError, match="unparsed value"):
-        hbm.spice_number(text)
+        rewrite.spice_number(text)
 
 
 # diodes: rs_int=0, and each well joined to its port through its series resistance
 def test_diode_rewrite_of_the_case_netlist():
-    text, count = hbm.rewritten((CASES / "hbm_diodes.spice").read_text(), ROUND_OHM_UM)
+    text, count = rewrite.rewritten((CASES / "hbm_diodes.spice").read_text(), ROUND_OHM_UM)
     assert count == 3
     assert text == (CASES / "hbm_diodes_expected.spice").read_text()
 
 
 def test_diode_rewrite_takes_its_figures_from_sizing():
-    text, _ = hbm.rewritten(f"{SLOT}{WELL} area=12 perim=14\n.ends cell\n")
-    expected = sizing.diode_series_ohm_um()["p"] / 8
+    text, _ = hbm.prepared(f"{SLOT}{WELL} area=12 perim=14\n.ends cell\n")
+    expected = slot_budget.diode_series_ohm_um()["p"] / 8
     assert f"Rhbm_X0 VDD__label1xt5 VDD {expected:.6g}" in text.splitlines()
 
 
 def test_tap_edge_is_the_two_long_sides():
-    assert hbm.tap_edge_um(12.7, 22.54) == pytest.approx(20.0)
-    assert hbm.tap_edge_um(0.49, 2.8) == pytest.approx(1.4)
+    assert rewrite.tap_edge_um(12.7, 22.54) == pytest.approx(20.0)
+    assert rewrite.tap_edge_um(0.49, 2.8) == pytest.approx(1.4)
 
 
 @pytest.mark.parametrize("area, perim", [(math.nan, 22.54), (12.7, math.nan)])
 def test_tap_edge_of_a_nan_geometry_fails(area, perim):
     with pytest.raises(benches.BenchError, match="no rectangle"):
-        hbm.tap_edge_um(area, perim)
+        rewrite.tap_edge_um(area, perim)
 
 
 @pytest.mark.parametrize("parameters, message", [
@@ -76,71 +76,71 @@ def test_tap_edge_of_a_nan_geometry_fails(area, perim):
 ])
 def test_diode_rewrite_of_an_unreadable_diode_fails(parameters, message):
     with pytest.raises(benches.BenchError, match=message):
-        hbm.rewritten(f"{SLOT}{WELL} {parameters}\n.ends cell\n", ROUND_OHM_UM)
+        rewrite.rewritten(f"{SLOT}{WELL} {parameters}\n.ends cell\n", ROUND_OHM_UM)
 
 
 def test_diode_rewrite_of_a_used_name_fails():
     with pytest.raises(benches.BenchError, match="already uses the name Rhbm_X0"):
-        hbm.rewritten(f"{SLOT}{WELL} area=12 perim=14\nRhbm_X0 PAD VSS 1\n.ends cell\n",
+        rewrite.rewritten(f"{SLOT}{WELL} area=12 perim=14\nRhbm_X0 PAD VSS 1\n.ends cell\n",
                       ROUND_OHM_UM)
 
 
 def test_diode_well_off_every_port_fails():
     with pytest.raises(benches.BenchError, match="not on a port's net"):
-        hbm.rewritten(f"{SLOT}X0 PAD NWELL__label4xt1 {hbm.P_DIODE} area=12 perim=14\n"
+        rewrite.rewritten(f"{SLOT}X0 PAD NWELL__label4xt1 {rewrite.P_DIODE} area=12 perim=14\n"
                       ".ends cell\n", ROUND_OHM_UM)
 
 
 def test_diode_rewrite_without_a_subcircuit_fails():
     with pytest.raises(benches.BenchError, match="one .subckt"):
-        hbm.rewritten(f"{WELL} area=12 perim=14\n", ROUND_OHM_UM)
+        rewrite.rewritten(f"{WELL} area=12 perim=14\n", ROUND_OHM_UM)
 
 
 # reduction
 def test_reduction_of_the_case_netlist():
-    text, dropped, total = hbm.reduced((CASES / "hbm_reduce.spice").read_text())
+    text, dropped, total = rewrite.reduced((CASES / "hbm_reduce.spice").read_text())
     assert (dropped, total) == (2, 9)
     assert text == (CASES / "hbm_reduce_expected.spice").read_text()
 
 
 def test_resistor_exactly_at_the_ratio_is_kept():
-    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a b 9999\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 9999\n")
     assert dropped == 0
 
 
 def test_resistor_just_under_the_ratio_is_dropped():
-    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a b 10000\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 10000\n")
     assert dropped == 1
     assert text == "R1 a b 1\n"
 
 
 def test_resistor_under_the_ratio_at_one_node_only_is_kept():
-    text, dropped, _ = hbm.reduced("R1 a b 1\nR2 a c 1meg\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a c 1meg\n")
     assert dropped == 0
 
 
 @pytest.mark.parametrize("line", ["R2 a b 1x", "R2 a b", "R2 a b 0", "R2 a b 10 tc1=0.01"])
 def test_garbled_resistor_line_fails(line):
     with pytest.raises(benches.BenchError):
-        hbm.reduced(f"R1 a b 1\n{line}\n")
+        rewrite.reduced(f"R1 a b 1\n{line}\n")
 
 
 # figures
 def test_case_run_gives_its_figures():
-    points = probes.parse((CASES / "hbm_run_log.txt").read_text(), "points")
-    figures = hbm.figures(hbm.waveforms(CASES / "hbm_run.dat", points))
+    points = ngspice.parse((CASES / "hbm_run_log.txt").read_text(), "points")
+    figures = hbm.figures(ngspice.waveforms(CASES / "hbm_run.dat", points))
     assert figures == {"pad_peak_v": 10.3035761, "vdd_peak_v": 2.17412302,
                        "core_peak_v": 4.71804152, "end_ratio": 1.80001628 / 10.3035761}
 
 
 def test_case_run_with_a_failure_line_fails():
     with pytest.raises(probes.SimulationError, match="Timestep too small"):
-        probes.parse((CASES / "hbm_timestep_log.txt").read_text(), "points")
+        ngspice.parse((CASES / "hbm_timestep_log.txt").read_text(), "points")
 
 
 def test_run_that_stopped_short_is_refused():
     with pytest.raises(probes.SimulationError, match="stopped at"):
-        hbm.figures(hbm.waveforms(CASES / "hbm_stopped_short.dat"))
+        hbm.figures(ngspice.waveforms(CASES / "hbm_stopped_short.dat"))
 
 
 def test_nan_last_time_is_refused():
@@ -157,11 +157,11 @@ def test_last_time_within_the_tolerance_is_accepted():
 
 def test_zap_current_just_above_the_limit_is_refused():
     with pytest.raises(probes.SimulationError, match="still carries 1.0001 mA"):
-        hbm.figures(hbm.waveforms(CASES / "hbm_zap_above.dat"))
+        hbm.figures(ngspice.waveforms(CASES / "hbm_zap_above.dat"))
 
 
 def test_zap_current_just_below_the_limit_is_accepted():
-    assert hbm.figures(hbm.waveforms(CASES / "hbm_zap_below.dat"))["pad_peak_v"] > 0
+    assert hbm.figures(ngspice.waveforms(CASES / "hbm_zap_below.dat"))["pad_peak_v"] > 0
 
 
 def test_negative_zap_current_above_the_limit_is_refused():
@@ -268,40 +268,40 @@ def test_peaks_of_each_node_are_their_own():
 
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(probes.SimulationError, match="no waveform file"):
-        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+        ngspice.waveforms(tmp_path / hbm.WAVEFORMS)
 
 
 def test_empty_waveform_file_fails(tmp_path):
     (tmp_path / hbm.WAVEFORMS).write_text("")
     with pytest.raises(probes.SimulationError, match="empty"):
-        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+        ngspice.waveforms(tmp_path / hbm.WAVEFORMS)
 
 
 def test_waveform_file_without_time_points_fails(tmp_path):
     (tmp_path / hbm.WAVEFORMS).write_text((CASES / "hbm_run.dat").read_text().splitlines()[0])
     with pytest.raises(probes.SimulationError, match="no time point"):
-        hbm.waveforms(tmp_path / hbm.WAVEFORMS)
+        ngspice.waveforms(tmp_path / hbm.WAVEFORMS)
 
 
 def test_garbled_waveform_line_fails():
     with pytest.raises(probes.SimulationError, match="unparsed waveform line"):
-        hbm.waveforms(CASES / "hbm_garbled.dat")
+        ngspice.waveforms(CASES / "hbm_garbled.dat")
 
 
 def test_non_finite_waveform_value_fails():
     with pytest.raises(probes.SimulationError, match="unparsed waveform line"):
-        hbm.waveforms(CASES / "hbm_nan.dat")
+        ngspice.waveforms(CASES / "hbm_nan.dat")
 
 
 def test_waveform_file_shorter_than_the_run_fails():
-    points = probes.parse((CASES / "hbm_run_log.txt").read_text(), "points")
+    points = ngspice.parse((CASES / "hbm_run_log.txt").read_text(), "points")
     with pytest.raises(probes.SimulationError, match="time points"):
-        hbm.waveforms(CASES / "hbm_row_missing.dat", points)
+        ngspice.waveforms(CASES / "hbm_row_missing.dat", points)
 
 
 # kit settings
 def test_spiceinit_takes_the_kit_loading_setting(tmp_path):
-    written = hbm.spiceinit(tmp_path)
+    written = ngspice.spiceinit(tmp_path)
     kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
     assert written == tmp_path / ".spiceinit"
     assert written.read_text() == f"* from {kit}\nset ng_nomodcheck\n"
@@ -312,21 +312,21 @@ def test_spiceinit_without_the_kit_setting_fails(tmp_path, monkeypatch):
     libs.mkdir(parents=True)
     (libs / "spinit").write_text("set ngbehavior=hsa\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(benches.BenchError, match="no line 'set ng_nomodcheck'"):
-        hbm.spiceinit(tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="no line 'set ng_nomodcheck'"):
+        ngspice.spiceinit(tmp_path)
 
 
 def test_spiceinit_without_the_kit_file_fails(tmp_path, monkeypatch):
     (tmp_path / "sky130A").mkdir()
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(benches.BenchError, match="spinit are missing"):
-        hbm.spiceinit(tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="spinit are missing"):
+        ngspice.spiceinit(tmp_path)
 
 
 def test_spiceinit_without_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(benches.BenchError, match="PDK_ROOT"):
-        hbm.spiceinit(tmp_path)
+    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT"):
+        ngspice.spiceinit(tmp_path)
 
 
 # deck and command line
@@ -404,7 +404,7 @@ def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys, b
     _, calls = signoff_environment
     assert benches.main(["benches", bench]) == 0
     assert calls[0][0] == bench
-    assert calls[0][4:] == (pytest.approx(2e-9), sizing.HBM_KV, 1.0)
+    assert calls[0][4:] == (pytest.approx(2e-9), clamp_sizing.HBM_KV, 1.0)
     assert capsys.readouterr().out == "pad_peak_v = 1\n"
 
 
@@ -454,9 +454,9 @@ def test_on_resistance_scale_that_is_no_positive_number_fails_at_the_command_lin
 
 def test_on_resistance_scale_leaves_the_contacts_and_metal():
     # the scale adds one more on-resistance of each kind over the same edge
-    once, twice = sizing.diode_series_ohm_um(), sizing.diode_series_ohm_um(ron_scale=2.0)
+    once, twice = slot_budget.diode_series_ohm_um(), slot_budget.diode_series_ohm_um(ron_scale=2.0)
     for kind in ("p", "n"):
-        assert twice[kind] - once[kind] == pytest.approx(sizing.DIODE_ON_OHM_UM[kind], rel=1e-9)
+        assert twice[kind] - once[kind] == pytest.approx(pad_sizing.DIODE_ON_OHM_UM[kind], rel=1e-9)
 
 
 # hand checks of the source
@@ -471,7 +471,7 @@ def test_window_at_4kv_outlasts_the_source_decay():
 
 
 def test_inductance_for_the_2ns_rise():
-    assert hbm.inductance(2e-9) == 2e-9 * sizing.HBM_OHMS / 2.2
+    assert hbm.inductance(2e-9) == 2e-9 * clamp_sizing.HBM_OHMS / 2.2
     assert hbm.inductance(2e-9) == pytest.approx(1.364e-6, rel=1e-3)
     assert hbm.inductance(10e-9) == pytest.approx(6.82e-6, rel=1e-3)
 
@@ -487,7 +487,7 @@ def crossing(times, values, level):
 @pytest.fixture(scope="module")
 def short_circuit(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hbm_short")
-    run = hbm.zap(hbm.deck(2e-9, sizing.HBM_KV), folder)
+    run = hbm.zap(hbm.deck(2e-9, clamp_sizing.HBM_KV), folder)
     return run["time"], run["i(lhbm)"]
 
 
@@ -503,7 +503,7 @@ def test_source_into_a_short_rises_in_2ns(short_circuit):
     "series RLC peaks at 1.300 A, not 1.333 A"))
 def test_source_into_a_short_peaks_at_the_full_voltage_over_1500_ohm(short_circuit):
     _, current = short_circuit
-    assert max(current) == pytest.approx(sizing.HBM_KV * 1e3 / sizing.HBM_OHMS, rel=0.02)
+    assert max(current) == pytest.approx(clamp_sizing.HBM_KV * 1e3 / clamp_sizing.HBM_OHMS, rel=0.02)
 
 
 # the short-circuit peak current band of the human-body-model test standard at 2 kV
@@ -519,7 +519,7 @@ def test_source_into_a_short_peaks_within_the_standard_band(short_circuit):
 def test_source_into_a_short_peaks_as_the_series_rlc(short_circuit):
     # overdamped series RLC behind a step V: i = V / (L (s1 - s2)) (exp(s1 t) - exp(s2 t)),
     # greatest at t = ln(s2 / s1) / (s1 - s2)
-    volts, ohms, farads = sizing.HBM_KV * 1e3, sizing.HBM_OHMS, hbm.HBM_FARADS
+    volts, ohms, farads = clamp_sizing.HBM_KV * 1e3, clamp_sizing.HBM_OHMS, hbm.HBM_FARADS
     henries = hbm.inductance(2e-9)
     root = math.sqrt(ohms ** 2 - 4 * henries / farads)
     s1, s2 = (-ohms + root) / (2 * henries), (-ohms - root) / (2 * henries)

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from gasketpad import probes, sizing, tech
+from gasketpad import clamp_sizing, ngspice, tech
 from gasketpad.build import write_cell
 from gasketpad.cells import clamp
 from gasketpad.magic import Layout, Rect
@@ -214,7 +214,7 @@ print plate_pf
 .endc
 .end
 """
-    simulated = probes.run(deck, "plate_pf")
+    simulated = ngspice.run(deck, "plate_pf")
     assert mim_array.plate_pf(Rect(0, 0, 30000, 30000)) == pytest.approx(simulated, rel=0.02)
 
 
@@ -348,4 +348,4 @@ def test_ctimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one():
     assert sizes(plates) == sizes(cell.plates)
     assert sizes(stacked) == sizes(cell.stacked)
     extracted_pf = mim_array.total_pf(plates) + mim_array.total_pf(stacked)
-    assert sizing.CTIMER_PF <= extracted_pf < sizing.CTIMER_PF * 1.01
+    assert clamp_sizing.CTIMER_PF <= extracted_pf < clamp_sizing.CTIMER_PF * 1.01

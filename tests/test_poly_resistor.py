@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 import pytest
 
-from gasketpad import probes, sizing, tech
+from gasketpad import clamp_sizing, ngspice, pad_sizing, tech
 from gasketpad.cells import ain, clamp
 from gasketpad.magic import Layout
 from gasketpad.primitives import poly_resistor
@@ -154,7 +154,7 @@ def test_hand_value_against_the_kit_model():
         measures += [f"let {name} = -{volts}/i(v{name})", f"print {name}"]
     deck = DECK.format(models=tech.model_library(), elements="\n".join(elements),
                        measures="\n".join(measures))
-    simulated = probes.run(deck, *(name for name, *_ in SEGMENTS))
+    simulated = ngspice.run(deck, *(name for name, *_ in SEGMENTS))
     for (name, kind, width, length, _), ohms in zip(SEGMENTS, simulated):
         assert poly_resistor.ohms(kind, width, length) == pytest.approx(ohms, rel=0.02), name
 
@@ -170,18 +170,18 @@ def extracted_ohms(cell, kind, width_nm):
 
 def test_rtimer_in_the_signed_off_clamp_is_the_drawn_and_sized_one():
     drawn = clamp.clamp_cell().resistor
-    lengths, ohms = extracted_ohms("gp_clamp", sizing.RTIMER_KIND, sizing.RTIMER_WIDTH_NM)
+    lengths, ohms = extracted_ohms("gp_clamp", clamp_sizing.RTIMER_KIND, clamp_sizing.RTIMER_WIDTH_NM)
     assert lengths == [drawn.segment_length_nm] * drawn.segments
-    timer = sizing.timer()
+    timer = clamp_sizing.timer()
     assert sum(lengths) == timer.rtimer_length_nm
     assert ohms == pytest.approx(timer.rtimer_ohms["nom"], rel=1e-9)
 
 
 def test_riso_in_the_signed_off_pad_is_the_drawn_and_sized_one():
     drawn = ain.pad_cell().resistor
-    lengths, ohms = extracted_ohms("gp_ain", sizing.RISO_KIND, sizing.RISO_WIDTH_NM)
-    assert lengths == [drawn.segment_length_nm] * drawn.segments == [sizing.RISO_LENGTH_NM]
-    assert ohms == pytest.approx(sizing.riso_ohms(), rel=1e-9)
+    lengths, ohms = extracted_ohms("gp_ain", pad_sizing.RISO_KIND, pad_sizing.RISO_WIDTH_NM)
+    assert lengths == [drawn.segment_length_nm] * drawn.segments == [pad_sizing.RISO_LENGTH_NM]
+    assert ohms == pytest.approx(pad_sizing.riso_ohms(), rel=1e-9)
 
 
 def test_missing_netlist_or_device_line_fails(tmp_path):

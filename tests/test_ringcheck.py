@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from gasketpad import build, ringcheck, sizing, tech
+from gasketpad import build, clamp_sizing, ringcheck, tech
 from gasketpad.magic import Layout, Rect
 from gasketpad.primitives import guard_ring
 
@@ -401,6 +401,6 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("name", ["gp_clamp", "gp_clamp_fet"])
 def test_clamp_cells_pass(built, capsys, name):
     assert ringcheck.main(["ringcheck", str(built / f"{name}.gds")]) == 0
-    rows = sizing.clamp().rows
+    rows = clamp_sizing.clamp().rows
     assert capsys.readouterr().out.splitlines() == [
         f"{name}: {rows} nfet, each in a closed p+ ring with licons at most 2 um apart, tied to VSS"]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import probes, sizing, tech
+from gasketpad import clamp_sizing, ngspice, probes, slot_budget, tech
 from gasketpad.primitives import clamp_nmos
 from wrong_coupling import halved_ctimer_coupling, swapped_gate_load
 
@@ -26,11 +26,11 @@ def test_drain_current_matches_kit_model_at_sizing_corner():
                                   "ngspice_error.txt", "ngspice_two_figures.txt"])
 def test_bad_ngspice_output_fails(name):
     with pytest.raises(probes.SimulationError):
-        probes.parse((CASES / name).read_text(), "id_per_um")
+        ngspice.parse((CASES / name).read_text(), "id_per_um")
 
 
 def test_good_ngspice_output_is_read():
-    assert probes.parse((CASES / "ngspice_good.txt").read_text(), "id_per_um") == pytest.approx(3.619004e-4)
+    assert ngspice.parse((CASES / "ngspice_good.txt").read_text(), "id_per_um") == pytest.approx(3.619004e-4)
 
 
 @pytest.mark.parametrize("hand, simulated", [(1.2002, 1.0), (0.7998, 1.0), (1.0, 0.8333), (1.0, 1.2503)])
@@ -73,136 +73,136 @@ def test_gate_load_hand_check():
     # 1000 um of 0.18 um fingers: overlap 0.24631 fF/um (cgso 0.24491 plus cf
     # 0.00141) on each side; channel 0.18 - 2 x 0.00988 = 0.16024 um under
     # 8.3206 fF/um2 is 1.3333 pF, of which two thirds, 0.8889 pF, is the source's
-    load = sizing.gate_load(1000.0, 180)
+    load = clamp_sizing.gate_load(1000.0, 180)
     assert load.drain_pf == pytest.approx(0.2463, rel=1e-3)
     assert load.source_pf == pytest.approx(0.2463 + 0.8889, rel=1e-3)
 
 
 def test_halving_ctimer_lowers_the_coupling():
-    width = sizing.clamp().width_um
-    full = sizing.coupling(sizing.CTIMER_PF, width)
-    assert sizing.coupling(sizing.CTIMER_PF / 2, width) < full - 0.05
+    width = clamp_sizing.clamp().width_um
+    full = clamp_sizing.coupling(clamp_sizing.CTIMER_PF, width)
+    assert clamp_sizing.coupling(clamp_sizing.CTIMER_PF / 2, width) < full - 0.05
 
 
 def test_halving_the_width_raises_the_coupling():
-    width = sizing.clamp().width_um
-    full = sizing.coupling(sizing.CTIMER_PF, width)
-    assert sizing.coupling(sizing.CTIMER_PF, width / 2) > full + 0.05
+    width = clamp_sizing.clamp().width_um
+    full = clamp_sizing.coupling(clamp_sizing.CTIMER_PF, width)
+    assert clamp_sizing.coupling(clamp_sizing.CTIMER_PF, width / 2) > full + 0.05
 
 
 @pytest.mark.parametrize("capacitors", [[9.72, 11.88], [11.88, 9.72]])
 def test_weakest_coupling_is_the_low_ctimer_in_either_order(capacitors):
-    width = sizing.clamp().width_um
-    assert sizing.weakest_coupling(width, capacitors=capacitors) == sizing.coupling(9.72, width)
+    width = clamp_sizing.clamp().width_um
+    assert clamp_sizing.weakest_coupling(width, capacitors=capacitors) == clamp_sizing.coupling(9.72, width)
 
 
 def test_spread_given_the_other_way_sizes_the_same_clamp(monkeypatch):
-    size = sizing.clamp()
-    monkeypatch.setattr(sizing, "CTIMER_SPREAD", -sizing.CTIMER_SPREAD)
-    assert sizing.clamp() == size
+    size = clamp_sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "CTIMER_SPREAD", -clamp_sizing.CTIMER_SPREAD)
+    assert clamp_sizing.clamp() == size
 
 
 @pytest.mark.parametrize("corners", [[("ss", 85.0), ("tt", 27.0)], [("tt", 27.0), ("ss", 85.0)],
                                      [("ss", 85.0), ("ss", -40.0)], [("ss", -40.0), ("ss", 85.0)]])
 def test_weakest_corner_in_either_order(corners):
-    assert sizing.weakest_corner(1.5, corners) == ("ss", 85.0)
+    assert clamp_sizing.weakest_corner(1.5, corners) == ("ss", 85.0)
 
 
 def test_no_corner_fails():
     with pytest.raises(ValueError, match="no corner"):
-        sizing.weakest_corner(1.5, [])
+        clamp_sizing.weakest_corner(1.5, [])
 
 
 def test_sizing_corners_in_the_other_order_size_the_same_clamp(monkeypatch):
-    size = sizing.clamp()
-    monkeypatch.setattr(sizing, "SIZING_CORNERS", tuple(reversed(sizing.SIZING_CORNERS)))
-    assert sizing.clamp() == size
+    size = clamp_sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "SIZING_CORNERS", tuple(reversed(clamp_sizing.SIZING_CORNERS)))
+    assert clamp_sizing.clamp() == size
 
 
 def test_clamp_is_the_smallest_that_carries_the_target():
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     smaller = dataclasses.replace(size, fingers_per_row=size.fingers_per_row - 2)
-    assert sizing.clamp_current(smaller, size.vds, size.vgs) < sizing.HBM_PEAK_A * sizing.MODEL_MARGIN
+    assert clamp_sizing.clamp_current(smaller, size.vds, size.vgs) < clamp_sizing.HBM_PEAK_A * clamp_sizing.MODEL_MARGIN
 
 
 def test_source_resistance_lowers_the_current():
     # I = W f(Vg - I Rs): with Rs the current sits below W f(Vg) and above W f(Vg - W f(Vg) Rs)
-    size = sizing.clamp()
-    path = sizing.clamp_path(size)
-    source = path.source_contact_ohms + path.source_metal_ohms + sizing.SOURCE_WIRING_OHMS
-    ideal = size.width_um * sizing.drain_current_per_um(size.vgs, 85.0, "ss")
-    floor = size.width_um * sizing.drain_current_per_um(size.vgs - ideal * source, 85.0, "ss")
-    assert floor < sizing.clamp_current(size, size.vds, size.vgs) < ideal
+    size = clamp_sizing.clamp()
+    path = clamp_sizing.clamp_path(size)
+    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.SOURCE_WIRING_OHMS
+    ideal = size.width_um * clamp_sizing.drain_current_per_um(size.vgs, 85.0, "ss")
+    floor = size.width_um * clamp_sizing.drain_current_per_um(size.vgs - ideal * source, 85.0, "ss")
+    assert floor < clamp_sizing.clamp_current(size, size.vds, size.vgs) < ideal
 
 
 def saturation_edge_v(size):
-    path = sizing.clamp_path(size)
-    source = path.source_contact_ohms + path.source_metal_ohms + sizing.SOURCE_WIRING_OHMS
-    drain = path.drain_contact_ohms + path.drain_metal_ohms + sizing.DRAIN_WIRING_OHMS
-    current = sizing.clamp_current(size, size.vds, size.vgs)
-    return size.vgs - sizing.threshold(size.temp_c, size.process) + current * drain
+    path = clamp_sizing.clamp_path(size)
+    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.SOURCE_WIRING_OHMS
+    drain = path.drain_contact_ohms + path.drain_metal_ohms + clamp_sizing.DRAIN_WIRING_OHMS
+    current = clamp_sizing.clamp_current(size, size.vds, size.vgs)
+    return size.vgs - clamp_sizing.threshold(size.temp_c, size.process) + current * drain
 
 
 def test_clamp_just_inside_saturation_is_accepted():
-    size = sizing.clamp()
-    sizing.clamp_current(size, saturation_edge_v(size) + 1e-3, size.vgs)
+    size = clamp_sizing.clamp()
+    clamp_sizing.clamp_current(size, saturation_edge_v(size) + 1e-3, size.vgs)
 
 
 def test_clamp_just_out_of_saturation_is_refused():
-    size = sizing.clamp()
-    with pytest.raises(sizing.SizingError, match="saturation"):
-        sizing.clamp_current(size, saturation_edge_v(size) - 1e-3, size.vgs)
+    size = clamp_sizing.clamp()
+    with pytest.raises(clamp_sizing.SizingError, match="saturation"):
+        clamp_sizing.clamp_current(size, saturation_edge_v(size) - 1e-3, size.vgs)
 
 
 def test_gate_delay_at_its_limit_keeps_the_size(monkeypatch):
-    size = sizing.clamp()
-    monkeypatch.setattr(sizing, "GATE_TAU_LIMIT_NS", sizing.clamp_path(size).gate_tau_ns)
-    assert sizing.clamp() == size
+    size = clamp_sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "GATE_TAU_LIMIT_NS", clamp_sizing.clamp_path(size).gate_tau_ns)
+    assert clamp_sizing.clamp() == size
 
 
 def test_gate_delay_just_past_its_limit_takes_more_rows(monkeypatch):
-    size = sizing.clamp()
-    monkeypatch.setattr(sizing, "GATE_TAU_LIMIT_NS", sizing.clamp_path(size).gate_tau_ns * (1 - 1e-6))
-    assert sizing.clamp().rows > size.rows
+    size = clamp_sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "GATE_TAU_LIMIT_NS", clamp_sizing.clamp_path(size).gate_tau_ns * (1 - 1e-6))
+    assert clamp_sizing.clamp().rows > size.rows
 
 
 def test_row_exactly_filling_the_slot_keeps_the_size(monkeypatch):
-    size = sizing.clamp()
-    exact = 2 * sizing.ARRAY_MARGIN_NM + size.fingers_per_row * sizing.finger_pitch_nm()
-    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", exact)
-    assert sizing.clamp() == size
+    size = clamp_sizing.clamp()
+    exact = 2 * clamp_sizing.ARRAY_MARGIN_NM + size.fingers_per_row * clamp_sizing.finger_pitch_nm()
+    monkeypatch.setattr(clamp_sizing, "SLOT_WIDTH_NM", exact)
+    assert clamp_sizing.clamp() == size
 
 
 def test_slot_one_grid_step_narrower_changes_the_size(monkeypatch):
-    size = sizing.clamp()
-    exact = 2 * sizing.ARRAY_MARGIN_NM + size.fingers_per_row * sizing.finger_pitch_nm()
-    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", exact - tech.GRID)
-    narrower = sizing.clamp()
+    size = clamp_sizing.clamp()
+    exact = 2 * clamp_sizing.ARRAY_MARGIN_NM + size.fingers_per_row * clamp_sizing.finger_pitch_nm()
+    monkeypatch.setattr(clamp_sizing, "SLOT_WIDTH_NM", exact - tech.GRID)
+    narrower = clamp_sizing.clamp()
     assert narrower.fingers_per_row < size.fingers_per_row
     assert narrower.rows > size.rows
 
 
 def test_fewer_rows_cannot_meet_the_limits():
-    size = sizing.clamp()
-    fewer = sizing.fewest_fingers(size.rows - 2, 2)
-    assert fewer is None or sizing.clamp_path(fewer).gate_tau_ns > sizing.GATE_TAU_LIMIT_NS
+    size = clamp_sizing.clamp()
+    fewer = clamp_sizing.fewest_fingers(size.rows - 2, 2)
+    assert fewer is None or clamp_sizing.clamp_path(fewer).gate_tau_ns > clamp_sizing.GATE_TAU_LIMIT_NS
 
 
 def test_hand_current_hand_check():
     # tt, 27 C, Vgs 1.6 V: Cox 8.3206e-3 F/m2, Vov 1.15 V, Ec L 1.152 V
     # (vsat 8e4 m/s, mu 0.025 m2/Vs, L 0.18 um), so 8e4 x 8.3206e-3 x 1.3225 / 2.302
     # = 382.4 A/m
-    assert sizing.drain_current_per_um(1.6, 27.0, "tt") == pytest.approx(3.824e-4, rel=1e-3)
+    assert clamp_sizing.drain_current_per_um(1.6, 27.0, "tt") == pytest.approx(3.824e-4, rel=1e-3)
 
 
 def test_slow_hot_corner_gives_less_current():
-    assert sizing.drain_current_per_um(1.6, 85.0, "ss") < sizing.drain_current_per_um(1.6, 27.0, "tt")
-    assert sizing.drain_current_per_um(1.6, 27.0, "ff") > sizing.drain_current_per_um(1.6, 27.0, "tt")
+    assert clamp_sizing.drain_current_per_um(1.6, 85.0, "ss") < clamp_sizing.drain_current_per_um(1.6, 27.0, "tt")
+    assert clamp_sizing.drain_current_per_um(1.6, 27.0, "ff") > clamp_sizing.drain_current_per_um(1.6, 27.0, "tt")
 
 
 def test_unknown_process_is_refused():
     with pytest.raises(ValueError):
-        sizing.drain_current_per_um(1.6, 27.0, "nokit")
+        clamp_sizing.drain_current_per_um(1.6, 27.0, "nokit")
 
 
 def drawn_drain_strip_width_nm(size):
@@ -214,10 +214,10 @@ def drawn_drain_strip_width_nm(size):
 
 
 def test_finger_strips_carry_their_current():
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     width_nm = drawn_drain_strip_width_nm(size)
-    assert sizing.clamp_path(size).strip_width_um == pytest.approx(width_nm / 1000)
-    assert size.strip_current_a <= width_nm / 1000 * sizing.metal_capacity_a_per_um(tech.MET1)
+    assert clamp_sizing.clamp_path(size).strip_width_um == pytest.approx(width_nm / 1000)
+    assert size.strip_current_a <= width_nm / 1000 * clamp_sizing.metal_capacity_a_per_um(tech.MET1)
 
 
 def test_gate_delay_matches_ladder():
@@ -228,14 +228,14 @@ def test_gate_delay_matches_ladder():
 
 def test_gate_delay_of_a_single_fed_bar_is_caught():
     # a bar fed from one end has four times the delay at its far end
-    path = sizing.clamp_path(sizing.clamp())
+    path = clamp_sizing.clamp_path(clamp_sizing.clamp())
     with pytest.raises(probes.SimulationError):
         probes.agree(path.gate_tau_ns * 4e-9, probes.simulate_gate(path.bar_ohms, path.row_gate_pf * 1e-12))
 
 
 def test_strip_contacts_fit_the_strip():
-    size = sizing.clamp()
-    path = sizing.clamp_path(size)
+    size = clamp_sizing.clamp()
+    path = clamp_sizing.clamp_path(size)
     assert path.licon_per_strip == 20
     assert path.mcon_per_strip == 19
     assert path.drain_contact_ohms < 0.05
@@ -267,8 +267,8 @@ def test_extracted_clamp_matches_hand_current(extracted):
 
 
 def test_extracted_clamp_carries_the_hbm_peak(extracted):
-    assert extracted.gate_v == pytest.approx(sizing.clamp().vgs, abs=1e-3)
-    assert extracted.extracted_a >= sizing.HBM_PEAK_A
+    assert extracted.gate_v == pytest.approx(clamp_sizing.clamp().vgs, abs=1e-3)
+    assert extracted.extracted_a >= clamp_sizing.HBM_PEAK_A
     assert extracted.extracted_a < extracted.schematic_a
 
 
@@ -285,10 +285,10 @@ def test_coupling_matches_ac_of_extracted_array(extracted, name):
                                                ("coupling", halved_ctimer_coupling)])
 def test_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(extracted, monkeypatch, name,
                                                                     function, planted):
-    size = sizing.clamp()
+    size = clamp_sizing.clamp()
     ctimer = dict(probes.coupling_points())[name]
     monkeypatch.setattr(probes, "coupling_points", lambda: [(name, ctimer)])
-    monkeypatch.setattr(sizing, function, planted)
+    monkeypatch.setattr(clamp_sizing, function, planted)
     with pytest.raises(probes.SimulationError, match="differ by"):
         probes.compare_coupling(extracted, size)
 
@@ -299,9 +299,9 @@ def test_missing_extracted_netlist_fails(tmp_path):
 
 
 def test_no_fitting_size_fails(monkeypatch):
-    monkeypatch.setattr(sizing, "SLOT_WIDTH_NM", 2 * sizing.ARRAY_MARGIN_NM + 900)
-    with pytest.raises(sizing.SizingError):
-        sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "SLOT_WIDTH_NM", 2 * clamp_sizing.ARRAY_MARGIN_NM + 900)
+    with pytest.raises(clamp_sizing.SizingError):
+        clamp_sizing.clamp()
 
 
 def test_rtimer_hand_check():
@@ -309,126 +309,126 @@ def test_rtimer_hand_check():
     # heads 2 x 188.2 / (0.634 + 1.41) = 184.15 Ohm and body 1700 x 14.2508 / 0.634
     # = 38211.2 Ohm a segment, 76790.7 Ohm in all; at 85 C the kit's tc1
     # (-2.47e-3) and tc2 (2.7e-6) scale it by 0.86152
-    assert sizing.rtimer_ohms(28620, 2, "low", 85.0) == pytest.approx(66157, rel=1e-3)
+    assert clamp_sizing.rtimer_ohms(28620, 2, "low", 85.0) == pytest.approx(66157, rel=1e-3)
 
 
 @pytest.mark.parametrize("corners", [[("low", 85.0), ("low", -40.0)], [("low", -40.0), ("low", 85.0)]])
 def test_lowest_rtimer_in_either_order(corners):
-    assert sizing.lowest_rtimer_ohms(28620, 2, corners) == sizing.rtimer_ohms(28620, 2, "low", 85.0)
+    assert clamp_sizing.lowest_rtimer_ohms(28620, 2, corners) == clamp_sizing.rtimer_ohms(28620, 2, "low", 85.0)
 
 
 def test_no_timer_corner_fails():
     with pytest.raises(ValueError, match="no corner"):
-        sizing.lowest_rtimer_ohms(28620, 2, [])
+        clamp_sizing.lowest_rtimer_ohms(28620, 2, [])
 
 
 def test_timer_meets_its_limit_at_low_r_and_low_c():
-    size = sizing.clamp()
-    timer = sizing.timer(size)
-    assert timer.constant_us["low"] >= sizing.TIMER_LIMIT_US * sizing.TIMER_MARGIN
+    size = clamp_sizing.clamp()
+    timer = clamp_sizing.timer(size)
+    assert timer.constant_us["low"] >= clamp_sizing.TIMER_LIMIT_US * clamp_sizing.TIMER_MARGIN
     assert timer.shortest_us == timer.constant_us["low"]
 
 
 def test_timer_one_grid_step_shorter_misses_its_limit():
-    size = sizing.clamp()
-    timer = sizing.timer(size)
+    size = clamp_sizing.clamp()
+    timer = clamp_sizing.timer(size)
     shorter = timer.rtimer_length_nm - timer.segments * tech.GRID
-    lowest = sizing.lowest_rtimer_ohms(shorter, timer.segments, sizing.TIMER_CORNERS)
-    low_pf = sizing.CTIMER_PF * (1 - sizing.CTIMER_SPREAD)
-    assert sizing.timer_constant_us(lowest, low_pf, timer.gate_pf) < \
-        sizing.TIMER_LIMIT_US * sizing.TIMER_MARGIN
+    lowest = clamp_sizing.lowest_rtimer_ohms(shorter, timer.segments, clamp_sizing.TIMER_CORNERS)
+    low_pf = clamp_sizing.CTIMER_PF * (1 - clamp_sizing.CTIMER_SPREAD)
+    assert clamp_sizing.timer_constant_us(lowest, low_pf, timer.gate_pf) < \
+        clamp_sizing.TIMER_LIMIT_US * clamp_sizing.TIMER_MARGIN
 
 
 def test_timer_counts_the_gate_load():
-    size = sizing.clamp()
-    timer = sizing.timer(size)
-    load = sizing.gate_load(size.width_um)
+    size = clamp_sizing.clamp()
+    timer = clamp_sizing.timer(size)
+    load = clamp_sizing.gate_load(size.width_um)
     assert timer.gate_pf == pytest.approx(load.drain_pf + load.source_pf)
-    without_gate = sizing.timer_constant_us(timer.rtimer_ohms["low"], sizing.CTIMER_PF * 0.88, 0.0)
+    without_gate = clamp_sizing.timer_constant_us(timer.rtimer_ohms["low"], clamp_sizing.CTIMER_PF * 0.88, 0.0)
     assert without_gate < timer.constant_us["low"]
 
 
 def highest_threshold():
-    return max(sizing.threshold(temp_c, process) for process, temp_c in sizing.SIZING_CORNERS)
+    return max(clamp_sizing.threshold(temp_c, process) for process, temp_c in clamp_sizing.SIZING_CORNERS)
 
 
 def share_for_gate_v(gate_v, rows=8, fingers_per_row=90):
     """The clamp's share of the budget that couples gate_v onto the gate of this array."""
-    width_um = rows * fingers_per_row * sizing.FINGER_W_NM / 1000
-    return gate_v / sizing.weakest_coupling(width_um)
+    width_um = rows * fingers_per_row * clamp_sizing.FINGER_W_NM / 1000
+    return gate_v / clamp_sizing.weakest_coupling(width_um)
 
 
 def test_gate_just_under_threshold_is_refused(monkeypatch):
-    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() - 1e-3))
-    with pytest.raises(sizing.SizingError, match="under the threshold"):
-        sizing.sized(8, 90)
+    monkeypatch.setattr(clamp_sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() - 1e-3))
+    with pytest.raises(clamp_sizing.SizingError, match="under the threshold"):
+        clamp_sizing.sized(8, 90)
 
 
 def test_gate_just_over_threshold_is_accepted(monkeypatch):
-    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() + 1e-3))
-    size = sizing.sized(8, 90)
+    monkeypatch.setattr(clamp_sizing, "CLAMP_SHARE_V", share_for_gate_v(highest_threshold() + 1e-3))
+    size = clamp_sizing.sized(8, 90)
     assert size.vgs == pytest.approx(highest_threshold() + 1e-3)
     assert size.current_per_um > 0
 
 
 def test_nan_current_per_um_is_refused(monkeypatch):
-    monkeypatch.setattr(sizing, "drain_current_per_um", lambda *values: math.nan)
-    with pytest.raises(sizing.SizingError):
-        sizing.sized(8, 90)
+    monkeypatch.setattr(clamp_sizing, "drain_current_per_um", lambda *values: math.nan)
+    with pytest.raises(clamp_sizing.SizingError):
+        clamp_sizing.sized(8, 90)
 
 
 def test_nan_drain_voltage_is_refused():
-    size = sizing.clamp()
-    with pytest.raises(sizing.SizingError, match="saturation at nan V"):
-        sizing.clamp_current(size, math.nan, size.vgs)
+    size = clamp_sizing.clamp()
+    with pytest.raises(clamp_sizing.SizingError, match="saturation at nan V"):
+        clamp_sizing.clamp_current(size, math.nan, size.vgs)
 
 
 def test_nan_timer_constant_is_refused(monkeypatch):
     # only the first length's constant is nan, so a loop that passes over it
     # ends on a later length without an error
-    size = sizing.clamp()
-    constant = sizing.timer_constant_us
+    size = clamp_sizing.clamp()
+    constant = clamp_sizing.timer_constant_us
     calls = []
 
     def first_nan(*values):
         calls.append(values)
         return math.nan if len(calls) == 1 else constant(*values)
-    monkeypatch.setattr(sizing, "timer_constant_us", first_nan)
-    with pytest.raises(sizing.SizingError, match="timer constant"):
-        sizing.timer(size)
+    monkeypatch.setattr(clamp_sizing, "timer_constant_us", first_nan)
+    with pytest.raises(clamp_sizing.SizingError, match="timer constant"):
+        clamp_sizing.timer(size)
 
 
 def test_clamp_without_ctimer_is_refused(monkeypatch):
     # with no Ctimer only the overlap lifts the gate, 0.18 of the drain voltage
-    monkeypatch.setattr(sizing, "CTIMER_PF", 0.0)
-    monkeypatch.setattr(sizing, "CLAMP_SHARE_V", 2.0)
-    with pytest.raises(sizing.SizingError, match="under the threshold"):
-        sizing.clamp()
+    monkeypatch.setattr(clamp_sizing, "CTIMER_PF", 0.0)
+    monkeypatch.setattr(clamp_sizing, "CLAMP_SHARE_V", 2.0)
+    with pytest.raises(clamp_sizing.SizingError, match="under the threshold"):
+        clamp_sizing.clamp()
 
 
 # 2.0 V from PAD over VDD, 1.5 V on VDD and 3.5 V on PAD
-BUDGET = sizing.ZapBudget(1.0, {"pad": 1.0}, 1.0, 0.0, {}, {"rail": 0.5}, 1.0, {})
+BUDGET = slot_budget.ZapBudget(1.0, {"pad": 1.0}, 1.0, 0.0, {}, {"rail": 0.5}, 1.0, {})
 
 
 def planted(figure, value):
     """BUDGET with one zap figure set to the value."""
-    kind = type("Planted", (sizing.ZapBudget,), {figure: property(lambda self: value)})
+    kind = type("Planted", (slot_budget.ZapBudget,), {figure: property(lambda self: value)})
     return kind(**{field.name: getattr(BUDGET, field.name) for field in dataclasses.fields(BUDGET)})
 
 
 def test_budget_within_every_limit_is_accepted():
     assert (BUDGET.pad_over_vdd_v, BUDGET.rail_v, BUDGET.pad_v) == (2.0, 1.5, 3.5)
-    assert sizing.checked_zap(BUDGET) is BUDGET
+    assert slot_budget.checked_zap(BUDGET) is BUDGET
 
 
 @pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
 @pytest.mark.parametrize("figure, zap", [("pad_over_vdd_v", "PAD to VDD"),
                                          ("rail_v", "VDD to VSS"), ("pad_v", "PAD to VSS")])
 def test_budget_with_a_non_finite_zap_fails(figure, zap, value):
-    with pytest.raises(sizing.SizingError, match=f"zap from {zap} puts"):
-        sizing.checked_zap(planted(figure, value))
+    with pytest.raises(clamp_sizing.SizingError, match=f"zap from {zap} puts"):
+        slot_budget.checked_zap(planted(figure, value))
 
 
 def test_budget_with_a_nan_clamp_drop_fails():
-    with pytest.raises(sizing.SizingError, match="zap from VDD to VSS puts VDD at nan V"):
-        sizing.checked_zap(dataclasses.replace(BUDGET, clamp_v=math.nan))
+    with pytest.raises(clamp_sizing.SizingError, match="zap from VDD to VSS puts VDD at nan V"):
+        slot_budget.checked_zap(dataclasses.replace(BUDGET, clamp_v=math.nan))

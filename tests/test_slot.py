@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from gasketpad import probes, sizing, tech
+from gasketpad import clamp_sizing, pad_sizing, probes, slot_budget, tech
 from gasketpad.cells import ain_top
 from gasketpad.magic import Rect
 
@@ -18,7 +18,7 @@ def test_ports_in_order_on_their_layers(slot):
 
 def test_rails_run_across_the_slot_on_met4_and_met5(slot):
     left = ain_top.SLOT_EDGE_NM
-    right = sizing.SLOT_WIDTH_NM - ain_top.SLOT_EDGE_NM
+    right = clamp_sizing.SLOT_WIDTH_NM - ain_top.SLOT_EDGE_NM
     for rail in (slot.vdd_rail, slot.vss_rail):
         assert (rail.x0, rail.x1) == (left, right)
     for layer in (tech.MET4, tech.MET5):
@@ -29,7 +29,7 @@ def test_rails_run_across_the_slot_on_met4_and_met5(slot):
 
 
 def test_rails_stay_clear_of_the_pad_and_its_landing(slot):
-    offset = sizing.slot_offset(slot, slot.pad.layout.name)
+    offset = slot_budget.slot_offset(slot, slot.pad.layout.name)
     pad = slot.pad.pad.metal5.moved(0, offset)
     landing = slot.pad.landing.moved(0, offset)
     opening = slot.pad.pad.opening.moved(0, offset)
@@ -47,17 +47,17 @@ def test_core_leaves_at_the_inner_edge(slot):
 
 def test_slot_fits_its_width(slot):
     box = slot.layout.bbox()
-    assert box.x0 >= 0 and box.x1 <= sizing.SLOT_WIDTH_NM
+    assert box.x0 >= 0 and box.x1 <= clamp_sizing.SLOT_WIDTH_NM
 
 
 def test_budget_is_within_the_limit(budget):
-    assert sizing.checked_zap(budget) is budget
-    assert budget.pad_v <= sizing.PAD_LIMIT_V
+    assert slot_budget.checked_zap(budget) is budget
+    assert budget.pad_v <= clamp_sizing.PAD_LIMIT_V
 
 
 def test_budgets_of_the_other_zaps_are_within_their_limits(budget):
-    assert budget.pad_over_vdd_v <= sizing.PAD_LIMIT_V
-    assert budget.rail_v <= sizing.RAIL_LIMIT_V
+    assert budget.pad_over_vdd_v <= clamp_sizing.PAD_LIMIT_V
+    assert budget.rail_v <= clamp_sizing.RAIL_LIMIT_V
 
 
 @pytest.mark.parametrize("limit, figure, zap", [
@@ -66,15 +66,15 @@ def test_budgets_of_the_other_zaps_are_within_their_limits(budget):
     ("RAIL_LIMIT_V", "rail_v", "VDD to VSS"),
 ])
 def test_budget_just_past_the_limit_fails(budget, monkeypatch, limit, figure, zap):
-    monkeypatch.setattr(sizing, limit, getattr(budget, figure) - 0.001)
-    with pytest.raises(sizing.SizingError, match=f"zap from {zap} puts"):
-        sizing.checked_zap(budget)
+    monkeypatch.setattr(clamp_sizing, limit, getattr(budget, figure) - 0.001)
+    with pytest.raises(clamp_sizing.SizingError, match=f"zap from {zap} puts"):
+        slot_budget.checked_zap(budget)
 
 
 @pytest.mark.parametrize("limit, figure", [("PAD_LIMIT_V", "pad_v"), ("RAIL_LIMIT_V", "rail_v")])
 def test_budget_at_the_limit_passes(budget, monkeypatch, limit, figure):
-    monkeypatch.setattr(sizing, limit, getattr(budget, figure))
-    assert sizing.checked_zap(budget) is budget
+    monkeypatch.setattr(clamp_sizing, limit, getattr(budget, figure))
+    assert slot_budget.checked_zap(budget) is budget
 
 
 def test_budget_adds_its_items(budget):
@@ -87,28 +87,28 @@ def test_budget_adds_its_items(budget):
 
 
 def test_anode_licons_are_the_pad_sizing_ones(budget):
-    pad = sizing.pad()
+    pad = pad_sizing.pad()
     assert budget.pad_side["licon on the anodes"] == pytest.approx(
-        sizing.pad_side_ohms(pad.dp, pad.dn)[0])
+        pad_sizing.pad_side_ohms(pad.dp, pad.dn)[0])
 
 
 def test_path_without_cuts_fails(slot):
-    with pytest.raises(sizing.SizingError, match="no via4 cut"):
-        sizing.through_cuts(slot.layout, tech.VIA4, [Rect(0, 0, 10, 10)])
+    with pytest.raises(clamp_sizing.SizingError, match="no via4 cut"):
+        slot_budget.through_cuts(slot.layout, tech.VIA4, [Rect(0, 0, 10, 10)])
 
 
 def test_clamp_drop_carries_its_current():
-    size = sizing.clamp()
-    drop = sizing.clamp_drop_v(size, sizing.HBM_PEAK_A, size.coupling_low)
-    current = sizing.clamp_current(size, drop, drop * size.coupling_low)
-    assert current == pytest.approx(sizing.HBM_PEAK_A, rel=1e-6)
+    size = clamp_sizing.clamp()
+    drop = clamp_sizing.clamp_drop_v(size, clamp_sizing.HBM_PEAK_A, size.coupling_low)
+    current = clamp_sizing.clamp_current(size, drop, drop * size.coupling_low)
+    assert current == pytest.approx(clamp_sizing.HBM_PEAK_A, rel=1e-6)
 
 
 @pytest.mark.parametrize("temp_c", [30.0, 85.0])
 def test_junction_matches_a_single_diode_run(temp_c):
-    pad = sizing.pad()
-    hand = sizing.junction_v(sizing.HBM_PEAK_A, pad.dp.area_um2, pad.dp.perimeter_um, temp_c)
-    simulated = probes.junction_probe(sizing.HBM_PEAK_A, pad.dp.area_um2, pad.dp.perimeter_um,
+    pad = pad_sizing.pad()
+    hand = pad_sizing.junction_v(clamp_sizing.HBM_PEAK_A, pad.dp.area_um2, pad.dp.perimeter_um, temp_c)
+    simulated = probes.junction_probe(clamp_sizing.HBM_PEAK_A, pad.dp.area_um2, pad.dp.perimeter_um,
                                       temp_c)
     assert hand == pytest.approx(simulated, abs=0.005)
 
@@ -232,7 +232,7 @@ def test_rc_unit_needs_the_wells_at_the_strips_centres():
     ("mcon on the tap fingers", "mcon", tech.MCON),
 ])
 def test_tap_contacts_match_the_gds(slot, budget, item, layer, cut):
-    offset = sizing.slot_offset(slot, slot.pad.layout.name)
+    offset = slot_budget.slot_offset(slot, slot.pad.layout.name)
     taps = [tap.moved(0, offset) for tap in slot.pad.diodes["dp"].tap_rects]
     cuts = probes.gds_cuts(probes.SLOT_GDS, layer, taps)
     assert budget.tap_side[item] == pytest.approx(tech.CUT_OHMS[cut] / cuts, rel=1e-9)
@@ -245,13 +245,13 @@ def test_tap_contacts_without_the_gds_fail(tmp_path):
 
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_on_resistance_matches_the_kit_cards(kind):
-    probes.agree(sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind), PATH_TOLERANCE)
+    probes.agree(pad_sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind), PATH_TOLERANCE)
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
 def test_on_resistance_check_catches_a_doubled_fit(kind):
     with pytest.raises(probes.SimulationError):
-        probes.agree(2 * sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind),
+        probes.agree(2 * pad_sizing.DIODE_ON_OHM_UM[kind], probes.esd_on_ohm_um(kind),
                      PATH_TOLERANCE)
 
 
@@ -290,8 +290,8 @@ def injected_v(budget):
     The source's peak, 2 kV less PAD's 2.8 V over 1500 Ohm, is within 0.2 %
     of the budget's current.
     """
-    ohm_um = sizing.diode_series_ohm_um(budget)["p"]
-    return budget.current_a * ohm_um / sizing.pad().dp.tap_facing_edge_um
+    ohm_um = slot_budget.diode_series_ohm_um(budget)["p"]
+    return budget.current_a * ohm_um / pad_sizing.pad().dp.tap_facing_edge_um
 
 
 def test_pad_to_vdd_budget_matches_its_bench(budget, zaps):

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from gasketpad import probes, sizing
+from gasketpad import clamp_sizing, pad_sizing, probes, slot_budget
 
 # hbm_ps with the 2 ns rise at two locked corners: process, temp, res, cap
 CORNERS = {"ss_hot": ("ss", 85.0, "high", "high"), "ff_cold": ("ff", -40.0, "low", "low")}
@@ -11,23 +11,23 @@ CORNERS = {"ss_hot": ("ss", 85.0, "high", "high"), "ff_cold": ("ff", -40.0, "low
 
 @pytest.fixture(scope="module")
 def design(budget):
-    return sizing.pad_zap(budget)
+    return slot_budget.pad_zap(budget)
 
 
 @pytest.fixture(scope="module")
 def pad_size():
-    return sizing.pad()
+    return pad_sizing.pad()
 
 
 @pytest.fixture(scope="module")
 def bench_budgets(slot):
-    return {name: sizing.bench_budget(slot, process, temp_c, cap)
+    return {name: slot_budget.bench_budget(slot, process, temp_c, cap)
             for name, (process, temp_c, _, cap) in CORNERS.items()}
 
 
 @pytest.fixture(scope="module")
 def hand(bench_budgets):
-    return {name: sizing.pad_zap(bench_budgets[name], CORNERS[name][1]) for name in CORNERS}
+    return {name: slot_budget.pad_zap(bench_budgets[name], CORNERS[name][1]) for name in CORNERS}
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +36,7 @@ def zaps(zap_runs):
 
 
 def riso_current_at_peak(zaps, name, high="v(pad)", low="v(core)"):
-    return probes.difference_at_peak(zaps[name][1], high, low) / sizing.riso_ohms("low")
+    return probes.difference_at_peak(zaps[name][1], high, low) / pad_sizing.riso_ohms("low")
 
 
 # the hand equations
@@ -51,73 +51,73 @@ def test_core_is_vdd_and_dp2s_drop(design):
 
 
 def test_riso_current_is_pad_less_core_over_riso(design):
-    assert design.riso_ohms == sizing.riso_ohms("low")
+    assert design.riso_ohms == pad_sizing.riso_ohms("low")
     assert design.riso_a * design.riso_ohms == pytest.approx(design.pad_v - design.core_v, rel=1e-6)
 
 
 def test_dp2_drop_is_its_junction_at_riso_current(design, pad_size):
     dp2 = pad_size.dp2
     assert design.secondary_v == pytest.approx(
-        sizing.junction_v(design.riso_a, dp2.area_um2, dp2.perimeter_um, sizing.ZAP_CORNER[1]))
+        pad_sizing.junction_v(design.riso_a, dp2.area_um2, dp2.perimeter_um, slot_budget.ZAP_CORNER[1]))
 
 
 def test_dp2_series_is_its_own_not_the_benches(design, pad_size):
     dp2 = pad_size.dp2
-    assert design.secondary_ohms == sizing.zap_ohms("p", dp2)
-    injected = sizing.diode_series_ohm_um()["p"] / dp2.tap_facing_edge_um
+    assert design.secondary_ohms == pad_sizing.zap_ohms("p", dp2)
+    injected = slot_budget.diode_series_ohm_um()["p"] / dp2.tap_facing_edge_um
     assert design.secondary_ohms != pytest.approx(injected, rel=0.2)
 
 
 def test_doubled_riso_takes_less_current(budget, design):
-    doubled = sizing.pad_zap(budget, riso=2 * design.riso_ohms)
+    doubled = slot_budget.pad_zap(budget, riso=2 * design.riso_ohms)
     assert doubled.riso_a < design.riso_a
     assert doubled.core_v < design.core_v
 
 
 @pytest.mark.parametrize("riso", [0.0, -220.0, math.nan, math.inf])
 def test_pad_zap_refuses_a_riso_that_is_no_resistor(budget, riso):
-    with pytest.raises(sizing.SizingError, match="Riso of"):
-        sizing.pad_zap(budget, riso=riso)
+    with pytest.raises(clamp_sizing.SizingError, match="Riso of"):
+        slot_budget.pad_zap(budget, riso=riso)
 
 
 def test_pad_zap_refuses_pad_under_vdd(budget):
-    with pytest.raises(sizing.SizingError, match="PAD over VDD"):
-        sizing.pad_zap(dataclasses.replace(budget, junction_v=-10.0))
+    with pytest.raises(clamp_sizing.SizingError, match="PAD over VDD"):
+        slot_budget.pad_zap(dataclasses.replace(budget, junction_v=-10.0))
 
 
 def test_bench_budget_takes_the_corners_ctimer_without_margin(slot, budget):
-    size = sizing.clamp()
-    high = sizing.bench_budget(slot, "ss", 85.0, "high", size)
-    drive = sizing.coupling(sizing.CTIMER_PF * (1 + sizing.CTIMER_SPREAD), size.width_um)
-    assert high.clamp_v == pytest.approx(sizing.clamp_drop_v(size, budget.current_a, drive))
+    size = clamp_sizing.clamp()
+    high = slot_budget.bench_budget(slot, "ss", 85.0, "high", size)
+    drive = clamp_sizing.coupling(clamp_sizing.CTIMER_PF * (1 + clamp_sizing.CTIMER_SPREAD), size.width_um)
+    assert high.clamp_v == pytest.approx(clamp_sizing.clamp_drop_v(size, budget.current_a, drive))
     assert high.clamp_v < budget.clamp_v
     assert dataclasses.replace(high, clamp_v=budget.clamp_v) == budget
 
 
 def test_corner_ctimer_spreads_both_ways():
-    low, nominal, high = (sizing.corner_ctimer_pf(cap) for cap in ("low", None, "high"))
+    low, nominal, high = (clamp_sizing.corner_ctimer_pf(cap) for cap in ("low", None, "high"))
     assert (low, nominal, high) == pytest.approx((28.16, 32.0, 35.84))
 
 
 def test_corner_ctimer_refuses_an_unknown_corner():
     with pytest.raises(ValueError, match="capacitor corner"):
-        sizing.corner_ctimer_pf("nokit")
+        clamp_sizing.corner_ctimer_pf("nokit")
 
 
 # Riso's rating
 def test_rating_is_two_milliamps_per_micron():
-    assert sizing.riso_rating_a() == pytest.approx(0.002 * 5.73)
+    assert pad_sizing.riso_rating_a() == pytest.approx(0.002 * 5.73)
 
 
 def test_riso_bound_and_current_are_within_the_rating(pad_size, design):
-    assert sizing.checked_riso(pad_size, design) <= sizing.riso_rating_a()
+    assert slot_budget.checked_riso(pad_size, design) <= pad_sizing.riso_rating_a()
 
 
 @pytest.mark.parametrize("share", [0.5, 2.0])
 def test_rating_check_takes_the_larger_in_either_order(pad_size, design, monkeypatch, share):
-    monkeypatch.setattr(sizing, "riso_rating_a", lambda: 1.0)
+    monkeypatch.setattr(pad_sizing, "riso_rating_a", lambda: 1.0)
     zap = dataclasses.replace(design, riso_a=share * pad_size.riso_peak_a)
-    assert sizing.checked_riso(pad_size, zap) == max(pad_size.riso_peak_a, zap.riso_a)
+    assert slot_budget.checked_riso(pad_size, zap) == max(pad_size.riso_peak_a, zap.riso_a)
 
 
 def with_larger(design, pad_size, larger):
@@ -131,26 +131,26 @@ def with_larger(design, pad_size, larger):
 def test_rating_just_under_the_larger_fails(pad_size, design, monkeypatch, larger):
     zap = with_larger(design, pad_size, larger)
     top = max(pad_size.riso_peak_a, zap.riso_a)
-    monkeypatch.setattr(sizing, "riso_rating_a", lambda: top * (1 - 1e-6))
-    with pytest.raises(sizing.SizingError, match=f"Riso's {larger} of"):
-        sizing.checked_riso(pad_size, zap)
+    monkeypatch.setattr(pad_sizing, "riso_rating_a", lambda: top * (1 - 1e-6))
+    with pytest.raises(clamp_sizing.SizingError, match=f"Riso's {larger} of"):
+        slot_budget.checked_riso(pad_size, zap)
 
 
 @pytest.mark.parametrize("larger", ["bound", "current at the zap's peak"])
 def test_rating_at_the_larger_passes(pad_size, design, monkeypatch, larger):
     zap = with_larger(design, pad_size, larger)
     top = max(pad_size.riso_peak_a, zap.riso_a)
-    monkeypatch.setattr(sizing, "riso_rating_a", lambda: top)
-    assert sizing.checked_riso(pad_size, zap) == top
+    monkeypatch.setattr(pad_sizing, "riso_rating_a", lambda: top)
+    assert slot_budget.checked_riso(pad_size, zap) == top
 
 
 def test_rating_check_refuses_nan(pad_size, design):
-    with pytest.raises(sizing.SizingError, match="current at the zap's peak of nan"):
-        sizing.checked_riso(pad_size, dataclasses.replace(design, riso_a=math.nan))
+    with pytest.raises(clamp_sizing.SizingError, match="current at the zap's peak of nan"):
+        slot_budget.checked_riso(pad_size, dataclasses.replace(design, riso_a=math.nan))
 
 
 def test_report_prints_the_new_figures(design, pad_size):
-    report = sizing.report()
+    report = slot_budget.report()
     assert f"riso_zap_ma = {design.riso_a * 1e3:.2f}\n" in report
     assert f"riso_bound_ma = {pad_size.riso_peak_a * 1e3:.2f}\n" in report
     assert f"zap_vdd_v = {design.vdd_v:.3f}\n" in report
@@ -224,7 +224,7 @@ def test_vdd_matches_its_bench(hand, zaps):
 
 def test_vdd_check_catches_a_halved_clamp(bench_budgets, zaps):
     budget = bench_budgets["ss_hot"]
-    halved = sizing.pad_zap(dataclasses.replace(budget, clamp_v=budget.clamp_v / 2))
+    halved = slot_budget.pad_zap(dataclasses.replace(budget, clamp_v=budget.clamp_v / 2))
     with pytest.raises(probes.SimulationError):
         probes.agree(halved.vdd_v, zaps["ss_hot"][0]["vdd_peak_v"])
 
@@ -234,8 +234,8 @@ def test_core_matches_its_bench_at_the_rows_worst_corner(hand, zaps):
 
 
 def test_core_check_catches_dp2s_junction_left_out(bench_budgets, zaps, monkeypatch):
-    monkeypatch.setattr(sizing, "junction_v", lambda *args, **kwargs: 0.0)
-    without = sizing.pad_zap(bench_budgets["ff_cold"], CORNERS["ff_cold"][1])
+    monkeypatch.setattr(pad_sizing, "junction_v", lambda *args, **kwargs: 0.0)
+    without = slot_budget.pad_zap(bench_budgets["ff_cold"], CORNERS["ff_cold"][1])
     with pytest.raises(probes.SimulationError):
         probes.agree(without.core_v, zaps["ff_cold"][0]["core_peak_v"])
 
@@ -250,8 +250,8 @@ def test_riso_current_matches_its_bench_at_the_zaps_peak(hand, zaps):
 
 
 def test_riso_check_catches_a_doubled_riso(bench_budgets, zaps):
-    doubled = sizing.pad_zap(bench_budgets["ff_cold"], CORNERS["ff_cold"][1],
-                             riso=2 * sizing.riso_ohms("low"))
+    doubled = slot_budget.pad_zap(bench_budgets["ff_cold"], CORNERS["ff_cold"][1],
+                             riso=2 * pad_sizing.riso_ohms("low"))
     with pytest.raises(probes.SimulationError):
         probes.agree(doubled.riso_a, riso_current_at_peak(zaps, "ff_cold"))
 
@@ -268,7 +268,7 @@ def test_riso_check_catches_a_swapped_sense(hand, zaps):
     "reaches 2.29 V (10.38 mA over Riso low) against 1.59 V (7.21 mA) at the peak, at ff_cold "
     "with the 2 ns rise"))
 def test_riso_current_matches_the_largest_simulated(hand, zaps):
-    simulated = probes.largest_difference(zaps["ff_cold"][1]) / sizing.riso_ohms("low")
+    simulated = probes.largest_difference(zaps["ff_cold"][1]) / pad_sizing.riso_ohms("low")
     assert abs(hand["ff_cold"].riso_a / simulated - 1) <= probes.TOLERANCE
 
 
@@ -276,5 +276,5 @@ def test_riso_current_matches_the_largest_simulated(hand, zaps):
     "the rating check takes the bound, 10.20 mA, and the first 0.15 ns of the zap at ff_cold "
     "with the 2 ns rise puts 2.29 V across Riso, 10.38 mA at Riso low"))
 def test_rating_figure_covers_the_largest_simulated_current(pad_size, design, zaps):
-    simulated = probes.largest_difference(zaps["ff_cold"][1]) / sizing.riso_ohms("low")
-    assert sizing.checked_riso(pad_size, design) >= simulated
+    simulated = probes.largest_difference(zaps["ff_cold"][1]) / pad_sizing.riso_ohms("low")
+    assert slot_budget.checked_riso(pad_size, design) >= simulated

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .. import sizing, tech
+from .. import clamp_sizing, pad_sizing, tech
 from ..magic import Layout, LayoutError, Rect, block_spans
 from ..primitives import bond_pad, diode_strip, guard_ring, poly_resistor
 
@@ -61,22 +61,22 @@ def ringed(layout, x, y, kind, strips, length_nm, width_nm, tap_nm):
 
 
 def pad_cell(pad_size=None, name="gp_ain"):
-    """gp_ain, laid out from the sizes of sizing.pad()."""
-    pad_size = pad_size or sizing.pad()
+    """gp_ain, laid out from the sizes of pad_sizing.pad()."""
+    pad_size = pad_size or pad_sizing.pad()
     layout = Layout(name)
-    slot_right = sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM
+    slot_right = clamp_sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM
     left = SLOT_EDGE_NM + GAP_NM
 
     # secondaries at the core edge, under Riso's corner of the slot
     y = SLOT_EDGE_NM + CORE_BUS_NM + GAP_NM
-    secondary = diode_strip.geometry("p", 1, sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM)
+    secondary = diode_strip.geometry("p", 1, pad_sizing.SECONDARY_LENGTH_NM, pad_sizing.DIODE_STRIP_NM)
     ring_nm = 2 * (guard_ring.CLEARANCE_NM + guard_ring.RING_NM)
     dp2_x = (slot_right - GAP_NM - 2 * (secondary.width_nm + ring_nm) - 2 * RULES["difftap.10"]
              - WELL_TO_RING_NM)
-    dp2, dp2_ring, dp2_outer = ringed(layout, dp2_x, y, "p", 1, sizing.SECONDARY_LENGTH_NM,
-                                      sizing.DIODE_STRIP_NM, diode_strip.TAP_NM)
+    dp2, dp2_ring, dp2_outer = ringed(layout, dp2_x, y, "p", 1, pad_sizing.SECONDARY_LENGTH_NM,
+                                      pad_sizing.DIODE_STRIP_NM, diode_strip.TAP_NM)
     dn2, dn2_ring, dn2_outer = ringed(layout, dp2_outer.x1 + WELL_TO_RING_NM, y, "n", 1,
-                                      sizing.SECONDARY_LENGTH_NM, sizing.DIODE_STRIP_NM,
+                                      pad_sizing.SECONDARY_LENGTH_NM, pad_sizing.DIODE_STRIP_NM,
                                       diode_strip.TAP_NM)
     region_top = max(dp2_outer.y1, dn2_outer.y1)
 
@@ -96,11 +96,11 @@ def pad_cell(pad_size=None, name="gp_ain"):
 
     # primaries above the rails
     y = vdd.y1 + GAP_NM
-    dp, dp_ring, dp_outer = ringed(layout, left, y, "p", pad_size.dp_strips, sizing.DIODE_LENGTH_NM,
-                                   pad_size.dp_width_nm, sizing.DIODE_TAP_NM["p"])
-    dn, dn_ring, dn_outer = ringed(layout, dp_outer.x1 + sizing.PRIMARY_GAP_NM, y, "n",
-                                   pad_size.dn_strips, sizing.DIODE_LENGTH_NM,
-                                   pad_size.dn_width_nm, sizing.DIODE_TAP_NM["n"])
+    dp, dp_ring, dp_outer = ringed(layout, left, y, "p", pad_size.dp_strips, pad_sizing.DIODE_LENGTH_NM,
+                                   pad_size.dp_width_nm, pad_sizing.DIODE_TAP_NM["p"])
+    dn, dn_ring, dn_outer = ringed(layout, dp_outer.x1 + pad_sizing.PRIMARY_GAP_NM, y, "n",
+                                   pad_size.dn_strips, pad_sizing.DIODE_LENGTH_NM,
+                                   pad_size.dn_width_nm, pad_sizing.DIODE_TAP_NM["n"])
 
     def tie_down(ring, rail, x0, x1):
         """A met1 strap from a ring's bottom side down to a rail, then via1 and via2."""
@@ -117,8 +117,8 @@ def pad_cell(pad_size=None, name="gp_ain"):
     tie_down(dn_ring, vss, dn_ring.outer.x1 - STRAP_NM, dn_ring.outer.x1)
 
     # Riso beside Dn, its lower end down over the rails to CORE
-    riso = poly_resistor.draw(layout, dn_outer.x1 + GAP_NM, y, sizing.RISO_KIND,
-                              sizing.RISO_WIDTH_NM, sizing.RISO_LENGTH_NM, RISO_SEGMENT_MAX_NM)
+    riso = poly_resistor.draw(layout, dn_outer.x1 + GAP_NM, y, pad_sizing.RISO_KIND,
+                              pad_sizing.RISO_WIDTH_NM, pad_sizing.RISO_LENGTH_NM, RISO_SEGMENT_MAX_NM)
     core_end, pad_end = riso.ends
 
     # Riso's met2 strap down to CORE runs from the right side of its end, and
@@ -157,7 +157,7 @@ def pad_cell(pad_size=None, name="gp_ain"):
     layout.paint(tech.MET2, Rect(pad_end.x0, pad_end.y0, pad_end.x1, landing.y0))
     layout.via_blocks(tech.VIA1, pad_end.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)
     stack(layout, landing, tech.MET2, tech.MET4)
-    pad_x = (sizing.SLOT_WIDTH_NM - (bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM)) // 2
+    pad_x = (clamp_sizing.SLOT_WIDTH_NM - (bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM)) // 2
     pad = bond_pad.draw(layout, pad_x // tech.GRID * tech.GRID, landing.y1 + GAP_NM)
     layout.paint(tech.MET4, Rect(landing.x0, landing.y0, landing.x1, pad.metal4.y1))
     layout.paint(tech.MET4, Rect(pad.metal4.x0, landing.y0, pad.metal4.x1, pad.metal4.y1))

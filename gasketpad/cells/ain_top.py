@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from .. import sizing, tech
+from .. import clamp_sizing, tech
 from ..magic import Layout, Rect
 from . import ain, clamp
 
@@ -51,7 +51,7 @@ def slot(pad_cell=None, clamp_cell=None, name="gp_ain_top"):
     pad_cell = pad_cell or ain.pad_cell()
     clamp_cell = clamp_cell or clamp.clamp_cell()
     layout = Layout(name)
-    slot_right = sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM
+    slot_right = clamp_sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM
 
     # clamp at the inner edge, pad cell on top of it
     clamp_box = clamp_cell.layout.bbox()

@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .. import sizing, tech
+from .. import clamp_sizing, tech
 from ..magic import Layout, Rect
 from ..primitives import clamp_nmos, guard_ring, mim_array, poly_resistor
 
@@ -44,7 +44,7 @@ def via2_stack(layout, rect):
 
 
 def clamp_fet(size=None, name="gp_clamp_fet"):
-    size = size or sizing.clamp()
+    size = size or clamp_sizing.clamp()
     array = clamp_nmos.draw(size.finger_w_nm, size.finger_l_nm, size.fingers_per_row, size.rows,
                             name=name)
     layout = array.layout
@@ -101,8 +101,8 @@ def gate_island(layout, center_x, y0):
 
 def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     """gp_clamp: the clamp transistor cell, Ctimer over it, beside it and above it, and Rtimer."""
-    size = size or sizing.clamp()
-    timer_size = timer_size or sizing.timer(size)
+    size = size or clamp_sizing.clamp()
+    timer_size = timer_size or clamp_sizing.timer(size)
     fet, array, ring = clamp_fet(size)
     box = fet.bbox()
     dx = SLOT_EDGE_NM - box.x0
@@ -119,7 +119,7 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     trunk_right_x0 = right.x0
     fet_right = box.x1 + dx
     # the slot's CORE wire runs down the right edge, clear of this cell's metal
-    slot_right = sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM - CORE_CHANNEL_NM
+    slot_right = clamp_sizing.SLOT_WIDTH_NM - SLOT_EDGE_NM - CORE_CHANNEL_NM
 
     # gate: a met2 bridge from the clamp's gate pad over the ring to a via stack
     pad = moved(array.gate_pad)
@@ -130,8 +130,8 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     # Rtimer at the foot of the column beside the clamp
     column_x0 = fet_right + WIDE_SPACE_NM
     resistor = poly_resistor.draw(layout, column_x0 + CAPM_TO_METAL3_NM, box.y0 + SLOT_EDGE_NM,
-                                  sizing.RTIMER_KIND, sizing.RTIMER_WIDTH_NM,
-                                  timer_size.rtimer_length_nm, sizing.RTIMER_SEGMENT_MAX_NM)
+                                  clamp_sizing.RTIMER_KIND, clamp_sizing.RTIMER_WIDTH_NM,
+                                  timer_size.rtimer_length_nm, clamp_sizing.RTIMER_SEGMENT_MAX_NM)
     ground_end, gate_end = resistor.ends
     layout.paint(tech.MET2, Rect(trunk_right_x0, ground_end.y0, ground_end.x1, ground_end.y1))
     layout.via_blocks(tech.VIA1, ground_end.grown(-VIA_INSET_NM), VIA_BLOCK_NM, VIA_GAP_NM)

@@ -1,0 +1,393 @@
+"""Zap budgets of the drawn slot, item by item, and the printed hand analysis.
+
+This module reads the slot's geometry, so it sits above the cells; the
+equations it uses are those of gasketpad/clamp_sizing.py and
+gasketpad/pad_sizing.py.
+"""
+
+import math
+from dataclasses import dataclass, replace
+
+from . import clamp_sizing, pad_sizing, tech
+from .cells import ain_top
+from .magic import Rect
+from .primitives import diode_strip
+
+def diode_series_ohm_um(budget=None, ron_scale=1.0):
+    """What the HBM benches put between each kit diode's well and its port, Ohm times um of its edge.
+
+    Magic's rc netlist joins each diode's lumped well terminal to points
+    across its net through the well's sheet resistance at low injection
+    (950 Ohm a square in the n-well), and that resistor also holds the tap
+    contacts. The benches replace it by this figure over the diode's own
+    edge. For p+ in n-well it is Dp's on-resistance and the whole tap side of
+    the positive zap's budget, up to the slot's VDD rail, over Dp's edge. For
+    n+ in p-well it is the on-resistance and Dn's tap contacts, because no
+    positive zap drives Dn forward and its wiring to VSS is not budgeted yet.
+    The on-resistance part alone is multiplied by ron_scale, not the contacts
+    and metal.
+    """
+    if not (math.isfinite(ron_scale) and ron_scale > 0):
+        raise clamp_sizing.SizingError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
+    if budget is None:
+        budget = zap_budget(ain_top.slot())
+    size = pad_sizing.pad()
+    edge_um = size.dp.tap_facing_edge_um
+    return {"p": (ron_scale * budget.on_ohms + sum(budget.tap_side.values())) * edge_um,
+            "n": ron_scale * pad_sizing.DIODE_ON_OHM_UM["n"] + pad_sizing.tap_contact_ohm_um("n", size.dn)}
+
+
+# the corner of the positive zap's budget, PAD to VSS
+ZAP_CORNER = ("ss", 85.0)
+
+# the pad's met5 from its centre, where the zap lands, to its via4 row
+PAD_SPREAD_SQUARES = 0.5
+
+
+def cuts_within(layout, layer, regions):
+    """Cuts that Magic places in the contact areas of a layer lying inside any of the regions."""
+    count = 0
+    for rect in layout.on(layer):
+        if any(region.x0 <= rect.x0 and rect.x1 <= region.x1 and region.y0 <= rect.y0
+               and rect.y1 <= region.y1 for region in regions):
+            count += tech.cut_count(rect.width, layer) * tech.cut_count(rect.height, layer)
+    return count
+
+
+def through_cuts(layout, layer, regions):
+    count = cuts_within(layout, layer, regions)
+    if not count:
+        raise clamp_sizing.SizingError(f"no {layer} cut in the zap path")
+    return tech.CUT_OHMS[layer] / count
+
+
+def squares(length_nm, width_nm):
+    return length_nm / width_nm
+
+
+def metal_over(layout, layer, strip):
+    """Width of the drawn metal that runs along a diode strip."""
+    widths = [rect.width for rect in layout.on(layer)
+              if strip.x0 <= rect.x0 and rect.x1 <= strip.x1 and rect.y0 < strip.y1
+              and strip.y0 < rect.y1]
+    if not widths:
+        raise clamp_sizing.SizingError("no met1 along a diode strip")
+    return min(widths)
+
+
+def finger_ohms(layout, fingers, length_nm):
+    """Met1 fingers fed along their length, a third of end to end each, all in parallel."""
+    width = metal_over(layout, tech.MET1, fingers[0])
+    return tech.SHEET_OHMS[tech.MET1] * squares(length_nm, width) / 3 / len(fingers)
+
+
+@dataclass(frozen=True)
+class ZapBudget:
+    current_a: float
+    pad_side: dict
+    junction_v: float
+    on_ohms: float
+    tap_side: dict
+    vdd_side: dict
+    clamp_v: float
+    vss_side: dict
+
+    @property
+    def pad_to_vdd_ohms(self):
+        """PAD to the VDD port without the junction: its wiring, contacts and on-resistance."""
+        return sum(self.pad_side.values()) + self.on_ohms + sum(self.tap_side.values())
+
+    @property
+    def pad_over_vdd_v(self):
+        """PAD over the VDD port when PAD is zapped against VDD: Dp forward and its wiring."""
+        return self.current_a * self.pad_to_vdd_ohms + self.junction_v
+
+    @property
+    def rail_v(self):
+        """VDD over VSS when VDD is zapped against VSS: the rails and the clamp."""
+        wiring = sum(self.vdd_side.values()) + sum(self.vss_side.values())
+        return self.current_a * wiring + self.clamp_v
+
+    @property
+    def pad_v(self):
+        """PAD over VSS when PAD is zapped against VSS: both paths above in series."""
+        return self.pad_over_vdd_v + self.rail_v
+
+
+def zap_budget(slot, size=None, current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CORNER):
+    """PAD to VSS voltage of the positive zap on the drawn slot, item by item.
+
+    The current goes from the pad through Dp to VDD, along the slot's VDD
+    rail into the clamp and out of its source to the VSS rail. Each via and
+    contact group is counted as drawn, all its cuts in parallel. The clamp
+    carries the current with the model margin, its gate at the coupling with
+    Ctimer low, at the slow, hot corner.
+    """
+    size = size or clamp_sizing.clamp()
+    process, temp_c = corner
+    pad_cell, clamp_cell = slot.pad, slot.clamp
+    cell = pad_cell.layout
+    dp = pad_cell.diodes["dp"]
+    pad = pad_cell.pad
+    landing = pad_cell.landing
+    strips, taps = dp.strip_rects, dp.tap_rects
+    geometry = diode_strip.geometry("p", dp.strips, dp.length_nm, dp.width_nm,
+                                    taps[0].width)
+
+    metal4_drop = Rect(pad.metal4.x0, landing.y0, pad.metal4.x1, pad.metal4.y0)
+    pad_side = {
+        "met5 pad": PAD_SPREAD_SQUARES * tech.SHEET_OHMS[tech.MET5],
+        "via4 under the pad": through_cuts(cell, tech.VIA4, [pad.metal4]),
+        "met4 to the landing": tech.SHEET_OHMS[tech.MET4]
+        * squares(metal4_drop.height, metal4_drop.width),
+        "via3 in the landing": through_cuts(cell, tech.VIA3, [landing]),
+        "via2 in the landing": through_cuts(cell, tech.VIA2, [landing]),
+        "met2 to Dp's strip bus": tech.SHEET_OHMS[tech.MET2]
+        * squares(landing.y0 - dp.strip_bus.y1, dp.strip_bus.width),
+        "via1 on Dp's strip bus": through_cuts(cell, tech.VIA1, [dp.strip_bus]),
+        "met1 strips": finger_ohms(cell, strips, dp.length_nm),
+        "mcon on the strips": through_cuts(cell, tech.MCON, strips),
+        "licon on the anodes": through_cuts(cell, tech.PDIODE_CONTACT, strips),
+    }
+    junction = pad_sizing.junction_v(current_a, geometry.area_um2, geometry.perimeter_um, temp_c)
+    on_ohms = pad_sizing.DIODE_ON_OHM_UM["p"] / geometry.tap_facing_edge_um
+
+    vdd = cell.port_rect("VDD")
+    straps = pad_cell.vdd_straps
+    stack = [Rect(strap.x0, vdd.y0, strap.x1, vdd.y1) for strap in straps]
+    pad_vdd = vdd.moved(0, slot_offset(slot, pad_cell.layout.name))
+    tap_side = {
+        "licon on the tap fingers": through_cuts(cell, tech.NTAP_CONTACT, taps),
+        "mcon on the tap fingers": through_cuts(cell, tech.MCON, taps),
+        "met1 tap fingers": finger_ohms(cell, taps, dp.length_nm),
+        "met1 straps to the VDD rail": tech.SHEET_OHMS[tech.MET1]
+        * squares(straps[0].height, sum(strap.width for strap in straps)),
+        "via1 at the VDD rail": through_cuts(cell, tech.VIA1, stack),
+        "via2 at the VDD rail": through_cuts(cell, tech.VIA2, stack),
+        "via3 onto the slot's VDD rail": through_cuts(slot.layout, tech.VIA3, [pad_vdd]),
+    }
+
+    rail = slot.vdd_rail
+    band = slot.band
+    clamp_dy = slot_offset(slot, clamp_cell.layout.name)
+    clamp_vdd = clamp_cell.layout.port_rect("VDD")
+    top_y0 = clamp_vdd.y0 + clamp_dy
+    clamp_top = clamp_cell.layout.bbox().y1 + clamp_dy
+    island = clamp_cell.gate
+    left, right = clamp_cell.trunks
+    wide = tech.RULES["m3.3d"]
+    pillars_nm = (island.x0 - wide - (left.x1 + wide)) + (right.x0 - wide - (island.x1 + wide))
+    sheet_4_5 = 1 / (1 / tech.SHEET_OHMS[tech.MET4] + 1 / tech.SHEET_OHMS[tech.MET5])
+    path = clamp_sizing.clamp_path(size)
+    vdd_side = {
+        "met4 and met5 down to the band": sheet_4_5 * squares(pad_vdd.y0 - band.y1, rail.width),
+        "via3 into the band": through_cuts(slot.layout, tech.VIA3,
+                                           [Rect(band.x0, rail.y0, band.x1, band.y1)]),
+        "met3 band": tech.SHEET_OHMS[tech.MET3]
+        * squares((band.y1 - clamp_top) // 2, band.width),
+        "met3 of the capacitor block": tech.SHEET_OHMS[tech.MET3]
+        * squares(clamp_top - top_y0, clamp_vdd.width),
+        "met3 beside the gate island": tech.SHEET_OHMS[tech.MET3]
+        * squares(island.height + 2 * wide, pillars_nm),
+        "drain plate, buses and contacts": clamp_sizing.DRAIN_WIRING_OHMS + path.drain_contact_ohms
+        + path.drain_metal_ohms,
+    }
+
+    coupling_low = clamp_sizing.weakest_coupling(size.width_um)
+    placed = replace(size, process=process, temp_c=temp_c)
+    clamp_v = clamp_sizing.clamp_drop_v(placed, current_a * clamp_sizing.MODEL_MARGIN, coupling_low)
+
+    trunks = [trunk.moved(0, clamp_dy) for trunk in clamp_cell.trunks]
+    vss_side = {
+        "via3 onto the VSS trunks and rail": through_cuts(slot.layout, tech.VIA3,
+                                                          trunks + [slot.vss_rail]),
+    }
+    return ZapBudget(current_a, pad_side, junction, on_ohms, tap_side, vdd_side, clamp_v,
+                     vss_side)
+
+
+def checked_zap(budget):
+    """The budget, if each of its three zaps keeps its node within the limit."""
+    for zap, node, volts, limit in (
+            ("PAD to VDD", "PAD over VDD", budget.pad_over_vdd_v, clamp_sizing.PAD_LIMIT_V),
+            ("VDD to VSS", "VDD", budget.rail_v, clamp_sizing.RAIL_LIMIT_V),
+            ("PAD to VSS", "PAD", budget.pad_v, clamp_sizing.PAD_LIMIT_V)):
+        if not math.isfinite(volts):
+            raise clamp_sizing.SizingError(f"the budget of the zap from {zap} puts {node} at {volts} V")
+        if not volts <= limit:
+            raise clamp_sizing.SizingError(f"the budget of the zap from {zap} puts {node} at {volts:.3f} V, "
+                              f"over {limit} V")
+    return budget
+
+
+def slot_offset(slot, cell_name):
+    """Vertical offset of a placed cell in the slot."""
+    placed = [instance for instance in slot.layout.instances if instance.cell == cell_name]
+    if len(placed) != 1:
+        raise clamp_sizing.SizingError(f"the slot places {cell_name} {len(placed)} times")
+    return placed[0].y
+
+
+def zap_report(budget):
+    lines = [f"zap_current_a = {budget.current_a:.4f}"]
+    for group in (budget.pad_side, budget.tap_side, budget.vdd_side, budget.vss_side):
+        for name, ohms in group.items():
+            lines.append(f"zap_ohms[{name}] = {ohms:.4f}")
+    lines += [f"zap_junction_v = {budget.junction_v:.3f}",
+              f"zap_on_ohms = {budget.on_ohms:.4f}",
+              f"zap_pad_to_vdd_ohms = {budget.pad_to_vdd_ohms:.4f}",
+              f"zap_clamp_v = {budget.clamp_v:.3f}",
+              f"zap_pad_v = {budget.pad_v:.3f}",
+              f"zap_pad_over_vdd_v = {budget.pad_over_vdd_v:.3f}",
+              f"zap_rail_v = {budget.rail_v:.3f}",
+              f"zap_limit_v = {clamp_sizing.PAD_LIMIT_V:.1f}",
+              f"zap_rail_limit_v = {clamp_sizing.RAIL_LIMIT_V:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_budget(slot, process, temp_c, cap, size=None):
+    """The zap budget at a bench's corner: Ctimer at its capacitors and the clamp without the model margin."""
+    size = size or clamp_sizing.clamp()
+    budget = zap_budget(slot, size, corner=(process, temp_c))
+    placed = replace(size, process=process, temp_c=temp_c)
+    drive = clamp_sizing.coupling(clamp_sizing.corner_ctimer_pf(cap), size.width_um, size.finger_l_nm)
+    return replace(budget, clamp_v=clamp_sizing.clamp_drop_v(placed, budget.current_a, drive))
+
+
+@dataclass(frozen=True)
+class PadZap:
+    pad_v: float
+    vdd_v: float
+    core_v: float
+    riso_a: float
+    riso_ohms: float
+    secondary_v: float
+    secondary_ohms: float
+
+
+def pad_zap(budget, temp_c=ZAP_CORNER[1], riso=None, secondary=None):
+    """PAD, VDD and CORE at the peak of the zap from PAD to VSS, and Riso's current.
+
+    The zap current takes the budget's path, so PAD is the whole budget and
+    VDD its rail part. CORE sits above VDD by Dp2's forward drop and its own
+    series resistance at Riso's current, and that current is PAD less CORE
+    over Riso; the two are solved together by bisection.
+    """
+    riso = pad_sizing.riso_ohms("low") if riso is None else riso
+    secondary = secondary or pad_sizing.pad().dp2
+    if not riso > 0 or not math.isfinite(riso):
+        raise clamp_sizing.SizingError(f"Riso of {riso} Ohm")
+    if not budget.pad_over_vdd_v > 0:
+        raise clamp_sizing.SizingError(f"PAD over VDD of {budget.pad_over_vdd_v} V in the budget")
+    series = pad_sizing.zap_ohms("p", secondary)
+
+    def junction(current):
+        return pad_sizing.junction_v(current, secondary.area_um2, secondary.perimeter_um, temp_c)
+
+    low, high = 0.0, budget.pad_over_vdd_v / riso
+    for _ in range(60):
+        current = (low + high) / 2
+        if junction(current) + current * (series + riso) < budget.pad_over_vdd_v:
+            low = current
+        else:
+            high = current
+    current = (low + high) / 2
+    core_v = budget.rail_v + junction(current) + current * series
+    return PadZap(budget.pad_v, budget.rail_v, core_v, current, riso, junction(current), series)
+
+
+def checked_riso(pad_size, zap):
+    """The larger of Riso's bound and its hand current at the zap's peak, if both are within the rating."""
+    for name, current in (("bound", pad_size.riso_peak_a), ("current at the zap's peak", zap.riso_a)):
+        if not current <= pad_sizing.riso_rating_a():
+            raise clamp_sizing.SizingError(f"Riso's {name} of {current * 1e3:.3f} mA is over its rating of "
+                              f"{pad_sizing.riso_rating_a() * 1e3:.3f} mA")
+    return max(pad_size.riso_peak_a, zap.riso_a)
+
+
+def pad_zap_report(zap):
+    return "\n".join([f"zap_vdd_v = {zap.vdd_v:.3f}",
+                      f"zap_core_v = {zap.core_v:.3f}",
+                      f"zap_dp2_junction_v = {zap.secondary_v:.3f}",
+                      f"zap_dp2_ohms = {zap.secondary_ohms:.2f}"]) + "\n"
+
+
+def report():
+    size = clamp_sizing.clamp()
+    path = clamp_sizing.clamp_path(size)
+    timer_size = clamp_sizing.timer(size)
+    lines = [
+        f"hbm_peak_a = {clamp_sizing.HBM_PEAK_A:.4f}",
+        f"clamp_vds_v = {size.vds:.3f}",
+        f"clamp_coupling_low = {size.coupling_low:.4f}",
+        f"clamp_vgs_v = {size.vgs:.4f}",
+        f"clamp_current_ma_per_um = {size.current_per_um * 1e3:.4f}",
+        f"clamp_width_without_wiring_um = {size.width_needed_um:.1f}",
+        f"clamp_rows = {size.rows}",
+        f"clamp_fingers_per_row = {size.fingers_per_row}",
+        f"clamp_width_um = {size.width_um:.1f}",
+        f"clamp_current_a = {clamp_sizing.clamp_current(size, size.vds, size.vgs):.4f}",
+        f"sizing_corner = {size.process}_{size.temp_c:.0f}c",
+        f"gate_to_drain_pf = {clamp_sizing.gate_load(size.width_um).drain_pf:.3f}",
+        f"gate_to_source_pf = {clamp_sizing.gate_load(size.width_um).source_pf:.3f}",
+        f"coupling_nominal = {clamp_sizing.coupling(clamp_sizing.CTIMER_PF, size.width_um):.4f}",
+        f"clamp_target_a = {clamp_sizing.HBM_PEAK_A * clamp_sizing.MODEL_MARGIN:.4f}",
+        f"strip_current_ma = {size.strip_current_a * 1e3:.3f}",
+        f"met1_capacity_ma_per_um = {clamp_sizing.metal_capacity_a_per_um(tech.MET1) * 1e3:.2f}",
+        f"strip_capacity_ma = {path.strip_width_um * clamp_sizing.metal_capacity_a_per_um(tech.MET1) * 1e3:.3f}",
+        f"bus_current_a = {size.bus_current_a:.4f}",
+        f"licon_per_strip = {path.licon_per_strip}",
+        f"mcon_per_strip = {path.mcon_per_strip}",
+        f"via1_per_drain_bus = {path.via1_per_drain_bus}",
+        f"drain_contact_ohms = {path.drain_contact_ohms:.4f}",
+        f"source_contact_ohms = {path.source_contact_ohms:.4f}",
+        f"drain_metal_ohms = {path.drain_metal_ohms:.4f}",
+        f"source_metal_ohms = {path.source_metal_ohms:.4f}",
+        f"gate_bar_ohms = {path.bar_ohms:.0f}",
+        f"row_gate_pf = {path.row_gate_pf:.3f}",
+        f"gate_tau_ns = {path.gate_tau_ns:.4f}",
+        f"ctimer_pf = {clamp_sizing.CTIMER_PF:.3f}",
+        f"rtimer_length_um = {timer_size.rtimer_length_nm / 1000:.3f}",
+        f"rtimer_segments = {timer_size.segments}",
+        f"rtimer_kohm_low = {timer_size.rtimer_ohms['low'] / 1e3:.2f}",
+        f"rtimer_kohm_nominal = {timer_size.rtimer_ohms['nom'] / 1e3:.2f}",
+        f"timer_us_low = {timer_size.constant_us['low']:.3f}",
+        f"timer_us_nominal = {timer_size.constant_us['nom']:.3f}",
+    ]
+    pad_size = pad_sizing.pad()
+    anode_ohms, cathode_ohms = pad_sizing.pad_side_ohms(pad_size.dp, pad_size.dn)
+    budget = checked_zap(zap_budget(ain_top.slot()))
+    zap = pad_zap(budget)
+    checked_riso(pad_size, zap)
+    lines += [
+        f"dp_strips = {pad_size.dp_strips}",
+        f"dp_strip_width_um = {pad_size.dp_width_nm / 1000:.3f}",
+        f"dp_area_um2 = {pad_size.dp.area_um2:.2f}",
+        f"dp_tap_facing_edge_um = {pad_size.dp.tap_facing_edge_um:.1f}",
+        f"dp_anode_contacts = {pad_size.dp.strip_contacts}",
+        f"dp_anode_contact_ohms = {anode_ohms:.3f}",
+        f"dn_strips = {pad_size.dn_strips}",
+        f"dn_strip_width_um = {pad_size.dn_width_nm / 1000:.3f}",
+        f"dn_area_um2 = {pad_size.dn.area_um2:.2f}",
+        f"dn_tap_facing_edge_um = {pad_size.dn.tap_facing_edge_um:.1f}",
+        f"dn_cathode_contacts = {pad_size.dn.strip_contacts}",
+        f"dn_cathode_contact_ohms = {cathode_ohms:.3f}",
+        f"dp_zap_ohms = {pad_sizing.zap_ohms('p', pad_size.dp):.3f}",
+        f"dn_zap_ohms = {pad_sizing.zap_ohms('n', pad_size.dn):.3f}",
+        f"pad_metal5_ff = {pad_size.pad_ff:.2f}",
+        f"pad_cap_ff_at_vss = {pad_size.cap_ff['vss']:.1f}",
+        f"pad_cap_ff_at_half = {pad_size.cap_ff['half']:.1f}",
+        f"pad_cap_ff_at_vdd = {pad_size.cap_ff['vdd']:.1f}",
+        f"riso_ohms_low = {pad_size.riso_ohms['low']:.1f}",
+        f"riso_ohms_nominal = {pad_size.riso_ohms['nom']:.1f}",
+        f"riso_ohms_high = {pad_size.riso_ohms['high']:.1f}",
+        f"bandwidth_mhz_high_riso = {pad_size.bandwidth_mhz['high']:.1f}",
+        f"riso_zap_ma = {zap.riso_a * 1e3:.2f}",
+        f"riso_bound_ma = {pad_size.riso_peak_a * 1e3:.2f}",
+        f"riso_rating_ma = {pad_sizing.riso_rating_a() * 1e3:.2f}",
+    ]
+    return "\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
+
+
+if __name__ == "__main__":
+    print(report(), end="")
