@@ -140,8 +140,8 @@ Failing cases of the slot
    * - 15
      - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
      - medium
-     - Every simulation runs in the kit's mode, and the channel moves off the edge or the weaker bin is a stated derating.
-     - Open. The HBM benches still write a .spiceinit of their own with the kit's ng_nomodcheck line alone.
+     - Every simulation runs in the kit's mode, taken from the kit's spinit by the one ngspice runner, and every deck echoes the mode into its log. The channel stays at 0.18 um with the weaker bin as a stated derating of 1.065 in the model margin (the kit steps by 1.060 at the sizing bias).
+     - ``test_probe_runs_in_the_kit_mode``, ``test_hbm_zap_runs_in_the_kit_mode``, ``test_sweep_runs_in_the_kit_mode``, the refusals of a log without the kit's mode beside them, ``test_every_deck_echoes_the_simulator_mode`` and ``test_only_the_runner_starts_ngspice`` in ``tests/test_ngspice.py``. ``test_drawn_length_sits_on_the_step_between_the_kit_bins``, ``test_model_margin_covers_the_fit_in_the_kit_mode`` and their cases just past the limits in ``tests/test_sizing.py``. The sign-off run's HBM rows now come from benches in the kit's mode.
    * - 16
      - The diode fingers carry their strip current from one end, so at 1.33 A Dn's cathode finger is at 13.7 times the metal rule and Dp's anode finger at 4.7 times.
      - high

@@ -100,13 +100,46 @@ The kit model at the sizing bias (1.673 V, 2.05 V) gives:
      - 1.097
    * - ss, 85 C
      - 0.350
-     - 0.314
-     - 1.117
+     - 0.335
+     - 1.047
 
 The model has no channel-length modulation, so its error grows as the drain
-voltage falls (1.086 at ss and 85 C with 2.5 V on the drain). The clamp is
-sized to carry 1.14 times the peak, 1.52 A, in the hand model. The margin
-covers the model's own error and 2 % of wiring beyond the allowances below.
+voltage falls. The clamp is sized to carry 1.14 times the peak, 1.52 A, in
+the hand model. The margin covers the model's own error, the step between
+two of the kit's bins described below, and 2 % of wiring beyond the
+allowances that follow.
+
+The kit's simulator mode and its bins
+-------------------------------------
+
+Every simulation of this project runs in the kit's own ngspice mode. The
+runner writes the kit's spinit settings (``set ngbehavior=hsa`` and
+``set ng_nomodcheck``) into each run's folder, and each deck echoes
+ngbehavior into its log, so a run that was not in that mode is refused.
+
+The kit's nfet_01v8 is binned in channel length, and 0.18 um is the edge
+between the bin for 0.15 to 0.18 um and the bin for 0.18 to 0.25 um. In the
+kit's mode the drawn 0.18 um takes the longer bin, 0.3346 mA/um at the
+sizing bias at ss and 85 C. Just under the edge, at 0.179 um, the shorter
+bin gives 0.3155 mA/um, so the kit steps by 1.060 at the drawn length. The
+probes before the runner took the kit's mode ran without hsa, and there the
+drawn 0.18 um took the shorter bin (0.3136 mA/um, the table above as
+printed at that commit).
+
+The channel stays at 0.18 um, and the weaker bin is carried as a derating
+of 1.065 in the model margin. The margin so holds the hand model's error
+against the kit in its mode (1.047), the bin step and the wiring share:
+1.047 x 1.065 x 1.02 = 1.137, under 1.14. The clamp therefore carries the
+peak in either bin, and its layout and every figure of the slot stay as
+drawn. A channel of 0.17 um would sit well inside the shorter bin, where the
+two modes agree, and a drain-current probe (``probes.drain_deck`` at
+0.17 um) in the kit's mode gives 0.3342 mA/um there, the same as the longer
+bin at 0.18 um, with less off current (0.011 against 0.016 nA/um at ff,
+85 C and 1.98 V). It would redraw the array, Ctimer above it and the slot,
+so it is left for the clamp's next redraw. ``python3 -m gasketpad.probes``
+prints the shorter bin's current, the step and the margin that the fit
+asks for, and the tests hold the step under the derating and the fit under
+the margin, each with a case just past it.
 
 Series resistance
 -----------------
@@ -129,9 +162,12 @@ Against the extracted cell
 --------------------------
 
 The rc netlist of gp_clamp_fet from ``signoff extract``, held at 2.05 V on
-VDD and 1.673 V on GATE at ss and 85 C, carries 1.467 A, above the 1.33 A
-peak. The same clamp as one schematic device with no wiring carries 1.844 A.
-The hand figure is 1.039 times the extracted one, inside the 1.14 margin.
+VDD and 1.673 V on GATE at ss and 85 C, carries 1.552 A, above the 1.33 A
+peak. The same clamp as one schematic device with no wiring carries 1.967 A.
+The hand figure is 0.982 times the extracted one. The source allowance of
+0.12 Ohm was set when the probes ran without the kit's mode, where the
+extracted cell carried 1.467 A in the shorter bin, so in the kit's mode it
+leaves the hand figure on the safe side.
 
 The source allowance was set on an earlier candidate of 8 rows of 96
 fingers, whose extracted cell carried 1.254 A at 2.05 V and 1.66 V against
@@ -220,7 +256,7 @@ A 0.3 V glitch of 1 ns on VDD couples about 0.25 V onto the gate, under the
 threshold. On the flat top Rtimer draws Vgate/Rtimer from the gate, and with
 the clamp off nearly all of the gate's capacitance ties it to VDD, so the
 supply carries nearly all of that current. At ss and -40 C on the schematic
-of gp_clamp the flat-top supply current is 5.33 uA against 5.06 uA for
+of gp_clamp the flat-top supply current is 5.35 uA against 5.07 uA for
 Vgate/Rtimer. On the extracted cell the supply current still carries the
 displacement current of Ctimer's plates and the gate net for about 0.5 ns
 after the edge (0.42 mA at 0.2 ns after it at tt), so the glitch bench reads

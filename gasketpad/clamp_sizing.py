@@ -58,14 +58,21 @@ SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 # rail to the source sheets and from the met3 plate to the drain buses; the
 # source's is set so that the hand current over the extracted cell's is the
 # hand model's own error against the kit (8 rows of 96 fingers at 2.05 V and
-# 1.66 V, ss and 85 C: 1.496 A hand at 0.08 Ohm against 1.254 A extracted)
+# 1.66 V, ss and 85 C: 1.496 A hand at 0.08 Ohm against 1.254 A extracted,
+# in the kit's shorter bin, which the probes took before they ran in the kit's mode)
 SOURCE_WIRING_OHMS = 0.12
 DRAIN_WIRING_OHMS = 0.03
 
-# margin on the hand current for its error against the kit model (10 to
-# 12 % at tt, 27 C and ss, 85 C at the sizing bias) and for wiring beyond
-# the allowances (2 %)
+# margin on the hand current for its error against the kit model in the
+# kit's own mode (4.8 % at ss, 85 C at the sizing bias), for the kit's
+# weaker bin just under the drawn 0.18 um (BIN_DERATING), and for wiring
+# beyond the allowances (2 %)
+BIN_DERATING = 1.065
+WIRING_MARGIN = 1.02
 MODEL_MARGIN = 1.14
+# a length in the kit's bin of nfet_01v8 below 0.18 um, where the kit's mode
+# and the plain mode agree
+SHORTER_BIN_L_NM = 179
 
 # the 1.8 V NMOS for hand analysis at 27 C
 OXIDE_NM = 4.15

@@ -157,7 +157,6 @@ def bench_figures(bench, header, netlist_path, folder, rise_s, kv=clamp_sizing.H
     if not (math.isfinite(ron_scale) and ron_scale > 0):
         raise BenchError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
     folder = Path(folder)
-    ngspice.spiceinit(folder)
     text, notes = prepared(Path(netlist_path).read_text(), ron_scale)
     copy = folder / NETLIST_COPY
     copy.write_text(text)

@@ -18,11 +18,10 @@ from . import tech
 LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>[-+]?\d+(\.\d*)?([eE][-+]?\d+)?)$")
 FAILURE = re.compile(r"\b(error|aborted|failed)\b|timestep too small", re.IGNORECASE)
 
-# The kit's spinit also sets ngbehavior=hsa, which raises nfet_01v8's current
-# by about 13 % (7 um by 0.18 um at ss, 85 C, 1.2 V and 2.5 V) against the
-# mode that every other simulation of this project runs in, so only its
-# loading setting is taken.
-KIT_SETTING = "set ng_nomodcheck"
+# The kit's simulator mode: every run writes the kit's own settings into its
+# folder, and every deck echoes ngbehavior so that its log states the mode.
+MODE = re.compile(r"^simulator mode ngbehavior(?: (?P<mode>\S+))?\s*$")
+MODE_SETTING = re.compile(r"^set\s+ngbehavior\s*=\s*(?P<mode>\S+)$")
 
 
 class SimulationError(RuntimeError):
@@ -36,19 +35,47 @@ def binary():
     return found
 
 
-def spiceinit(folder):
-    """The kit's ng_nomodcheck setting as .spiceinit in the folder, which ngspice reads from its working folder."""
+def kit_spinit():
     try:
         source = tech.kit_path() / "libs.tech" / "ngspice" / "spinit"
     except tech.KitError as error:
         raise SimulationError(str(error)) from error
     if not source.is_file():
         raise SimulationError(f"the kit's ngspice settings {source} are missing")
-    if KIT_SETTING not in (line.strip() for line in source.read_text().splitlines()):
-        raise SimulationError(f"the kit's ngspice settings {source} have no line {KIT_SETTING!r}")
+    return source
+
+
+def kit_settings():
+    """The kit's spinit lines that set ngspice variables, and the simulator mode among them."""
+    source = kit_spinit()
+    settings = [line.strip() for line in source.read_text().splitlines()
+                if line.strip() and not line.strip().startswith("*")]
+    modes = [match["mode"] for match in map(MODE_SETTING.match, settings) if match]
+    if len(modes) != 1:
+        raise SimulationError(f"the kit's ngspice settings {source} set ngbehavior "
+                              f"{len(modes)} times")
+    return settings, modes[0]
+
+
+def spiceinit(folder):
+    """The kit's settings as .spiceinit in the folder, which ngspice reads before any other."""
+    settings, _ = kit_settings()
     target = Path(folder) / ".spiceinit"
-    target.write_text(f"* from {source}\n{KIT_SETTING}\n")
+    target.write_text(f"* from {kit_spinit()}\n" + "\n".join(settings) + "\n")
     return target
+
+
+def stated_mode(text):
+    """Refuse a log that does not state the kit's simulator mode, or states another."""
+    _, kit = kit_settings()
+    lines = (line.strip() for line in text.splitlines())
+    stated = [match["mode"] or "" for match in map(MODE.match, lines) if match]
+    if not stated:
+        raise SimulationError("the log states no simulator mode; its deck must echo ngbehavior")
+    for mode in stated:
+        if mode != kit:
+            raise SimulationError(f"the run states simulator mode {mode!r}, not the kit's {kit!r}")
+    return kit
 
 
 @dataclass(frozen=True)
@@ -61,9 +88,10 @@ class Done:
 
 
 def execute(text, folder, name):
-    """Write the deck into the folder and run ngspice on it there in batch."""
+    """Write the deck and the kit's settings into the folder and run ngspice on it there in batch."""
     found = binary()
     folder = Path(folder)
+    spiceinit(folder)
     deck = folder / f"{name}.spice"
     log = folder / f"{name}.log"
     deck.write_text(text)
@@ -110,6 +138,8 @@ def run(text, figure, *more, folder=None, name="probe"):
         raise SimulationError(f"ngspice exited {done.code}; see {done.log_path}: "
                               f"{done.console.strip()[-400:]}")
     output = (done.log or "") + "\n" + done.console
+    failures(output)
+    stated_mode(output)
     if more:
         return tuple(parse(output, name) for name in (figure,) + more)
     return parse(output, figure)

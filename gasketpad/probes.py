@@ -41,6 +41,37 @@ def gate_deck(bar_ohms, row_farads, sections=40):
                           step=f"{tau / 2000:.4g}", stop=f"{tau * 4:.4g}")
 
 
+def bin_step(process="ss", temp_c=85.0):
+    """The kit's current per um at the sizing bias, A, at the drawn length and just under it in the shorter bin."""
+    size = clamp_sizing.clamp()
+    drawn = simulate_drain(size.vgs, size.vds, temp_c, process)
+    shorter = run(drain_deck(size.vgs, size.vds, temp_c, process,
+                             l_nm=clamp_sizing.SHORTER_BIN_L_NM), "id_per_um")
+    return drawn, shorter
+
+
+def checked_bin_step(drawn, shorter):
+    """The step between the bins at the drawn length, if the sizing's derating covers it."""
+    if not (math.isfinite(drawn) and math.isfinite(shorter) and drawn > 0 and shorter > 0):
+        raise SimulationError(f"drain currents of {drawn} and {shorter} A per um")
+    step = drawn / shorter
+    if not step <= clamp_sizing.BIN_DERATING:
+        raise SimulationError(f"the kit's bins step by {step:.4f} at the drawn length, over the "
+                              f"derating of {clamp_sizing.BIN_DERATING}")
+    return step
+
+
+def checked_margin(hand, kit):
+    """The margin that the fit asks for, if the sizing's model margin covers it."""
+    if not (math.isfinite(hand) and math.isfinite(kit) and hand > 0 and kit > 0):
+        raise SimulationError(f"a hand current of {hand} A against {kit} A in the kit")
+    needed = hand / kit * clamp_sizing.BIN_DERATING * clamp_sizing.WIRING_MARGIN
+    if not needed <= clamp_sizing.MODEL_MARGIN:
+        raise SimulationError(f"the fit asks for a model margin of {needed:.4f}, over "
+                              f"{clamp_sizing.MODEL_MARGIN}")
+    return needed
+
+
 def simulate_gate(bar_ohms, row_farads):
     return run(gate_deck(bar_ohms, row_farads), "elmore_ns") * 1e-9
 
@@ -621,6 +652,11 @@ def main():
         print(f"{process}_{temp_c:.0f}c_hand_ma_per_um = {hand * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_kit_ma_per_um = {simulated * 1e3:.4f}")
         print(f"{process}_{temp_c:.0f}c_ratio = {ratio:.3f}")
+    drawn, shorter = bin_step()
+    hand = clamp_sizing.drain_current_per_um(clamp_sizing.clamp().vgs, 85.0, "ss")
+    print(f"ss_85c_kit_ma_per_um_shorter_bin = {shorter * 1e3:.4f}")
+    print(f"ss_85c_bin_step = {checked_bin_step(drawn, shorter):.4f}")
+    print(f"ss_85c_margin_needed = {checked_margin(hand, drawn):.4f}")
     size = clamp_sizing.clamp()
     high = clamp_sizing.coupling(clamp_sizing.timer_capacitors()[1], size.width_um)
     print(f"devices_a_low_ctimer = {device_current(clamp_sizing.CLAMP_SHARE_V):.4f}")

@@ -233,7 +233,12 @@ def run_deck(text, corner, study, count):
                              f"{line.strip()}")
     if done.log is None:
         raise SweepError(f"corner {corner}: ngspice wrote no log")
-    return read(done.log, corner, study, count)
+    figures = read(done.log, corner, study, count)
+    try:
+        ngspice.stated_mode(done.log)
+    except SimulationError as error:
+        raise SweepError(f"corner {corner}: {error}") from None
+    return figures
 
 
 def run(study, jobs):
@@ -555,16 +560,18 @@ def document(study, table, points, results, size, timer, accuracy, settling):
             bench is long enough."""),
         "How it was run\n--------------",
         paragraph(f"""``{COMMAND}`` runs ``{MODULE}``, which writes this page. Each corner
-            is one ngspice process in its own folder, with one thread. It loads the
-            models once and steps through the {len(points)} points with
+            is one ngspice process in its own folder, with one thread, in the kit's
+            simulator mode (ngbehavior=hsa from the kit's spinit), which its log
+            states. It loads the models once and steps through the {len(points)} points with
             ``alterparam`` and ``reset``, so {len(table)} processes run
             {len(table) * len(points)} points in a pool sized to the cores. The
             study then runs again with the finer steps and with the longer stop
             time, and it fails when a figure moves more with the longer stop time
             than with the finer steps. Each point clears the last point's vectors
             before its transient. A point fails on a short transient, a window past
-            the stop time, a failure in the log, a missing, repeated or unreadable
-            figure, or an exit of ngspice other than 0."""),
+            the stop time, a failure in the log, a log that does not state the kit's
+            mode, a missing, repeated or unreadable figure, or an exit of ngspice
+            other than 0."""),
     ]
     return "\n\n".join(blocks) + "\n"
 

@@ -299,36 +299,6 @@ def test_waveform_file_shorter_than_the_run_fails():
         ngspice.waveforms(CASES / "hbm_row_missing.dat", points)
 
 
-# kit settings
-def test_spiceinit_takes_the_kit_loading_setting(tmp_path):
-    written = ngspice.spiceinit(tmp_path)
-    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
-    assert written == tmp_path / ".spiceinit"
-    assert written.read_text() == f"* from {kit}\nset ng_nomodcheck\n"
-
-
-def test_spiceinit_without_the_kit_setting_fails(tmp_path, monkeypatch):
-    libs = tmp_path / "sky130A" / "libs.tech" / "ngspice"
-    libs.mkdir(parents=True)
-    (libs / "spinit").write_text("set ngbehavior=hsa\n")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ngspice.SimulationError, match="no line 'set ng_nomodcheck'"):
-        ngspice.spiceinit(tmp_path)
-
-
-def test_spiceinit_without_the_kit_file_fails(tmp_path, monkeypatch):
-    (tmp_path / "sky130A").mkdir()
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(ngspice.SimulationError, match="spinit are missing"):
-        ngspice.spiceinit(tmp_path)
-
-
-def test_spiceinit_without_pdk_root_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ngspice.SimulationError, match="PDK_ROOT"):
-        ngspice.spiceinit(tmp_path)
-
-
 # deck and command line
 @pytest.mark.parametrize("bench, lines", [
     ("hbm_ps", ["Xdut pad core vdd 0 gp_ain_top", "Rvdd vdd 0 1g", "Ccore core 0 1p",

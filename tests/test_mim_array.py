@@ -208,6 +208,7 @@ V1 top 0 dc 0 ac 1
 XC1 top 0 {mim_array.DEVICE} w=30 l=30
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 ac lin 1 1meg 1meg
 let plate_pf = -imag(i(v1)) / (2 * pi * 1e6) * 1e12
 print plate_pf

@@ -90,6 +90,7 @@ def test_bandwidth_with_riso_left_out_is_caught(pad):
 # the bench's figure against a whole sweep at 100 points a decade on the same deck
 WHOLE_SWEEP = """.control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 ac dec 100 1meg 10g
 let gain_db = vdb(core)
 meas ac reference find gain_db at=1meg

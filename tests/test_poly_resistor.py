@@ -16,6 +16,7 @@ DECK = """* kit poly resistor segments, each on its own ideal source
 {elements}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 {measures}
 .endc

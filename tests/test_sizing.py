@@ -22,6 +22,52 @@ def test_drain_current_matches_kit_model_at_sizing_corner():
     assert 0.8 <= ratio <= 1.2
 
 
+@pytest.fixture(scope="module")
+def bins():
+    return probes.bin_step()
+
+
+def test_drawn_length_sits_on_the_step_between_the_kit_bins(bins):
+    drawn, shorter = bins
+    assert probes.checked_bin_step(drawn, shorter) > 1.0
+
+
+@pytest.mark.parametrize("share, fails", [(1 + 1e-6, True), (1.0, False)])
+def test_bin_step_just_past_the_derating_fails(share, fails):
+    drawn = clamp_sizing.BIN_DERATING * share * 3e-4
+    if fails:
+        with pytest.raises(probes.SimulationError, match="over the derating"):
+            probes.checked_bin_step(drawn, 3e-4)
+    else:
+        assert probes.checked_bin_step(drawn, 3e-4) == pytest.approx(clamp_sizing.BIN_DERATING)
+
+
+@pytest.mark.parametrize("drawn, shorter", [(math.nan, 3e-4), (3e-4, math.nan), (0.0, 3e-4)])
+def test_bin_step_of_a_garbled_current_fails(drawn, shorter):
+    with pytest.raises(probes.SimulationError, match="drain currents"):
+        probes.checked_bin_step(drawn, shorter)
+
+
+def test_model_margin_covers_the_fit_in_the_kit_mode(bins):
+    hand, _, _ = probes.compare_drain("ss", 85.0)
+    needed = probes.checked_margin(hand, bins[0])
+    assert needed <= clamp_sizing.MODEL_MARGIN
+
+
+def test_model_margin_just_under_the_fit_fails(bins, monkeypatch):
+    hand, _, _ = probes.compare_drain("ss", 85.0)
+    needed = probes.checked_margin(hand, bins[0])
+    monkeypatch.setattr(clamp_sizing, "MODEL_MARGIN", needed * (1 - 1e-6))
+    with pytest.raises(probes.SimulationError, match="asks for a model margin"):
+        probes.checked_margin(hand, bins[0])
+
+
+@pytest.mark.parametrize("hand, kit", [(math.nan, 3e-4), (3.5e-4, math.nan), (3.5e-4, 0.0)])
+def test_model_margin_of_a_garbled_current_fails(hand, kit):
+    with pytest.raises(probes.SimulationError, match="hand current"):
+        probes.checked_margin(hand, kit)
+
+
 @pytest.mark.parametrize("name", ["ngspice_garbled.txt", "ngspice_no_figure.txt",
                                   "ngspice_error.txt", "ngspice_two_figures.txt"])
 def test_bad_ngspice_output_fails(name):

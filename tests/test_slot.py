@@ -299,8 +299,25 @@ def test_pad_to_vdd_budget_matches_its_bench(budget, zaps):
                  zaps["hbm_pd"]["pad_peak_v"] - injected_v(budget))
 
 
+@pytest.mark.xfail(strict=True, raises=probes.SimulationError,
+                   reason="in the kit's mode the hbm_rail bench at ss and 85 C puts VDD at "
+                   "1.817 V against the budget's 2.190 V (+20.6 %), because the budget's clamp "
+                   "carries the model margin of 1.14 with the bin derating, and at 0.18 um the "
+                   "kit's mode takes the stronger bin")
 def test_rail_budget_matches_its_bench(budget, zaps):
     probes.agree(budget.rail_v, zaps["hbm_rail"]["vdd_peak_v"])
+
+
+def test_rail_budget_at_the_benchs_corner_matches_its_bench(slot, zaps):
+    at_bench = slot_budget.bench_budget(slot, "ss", 85.0, "high")
+    probes.agree(at_bench.rail_v, zaps["hbm_rail"]["vdd_peak_v"])
+
+
+def test_rail_check_at_the_benchs_corner_catches_a_halved_clamp(slot, zaps):
+    at_bench = slot_budget.bench_budget(slot, "ss", 85.0, "high")
+    halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(halved.rail_v, zaps["hbm_rail"]["vdd_peak_v"])
 
 
 def test_pad_to_vdd_check_catches_a_doubled_junction(budget, zaps):

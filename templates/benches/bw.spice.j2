@@ -15,6 +15,7 @@ Cload core 0 1p
 .option klu
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 * One point a decade finds the decade where the gain falls through -3 dB,
 * and that decade is swept again at 100 points a decade. Decades are exact
 * in the substituted text, so the figure is that of one whole sweep at 100

@@ -19,6 +19,7 @@ Xdut vdd 0 gp_clamp
 Vdd vdd 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd+0.3} 1.6n {vdd+0.3} 1.7n {vdd} 3n {vdd})
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 tran 10p 3n 0 20p
 let supply_a = -i(vdd)
 meas tran top_max max supply_a from=1.2n to=1.6n

@@ -35,6 +35,7 @@ Lhbm coil {{ mode.zapped }} {{ henries }}
 .option noinit
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 set wr_singlescale
 set wr_vecnames
 tran {{ step }} {{ stop }} 0 {{ max_step }}

@@ -13,6 +13,7 @@ Vpad pad 0 dc 0 ac 1
 .option klu
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 {%- for name, bias in biases %}
 alter vpad dc = {{ bias }}
 ac lin 1 {{ frequency }} {{ frequency }}

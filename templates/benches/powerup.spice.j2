@@ -15,6 +15,7 @@ Xdut vdd 0 gp_clamp
 Vdd vdd 0 pwl(0 0 1m {vdd} 1.2m {vdd})
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 tran 10u 1.2m
 let supply_a = -i(vdd)
 meas tran supply_max max supply_a from=0 to=1.2m

@@ -17,6 +17,7 @@ Vgs gs 0 {{ vgs }}
 XM1 ds gs 0 0 sky130_fd_pr__nfet_01v8 W={{ w_um }} L={{ l_um }} m={{ fingers }}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 let extracted_a = -i(vdx)
 let schematic_a = -i(vds)

@@ -9,6 +9,7 @@ Vdd vdd 0 pwl(0 0 {{ rise }} {{ vdd }} {{ stop }} {{ vdd }})
 Xdut vdd 0 gp_clamp
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 tran 0.1n {{ stop }} 0 {{ max_step }}
 meas tran gate_peak_v max v(xdut.gate)
 meas tran settled_v find v(xdut.gate) at={{ settle }}

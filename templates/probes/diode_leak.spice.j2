@@ -8,6 +8,7 @@ Vdd vdd 0 {{ vdd }}
 Vpad pad 0 {{ pad }}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 let pad_a = -i(vpad)
 print pad_a

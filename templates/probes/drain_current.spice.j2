@@ -7,6 +7,7 @@ Vg g 0 {{ vgs }}
 XM1 d g 0 0 sky130_fd_pr__nfet_01v8 W={{ w_um }} L={{ l_um }}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 let id_per_um = -i(vd) / {{ w_um }}
 print id_per_um

@@ -11,6 +11,7 @@ Bmiss miss 0 v=1-v(n{{ sections // 2 }})
 .tran {{ step }} {{ stop }}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 run
 meas tran elmore_s integ v(miss) from=0 to={{ stop }}
 let elmore_ns = elmore_s * 1e9

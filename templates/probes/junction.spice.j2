@@ -6,6 +6,7 @@ X1 anode 0 sky130_fd_pr__diode_pd2nw_05v5 area={{ area }} perim={{ perim }} rs_i
 I1 0 anode {{ current }}
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 let junction_v = v(anode)
 print junction_v

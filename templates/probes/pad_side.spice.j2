@@ -9,6 +9,7 @@ Ipad 0 pad {{ current }}
 .option klu
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 let strip_a = 0
 let drop_sum = 0

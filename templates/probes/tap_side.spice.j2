@@ -9,6 +9,7 @@ Itap{{ loop.index }} 0 {{ node }} {{ current }}
 .option klu
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 op
 {%- for figure, node in probes %}
 let {{ figure }} = v({{ node | lower }})

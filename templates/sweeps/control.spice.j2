@@ -1,5 +1,6 @@
 .control
 set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
 * each point clears the last point's vectors first, so that a failed
 * measure cannot leave the last point's value in place
 {%- for point in points %}
