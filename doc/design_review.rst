@@ -47,7 +47,7 @@ Failing cases of the first plan
      - hbm_pd_rail printed max(VDD - VSS), which is negative (about -0.6 mV) because Dn lifts the floating VSS above VDD.
      - medium
      - rail_peak_v is the largest magnitude of VDD minus VSS.
-     - ``test_rail_peak_takes_a_larger_negative_swing``, ``test_rail_peak_takes_a_larger_positive_swing``, ``test_rail_peak_of_two_moving_rails`` and ``test_pad_to_vdd_zap_figures`` in ``tests/test_hbm.py``, on hand-built waveforms. The hbm_pd_rail rows met in the sign-off run at 0.136 to 0.186 V, with VDD minus VSS negative over each whole run.
+     - ``test_rail_peak_takes_a_larger_negative_swing``, ``test_rail_peak_takes_a_larger_positive_swing``, ``test_rail_peak_of_two_moving_rails`` and ``test_pad_to_vdd_zap_figures`` in ``tests/test_hbm.py``, on hand-built waveforms. The hbm_pd_rail rows met in the sign-off run at 0.136 to 0.185 V, with VDD minus VSS negative over each whole run.
    * - 8
      - glitch.clamp_peak_ma (0.006 to 0.016 mA) and leak.pad_ua (about 1e-4 uA) are so small that signoff takes them for misprinted units, and about 7 uA of the glitch figure is Vgate/Rtimer.
      - medium
@@ -136,12 +136,12 @@ Failing cases of the slot
      - The diodes' on-resistance that the HBM benches add (68.5 Ohm um on p+) is a fit that reads the number in each kit ESD diode card's name as um of edge, and the margin of the PAD to VSS zap is gone at about 1.5 times it.
      - high
      - Rows hbm_ps_pad_ron2x and hbm_nd_pad_ron2x repeat the zaps with each diode's on-resistance doubled. The HBM benches read the row's scale, multiply the on-resistance part alone by it and print it. The fit is compared with the kit's cards read from its model files.
-     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at 5.184 to 5.249 V (worst ss_cold, 2 ns). ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
+     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at 5.137 to 5.252 V (worst ss_cold, 2 ns). ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
    * - 15
      - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
      - medium
      - Every simulation runs in the kit's mode, taken from the kit's spinit by the one ngspice runner, and every deck echoes the mode into its log. The channel stays at 0.18 um with the weaker bin as a stated derating of 1.065 in the model margin (the kit steps by 1.060 at the sizing bias).
-     - ``test_probe_runs_in_the_kit_mode``, ``test_hbm_zap_runs_in_the_kit_mode``, ``test_sweep_runs_in_the_kit_mode``, the refusals of a log without the kit's mode beside them, ``test_every_deck_echoes_the_simulator_mode`` and ``test_only_the_runner_starts_ngspice`` in ``tests/test_ngspice.py``. ``test_drawn_length_sits_on_the_step_between_the_kit_bins``, ``test_model_margin_covers_the_fit_in_the_kit_mode`` and their cases just past the limits in ``tests/test_sizing.py``. The sign-off run's HBM rows now come from benches in the kit's mode.
+     - ``test_probe_runs_in_the_kit_mode``, ``test_hbm_zap_runs_in_the_kit_mode``, ``test_sweep_runs_in_the_kit_mode``, the refusals of a log without the kit's mode beside them, ``test_every_deck_echoes_the_simulator_mode`` and ``test_only_the_runner_starts_ngspice`` in ``tests/test_ngspice.py``. ``test_drawn_length_sits_on_the_step_between_the_kit_bins``, ``test_model_margin_covers_the_fit_in_the_kit_mode`` and their cases just past the limits in ``tests/test_sizing.py``. The sign-off run's HBM rows now come from benches in the kit's mode. In that mode the hbm_rail bench at ss_hot reads 1.817 V against the VDD to VSS budget's 2.190 V, which carries the model margin with the bin derating, so ``test_rail_budget_matches_its_bench`` in ``tests/test_slot.py`` is a listed miss, and ``test_rail_budget_at_the_benchs_corner_matches_its_bench`` holds the budget at the bench's corner (1.984 V) to it with a halved clamp as the neighbour that must fail.
    * - 16
      - The diode fingers carry their strip current from one end, so at 1.33 A Dn's cathode finger is at 13.7 times the metal rule and Dp's anode finger at 4.7 times.
      - high

@@ -545,11 +545,11 @@ doubled. The sign-off run gives each HBM bench the row's scale as
 ``SIGNOFF_DIODE_RON_SCALE`` (1 where a row sets none). The bench multiplies
 the on-resistance part of each join by it, while the tap side stays as it
 is, prints the scale as diode_ron_scale, and refuses a scale that is not a
-positive number. At ss and 85 C with the 2 ns rise PAD reads 4.634 V with
-the fitted on-resistance and 5.184 V with twice it. The rise of 0.550 V
+positive number. At ss and 85 C with the 2 ns rise PAD reads 4.587 V with
+the fitted on-resistance and 5.137 V with twice it. The rise of 0.550 V
 compares with 0.571 V for the budget's 1.333 A times Dp's 0.428 Ohm of
 on-resistance (the test session's zaps of ``tests/test_hbm.py``). Over the
-row's three corners the sign-off run reads 5.184 to 5.249 V, worst at
+row's three corners the sign-off run reads 5.137 to 5.252 V, worst at
 ss_cold, so hbm_ps_pad_ron2x is open.
 
 After the rewrite each bench reduces its copy to shorten the transient.
@@ -558,7 +558,7 @@ conductance at both of its nodes is dropped, with the totals taken on the
 whole netlist before any resistor is dropped. The deck's opening comments
 state how many were dropped. The DC run above is made on the rewrite alone.
 
-In the sign-off run the positive zap puts PAD at 4.39 to 4.70 V over the
+In the sign-off run the positive zap puts PAD at 4.43 to 4.70 V over the
 corners and both rises, highest at ss_cold with the 2 ns rise, 0.30 V under
 the budget's 4.997 V. The budget is higher because it takes the clamp with
 Ctimer 12 % low and with the model margin, where the locked corners pair ss
@@ -587,8 +587,8 @@ is their sum, and ``checked_zap`` holds each of the three against 5.0 V.
      - 2.67 to 2.99
    * - VDD to VSS, VDD
      - 2.190
-     - 1.863
-     - 1.66 to 1.86
+     - 1.817
+     - 1.65 to 1.82
 
 The bench figures are ``probes.zap_bench`` runs of hbm_pd and hbm_rail on
 the extracted gp_ain_top at ss and 85 C with the 2 ns rise, which
@@ -596,22 +596,27 @@ the extracted gp_ain_top at ss and 85 C with the 2 ns rise, which
 joins Dp's wells to VDD through the budget's own on-resistance and tap side
 (0.630 Ohm, 0.84 V at the peak), so that part is taken out of both figures
 before they are compared. The sign-off run's
-ranges cover the five corners and both rises. The VDD to VSS budget is 18 %
+ranges cover the five corners and both rises. The VDD to VSS budget is 21 %
 over its bench point, because it takes the clamp with Ctimer 12 % low and
-with the 1.14 model margin. With Ctimer 12 % high and no margin, as at the
-bench's corner, the same equation gives the clamp 1.841 V and VDD 1.978 V.
+with the 1.14 model margin, which holds the bin derating that the kit's
+mode does not take at 0.18 um. The test that holds this budget within 20 %
+of its bench is therefore a listed miss. With Ctimer 12 % high and no
+margin, as at the bench's corner, the same equation gives the clamp 1.841 V
+and VDD 1.984 V, 9 % over the bench, and the tests hold that figure within
+20 % of the bench, with the clamp's drop halved as the neighbour that must
+fail.
 
 In the zap from PAD to VDD the floating VSS is lifted above VDD, so VDD
 minus VSS stays negative over the whole run in the sign-off run's waveforms,
-down to -0.186 V at ff_cold with the 2 ns rise. The hbm_pd bench therefore
+down to -0.185 V at ff_cold with the 2 ns rise. The hbm_pd bench therefore
 prints the largest magnitude of VDD minus VSS as rail_peak_v, which is 0.136
-to 0.186 V.
+to 0.185 V.
 
 In the zap from VDD to VSS at ff_cold, VDD falls to 1.27 V at 0.4 us and then
-creeps back to 1.39 V at 1.2 us as Rtimer discharges the gate and the clamp
+creeps back to 1.41 V at 1.2 us as Rtimer discharges the gate and the clamp
 lets go, with the zap current already under 1 mA. The creep is bounded by
 the charge left on the 100 pF source (about 1.9 V), and the window row reads
-0.83 there against its 0.95.
+0.85 there against its 0.95.
 
 PAD, VDD and CORE in the positive zap
 -------------------------------------
@@ -662,17 +667,17 @@ the model margin. The same equations then follow the corner.
    * - PAD, V
      - 4.997
      - 4.791
-     - 4.634
+     - 4.587
      - ss_hot
    * - VDD, V
      - 2.190
      - 1.984
-     - 1.862
+     - 1.815
      - ss_hot
    * - CORE, V
      - 3.380
      - 3.252
-     - 3.082
+     - 3.070
      - ff_cold
    * - Riso's current at the zap's peak, mA
      - 7.33
@@ -685,7 +690,7 @@ extracted gp_ain_top with the 2 ns rise, at ss_hot and at ff_cold, which
 ``tests/test_zap_hand.py`` runs once and holds within 20 % of the hand
 figures. The PAD figure is held to the budget itself, and the others to the
 hand figures at the bench's corner. VDD's worst corner in the sign-off run is
-ss_hot and CORE's is ff_cold (3.082 V), so each is compared at its row's worst
+ss_hot and CORE's is ff_cold (3.070 V), so each is compared at its row's worst
 corner. The bench's current in Riso is PAD less CORE at the time of the
 largest zap current (1.590 V), over Riso at the low sheet. A DC run of one
 res_high_po_5p73 of 3.1 um under the ff_cold model header gives 209 Ohm,
@@ -696,8 +701,8 @@ bench peaks at 1.30 A after the source's own decay.
 
 Each check has a neighbour that it must fail, and does. PAD taken as the
 budget without its rail part reads 39 % low, and VDD with the clamp's drop
-halved 43 % low. CORE with Dp2's junction left out reads 25 % low at ff_cold.
-At ss_hot the same fault reads only 17 % low, because Dp2's drop is 0.26 V
+halved 41 % low. CORE with Dp2's junction left out reads 25 % low at ff_cold.
+At ss_hot the same fault reads only 15 % low, because Dp2's drop is 0.26 V
 smaller there, so CORE is compared at ff_cold. Riso doubled halves its
 current (45 % low), and Riso's current with CORE less PAD in place of PAD less
 CORE is negative and refused.

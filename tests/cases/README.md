@@ -25,7 +25,7 @@ The four edited copies were made from ngspice_good.txt with sed, one change each
 | sweep_out_of_order.txt | the same with point 1's `point = 1` line made `point = 2` |
 | sweep_no_first_point.txt | the same with point 0's `point = 0` line removed |
 | sweep_no_mode.txt | the same with its `simulator mode ngbehavior hsa` line removed |
-| sweep_other_mode.txt | the same with that line made `simulator mode ngbehavior`, as ngspice echoes an unset mode |
+| sweep_other_mode.txt | the same with that line made `simulator mode ngbehavior`, which is what ngspice echoes when the mode is unset (it then also prints `Error: ngbehavior: no such variable.`, left out here so that the mode check alone must refuse the log) |
 
 The thirteen edited copies were made from sweep_good.txt with sed, one change each. The log itself is of a run made before the runner set the kit's mode, as its `Note: No compatibility mode selected!` line shows. The line `simulator mode ngbehavior hsa`, which every deck now echoes, was then inserted with sed into sweep_good.txt and each copy, before the `point = 0` line (after the first `Circuit:` line in sweep_no_first_point.txt). The inserted ngspice lines are in the form ngspice 45 prints them. A window past the stop time has no log case, because ngspice clips such a window without a message (an integ to 3.5 ns over a 3 ns run reports to=3e-09), so the runner refuses it before ngspice starts.
 
