@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from gasketpad import clamp_sizing, hbm, netlist, ngspice, probes, sweep
+from test_sweep import TT, TWO
 
 CASES = Path(__file__).parent / "cases"
 PACKAGE = netlist.ROOT / "gasketpad"
@@ -133,10 +134,6 @@ def test_hbm_zap_log_without_the_mode_fails(tmp_path, monkeypatch):
     folder.mkdir()
     with pytest.raises(ngspice.SimulationError, match="states no simulator mode"):
         hbm.zap(hbm.deck(2e-9, clamp_sizing.HBM_KV), folder)
-
-
-TT = sweep.Corner("tt", "tt", 1.8, 27.0)
-TWO = [{"rlen": 19.02, "cside": 66.93}, {"rlen": 38.04, "cside": 86.455}]
 
 
 def test_sweep_runs_in_the_kit_mode(tmp_path, monkeypatch):
