@@ -23,9 +23,16 @@ def run_deck(text, folder, *figures):
 
 
 def prepared(folder, netlist_path):
-    """This bench's own copy of the netlist, rewritten, and the name of its cell."""
+    """This bench's own copy of the netlist, rewritten, and the name of its cell.
+
+    On the slot the copy is also reduced and its clamp lumped, as in the
+    HBM benches, so that every bench on the slot runs the same network.
+    """
     text, _ = rewrite.rs_int_zero(Path(netlist_path).read_text())
     cell, _ = rewrite.subcircuit(text.splitlines())
+    if cell == hbm.CELL:
+        text, _, _ = rewrite.reduced(text)
+        text, _, _ = rewrite.lumped(text)
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
     return copy, cell
@@ -64,7 +71,7 @@ def zap_bench(bench):
 
 
 BENCHES = {"padcap": padcap, "bw": bw,
-           **{name: zap_bench(name) for name in ("hbm_ps", "hbm_pd", "hbm_rail")}}
+           **{name: zap_bench(name) for name in hbm.MODES}}
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-"""HBM benches of positive zaps on the unpowered slot."""
+"""HBM benches of positive and negative zaps on the unpowered slot."""
 
 import math
 import sys
@@ -20,6 +20,8 @@ STOP_S = 1.2e-6
 STOP_MARGIN = 1.1
 MAX_STEP_S = 10e-9
 STOP_TOLERANCE = 1e-6
+# charge tolerance of the time step, C, above the kit diode's charge step
+CHARGE_TOLERANCE_C = 1e-12
 END_CURRENT_LIMIT_A = 1e-3
 WAVEFORMS = "waveforms.dat"
 NETLIST_COPY = "netlist_hbm.spice"
@@ -40,6 +42,11 @@ def inductance(rise_s, ohms=clamp_sizing.HBM_OHMS):
 
 def peak(values):
     return max(values)
+
+
+def below(values):
+    """How far a node lies below its reference at each point, V: a negative zap's magnitude."""
+    return [-value for value in values]
 
 
 def end_ratio(values):
@@ -84,9 +91,22 @@ def vdd_to_vss(waves):
     return {"vdd_peak_v": peak(waves["v(vdd)"]), "end_ratio": end_ratio(waves["v(vdd)"])}
 
 
+def pad_below_vss(waves):
+    pad = below(waves["v(pad)"])
+    return {"pad_peak_v": peak(pad), "end_ratio": end_ratio(pad)}
+
+
+def pad_below_vdd(waves):
+    # VDD is the reference node, so VDD less VSS is minus v(vss)
+    pad, vss = below(waves["v(pad)"]), waves["v(vss)"]
+    return {"pad_peak_v": peak(pad), "rail_peak_v": rail_peak_v([0.0] * len(vss), vss),
+            "end_ratio": end_ratio(pad)}
+
+
 @dataclass(frozen=True)
 class Mode:
     """Where a zap lands, the cell's nodes in port order, the floating node, the saved nodes, the figures."""
+    sign: int
     about: str
     zapped: str
     nodes: str
@@ -97,12 +117,16 @@ class Mode:
 
 
 MODES = {
-    "hbm_ps": Mode("PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
+    "hbm_ps": Mode(1, "PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
                    ("v(pad)", "v(vdd)", "v(core)"), pad_to_vss),
-    "hbm_pd": Mode("PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)"),
+    "hbm_pd": Mode(1, "PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)"),
                    pad_to_vdd),
-    "hbm_rail": Mode("VDD to VSS", "vdd", "pad core vdd 0", "pad", "0", ("v(vdd)", "v(pad)"),
+    "hbm_rail": Mode(1, "VDD to VSS", "vdd", "pad core vdd 0", "pad", "0", ("v(vdd)", "v(pad)"),
                      vdd_to_vss),
+    "hbm_ns": Mode(-1, "PAD to VSS", "pad", "pad core vdd 0", "vdd", "0",
+                   ("v(pad)", "v(vdd)"), pad_below_vss),
+    "hbm_nd": Mode(-1, "PAD to VDD", "pad", "pad core 0 vss", "vss", "vss", ("v(pad)", "v(vss)"),
+                   pad_below_vdd),
 }
 
 
@@ -126,10 +150,11 @@ def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps")
     mode = mode_of(bench)
     return netlist.render("benches/hbm.spice.j2", header=header, netlist=netlist_path,
                           cell=CELL, notes=notes, bench=bench, mode=mode,
-                          volts=f"{kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
+                          volts=f"{mode.sign * kv * 1e3:.6g}", edge=f"{EDGE_S:.6g}",
                           farads=f"{HBM_FARADS:.6g}", ohms=f"{clamp_sizing.HBM_OHMS:.6g}",
                           henries=f"{inductance(rise_s):.6g}", step=f"{PRINT_STEP_S:.6g}",
-                          stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}", data=WAVEFORMS)
+                          stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}",
+                          chgtol=f"{CHARGE_TOLERANCE_C:.6g}", data=WAVEFORMS)
 
 
 def zap(text, folder):
@@ -139,12 +164,14 @@ def zap(text, folder):
 
 
 def prepared(text, ron_scale=1.0):
-    """A bench's copy of a netlist and its notes: the diodes rewritten with the slot's series resistance, then reduced."""
+    """A bench's copy of a netlist and its notes: the diodes rewritten with the slot's series resistance, then reduced and lumped."""
     ohm_um = slot_budget.diode_series_ohm_um(ron_scale=ron_scale)
     text, diodes = rewrite.rewritten(text, ohm_um)
     text, dropped, resistors = rewrite.reduced(text)
+    text, fingers, instances = rewrite.lumped(text)
     notes = {"diodes": diodes, "dropped": dropped, "resistors": resistors,
              "ratio": f"{rewrite.DROP_RATIO:g}", "ron_scale": f"{ron_scale:g}",
+             "fingers": fingers, "instances": instances, "model": rewrite.CLAMP_FET,
              "ohm_um": {kind: f"{value:.4g}" for kind, value in ohm_um.items()}}
     return text, notes
 

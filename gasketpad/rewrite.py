@@ -17,7 +17,13 @@ SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3
             "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # a square's discriminant, zero in exact arithmetic, can round below zero
 SQUARE_ROUNDING = 1e-9
-DROP_RATIO = 1e-4
+DROP_RATIO = 1e-3
+CLAMP_FET = "sky130_fd_pr__nfet_01v8"
+# a shared diffusion strip's two terminals are about 5.5 Ohm apart, a
+# finger's terminal to its metal about 25 Ohm
+ROW_LINK_OHMS = 10.0
+# each run of equal fingers along a row becomes one instance
+LUMP_FINGERS = None
 
 
 class BenchError(RuntimeError):
@@ -169,11 +175,36 @@ def resistor(tokens):
     return tokens[1].lower(), tokens[2].lower(), 1 / ohms
 
 
+class Parts:
+    """Union-find over nodes, for the parts of a net that resistors join."""
+
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, node):
+        root = node
+        while self.parent.get(root, root) != root:
+            root = self.parent[root]
+        while node != root:
+            self.parent[node], node = root, self.parent.get(node, node)
+        return root
+
+    def join(self, first, second):
+        """Join two nodes' parts; False when they were one part already."""
+        first, second = self.find(first), self.find(second)
+        if first == second:
+            return False
+        self.parent[second] = first
+        return True
+
+
 def reduced(text, ratio=DROP_RATIO):
     """The netlist less every resistor under `ratio` of the resistor conductance at both of its nodes.
 
     Node totals are taken on the whole netlist before any resistor is
-    dropped, each node within its own subcircuit. Returns the netlist, the
+    dropped, each node within its own subcircuit. A resistor that alone
+    joins two parts of a net that the kept resistors leave apart is kept
+    back, the strongest first, so no net is split. Returns the netlist, the
     count dropped and the count of resistors.
     """
     lines = joined_lines(text)
@@ -196,5 +227,183 @@ def reduced(text, ratio=DROP_RATIO):
                 totals[node] = totals.get(node, 0.0) + conductance
     dropped = {index for index, (first, second, conductance) in resistors.items()
                if conductance < ratio * totals[first] and conductance < ratio * totals[second]}
+    parts = Parts()
+    for index, (first, second, _) in resistors.items():
+        if index not in dropped:
+            parts.join(first, second)
+    for index in sorted(dropped, key=lambda index: (-resistors[index][2], index)):
+        first, second, _ = resistors[index]
+        if parts.join(first, second):
+            dropped.discard(index)
     kept = [line for index, line in enumerate(lines) if index not in dropped]
     return "\n".join(kept) + "\n", len(dropped), len(resistors)
+
+
+def instance_nodes(tokens):
+    """The node tokens of an element line: two for R and C, all before the model for X."""
+    kind = tokens[0][:1].lower()
+    if kind in "rcl":
+        return range(1, 3)
+    if kind == "x":
+        named = [index for index, token in enumerate(tokens) if "=" in token]
+        model = (named[0] if named else len(tokens)) - 1
+        return range(1, model)
+    return range(0)
+
+
+def finger_rows(lines, model):
+    """The rows of an array of `model` fingers, each a list of line indices in order.
+
+    Magic splits each diffusion strip that two fingers share into one
+    terminal of each, joined by the strip's resistor, so two fingers are
+    neighbours in a row where a resistor under ROW_LINK_OHMS joins their
+    terminals. A finger with more than two neighbours is no row's.
+    """
+    fingers = {index: line.split() for index, line in enumerate(lines)
+               if line.split()[:1] and line.split()[0][:1] in "Xx" and model in line.split()}
+    owners = {}
+    for index, tokens in fingers.items():
+        for position in instance_nodes(tokens):
+            owners.setdefault(tokens[position].lower(), set()).add(index)
+    neighbours = {index: set() for index in fingers}
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0][:1] not in "Rr":
+            continue
+        first, second, conductance = resistor(tokens)
+        if not 1 / conductance < ROW_LINK_OHMS:
+            continue
+        for one in owners.get(first, ()):
+            for other in owners.get(second, ()):
+                if one != other:
+                    neighbours[one].add(other)
+                    neighbours[other].add(one)
+    crowded = [index for index, near in neighbours.items() if len(near) > 2]
+    if crowded:
+        raise BenchError(f"{fingers[crowded[0]][0]} has {len(neighbours[crowded[0]])} neighbouring "
+                         f"fingers, so the {model} fingers lie in no rows")
+    rows, placed = [], set()
+    for start in sorted(fingers):
+        if start in placed or len(neighbours[start]) == 2:
+            continue
+        row, current = [start], start
+        placed.add(start)
+        while True:
+            ahead = sorted(neighbours[current] - placed)
+            if not ahead:
+                break
+            current = ahead[0]
+            row.append(current)
+            placed.add(current)
+        rows.append(row)
+    if len(placed) != len(fingers):
+        raise BenchError(f"{len(fingers) - len(placed)} {model} fingers lie in a closed ring, not a row")
+    return rows, fingers
+
+
+# a kit fet's drain and source parameters, exchanged where a finger is mirrored
+SIDE_PARAMETERS = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "nrd": "nrs", "nrs": "nrd"}
+
+
+def net_of(node):
+    return node.lower().split("__")[0]
+
+
+def aligned(first, other):
+    """The other finger's drain, gate, source and bulk nodes and parameters in the first's order.
+
+    Neighbouring fingers are mirrored, a drain where the other has its
+    source, so the two sides are matched by their nets.
+    """
+    if net_of(first[1]) == net_of(first[3]):
+        raise BenchError(f"{first[0]} has its drain and source on one net")
+    sides = (other[1], other[3])
+    if (net_of(other[1]), net_of(other[3])) == (net_of(first[3]), net_of(first[1])):
+        sides = sides[::-1]
+    elif (net_of(other[1]), net_of(other[3])) != (net_of(first[1]), net_of(first[3])):
+        raise BenchError(f"{other[0]} joins other nets than {first[0]}")
+    if net_of(other[2]) != net_of(first[2]) or net_of(other[4]) != net_of(first[4]):
+        raise BenchError(f"{other[0]} joins other nets than {first[0]}")
+    swapped = sides[0] != other[1]
+    parameters = {}
+    for token in other[6:]:
+        name, _, value = token.partition("=")
+        name = name.lower()
+        parameters[SIDE_PARAMETERS.get(name, name) if swapped else name] = value
+    return (sides[0], other[2], sides[1], other[4]), parameters
+
+
+def parameters_of(tokens):
+    return {token.partition("=")[0].lower(): token.partition("=")[2] for token in tokens[6:]}
+
+
+def lumped(text, model=CLAMP_FET, fingers=LUMP_FINGERS):
+    """The netlist with each row of `model` fingers lumped `fingers` at a time into one instance.
+
+    Along each row, runs of fingers with equal parameters are taken
+    `fingers` at a time (the whole run when `fingers` is None). A group becomes one instance with m set to its
+    count, the group's drains, gates, sources and bulks each merged into
+    one node, with the resistors between merged nodes dropped; only nodes
+    of one net are ever merged. Returns the netlist, the count of fingers
+    and the count of instances.
+    """
+    if fingers is None:
+        fingers = math.inf
+    elif not (isinstance(fingers, int) and not isinstance(fingers, bool) and fingers >= 1):
+        raise BenchError(f"{fingers!r} fingers to an instance is no lumping")
+    lines = joined_lines(text)
+    _, ports = subcircuit(lines)
+    ports = {port.lower() for port in ports}
+    rows, found = finger_rows(lines, model)
+    for tokens in found.values():
+        if len(tokens) < 6 or tokens[5] != model:
+            raise BenchError(f"a {model} finger not written as name, d, g, s, b, model: "
+                             f"{' '.join(tokens)}")
+        if "m" in parameters_of(tokens):
+            raise BenchError(f"{tokens[0]} already sets m")
+    parts = Parts()
+
+    def merge(one, other):
+        one, other = parts.find(one.lower()), parts.find(other.lower())
+        if one == other:
+            return
+        if other in ports:
+            one, other = other, one
+        parts.parent[other] = one
+
+    gone = set()
+    instances = 0
+    for row in rows:
+        groups = []
+        for index in row:
+            if groups and len(groups[-1]) < fingers:
+                _, parameters = aligned(found[groups[-1][0]], found[index])
+                if parameters == parameters_of(found[groups[-1][0]]):
+                    groups[-1].append(index)
+                    continue
+            groups.append([index])
+        for group in groups:
+            first = found[group[0]]
+            for index in group[1:]:
+                nodes, _ = aligned(first, found[index])
+                for position, node in zip((1, 2, 3, 4), nodes):
+                    merge(first[position], node)
+                gone.add(index)
+            first.append(f"m={len(group)}")
+            instances += 1
+    written = []
+    for index, line in enumerate(lines):
+        if index in gone:
+            continue
+        tokens = found.get(index) or line.split()
+        if not tokens or tokens[0][:1] not in "RrCcXxLl":
+            written.append(line)
+            continue
+        for position in instance_nodes(tokens):
+            root = parts.find(tokens[position].lower())
+            if root != tokens[position].lower():
+                tokens[position] = root
+        if tokens[0][:1] in "Rr" and tokens[1].lower() == tokens[2].lower():
+            continue
+        written.append(" ".join(tokens))
+    return "\n".join(written) + "\n", len(found), instances

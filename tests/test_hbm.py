@@ -96,26 +96,29 @@ def test_diode_rewrite_without_a_subcircuit_fails():
         rewrite.rewritten(f"{WELL} area=12 perim=14\n", ROUND_OHM_UM)
 
 
-# reduction
+# reduction, at the case netlist's ratio of 1e-4; the bench's own ratio is held in test_reduction
+CASE_RATIO = 1e-4
+
+
 def test_reduction_of_the_case_netlist():
-    text, dropped, total = rewrite.reduced((CASES / "hbm_reduce.spice").read_text())
+    text, dropped, total = rewrite.reduced((CASES / "hbm_reduce.spice").read_text(), CASE_RATIO)
     assert (dropped, total) == (2, 9)
     assert text == (CASES / "hbm_reduce_expected.spice").read_text()
 
 
 def test_resistor_exactly_at_the_ratio_is_kept():
-    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 9999\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 9999\n", CASE_RATIO)
     assert dropped == 0
 
 
 def test_resistor_just_under_the_ratio_is_dropped():
-    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 10000\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a b 10000\n", CASE_RATIO)
     assert dropped == 1
     assert text == "R1 a b 1\n"
 
 
 def test_resistor_under_the_ratio_at_one_node_only_is_kept():
-    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a c 1meg\n")
+    text, dropped, _ = rewrite.reduced("R1 a b 1\nR2 a c 1meg\n", CASE_RATIO)
     assert dropped == 0
 
 
@@ -239,6 +242,72 @@ def test_rail_zap_figures_are_of_vdd():
     assert hbm.figures(run, bench="hbm_rail") == {"vdd_peak_v": 2.0, "end_ratio": 0.25}
 
 
+# figures of the negative zaps: the magnitude of PAD below VSS (hbm_ns) or below VDD (hbm_nd)
+@pytest.mark.parametrize("pad, peak_v, ratio", [
+    ([0.0, -3.0, 1.0, -0.6], 3.0, 0.2),
+    ([0.0, 1.0, -3.0, -0.6], 3.0, 0.2),
+    ([0.0, -1.0, 3.0, -0.5], 1.0, 0.5),
+])
+@pytest.mark.parametrize("bench", ["hbm_ns", "hbm_nd"])
+def test_negative_zap_figures_read_pad_below_its_reference(bench, pad, peak_v, ratio):
+    figures = hbm.figures(waves(pad), bench=bench)
+    assert figures["pad_peak_v"] == pytest.approx(peak_v)
+    assert figures["end_ratio"] == pytest.approx(ratio)
+
+
+@pytest.mark.parametrize("pad", [[0.0, -2.0, -3.0], [0.0, -3.0, -2.0, -3.0]])
+def test_negative_zap_still_falling_ends_at_one(pad):
+    assert hbm.figures(waves(pad), bench="hbm_ns")["end_ratio"] == 1.0
+
+
+@pytest.mark.parametrize("bench", ["hbm_ns", "hbm_nd"])
+def test_negative_zap_that_never_goes_below_fails(bench):
+    with pytest.raises(probes.SimulationError, match="no positive peak"):
+        hbm.figures(waves([0.0, 2.0, 1.0]), bench=bench)
+
+
+@pytest.mark.parametrize("vss", [[0.0, 0.3, -0.1], [0.0, 0.1, -0.3]])
+def test_pad_below_vdd_zap_reads_the_rail_both_ways(vss):
+    run = waves([0.0, -3.0, -0.6])
+    run["v(vss)"] = vss
+    figures = hbm.figures(run, bench="hbm_nd")
+    assert set(figures) == {"pad_peak_v", "rail_peak_v", "end_ratio"}
+    assert figures["rail_peak_v"] == pytest.approx(0.3)
+
+
+def test_pad_below_vss_zap_prints_its_two_figures():
+    assert set(hbm.figures(waves([0.0, -3.0, -0.6]), bench="hbm_ns")) == {"pad_peak_v", "end_ratio"}
+
+
+@pytest.mark.parametrize("bench", ["hbm_ns", "hbm_nd"])
+def test_negative_zaps_refuse_a_run_that_stopped_short(bench):
+    with pytest.raises(probes.SimulationError, match="stopped at"):
+        hbm.figures(waves([0.0, -1.0, -0.5], stop_s=0.9 * hbm.STOP_S), bench=bench)
+
+
+@pytest.mark.parametrize("bench", ["hbm_ns", "hbm_nd"])
+@pytest.mark.parametrize("end_a", [1.0001e-3, -1.0001e-3])
+def test_negative_zaps_refuse_a_current_just_above_the_limit(bench, end_a):
+    with pytest.raises(probes.SimulationError, match="still carries"):
+        hbm.figures(waves([0.0, -1.0, -0.5], [0.0, -1.0, end_a]), bench=bench)
+
+
+@pytest.mark.parametrize("bench", ["hbm_ns", "hbm_nd"])
+@pytest.mark.parametrize("end_a", [0.9999e-3, -0.9999e-3])
+def test_negative_zaps_accept_a_current_just_below_the_limit(bench, end_a):
+    figures = hbm.figures(waves([0.0, -1.0, -0.5], [0.0, -1.0, end_a]), bench=bench)
+    assert figures["end_ratio"] == 0.5
+
+
+@pytest.mark.parametrize("bench, missing", [("hbm_ns", "v(pad)"), ("hbm_ns", "v(vdd)"),
+                                            ("hbm_nd", "v(pad)"), ("hbm_nd", "v(vss)")])
+def test_negative_zaps_without_their_node_fail(bench, missing):
+    run = waves([0.0, -1.0, -0.5])
+    del run[missing]
+    with pytest.raises(probes.SimulationError, match=f"no {re.escape(missing)}"):
+        hbm.figures(run, bench=bench)
+
+
 def test_end_ratio_of_a_waveform_still_climbing_is_one():
     assert hbm.end_ratio([0.0, 1.0, 2.0, 3.0]) == 1.0
 
@@ -300,6 +369,11 @@ def test_waveform_file_shorter_than_the_run_fails():
 
 
 # deck and command line
+NOTES = {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.001", "ron_scale": "1",
+         "fingers": 8, "instances": 2, "model": rewrite.CLAMP_FET,
+         "ohm_um": {"p": "68.46", "n": "35.43"}}
+
+
 @pytest.mark.parametrize("bench, lines", [
     ("hbm_ps", ["Xdut pad core vdd 0 gp_ain_top", "Rvdd vdd 0 1g", "Ccore core 0 1p",
                 "Lhbm coil pad "]),
@@ -307,11 +381,14 @@ def test_waveform_file_shorter_than_the_run_fails():
                 "Lhbm coil pad "]),
     ("hbm_rail", ["Xdut pad core vdd 0 gp_ain_top", "Rpad pad 0 1g", "Ccore core 0 1p",
                   "Lhbm coil vdd "]),
+    ("hbm_ns", ["Xdut pad core vdd 0 gp_ain_top", "Rvdd vdd 0 1g", "Ccore core 0 1p",
+                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-11 -2000)"]),
+    ("hbm_nd", ["Xdut pad core 0 vss gp_ain_top", "Rvss vss 0 1g", "Ccore core vss 1p",
+                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-11 -2000)"]),
 ])
 def test_deck_of_each_zap(bench, lines):
     text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
-                    {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
-                     "ron_scale": "1", "ohm_um": {"p": "68.46", "n": "35.43"}}, bench)
+                    NOTES, bench)
     for line in lines:
         assert any(deck_line.startswith(line) for deck_line in text.splitlines()), line
     saved = " ".join(hbm.MODES[bench].saved)
@@ -319,9 +396,7 @@ def test_deck_of_each_zap(bench, lines):
 
 
 def test_deck_has_no_initial_condition():
-    text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
-                    {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.0001",
-                     "ron_scale": "1", "ohm_um": {"p": "68.46", "n": "35.43"}})
+    text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"), NOTES)
     assert "uic" not in text and ".ic" not in text
     assert "Xdut pad core vdd 0 gp_ain_top" in text
     assert "set num_threads=1" in text
@@ -369,7 +444,7 @@ def signoff_environment(monkeypatch, tmp_path):
     return monkeypatch, calls
 
 
-@pytest.mark.parametrize("bench", ["hbm_ps", "hbm_pd", "hbm_rail"])
+@pytest.mark.parametrize("bench", list(hbm.MODES))
 def test_rise_and_default_voltage_reach_the_bench(signoff_environment, capsys, bench):
     _, calls = signoff_environment
     assert benches.main(["benches", bench]) == 0
@@ -385,7 +460,7 @@ def test_stretch_voltage_reaches_the_bench(signoff_environment):
     assert calls[0][5] == 4.0
 
 
-@pytest.mark.parametrize("bench", ["hbm_ps", "hbm_pd", "hbm_rail"])
+@pytest.mark.parametrize("bench", list(hbm.MODES))
 def test_on_resistance_scale_reaches_the_bench(signoff_environment, bench):
     monkeypatch, calls = signoff_environment
     monkeypatch.setenv("SIGNOFF_DIODE_RON_SCALE", "2.0")

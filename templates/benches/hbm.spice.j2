@@ -1,4 +1,4 @@
-* {{ bench }}: positive HBM zap of {{ volts }} V {% if netlist %}from {{ mode.about }} on {{ cell }}, unpowered{% else %}into a short{% endif %}
+* {{ bench }}: {{ "positive" if mode.sign > 0 else "negative" }} HBM zap of {{ volts }} V {% if netlist %}from {{ mode.about }} on {{ cell }}, unpowered{% else %}into a short{% endif %}
 * {{ generated }}
 {%- if netlist %}
 * The netlist below is this bench's own copy of the sign-off netlist. Each of
@@ -9,7 +9,11 @@
 * rectangle), gasketpad.slot_budget.diode_series_ohm_um(): {{ notes.ohm_um.p }} Ohm um for p+ in
 * n-well and {{ notes.ohm_um.n }} Ohm um for n+ in p-well, with the on-resistance part
 * of each times {{ notes.ron_scale }}. {{ notes.dropped }} of its {{ notes.resistors }} resistors are
-* then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes.
+* then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes,
+* except where one alone joins two parts of a net. The {{ notes.fingers }} {{ notes.model }}
+* fingers are lumped along each row into {{ notes.instances }} instances, each run of equal fingers one
+* instance with m set to its count, its drains, gates, sources and bulks each merged
+* into one node.
 .include {{ header }}
 .include {{ netlist }}
 * the cell's ports in order PAD CORE VDD VSS, node 0 the zap's return
@@ -28,8 +32,12 @@ Rhbm charged coil {{ ohms }}
 Lhbm coil {{ mode.zapped }} {{ henries }}
 * Gear integration, as in the other benches. At ngspice's default trtol and
 * reltol the source's peak current into a short comes out near 2 % high, so
-* both are tightened.
-.option method=gear trtol=1 reltol=2e-4
+* both are tightened. The kit's n+ in p-well diode, as ngspice evaluates it,
+* steps its charge where its forward bias crosses half its sidewall's
+* junction potential (0.1 V), and at the default chgtol of 1e-14 C a zap
+* that drives that diode forward stops there with a time step too small, so
+* chgtol is raised to {{ chgtol }} C.
+.option method=gear trtol=1 reltol=2e-4 chgtol={{ chgtol }}
 .option klu
 * no listing of the initial solution, thousands of nodes long
 .option noinit
