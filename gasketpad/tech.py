@@ -144,8 +144,9 @@ CUTS = {
     VIA4: (190, 800, 800),
 }
 
-# layer thickness, um, from the kit's process stack
-THICKNESS_UM = {LI: 0.1, MET1: 0.36, MET2: 0.36, MET3: 0.845}
+# layer thickness, um, from the kit's process stack (the height section of
+# its Magic technology)
+THICKNESS_UM = {LI: 0.1, MET1: 0.36, MET2: 0.36, MET3: 0.845, MET4: 0.845, MET5: 1.26}
 
 # contact resistance per cut, Ohm, as the kit's Magic extraction counts it
 CUT_OHMS = {NDIFF_CONTACT: 185.0, PTAP_CONTACT: 585.0, POLY_CONTACT: 152.0,
