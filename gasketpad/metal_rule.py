@@ -177,6 +177,19 @@ def cuts_within(flat, layer, regions):
     return count
 
 
+def finger_loads(flat, name, what, rule, zaps, layers, section, currents):
+    """A load for each finger that the line crosses, in order, with the given currents."""
+    runs = segments(flat, layers[0], section)
+    if len(runs) != len(currents):
+        raise MetalRuleError(f"the line across {name} crosses {len(runs)} fingers, "
+                             f"where {len(currents)} are drawn")
+    found = []
+    for (start, end), current in zip(runs, currents):
+        part = replace(section, low=start, high=end)
+        found.append(Load(name, what, rule, zaps, current, section_capacity_a(flat, layers, [part])))
+    return found
+
+
 TRUNK_WHAT = "the clamp's {side} VSS trunk above the VSS rail, met1 to met4"
 VSS_RAIL_WHAT = "the clamp's and the slot's VSS rail beside the left trunk, met2 to met5"
 
@@ -222,16 +235,7 @@ class Walk:
 
     def fingers(self, name, what, rule, zaps, layers, section, currents):
         """Fingers that the line crosses, each with its own current; the worst stands for all."""
-        runs = segments(self.flat, layers[0], section)
-        if len(runs) != len(currents):
-            raise MetalRuleError(f"the line across {name} crosses {len(runs)} fingers, "
-                                 f"where {len(currents)} are drawn")
-        found = []
-        for (start, end), current in zip(runs, currents):
-            part = replace(section, low=start, high=end)
-            capacity = section_capacity_a(self.flat, layers, [part])
-            found.append(Load(name, what, rule, zaps, current, capacity))
-        load = worst(found)
+        load = worst(finger_loads(self.flat, name, what, rule, zaps, layers, section, currents))
         self.loads.append(load)
         return load
 
