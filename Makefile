@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build views extract test sweep ringcheck signoff clean
+.PHONY: all setup build views extract test sweep ringcheck metalcheck signoff clean
 
 all: signoff
 
@@ -40,6 +40,10 @@ RING_GDS := $(BUILD)/gds/gp_clamp.gds $(BUILD)/gds/gp_clamp_fet.gds $(BUILD)/gds
 
 ringcheck: build
 	$(PYTHON) -m gasketpad.ringcheck $(RING_GDS)
+
+# the HBM metal and cut rule on the zap paths, against signoff/metal_over_rule.txt
+metalcheck: $(STAMP)
+	$(PYTHON) -m gasketpad.metal_rule
 
 signoff: build
 	signoff run signoff/gasketpad.toml
