@@ -701,8 +701,9 @@ def report(found):
     return "\n".join(lines) + "\n"
 
 
-def check(found, path=LIST, out=sys.stderr):
+def check(found, path=LIST, out=None):
     """Judge the loads against the list and print why; True when the build may go on."""
+    out = out or sys.stderr
     try:
         verdict = judge(found, read_list(path))
     except MetalRuleError as problem:
