@@ -761,6 +761,209 @@ bench refuses every run on those lines, so the fault is not caught. Read from
 the waveforms that those runs left, PAD reached 7.7 to 8.3 V. The planted
 fault removes the plates instead, which leaves the gate on Rtimer.
 
+The HBM metal rule on the zap paths
+-----------------------------------
+
+Every conductor of every zap path must carry the zap's 1.33 A peak within the
+metal rule of the section on the array and metal above, 1.33 A in 20 um of
+0.845 um metal, or 78.9 mA per um2 of cross-section. A conductor on layer L
+of width w therefore carries at most 78.9 mA/um2 times the thickness of L
+times w. The thicknesses are those of the kit's process stack (li 0.10 um,
+met1 and met2 0.36 um, met3 and met4 0.845 um, met5 1.26 um), so 1 um of met1
+carries 28.4 mA and 1 um of met3 66.7 mA.
+
+``gasketpad/metal_rule.py`` walks the path of each zap mode on the drawn
+gp_ain_top and gives every conductor and every contact or via array on it
+the current it carries at the peak. The modes are those of the specification:
+
+.. list-table::
+   :header-rows: 1
+
+   * - zap
+     - path
+   * - PAD to VSS
+     - PAD, Dp, VDD, the clamp, VSS
+   * - PAD to VDD
+     - PAD, Dp, VDD
+   * - VDD to VSS
+     - VDD, the clamp, VSS
+   * - PAD below VSS
+     - VSS, the left trunk, the VSS channel, gp_ain's VSS rail, Dn's strap, Dn, PAD
+   * - PAD below VDD
+     - VDD, the clamp, VSS, then the same path as PAD below VSS
+
+The rule that sets each current is written beside the conductor in the code
+and printed with it. The common cases are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - conductor
+     - current at the peak
+   * - a diode's strip finger, fed from its bus at one end
+     - its strip's share of the diode's current, at that end
+   * - a tap finger
+     - one strip's share between two strips, half of it at the end of the block
+   * - straps side by side
+     - the share of each strap's width
+   * - a rail, channel or trunk fed at one end
+     - the whole current that it passes on
+   * - a bus fed along its length and drained along the same length
+     - the whole current, across the bus's length
+   * - the clamp's source sheets and trunks
+     - half at each trunk, or all of it toward the left trunk when PAD is below VDD
+   * - the clamp's drain and source strips
+     - two fingers' current, the clamp's current over its drain strips
+
+Dp and Dn are each taken to carry the whole zap current, Riso's 7 mA
+included. Every width is read off the drawn layout along a line across the
+conductor where its current is largest, summing each layer drawn there, and
+a class of equal conductors (the fingers of a diode, the strips of the
+clamp) is judged by its worst member. Note that where a current has a
+second way round (the ring's other sides beside Dn's tap bus, the right trunk
+and the source sheets beside the left trunk) the rule takes the whole
+current on the first way, which errs on the safe side.
+
+A search of the kit's own files on this machine (its Magic, KLayout and
+ngspice set-ups and its primitive library) finds no current per cut and no
+current density, so the cut rule is this project's own, derived from the
+metal rule. A cut's current leaves it through the metal
+around it, a ring as long as the cut's perimeter and as thick as the metal.
+The rule is applied to that ring in the thinner of the two layers that the
+cut joins (li for licon and mcon, whose lower side is silicided diffusion or
+li). It has not been compared with a measurement.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cut
+     - size, um
+     - thinner metal
+     - current per cut, mA
+   * - licon
+     - 0.17
+     - li
+     - 5.36
+   * - mcon
+     - 0.17
+     - li
+     - 5.36
+   * - via1
+     - 0.15
+     - met1
+     - 17.0
+   * - via2
+     - 0.20
+     - met2
+     - 22.7
+   * - via3
+     - 0.20
+     - met3
+     - 53.3
+   * - via4
+     - 0.80
+     - met4
+     - 213
+
+Each array's cuts are counted on the drawing as Magic places them, and the
+array carries at most its cuts times the current per cut.
+
+The conductors and arrays over the rule today stand in
+``signoff/metal_over_rule.txt``, each with its ratio of current to capacity
+rounded up to the hundredth, and each has a row ``unbuilt:metal:NAME`` in
+``signoff/pending`` with the same ratio. ``python3 -m gasketpad.metal_rule
+--write`` writes both. ``make build`` and ``make metalcheck`` fail on a
+conductor or array over the rule that the list does not hold, or whose ratio
+has grown past the listed one, and print a note for a ratio that fell. The
+ratios below are printed by ``python3 -m gasketpad.metal_rule`` on the commit
+that carries this page.
+
+.. list-table::
+   :header-rows: 1
+
+   * - entry
+     - ratio
+     - drawn
+     - width that meets the rule
+   * - dn_vss_strap
+     - 46.94
+     - 1 um of met1
+     - 46.9 um of met1, or 23.5 um of met1 and met2
+   * - dn_tap_bus
+     - 21.24
+     - 2.21 um of met1 at the strap
+     - 46.9 um of met1
+   * - dn_cathode_fingers
+     - 13.73
+     - 0.57 um of met1
+     - 7.8 um
+   * - dn_tap_fingers
+     - 5.47
+     - 1.43 um of met1
+     - 7.8 um
+   * - dp_anode_fingers
+     - 4.69
+     - 1.25 um of met1
+     - 5.9 um
+   * - vss_channel
+     - 3.91
+     - 6 um of met1 and met2
+     - 23.5 um
+   * - dn_strap_via2
+     - 3.67
+     - 16 cuts
+     - 59 cuts
+   * - ain_vss_rail
+     - 3.33
+     - 6 um of met3
+     - 20 um
+   * - dn_strap_via1
+     - 3.26
+     - 24 cuts
+     - 79 cuts
+   * - dp_tap_fingers
+     - 2.78
+     - 2.11 um of met1
+     - 5.9 um
+   * - dp_vdd_straps
+     - 2.61
+     - nine of 2 um of met1
+     - 47 um in all
+   * - dn_pad_met2, dn_strip_bus
+     - 2.60
+     - 18.05 um of met2, of met1
+     - 47 um
+   * - dn_cathode_mcon
+     - 1.53
+     - 27 cuts on each finger
+     - 42 cuts
+   * - clamp_left_trunk
+     - 1.36
+     - 6 um of met2, met3 and met4
+     - 8.2 um
+   * - dp_pad_met2, dp_strip_bus, dp_tap_bus
+     - 1.34
+     - 35.09 um of met2, of met1
+     - 47 um
+
+The VSS- and VDD-side entries cost no PAD capacitance to widen: Dn's VSS strap
+and its via stack, the VSS channel, gp_ain's VSS rail, the tap fingers, the
+tap buses, Dp's straps and the clamp's left trunk. The strap and the channel
+cross the slot's met3 (gp_ain's VDD rail, and the band beside the channel),
+so they can grow on met1 and met2 only. The PAD-side entries (the strip
+fingers, strip buses, the met2 from the landing and Dn's cathode mcon) add
+PAD capacitance as they grow.
+
+The cut check holds an array as a whole. With the via2 between the VSS
+channel and gp_ain's VSS rail drawn as one block of four cuts in place of 16
+blocks (the planted fault ``tests/faults/vss_channel_via_one_block.patch``)
+that array is at 14.67 times the rule, and the build stops on it. With 21
+consecutive via1 blocks removed from one of the clamp's source buses (640 of
+gp_clamp_fet's 661 blocks left), the 81 cuts left on that bus are at 0.19 of
+the rule, so the check passes it. The current that the missing blocks would
+have carried then runs along the bus to the cuts that remain, and the rule
+does not follow that.
+
 What this does not cover
 ------------------------
 
