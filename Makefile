@@ -16,8 +16,10 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
+# the layouts and views, then the HBM metal and cut rule on the drawn zap paths
 build: $(STAMP)
 	$(PYTHON) -m gasketpad.build $(BUILD)
+	$(PYTHON) -m gasketpad.metal_rule > $(BUILD)/metal_rule.txt || { cat $(BUILD)/metal_rule.txt; exit 1; }
 
 # renew the committed schematics from the build
 views: build

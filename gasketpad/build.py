@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import clamp_sizing, magic, metal_rule, netlist, slot_budget
+from . import clamp_sizing, magic, netlist, slot_budget
 from .cells import ain, ain_top, clamp
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -47,7 +47,7 @@ def main(argv):
     cell = clamp.clamp_cell()
     pad = ain.pad_cell()
     top = ain_top.slot(pad, cell)
-    fet, array, _ = clamp.clamp_fet(clamp_sizing.clamp())
+    fet, _, _ = clamp.clamp_fet(clamp_sizing.clamp())
     for layout in layouts(fet, cell, pad, top):
         write_cell(layout, build)
     # schematics, copied to cells/ by make views
@@ -57,14 +57,6 @@ def main(argv):
     (build / "benches").mkdir(exist_ok=True)
     for name in BENCHES:
         (build / "benches" / f"{name}.spice").write_text(netlist.bench(name))
-
-    # the HBM metal and cut rule on the drawn zap paths
-    found = metal_rule.loads(top, fet, array)
-    (build / "metal_rule.txt").write_text(metal_rule.report(found))
-    if not metal_rule.check(found):
-        print(f"the build fails the HBM metal rule; every load is in {build / 'metal_rule.txt'}",
-              file=sys.stderr)
-        return 1
     return 0
 
 

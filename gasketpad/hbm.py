@@ -143,7 +143,8 @@ def figures(waves, stop_s=STOP_S, bench="hbm_ps"):
     return mode.figures(waves)
 
 
-def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps"):
+def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps",
+         chgtol_c=CHARGE_TOLERANCE_C):
     """The zap deck; without a netlist the source discharges into a short."""
     if not (math.isfinite(rise_s) and rise_s > 0 and math.isfinite(kv) and kv > 0):
         raise BenchError(f"an HBM rise of {rise_s:g} s and {kv:g} kV is not a zap")
@@ -154,7 +155,7 @@ def deck(rise_s, kv, header=None, netlist_path=None, notes=None, bench="hbm_ps")
                           farads=f"{HBM_FARADS:.6g}", ohms=f"{clamp_sizing.HBM_OHMS:.6g}",
                           henries=f"{inductance(rise_s):.6g}", step=f"{PRINT_STEP_S:.6g}",
                           stop=f"{window_s(kv):.6g}", max_step=f"{MAX_STEP_S:.6g}",
-                          chgtol=f"{CHARGE_TOLERANCE_C:.6g}", data=WAVEFORMS)
+                          chgtol=f"{chgtol_c:.6g}", data=WAVEFORMS)
 
 
 def zap(text, folder):
@@ -163,30 +164,43 @@ def zap(text, folder):
     return ngspice.waveforms(Path(folder) / WAVEFORMS, points)
 
 
-def prepared(text, ron_scale=1.0):
+@dataclass(frozen=True)
+class Reduction:
+    """What a bench's copy takes off the netlist, and the time step's charge tolerance, C."""
+    ratio: float = rewrite.DROP_RATIO
+    lumped: bool = True
+    chgtol_c: float = CHARGE_TOLERANCE_C
+
+
+BENCH_REDUCTION = Reduction()
+
+
+def prepared(text, ron_scale=1.0, reduction=BENCH_REDUCTION):
     """A bench's copy of a netlist and its notes: the diodes rewritten with the slot's series resistance, then reduced and lumped."""
     ohm_um = slot_budget.diode_series_ohm_um(ron_scale=ron_scale)
     text, diodes = rewrite.rewritten(text, ohm_um)
-    text, dropped, resistors = rewrite.reduced(text)
-    text, fingers, instances = rewrite.lumped(text)
+    text, dropped, resistors = rewrite.reduced(text, reduction.ratio)
+    fingers = instances = 0
+    if reduction.lumped:
+        text, fingers, instances = rewrite.lumped(text)
     notes = {"diodes": diodes, "dropped": dropped, "resistors": resistors,
-             "ratio": f"{rewrite.DROP_RATIO:g}", "ron_scale": f"{ron_scale:g}",
+             "ratio": f"{reduction.ratio:g}", "ron_scale": f"{ron_scale:g}",
              "fingers": fingers, "instances": instances, "model": rewrite.CLAMP_FET,
              "ohm_um": {kind: f"{value:.4g}" for kind, value in ohm_um.items()}}
     return text, notes
 
 
 def bench_figures(bench, header, netlist_path, folder, rise_s, kv=clamp_sizing.HBM_KV,
-                  ron_scale=1.0):
+                  ron_scale=1.0, reduction=BENCH_REDUCTION):
     """Figures of one zap on the rewritten and reduced copy of the netlist, and the on-resistance scale."""
     # an unknown bench or scale fails before the netlist is read
     mode_of(bench)
     if not (math.isfinite(ron_scale) and ron_scale > 0):
         raise BenchError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
     folder = Path(folder)
-    text, notes = prepared(Path(netlist_path).read_text(), ron_scale)
+    text, notes = prepared(Path(netlist_path).read_text(), ron_scale, reduction)
     copy = folder / NETLIST_COPY
     copy.write_text(text)
     print(f"{bench}: {notes['dropped']} of {notes['resistors']} resistors dropped", file=sys.stderr)
-    text = deck(rise_s, kv, Path(header).resolve(), copy.resolve(), notes, bench)
+    text = deck(rise_s, kv, Path(header).resolve(), copy.resolve(), notes, bench, reduction.chgtol_c)
     return {**figures(zap(text, folder), window_s(kv), bench), "diode_ron_scale": ron_scale}

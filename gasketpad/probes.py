@@ -261,13 +261,15 @@ EXTRACTED_SLOT = netlist.ROOT / "build" / "extracted" / "gp_ain_top.spice"
 
 
 def zap_waves(bench, folder, rise_s=clamp_sizing.HBM_RISE_NS * 1e-9, netlist_path=EXTRACTED_SLOT,
-              process="ss", temp_c=85.0, res="high", cap="high", ron_scale=1.0):
+              process="ss", temp_c=85.0, res="high", cap="high", ron_scale=1.0,
+              reduction=hbm.BENCH_REDUCTION):
     """An HBM bench at one corner on the extracted slot in the given folder: its figures and its waveforms."""
     source = extracted_file(netlist_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = corner_header(folder, process, temp_c, res, cap)
-    figures = hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale)
+    figures = hbm.bench_figures(bench, header, source, folder, rise_s, ron_scale=ron_scale,
+                                reduction=reduction)
     return figures, ngspice.waveforms(folder / hbm.WAVEFORMS)
 
 

@@ -6,25 +6,33 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import probes, slot_budget
+from gasketpad import hbm, probes, slot_budget, zap_reduction
 from gasketpad.cells import ain_top
 
 # HBM runs on the extracted slot with the 2 ns rise that several test files
-# compare with: bench, process, temp, res, cap and the on-resistance scale,
-# in the order in which the test files first need them
+# compare with: bench, process, temp, res, cap, the on-resistance scale and
+# the bench copy's reduction, the longest first, then in the order in which
+# the test files first need them
 ZAP_RUNS = {
-    "hbm_ps_ss_hot": ("hbm_ps", "ss", 85.0, "high", "high", 1.0),
-    "hbm_ps_ss_hot_ron2x": ("hbm_ps", "ss", 85.0, "high", "high", 2.0),
-    "hbm_pd_ss_hot": ("hbm_pd", "ss", 85.0, "high", "high", 1.0),
-    "hbm_rail_ss_hot": ("hbm_rail", "ss", 85.0, "high", "high", 1.0),
-    "hbm_ps_ff_cold": ("hbm_ps", "ff", -40.0, "low", "low", 1.0),
+    "hbm_ps_ss_cold_whole": ("hbm_ps", "ss", -40.0, "high", "high", 1.0, zap_reduction.WHOLE),
+    "hbm_ps_ss_cold_rule": ("hbm_ps", "ss", -40.0, "high", "high", 1.0, zap_reduction.RULE),
+    "hbm_ps_ss_cold_stronger_rule": ("hbm_ps", "ss", -40.0, "high", "high", 1.0,
+                                     hbm.Reduction(ratio=1e-2, lumped=False)),
+    "hbm_ps_ss_hot": ("hbm_ps", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_ps_ss_hot_ron2x": ("hbm_ps", "ss", 85.0, "high", "high", 2.0, hbm.BENCH_REDUCTION),
+    "hbm_pd_ss_hot": ("hbm_pd", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_rail_ss_hot": ("hbm_rail", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_ps_ff_cold": ("hbm_ps", "ff", -40.0, "low", "low", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_ps_ss_cold": ("hbm_ps", "ss", -40.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_ps_ss_cold_default_chgtol": ("hbm_ps", "ss", -40.0, "high", "high", 1.0,
+                                      zap_reduction.DEFAULT_CHGTOL),
 }
 
 
 def zap(name, folder):
-    bench, process, temp_c, res, cap, scale = ZAP_RUNS[name]
+    bench, process, temp_c, res, cap, scale, reduction = ZAP_RUNS[name]
     return probes.zap_waves(bench, folder, process=process, temp_c=temp_c, res=res, cap=cap,
-                            ron_scale=scale)
+                            ron_scale=scale, reduction=reduction)
 
 
 class ZapRuns:

@@ -3,8 +3,10 @@ import re
 
 import pytest
 
-from gasketpad import ngspice, rewrite, tech
+from gasketpad import ngspice, rewrite, tech, zap_reduction
 from gasketpad.rewrite import BenchError
+
+from conftest import ZAP_RUNS
 
 FET = rewrite.CLAMP_FET
 SIZE = "ad=1.015 pd=7.29 as=1.015 ps=7.29 w=7 l=0.18"
@@ -280,3 +282,90 @@ def test_lumped_row_with_its_bulk_on_the_source_would_differ(tmp_path):
         shorted = shorted.replace(" ".join(finger), " ".join(finger[:4] + [finger[3]] + finger[5:]))
     whole = row_current(tmp_path, case, "whole")
     assert not row_current(tmp_path, shorted, "shorted") == pytest.approx(whole, rel=5e-3)
+
+
+# each step of the bench's copy against the copy without it, on the slot
+def test_each_step_is_checked_where_the_met_zap_row_has_its_smallest_margin():
+    assert (zap_reduction.BENCH, zap_reduction.CORNER["process"], zap_reduction.CORNER["temp_c"],
+            zap_reduction.RISE_S) == ("hbm_ps", "ss", -40.0, 2e-9)
+    assert [step.name for step in zap_reduction.STEPS] == ["conductance_rule", "lumping",
+                                                           "charge_tolerance"]
+
+
+def test_the_checked_points_are_the_test_runs():
+    runs = {"conductance_rule": ("hbm_ps_ss_cold_whole", "hbm_ps_ss_cold_rule"),
+            "lumping": ("hbm_ps_ss_cold_rule", "hbm_ps_ss_cold"),
+            "charge_tolerance": ("hbm_ps_ss_cold_default_chgtol", "hbm_ps_ss_cold")}
+    for step in zap_reduction.STEPS:
+        before, after = runs[step.name]
+        assert (ZAP_RUNS[before][6], ZAP_RUNS[after][6]) == (step.before, step.after)
+        assert ZAP_RUNS[before][:6] == ZAP_RUNS[after][:6] == ("hbm_ps", "ss", -40.0, "high",
+                                                               "high", 1.0)
+
+
+def step_changes(zap_runs, before, after):
+    return zap_reduction.deviation(zap_runs[before][0], zap_runs[after][0])
+
+
+def test_conductance_rule_is_within_a_tenth_of_a_percent_of_the_whole(zap_runs):
+    changes = step_changes(zap_runs, "hbm_ps_ss_cold_whole", "hbm_ps_ss_cold_rule")
+    assert zap_reduction.within(changes, 1e-3)
+    assert zap_runs["hbm_ps_ss_cold_rule"][0]["pad_peak_v"] > 4.5
+
+
+def test_a_ten_times_stronger_rule_is_caught(zap_runs):
+    changes = step_changes(zap_runs, "hbm_ps_ss_cold_whole", "hbm_ps_ss_cold_stronger_rule")
+    assert not zap_reduction.within(changes, 1e-3)
+
+
+def test_lumping_is_within_half_a_percent_of_the_fingers(zap_runs):
+    assert zap_reduction.within(step_changes(zap_runs, "hbm_ps_ss_cold_rule", "hbm_ps_ss_cold"),
+                                5e-3)
+
+
+def test_charge_tolerance_is_within_a_tenth_of_a_percent_of_the_default(zap_runs):
+    changes = step_changes(zap_runs, "hbm_ps_ss_cold_default_chgtol", "hbm_ps_ss_cold")
+    assert zap_reduction.within(changes, 1e-3)
+
+
+# the comparison
+@pytest.mark.parametrize("after, inside", [(1.00099, True), (1.00101, False), (0.99901, True),
+                                           (0.99899, False)])
+def test_a_change_just_either_side_of_the_tolerance(after, inside):
+    changes = zap_reduction.deviation({"pad_peak_v": 1.0, "end_ratio": 0.5},
+                                      {"pad_peak_v": after, "end_ratio": 0.5})
+    assert zap_reduction.within(changes, 1e-3) is inside
+
+
+@pytest.mark.parametrize("first, second", [(1.002, 1.0), (1.0, 1.002)])
+def test_the_larger_change_decides_in_either_order(first, second):
+    changes = zap_reduction.deviation({"pad_peak_v": 1.0, "end_ratio": 1.0},
+                                      {"pad_peak_v": first, "end_ratio": second})
+    assert not zap_reduction.within(changes, 1e-3)
+    assert zap_reduction.within(changes, 3e-3)
+
+
+@pytest.mark.parametrize("before, after", [({"pad_peak_v": 1.0}, {"pad_peak_v": 1.0}),
+                                           ({"pad_peak_v": 1.0, "end_ratio": 0.5},
+                                            {"end_ratio": 0.5})])
+def test_a_copy_without_a_figure_fails(before, after):
+    with pytest.raises(ngspice.SimulationError, match="gives no"):
+        zap_reduction.deviation(before, after)
+
+
+@pytest.mark.parametrize("first, second", [(math.nan, 1.0), (1.0, math.inf), (0.0, 1.0)])
+def test_a_figure_that_gives_no_relative_change_fails(first, second):
+    with pytest.raises(ngspice.SimulationError, match="no relative change"):
+        zap_reduction.deviation({"pad_peak_v": first, "end_ratio": 1.0},
+                                {"pad_peak_v": second, "end_ratio": 1.0})
+
+
+@pytest.mark.parametrize("tolerance", [0.0, -1e-3, math.nan])
+def test_no_tolerance_fails(tolerance):
+    with pytest.raises(ngspice.SimulationError, match="not a positive number"):
+        zap_reduction.within({"pad_peak_v": 0.0}, tolerance)
+
+
+def test_nothing_to_compare_fails():
+    with pytest.raises(ngspice.SimulationError, match="no figure"):
+        zap_reduction.within({}, 1e-3)
