@@ -552,11 +552,69 @@ on-resistance (the test session's zaps of ``tests/test_hbm.py``). Over the
 row's three corners the sign-off run reads 5.137 to 5.252 V, worst at
 ss_cold, so hbm_ps_pad_ron2x is open.
 
-After the rewrite each bench reduces its copy to shorten the transient.
-Every resistor whose conductance is under 1e-4 of the total resistor
-conductance at both of its nodes is dropped, with the totals taken on the
-whole netlist before any resistor is dropped. The deck's opening comments
-state how many were dropped. The DC run above is made on the rewrite alone.
+After the rewrite each bench reduces its copy to shorten the transient, in
+two stated steps (``rewrite.reduced`` and ``rewrite.lumped``); the deck's
+opening comments state what each took off.
+
+- The conductance rule: every resistor whose conductance is under 1e-3 of
+  the total resistor conductance at both of its nodes is dropped, with the
+  totals taken on the whole netlist before any resistor is dropped. A
+  dropped resistor that alone joins two parts of a net that the kept
+  resistors leave apart is kept back, the strongest first, so no net is
+  split. On the extracted slot the rule drops 27,367 of 42,845 resistors and
+  keeps none back.
+- The lumping of the clamp: Magic writes each of the clamp's 840 fingers as
+  a kit nfet of its own, and each diffusion strip that two fingers share as
+  one terminal of each, 5.5 Ohm apart. Fingers joined that way (a resistor
+  under 10 Ohm between their terminals) lie in one row; the rows are found
+  as chains, and a finger with three such neighbours, or a closed ring of
+  them, is refused. Along each row every run of fingers with equal
+  parameters becomes one instance with m set to its count, and the run's
+  drains, gates, sources and bulks are each merged into one node, with the
+  resistors between merged nodes dropped. Neighbouring fingers are mirrored,
+  so the two sides are matched by their nets, and only nodes of one net are
+  ever merged; the bulk stays apart from the source. On the slot the 840
+  fingers become 30 instances (each row's two end fingers, whose outer
+  strip is not shared, and the 82 between them).
+
+The two steps cut one zap at ss_cold with the 2 ns rise from 65 s of one
+core (7,882 circuit equations, 671 iterations, 41.6 s of them matrix
+factoring) to 4.7 s (1,321 equations, 683 iterations, 1.9 s of
+factoring), measured with ngspice's rusage on this machine with three other
+runs beside it. The conductance rule alone gives 34 s, at 1e-2 it would give
+30 s. The lumping takes out the nfets' internal nodes and the fill that
+their terminals' cliques cause.
+
+Each step is checked at the corner and rise where the met zap rows have
+their smallest margin (hbm_ps_pad at ss_cold, 2 ns) against the copy without
+it (``python3 -m gasketpad.zap_reduction`` and ``tests/test_reduction.py``):
+the conductance rule against the copy with every resistor, within 0.1 %, on
+PAD's peak and end_ratio; the lumping against the rule's copy, within 0.5 %;
+and the charge tolerance below against ngspice's default, within 0.1 %. In
+the test session's runs the rule moves PAD's peak by -0.007 % and end_ratio
+by +0.009 %, and a ten times stronger rule (1e-2) moves PAD by +0.14 %, which
+the check catches. The lumping moves PAD by -0.012 % and end_ratio by
++0.009 %. VDD's peak, a figure with a wide margin (1.7 V against 5 V), moves
+by -1.0 % under the rule. On a row of eight fingers written as Magic writes
+the clamp (tests/test_reduction.py), the lumped row draws the current of its
+fingers within 0.001 % in a kit-model run, and the same row with each bulk
+merged into its source draws 57 % more, so the bulk is never merged. The
+same reduced and lumped copy serves every bench on the slot, padcap_top and
+bw_top too. The DC runs above are made on the rewrite alone.
+
+The zap benches' decks raise ngspice's charge tolerance of the time step,
+chgtol, from 1e-14 C to 1e-12 C. The kit's n+ in p-well diode, as ngspice
+evaluates its level 3 card, steps its charge where its forward bias crosses
+half of its sidewall's junction potential (php 0.2 V, so 0.1 V): a single
+diode ramped through 0.1 V carries a spike of about 0.4 mA where its
+charging current is 2.2 uA (``tests/test_hbm.py``). In a negative zap Dn is
+driven forward through that point with nothing but junction capacitance on
+PAD, and at the default chgtol every run stopped near 11 ps with a time step
+too small at a diode's node: at trtol of 1, 2 and 3, with trapezoidal
+integration and with more Newton iterations. At the default trtol of 7 the
+zaps at ss_hot ran and those at ss_cold and ff_cold stopped the same way,
+and that trtol would have moved the positive zap by -0.8 % at ss_hot. With chgtol at 1e-12 C they run
+through, and the positive zap at ss_cold moves by -0.006 % on PAD's peak.
 
 In the sign-off run the positive zap puts PAD at 4.43 to 4.70 V over the
 corners and both rises, highest at ss_cold with the 2 ns rise, 0.30 V under

@@ -12,7 +12,9 @@ from .rewrite import BenchError
 # HBM source and the zap's run
 HBM_FARADS = 100e-12
 RISE_PER_TAU = 2.2
-EDGE_S = 10e-12
+# the step's own edge, long enough that no negative zap crosses the kit
+# diode's charge step at its breakpoint
+EDGE_S = 100e-12
 PRINT_STEP_S = 100e-12
 # the window: at least 1.2 us, and for a larger zap 1.1 times the time in
 # which the source's own decay takes its current under the end limit

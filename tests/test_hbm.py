@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import benches, clamp_sizing, hbm, netlist, ngspice, pad_sizing, probes, rewrite, slot_budget
+from gasketpad import benches, clamp_sizing, hbm, netlist, ngspice, pad_sizing, probes, rewrite, slot_budget, tech
 
 CASES = Path(__file__).parent / "cases"
 BENCH_FIGURES = hbm.bench_figures
@@ -382,9 +382,9 @@ NOTES = {"diodes": 2, "dropped": 0, "resistors": 4, "ratio": "0.001", "ron_scale
     ("hbm_rail", ["Xdut pad core vdd 0 gp_ain_top", "Rpad pad 0 1g", "Ccore core 0 1p",
                   "Lhbm coil vdd "]),
     ("hbm_ns", ["Xdut pad core vdd 0 gp_ain_top", "Rvdd vdd 0 1g", "Ccore core 0 1p",
-                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-11 -2000)"]),
+                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-10 -2000)"]),
     ("hbm_nd", ["Xdut pad core 0 vss gp_ain_top", "Rvss vss 0 1g", "Ccore core vss 1p",
-                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-11 -2000)"]),
+                "Lhbm coil pad ", "Vhbm step 0 pwl(0 0 1e-10 -2000)"]),
 ])
 def test_deck_of_each_zap(bench, lines):
     text = hbm.deck(2e-9, 2.0, "header.spice", Path("netlist.spice"),
@@ -586,3 +586,39 @@ def test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop(scaled_
     # Dp carries the zap, so PAD rises by the peak current times one more Dp on-resistance
     hand_v = budget.current_a * budget.on_ohms
     assert doubled["pad_peak_v"] - fitted["pad_peak_v"] == pytest.approx(hand_v, rel=0.1)
+
+
+# the kit's n+ in p-well diode steps its charge at half its sidewall's junction potential
+RAMP = """* one kit n+ in p-well diode ramped forward through 0.1 V
+.lib {models} ss
+.temp 85
+Xd a 0 sky130_fd_pr__diode_pw2nd_05v5 area=5.9 perim=21.18 rs_int=0
+Va a 0 pwl(0 0 1n 0.2)
+.option method=gear reltol=2e-4
+.control
+set num_threads=1
+echo "simulator mode ngbehavior $ngbehavior"
+set wr_singlescale
+set wr_vecnames
+tran 1e-12 1n 0 1e-12
+let diode_a = -i(va)
+wrdata ramp.dat diode_a
+let points = length(time)
+print points
+.endc
+.end
+"""
+
+
+def test_kit_n_diode_steps_its_charge_where_the_negative_zaps_stopped(tmp_path):
+    points = ngspice.run(RAMP.format(models=tech.model_library()), "points", folder=tmp_path,
+                         name="ramp")
+    run = ngspice.waveforms(tmp_path / "ramp.dat", points)
+    volts = [time / 1e-9 * 0.2 for time in run["time"]]
+    current = run["diode_a"]
+    below = [value for volt, value in zip(volts, current) if 0.09 < volt < 0.099]
+    above = [value for volt, value in zip(volts, current) if 0.1005 < volt < 0.11]
+    spike = max(value for volt, value in zip(volts, current) if 0.099 <= volt <= 0.1005)
+    # a smooth charge would carry the ramp's few uA through 0.1 V
+    assert max(below) < 3e-6 and max(above) < 3e-6
+    assert spike > 30 * max(below)

@@ -10,10 +10,12 @@
 * n-well and {{ notes.ohm_um.n }} Ohm um for n+ in p-well, with the on-resistance part
 * of each times {{ notes.ron_scale }}. {{ notes.dropped }} of its {{ notes.resistors }} resistors are
 * then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes,
-* except where one alone joins two parts of a net. The {{ notes.fingers }} {{ notes.model }}
+* except where one alone joins two parts of a net.
+{%- if notes.instances %} The {{ notes.fingers }} {{ notes.model }}
 * fingers are lumped along each row into {{ notes.instances }} instances, each run of equal fingers one
 * instance with m set to its count, its drains, gates, sources and bulks each merged
 * into one node.
+{%- endif %}
 .include {{ header }}
 .include {{ netlist }}
 * the cell's ports in order PAD CORE VDD VSS, node 0 the zap's return
@@ -34,9 +36,10 @@ Lhbm coil {{ mode.zapped }} {{ henries }}
 * reltol the source's peak current into a short comes out near 2 % high, so
 * both are tightened. The kit's n+ in p-well diode, as ngspice evaluates it,
 * steps its charge where its forward bias crosses half its sidewall's
-* junction potential (0.1 V), and at the default chgtol of 1e-14 C a zap
-* that drives that diode forward stops there with a time step too small, so
-* chgtol is raised to {{ chgtol }} C.
+* junction potential (0.1 V). A zap that drives that diode forward stopped
+* there with a time step too small at the default chgtol of 1e-14 C, and at
+* {{ chgtol }} C too where the crossing fell just after the end of a 10 ps
+* edge of the step, so chgtol is {{ chgtol }} C and the step's edge {{ edge }} s.
 .option method=gear trtol=1 reltol=2e-4 chgtol={{ chgtol }}
 .option klu
 * no listing of the initial solution, thousands of nodes long
