@@ -225,24 +225,31 @@ def pad(pad_ff=None):
                bandwidth, peak_a)
 
 
-# the kit's pd2nw_05v5 junction (js per um2, jsw per um of edge, about tref 30 C)
+# the kit's pd2nw_05v5 and pw2nd_05v5 junctions (js per um2, jsw per um of edge, about tref 30 C)
 PD2NW = {"js": 2.1483e-17, "jsw": 8.04e-16, "n": 1.3632, "eg": 1.05, "xti": 5.2, "tref_c": 30.0}
+PW2ND = {"js": 2.75e-15, "jsw": 6e-16, "n": 1.2928, "eg": 1.05, "xti": 2.0, "tref_c": 30.0}
+JUNCTIONS = {"p": PD2NW, "n": PW2ND}
 BOLTZMANN_V_PER_K = 8.617333e-5
 
 
 def junction_v(current_a, area_um2, perimeter_um, temp_c, model=PD2NW):
-    """Forward drop of a kit p+ diode at a current, V.
+    """Forward drop of a kit diode (the p+ one unless a model is given) at a current, V.
 
-    The temperature terms are the ones ngspice applies to the kit's card,
-    with the emission coefficient in neither: Is(T) = Is exp((T/Tref - 1)
-    Eg/Vt) (T/Tref)^XTI, which a single-diode run matches at 30 and 85 C.
+    The temperature terms are the ones ngspice applies to the kit's card:
+    Is(T) = Is exp((T/Tref - 1) Eg/(N Vt)) (T/Tref)^(XTI/N) for the area
+    part, and the same with N = 1 for the edge part, which single-diode
+    runs of both kit cards match at -40, 30 and 85 C.
     """
     kelvin = temp_c + 273.15
     reference = model["tref_c"] + 273.15
     thermal = BOLTZMANN_V_PER_K * kelvin
     ratio = kelvin / reference
-    saturation = ((model["js"] * area_um2 + model["jsw"] * perimeter_um)
-                  * math.exp((ratio - 1) * model["eg"] / thermal) * ratio ** model["xti"])
+
+    def scaled(emission):
+        return math.exp((ratio - 1) * model["eg"] / (emission * thermal)) * ratio ** (model["xti"] / emission)
+
+    saturation = (model["js"] * area_um2 * scaled(model["n"])
+                  + model["jsw"] * perimeter_um * scaled(1.0))
     return model["n"] * thermal * math.log(current_a / saturation + 1)
 
 

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from . import benches, clamp_sizing, hbm, netlist, ngspice, rewrite, slot_budget, tech
 from .ngspice import SimulationError, run
+from .primitives import diode_strip
 from .ringcheck import DRAWN
 from .sweep import Corner, corner_files
 
@@ -300,9 +301,10 @@ def difference_at_peak(waves, high="v(pad)", low="v(core)", current="i(lhbm)"):
     return values[peak]
 
 
-def junction_probe(current_a, area_um2, perimeter_um, temp_c):
-    """Forward drop of one kit p+ diode at a forced current, V."""
+def junction_probe(current_a, area_um2, perimeter_um, temp_c, kind="p"):
+    """Forward drop of one kit diode (p+ in n-well, or n+ in p-well for kind n) at a forced current, V."""
     deck = netlist.render("probes/junction.spice.j2", models=tech.model_library(),
+                          device=diode_strip.kit_device(kind),
                           temp=f"{temp_c:g}", current=f"{current_a:.6g}",
                           area=f"{area_um2:.6g}", perim=f"{perimeter_um:.6g}")
     return run(deck, "junction_v")
@@ -358,6 +360,8 @@ def pad_side_probe(netlist_path=EXTRACTED_SLOT, current_a=clamp_sizing.HBM_PEAK_
     return PadSide(drop_v / strip_a, junction_v, strip_a / current_a)
 
 
+# each primary's tap net and its kind
+PRIMARIES = {"dp": ("VDD", "p"), "dn": ("VSS", "n")}
 # Magic's rc extraction of the slot, before the sign-off reduces its nodes
 RC_SLOT = (netlist.ROOT / "build" / "signoff" / "gasketpad.extract.gp_clamp_fet" / "cells"
            / "gp_ain_top" / "rc")
@@ -435,27 +439,28 @@ def rc_points(text, base, net):
 def rc_unit_nm(points, wells, strips):
     """Nanometres in one unit of Magic's node points.
 
-    Magic puts each diode's well terminal at the middle of its strip, so the
-    unit is found by matching Dp's well terminals to its strips' centres.
+    Magic puts each diode's terminals at the middle of its strip, so the
+    unit is found by matching a primary's terminals to its strips' centres.
     """
     placed = sorted(points[node] for node in wells)
     centres = sorted(((strip.x0 + strip.x1) / 2, (strip.y0 + strip.y1) / 2) for strip in strips)
     if len(placed) != len(centres):
-        raise SimulationError(f"{len(placed)} well terminals for {len(centres)} strips")
+        raise SimulationError(f"{len(placed)} diode terminals for {len(centres)} strips")
     units = [centre / point for pair in zip(centres, placed) for centre, point in zip(*pair)
              if point]
     if len(units) != 2 * len(centres) or max(units) - min(units) > 1e-9 * max(units):
-        raise SimulationError("Dp's well terminals do not lie at its strips' centres in one unit")
+        raise SimulationError("the diode's terminals do not lie at its strips' centres in one unit")
     return units[0]
 
 
-def tap_fingers(slot):
-    """Dp's tap fingers in the slot, nm: each contact's centre and the lower end of its met1."""
+def tap_fingers(slot, diode="dp"):
+    """A primary's tap fingers in the slot, nm: each contact's centre and the lower end of its met1."""
     pad_cell = slot.pad
     offset = slot_budget.slot_offset(slot, pad_cell.layout.name)
+    contact_layer = diode_strip.KINDS[PRIMARIES[diode][1]].tap_contact
     fingers = []
-    for tap in pad_cell.diodes["dp"].tap_rects:
-        contacts = [rect for rect in pad_cell.layout.on(tech.NTAP_CONTACT)
+    for tap in pad_cell.diodes[diode].tap_rects:
+        contacts = [rect for rect in pad_cell.layout.on(contact_layer)
                     if tap.x0 <= rect.x0 and rect.x1 <= tap.x1 and tap.y0 <= rect.y0
                     and rect.y1 <= tap.y1]
         metal = [rect for rect in pad_cell.layout.on(tech.MET1)
@@ -471,7 +476,7 @@ def tap_fingers(slot):
 
 
 def finger_nodes(resistors, points, unit_nm, finger):
-    """A tap finger's node in the n-well and the nodes of its met1, in Magic's rc network.
+    """A tap finger's node in the well and the nodes of its met1, in Magic's rc network.
 
     Magic writes a tap finger's contacts and met1 as one resistor, from a
     node at the contact's middle to one at the lower end of the finger's
@@ -493,7 +498,7 @@ def finger_nodes(resistors, points, unit_nm, finger):
                 lower.add(bottom)
     if len(upper) != 1:
         raise SimulationError(f"{len(upper)} nodes of the tap finger at x = {x_nm:g} nm lie in the "
-                              f"n-well, expected 1")
+                              f"well, expected 1")
     return upper.pop(), sorted(lower)
 
 
@@ -514,58 +519,139 @@ def letters(index):
             return word
 
 
-def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
-                   current_a=clamp_sizing.HBM_PEAK_A):
-    """Dp's tap fingers to their met1, and their met1 to the VDD port, Ohm, in Magic's rc network.
+@dataclass(frozen=True)
+class RcNet:
+    """One net of Magic's rc extraction of the slot with a primary's diode terminals on it."""
+    net: str
+    resistors: list
+    points: dict
+    unit_nm: float
+    terminals: list
 
-    A DC run of the VDD net of the rc extraction as Magic wrote it, before
-    the sign-off's reduction and without the HBM rewrite, with the current
-    forced in equal shares into each finger's node in the n-well and the VDD
-    port held at 0 V. A finger's met1 is the lowest in voltage of the nodes
-    that its resistors reach.
-    """
+
+def rc_files(rc_folder):
     folder = Path(rc_folder)
     flat, placed = folder / "flat.spice", folder / "flat.res.ext"
     for path in (flat, placed):
         if not path.is_file():
             raise FileNotFoundError(f"no rc extraction of the slot at {path}")
+    return flat.read_text(), placed.read_text()
+
+
+def primary_net(slot, diode, net, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT):
+    """A net of Magic's rc network of the slot with a primary's terminals on it.
+
+    On the primary's tap net (VDD for Dp, VSS for Dn) the terminals are its
+    wells, on PAD its anodes or cathodes. Names are the sign-off's, and the
+    node points are scaled to nm by the terminals' places at the strips'
+    centres.
+    """
+    if diode not in PRIMARIES:
+        raise SimulationError(f"no primary diode {diode!r}; the primaries are {', '.join(PRIMARIES)}")
+    tap_net, kind = PRIMARIES[diode]
+    if net not in (tap_net, "PAD"):
+        raise SimulationError(f"{diode} has no terminal on {net}")
+    flat_text, placed_text = rc_files(rc_folder)
     reduced = extracted_file(reduced_path).read_text()
-    base, pad = magic_base(reduced, "VDD"), magic_base(reduced, "PAD")
-    flat_text = flat.read_text()
-    resistors = rc_network(flat_text, base, "VDD")
-    points = rc_points(placed.read_text(), base, "VDD")
-    diodes = [tokens for tokens in map(str.split, flat_text.splitlines())
-              if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == rewrite.P_DIODE]
-    wells = [signoff_name(tokens[2], base, "VDD") for tokens in diodes
-             if tokens[1].split(".")[0] == pad]
-    if not wells or None in wells:
-        raise SimulationError("the rc netlist has no p+ diode on PAD with its well on VDD")
-    missing = [node for node in wells + [node for pair in resistors for node in pair[:2]]
+    base, pad = magic_base(reduced, net), magic_base(reduced, "PAD")
+    pad_token = 3 - rewrite.WELL_TOKEN[kind]
+    token = pad_token if net == "PAD" else rewrite.WELL_TOKEN[kind]
+    device = diode_strip.kit_device(kind)
+    terminals = [signoff_name(tokens[token], base, net)
+                 for tokens in map(str.split, flat_text.splitlines())
+                 if len(tokens) > 3 and tokens[0][:1] in "Xx" and tokens[3] == device
+                 and tokens[pad_token].split(".")[0] == pad]
+    if not terminals or None in terminals:
+        raise SimulationError(f"the rc netlist has no {device} on PAD with a terminal on {net}")
+    resistors = rc_network(flat_text, base, net)
+    points = rc_points(placed_text, base, net)
+    missing = [node for node in terminals + [node for pair in resistors for node in pair[:2]]
                if node not in points]
     if missing:
         raise SimulationError(f"the rc extraction places no point for {missing[:3]}")
     offset = slot_budget.slot_offset(slot, slot.pad.layout.name)
-    strips = [strip.moved(0, offset) for strip in slot.pad.diodes["dp"].strip_rects]
-    unit = rc_unit_nm(points, wells, strips)
-    nodes = [finger_nodes(resistors, points, unit, finger) for finger in tap_fingers(slot)]
+    strips = [strip.moved(0, offset) for strip in slot.pad.diodes[diode].strip_rects]
+    return RcNet(net, resistors, points, rc_unit_nm(points, terminals, strips), terminals)
 
-    printed = [(f"tap_{letters(index)}", node) for index, node in
-               enumerate(sorted({node for upper, lower in nodes for node in [upper] + lower}))]
-    figures = {node: name for name, node in printed}
-    with tempfile.TemporaryDirectory(prefix="gasketpad-tap-side-") as scratch:
-        network = Path(scratch) / "vdd_net.spice"
-        network.write_text("".join(f"R{index} {first} {second} {ohms!r}\n"
-                                   for index, (first, second, ohms) in enumerate(resistors)))
-        deck = netlist.render("probes/tap_side.spice.j2", network=network, port="VDD",
-                              contacts=[upper for upper, _ in nodes],
-                              current=f"{current_a / len(nodes):.6g}", probes=printed)
-        values = dict(zip(figures.values(), run(deck, *figures.values(), folder=scratch,
-                                                name="tap_side")))
-    volts = {node: values[name] for node, name in figures.items()}
+
+def net_volts(network, sinks, current_a, nodes, title):
+    """A DC run of one net, current_a shared equally into the sink nodes and its port at 0 V: volts by node."""
+    printed = [(f"node_{letters(index)}", node) for index, node in enumerate(sorted(set(nodes)))]
+    with tempfile.TemporaryDirectory(prefix="gasketpad-rc-net-") as scratch:
+        path = Path(scratch) / "net.spice"
+        path.write_text("".join(f"R{index} {first} {second} {ohms!r}\n"
+                                for index, (first, second, ohms) in enumerate(network.resistors)))
+        deck = netlist.render("probes/tap_side.spice.j2", title=title, network=path,
+                              port=network.net, contacts=sinks,
+                              current=f"{current_a / len(sinks):.6g}", probes=printed)
+        values = run(deck, *[name for name, _ in printed], folder=scratch, name="rc_net")
+    values = values if isinstance(values, tuple) else (values,)
+    return {node: value for (_, node), value in zip(printed, values)}
+
+
+def tap_side(slot, network, diode="dp", current_a=clamp_sizing.HBM_PEAK_A):
+    """A primary's tap fingers to their met1, and their met1 to its port, Ohm, in a net of Magic's rc network.
+
+    A DC run with the current forced in equal shares into each finger's node
+    in the well and the port held at 0 V. A finger's met1 is the lowest in
+    voltage of the nodes that its resistors reach.
+    """
+    nodes = [finger_nodes(network.resistors, network.points, network.unit_nm, finger)
+             for finger in tap_fingers(slot, diode)]
+    volts = net_volts(network, [upper for upper, _ in nodes], current_a,
+                      [node for upper, lower in nodes for node in [upper] + lower],
+                      f"tap side: {diode.capitalize()}'s tap fingers to the {network.net} port")
     fingers = [(volts[upper], min(volts[node] for node in lower)) for upper, lower in nodes]
     finger_v = sum(upper - metal for upper, metal in fingers) / len(fingers)
     metal_v = sum(metal for _, metal in fingers) / len(fingers)
     return TapSide(finger_v / current_a, metal_v / current_a, len(fingers))
+
+
+def tap_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
+                   current_a=clamp_sizing.HBM_PEAK_A, diode="dp"):
+    """A primary's tap side in Magic's rc network of its tap net, as Magic wrote it.
+
+    The network is taken before the sign-off's reduction and without the HBM
+    rewrite (tap_side gives the run).
+    """
+    network = primary_net(slot, diode, PRIMARIES[diode][0], rc_folder, reduced_path)
+    return tap_side(slot, network, diode, current_a)
+
+
+@dataclass(frozen=True)
+class CathodeSide:
+    ohms: float
+    strip_ohms: float
+    strips: int
+
+
+def cathode_side(network, current_a=clamp_sizing.HBM_PEAK_A):
+    """PAD to Dn's cathode nodes, and each strip's own resistor, Ohm, in the PAD net of Magic's rc network.
+
+    A DC run with the current forced in equal shares into the cathode
+    nodes and PAD held at 0 V. Magic writes each strip's contacts, li and
+    met1 as one resistor from its cathode node to its met1's upper end,
+    which the strip figure reads. Both are means over the strips.
+    """
+    tops = []
+    for node in network.terminals:
+        ends = [other for first, second, _ in network.resistors
+                for this, other in ((first, second), (second, first)) if this == node]
+        if len(ends) != 1:
+            raise SimulationError(f"the cathode node {node} has {len(ends)} resistors, expected one")
+        tops.append(ends[0])
+    volts = net_volts(network, network.terminals, current_a, network.terminals + tops,
+                      "PAD side: Dn's cathodes to the PAD port")
+    count = len(network.terminals)
+    ohms = sum(volts[node] for node in network.terminals) / count / current_a
+    strip = sum(volts[node] - volts[top] for node, top in zip(network.terminals, tops)) / count
+    return CathodeSide(ohms, strip / current_a, count)
+
+
+def cathode_side_probe(slot, rc_folder=RC_SLOT, reduced_path=EXTRACTED_SLOT,
+                       current_a=clamp_sizing.HBM_PEAK_A):
+    """Dn's PAD side in Magic's rc network of the PAD net, as Magic wrote it."""
+    return cathode_side(primary_net(slot, "dn", "PAD", rc_folder, reduced_path), current_a)
 
 
 # the kit's esd_rf diode cards, whose series resistor the on-resistance is fitted to

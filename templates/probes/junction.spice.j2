@@ -1,8 +1,8 @@
-* one kit p+ diode at a forced current
+* one kit diode at a forced current
 * {{ generated }}
 .lib {{ models }} tt
 .temp {{ temp }}
-X1 anode 0 sky130_fd_pr__diode_pd2nw_05v5 area={{ area }} perim={{ perim }} rs_int=0
+X1 anode 0 {{ device }} area={{ area }} perim={{ perim }} rs_int=0
 I1 0 anode {{ current }}
 .control
 set num_threads=1

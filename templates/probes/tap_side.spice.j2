@@ -1,4 +1,4 @@
-* tap side: Dp's tap fingers to the VDD port in the VDD net of Magic's rc extraction
+* {{ title }}, in one net of Magic's rc extraction
 * {{ generated }}
 * Magic writes fixed resistors with no corner, so no model header is read.
 .include {{ network }}
