@@ -13,7 +13,7 @@ from .cells import ain_top
 from .magic import Rect
 from .primitives import diode_strip
 
-def diode_series_ohm_um(budget=None, ron_scale=1.0):
+def diode_series_ohm_um(budget=None, ron_scale=1.0, slot=None):
     """What the HBM benches put between each kit diode's well and its port, Ohm times um of its edge.
 
     Magic's rc netlist joins each diode's lumped well terminal to points
@@ -22,19 +22,22 @@ def diode_series_ohm_um(budget=None, ron_scale=1.0):
     contacts. The benches replace it by this figure over the diode's own
     edge. For p+ in n-well it is Dp's on-resistance and the whole tap side of
     the positive zap's budget, up to the slot's VDD rail, over Dp's edge. For
-    n+ in p-well it is the on-resistance and Dn's tap contacts, because no
-    positive zap drives Dn forward and its wiring to VSS is not budgeted yet.
-    The on-resistance part alone is multiplied by ron_scale, not the contacts
-    and metal.
+    n+ in p-well it is Dn's on-resistance, its tap contacts and its wiring
+    from the tap fingers to the slot's VSS port (the negative zaps' budget),
+    over Dn's edge. The on-resistance part alone is multiplied by ron_scale,
+    not the contacts and metal.
     """
     if not (math.isfinite(ron_scale) and ron_scale > 0):
         raise clamp_sizing.SizingError(f"an on-resistance scale of {ron_scale!r} is not a positive number")
+    slot = slot or ain_top.slot()
     if budget is None:
-        budget = zap_budget(ain_top.slot())
+        budget = zap_budget(slot)
+    negative = negative_budget(slot, budget)
     size = pad_sizing.pad()
-    edge_um = size.dp.tap_facing_edge_um
-    return {"p": (ron_scale * budget.on_ohms + sum(budget.tap_side.values())) * edge_um,
-            "n": ron_scale * pad_sizing.DIODE_ON_OHM_UM["n"] + pad_sizing.tap_contact_ohm_um("n", size.dn)}
+    return {"p": (ron_scale * budget.on_ohms + sum(budget.tap_side.values()))
+            * size.dp.tap_facing_edge_um,
+            "n": (ron_scale * negative.on_ohms + sum(negative.tap_side.values())
+                  + sum(negative.vss_wiring.values())) * size.dn.tap_facing_edge_um}
 
 
 # the corner of the positive zap's budget, PAD to VSS
@@ -79,6 +82,20 @@ def finger_ohms(layout, fingers, length_nm):
     """Met1 fingers fed along their length, a third of end to end each, all in parallel."""
     width = metal_over(layout, tech.MET1, fingers[0])
     return tech.SHEET_OHMS[tech.MET1] * squares(length_nm, width) / 3 / len(fingers)
+
+
+def landing_items(pad_cell):
+    """The PAD side that both primaries share: the pad, its via4, the met4 down to the landing and the landing's vias."""
+    cell, pad, landing = pad_cell.layout, pad_cell.pad, pad_cell.landing
+    metal4_drop = Rect(pad.metal4.x0, landing.y0, pad.metal4.x1, pad.metal4.y0)
+    return {
+        "met5 pad": PAD_SPREAD_SQUARES * tech.SHEET_OHMS[tech.MET5],
+        "via4 under the pad": through_cuts(cell, tech.VIA4, [pad.metal4]),
+        "met4 to the landing": tech.SHEET_OHMS[tech.MET4]
+        * squares(metal4_drop.height, metal4_drop.width),
+        "via3 in the landing": through_cuts(cell, tech.VIA3, [landing]),
+        "via2 in the landing": through_cuts(cell, tech.VIA2, [landing]),
+    }
 
 
 @dataclass(frozen=True)
@@ -128,20 +145,13 @@ def zap_budget(slot, size=None, current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CO
     pad_cell, clamp_cell = slot.pad, slot.clamp
     cell = pad_cell.layout
     dp = pad_cell.diodes["dp"]
-    pad = pad_cell.pad
     landing = pad_cell.landing
     strips, taps = dp.strip_rects, dp.tap_rects
     geometry = diode_strip.geometry("p", dp.strips, dp.length_nm, dp.width_nm,
                                     taps[0].width)
 
-    metal4_drop = Rect(pad.metal4.x0, landing.y0, pad.metal4.x1, pad.metal4.y0)
     pad_side = {
-        "met5 pad": PAD_SPREAD_SQUARES * tech.SHEET_OHMS[tech.MET5],
-        "via4 under the pad": through_cuts(cell, tech.VIA4, [pad.metal4]),
-        "met4 to the landing": tech.SHEET_OHMS[tech.MET4]
-        * squares(metal4_drop.height, metal4_drop.width),
-        "via3 in the landing": through_cuts(cell, tech.VIA3, [landing]),
-        "via2 in the landing": through_cuts(cell, tech.VIA2, [landing]),
+        **landing_items(pad_cell),
         "met2 to Dp's strip bus": tech.SHEET_OHMS[tech.MET2]
         * squares(landing.y0 - dp.strip_bus.y1, dp.strip_bus.width),
         "via1 on Dp's strip bus": through_cuts(cell, tech.VIA1, [dp.strip_bus]),
@@ -204,6 +214,220 @@ def zap_budget(slot, size=None, current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CO
     }
     return ZapBudget(current_a, pad_side, junction, on_ohms, tap_side, vdd_side, clamp_v,
                      vss_side)
+
+
+def parallel_sheet(*layers):
+    """Sheet resistance of metals stacked over the same outline, Ohm a square."""
+    return 1 / sum(1 / tech.SHEET_OHMS[layer] for layer in layers)
+
+
+def tap_comb(cell, block):
+    """A diode block's tap bus together with its met1 down to its ring's bottom side."""
+    bus = block.tap_bus
+    found = [rect for rect in cell.on(tech.MET1) if rect.x0 == bus.x0 and rect.x1 == bus.x1
+             and rect.y1 == bus.y1 and rect.y0 < bus.y0]
+    if len(found) != 1:
+        raise clamp_sizing.SizingError(f"{len(found)} met1 joins from a tap bus to its ring")
+    return found[0]
+
+
+def mcon_ladder_ohms(layout, strip):
+    """A strip's li and mcons from its licon area's middle to its met1, Ohm.
+
+    Magic joins the licon area of a strip at one node in its middle. A
+    single column of mcon cuts comes back from the GDS as separate squares,
+    so the li carries the strip's current along its length to them, a
+    ladder of li steps and 9.3 Ohm cuts. Several columns come back as one
+    area, and then the mcons are joined at the same middle.
+    """
+    contacts = [rect for rect in layout.on(diode_contact(layout, strip))
+                if strip.x0 <= rect.x0 and rect.x1 <= strip.x1 and strip.y0 <= rect.y0
+                and rect.y1 <= strip.y1]
+    if len(contacts) != 1:
+        raise clamp_sizing.SizingError(f"a diode strip at x = {strip.x0} nm holds "
+                                       f"{len(contacts)} contact areas")
+    area = contacts[0]
+    cut_ohms = tech.CUT_OHMS[tech.MCON]
+    rows = tech.cut_count(area.height, tech.MCON)
+    if not rows:
+        raise clamp_sizing.SizingError(f"no mcon cut on the strip at x = {strip.x0} nm")
+    if tech.cut_count(area.width, tech.MCON) > 1:
+        return cut_ohms / (rows * tech.cut_count(area.width, tech.MCON))
+    border, size, space = tech.CUTS[tech.MCON]
+    first = area.y0 + border + (area.height - 2 * border - (rows * size + (rows - 1) * space)) / 2
+    cuts = [first + size / 2 + index * (size + space) for index in range(rows)]
+    per_nm = tech.SHEET_OHMS[tech.LI] / area.width
+    middle = (area.y0 + area.y1) / 2
+
+    def side(positions):
+        """The ladder seen from its cut nearest the middle, and that cut's distance from it."""
+        ohms = None
+        for outer, inner in zip(positions[::-1], positions[::-1][1:] + [None]):
+            ohms = cut_ohms if ohms is None else 1 / (1 / cut_ohms + 1 / (ohms + per_nm * gap))
+            if inner is not None:
+                gap = abs(outer - inner)
+        return ohms, abs(positions[0] - middle)
+
+    conductance = 0.0
+    upper = [cut for cut in cuts if cut > middle + 0.5]
+    lower = [cut for cut in cuts if cut < middle - 0.5][::-1]
+    conductance += sum(1 / cut_ohms for cut in cuts if abs(cut - middle) <= 0.5)
+    for positions in (upper, lower):
+        if positions:
+            ohms, distance = side(positions)
+            conductance += 1 / (ohms + per_nm * distance)
+    return 1 / conductance
+
+
+def diode_contact(layout, strip):
+    """The diode contact layer that a strip's contact area is drawn in."""
+    for kind in diode_strip.KINDS.values():
+        if any(strip.x0 <= rect.x0 and rect.x1 <= strip.x1 and strip.y0 <= rect.y0
+               and rect.y1 <= strip.y1 for rect in layout.on(kind.diode_contact)):
+            return kind.diode_contact
+    raise clamp_sizing.SizingError(f"no diode contact on the strip at x = {strip.x0} nm")
+
+
+def dn_pad_side(pad_cell):
+    """PAD to Dn's cathodes, item by item, Ohm: the shared landing, Dn's bus, strips and contacts."""
+    cell = pad_cell.layout
+    dn = pad_cell.diodes["dn"]
+    strips = dn.strip_rects
+    mcon_ohms = through_cuts(cell, tech.MCON, strips)
+    ladder_ohms = 1 / sum(1 / mcon_ladder_ohms(cell, strip) for strip in strips)
+    return {
+        **landing_items(pad_cell),
+        "met2 to Dn's strip bus": tech.SHEET_OHMS[tech.MET2]
+        * squares(pad_cell.landing.y0 - dn.strip_bus.y1, dn.strip_bus.width),
+        "via1 on Dn's strip bus": through_cuts(cell, tech.VIA1, [dn.strip_bus]),
+        "met1 strips": finger_ohms(cell, strips, dn.length_nm),
+        "mcon on the strips": mcon_ohms,
+        "li along the strips to their mcons": ladder_ohms - mcon_ohms,
+        "licon on the cathodes": through_cuts(cell, tech.NDIODE_CONTACT, strips),
+    }
+
+
+def dn_vss_wiring(slot):
+    """Dn's metal from its tap fingers to the slot's VSS port, item by item, Ohm.
+
+    The fingers feed the tap bus along its length, which runs to the 1 um
+    strap at the ring's far corner and down to gp_ain's VSS rail. The rail
+    runs to the channel at the slot's left edge, the channel down to the
+    clamp's left trunk, and the trunk down to the slot's VSS rail, whose
+    port is read at its middle. Each via group is counted as drawn, all its
+    cuts in parallel, and each metal run by its squares.
+    """
+    pad_cell = slot.pad
+    cell = pad_cell.layout
+    dn = pad_cell.diodes["dn"]
+    taps = dn.tap_rects
+    comb = tap_comb(cell, dn)
+    strap = pad_cell.vss_strap
+    rail = cell.port_rect("VSS")
+    stack = Rect(strap.x0, rail.y0, strap.x1, rail.y1)
+    channel = slot.vss_channel
+    pad_dy = slot_offset(slot, cell.name)
+    rail_stack = Rect(channel.x0, rail.y0 + pad_dy, channel.x1, rail.y1 + pad_dy)
+    trunk = slot.clamp.trunks[0].moved(0, slot_offset(slot, slot.clamp.layout.name))
+    port = slot.layout.port_rect("VSS")
+    strap_x = (strap.x0 + strap.x1) / 2
+    farthest = max(abs(strap_x - (tap.x0 + tap.x1) / 2) for tap in taps)
+    metal1 = tech.SHEET_OHMS[tech.MET1]
+    return {
+        "met1 tap fingers": finger_ohms(cell, taps, dn.length_nm),
+        "met1 tap bus to the strap": metal1 * squares(farthest, comb.height) / 3,
+        "met1 strap to gp_ain's VSS rail": metal1 * squares(strap.height, strap.width),
+        "met1 over the strap's vias": metal1 * squares(stack.height, stack.width) / 3,
+        "via1 at gp_ain's VSS rail": through_cuts(cell, tech.VIA1, [stack]),
+        "via2 at gp_ain's VSS rail": through_cuts(cell, tech.VIA2, [stack]),
+        "met3 VSS rail to the channel": tech.SHEET_OHMS[tech.MET3]
+        * squares(strap_x - channel.x1, rail.height),
+        "via2 into the channel": through_cuts(slot.layout, tech.VIA2, [rail_stack]),
+        "met1 and met2 channel": parallel_sheet(tech.MET1, tech.MET2)
+        * squares(rail_stack.y0 - trunk.y1, channel.width),
+        "met2 to met4 trunk": parallel_sheet(tech.MET2, tech.MET3, tech.MET4)
+        * squares(trunk.y1 - slot.vss_rail.y1, trunk.width),
+        "VSS rail to the port's middle": parallel_sheet(tech.MET2, tech.MET3, tech.MET4, tech.MET5)
+        * squares((port.x0 + port.x1) / 2 - trunk.x1, slot.vss_rail.height),
+    }
+
+
+@dataclass(frozen=True)
+class NegativeBudget:
+    """The negative zaps' path, PAD pulled below VSS through Dn, with the clamp's rail part for hbm_nd."""
+    current_a: float
+    pad_side: dict
+    junction_v: float
+    on_ohms: float
+    tap_side: dict
+    vss_wiring: dict
+    vdd_side: dict
+    clamp_v: float
+    vss_side: dict
+
+    @property
+    def dn_ohms(self):
+        """PAD to the VSS port without Dn's junction."""
+        return (sum(self.pad_side.values()) + self.on_ohms + sum(self.tap_side.values())
+                + sum(self.vss_wiring.values()))
+
+    @property
+    def pad_under_vss_v(self):
+        """PAD below VSS when PAD is zapped negative against VSS (hbm_ns)."""
+        return self.current_a * self.dn_ohms + self.junction_v
+
+    @property
+    def rail_v(self):
+        """VDD over VSS when the zap current runs from VDD through the clamp."""
+        wiring = sum(self.vdd_side.values()) + sum(self.vss_side.values())
+        return self.current_a * wiring + self.clamp_v
+
+    @property
+    def pad_under_vdd_v(self):
+        """PAD below VDD when PAD is zapped negative against VDD (hbm_nd): the clamp and Dn in series."""
+        return self.rail_v + self.pad_under_vss_v
+
+
+def negative_budget(slot, budget=None, temp_c=None):
+    """The negative zaps' budget on the drawn slot, item by item.
+
+    Dn takes the zap current from its tap fingers to PAD: its wiring from
+    the VSS port, its tap contacts, its on-resistance over its tap-facing
+    edge, its junction at the budget's temperature and its PAD side. The
+    zap against VDD adds the rail and the clamp of the positive budget
+    (`budget`, zap_budget's by default) in series.
+    """
+    budget = budget or zap_budget(slot)
+    temp_c = ZAP_CORNER[1] if temp_c is None else temp_c
+    pad_cell = slot.pad
+    cell = pad_cell.layout
+    dn = pad_cell.diodes["dn"]
+    geometry = diode_strip.geometry("n", dn.strips, dn.length_nm, dn.width_nm,
+                                    dn.tap_rects[0].width)
+    junction = pad_sizing.junction_v(budget.current_a, geometry.area_um2, geometry.perimeter_um,
+                                     temp_c, pad_sizing.PW2ND)
+    tap_side = {
+        "licon on the tap fingers": through_cuts(cell, tech.PTAP_CONTACT, dn.tap_rects),
+        "mcon on the tap fingers": through_cuts(cell, tech.MCON, dn.tap_rects),
+    }
+    return NegativeBudget(budget.current_a, dn_pad_side(pad_cell), junction,
+                          pad_sizing.DIODE_ON_OHM_UM["n"] / geometry.tap_facing_edge_um, tap_side,
+                          dn_vss_wiring(slot), dict(budget.vdd_side), budget.clamp_v,
+                          dict(budget.vss_side))
+
+
+def negative_report(negative):
+    lines = []
+    for group in (negative.pad_side, negative.tap_side, negative.vss_wiring):
+        for name, ohms in group.items():
+            lines.append(f"negative_zap_ohms[{name}] = {ohms:.4f}")
+    lines += [f"negative_zap_junction_v = {negative.junction_v:.3f}",
+              f"negative_zap_on_ohms = {negative.on_ohms:.4f}",
+              f"negative_zap_dn_ohms = {negative.dn_ohms:.4f}",
+              f"negative_zap_pad_under_vss_v = {negative.pad_under_vss_v:.3f}",
+              f"negative_zap_rail_v = {negative.rail_v:.3f}",
+              f"negative_zap_pad_under_vdd_v = {negative.pad_under_vdd_v:.3f}"]
+    return "\n".join(lines) + "\n"
 
 
 def checked_zap(budget):
@@ -386,7 +610,8 @@ def report():
         f"riso_bound_ma = {pad_size.riso_peak_a * 1e3:.2f}",
         f"riso_rating_ma = {pad_sizing.riso_rating_a() * 1e3:.2f}",
     ]
-    return "\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
+    return ("\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
+            + negative_report(negative_budget(ain_top.slot(), budget)))
 
 
 if __name__ == "__main__":

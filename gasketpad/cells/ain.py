@@ -32,6 +32,7 @@ class PadCell:
     pad: object
     landing: Rect
     vdd_straps: list
+    vss_strap: Rect
 
 
 def stack(layout, rect, low, high):
@@ -115,6 +116,7 @@ def pad_cell(pad_size=None, name="gp_ain"):
         tie_down(dp_ring, vdd, x0, x1)
     vdd_straps = [Rect(x0, vdd.y1, x1, dp_ring.sides()[0].y0) for x0, x1 in straps]
     tie_down(dn_ring, vss, dn_ring.outer.x1 - STRAP_NM, dn_ring.outer.x1)
+    vss_strap = Rect(dn_ring.outer.x1 - STRAP_NM, vss.y1, dn_ring.outer.x1, dn_ring.sides()[0].y0)
 
     # Riso beside Dn, its lower end down over the rails to CORE
     riso = poly_resistor.draw(layout, dn_outer.x1 + GAP_NM, y, pad_sizing.RISO_KIND,
@@ -168,4 +170,4 @@ def pad_cell(pad_size=None, name="gp_ain"):
     layout.port("VDD", tech.MET3, vdd, use="power")
     layout.port("VSS", tech.MET3, vss, use="ground")
     diodes = {"dp": dp, "dn": dn, "dp2": dp2, "dn2": dn2}
-    return PadCell(layout, diodes, riso, pad, landing, vdd_straps)
+    return PadCell(layout, diodes, riso, pad, landing, vdd_straps, vss_strap)
