@@ -417,10 +417,17 @@ def negative_budget(slot, budget=None, temp_c=None):
 
 
 def negative_report(negative):
+    """The negative zaps' items and figures, refused where one is not a finite number."""
     lines = []
     for group in (negative.pad_side, negative.tap_side, negative.vss_wiring):
         for name, ohms in group.items():
+            if not math.isfinite(ohms):
+                raise clamp_sizing.SizingError(f"the negative zaps' item {name} of {ohms} Ohm is not finite")
             lines.append(f"negative_zap_ohms[{name}] = {ohms:.4f}")
+    for name in ("junction_v", "on_ohms", "pad_under_vss_v", "rail_v", "pad_under_vdd_v"):
+        if not math.isfinite(getattr(negative, name)):
+            raise clamp_sizing.SizingError(f"the negative zaps' {name} of {getattr(negative, name)} "
+                                           "is not finite")
     lines += [f"negative_zap_junction_v = {negative.junction_v:.3f}",
               f"negative_zap_on_ohms = {negative.on_ohms:.4f}",
               f"negative_zap_dn_ohms = {negative.dn_ohms:.4f}",

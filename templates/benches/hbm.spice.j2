@@ -7,8 +7,10 @@
 * lumped with the tap contacts) are dropped, and the terminal is joined to its
 * port by a resistor of the diode's tap-facing edge (the two long sides of its
 * rectangle), gasketpad.slot_budget.diode_series_ohm_um(): {{ notes.ohm_um.p }} Ohm um for p+ in
-* n-well and {{ notes.ohm_um.n }} Ohm um for n+ in p-well, with the on-resistance part
-* of each times {{ notes.ron_scale }}. {{ notes.dropped }} of its {{ notes.resistors }} resistors are
+* n-well (Dp's on-resistance, tap contacts and metal to the slot's VDD rail)
+* and {{ notes.ohm_um.n }} Ohm um for n+ in p-well (Dn's on-resistance, tap contacts and
+* metal to the slot's VSS port), with the on-resistance part of each times
+* {{ notes.ron_scale }}. {{ notes.dropped }} of its {{ notes.resistors }} resistors are
 * then dropped, each under {{ notes.ratio }} of the resistor conductance at both of its nodes.
 .include {{ header }}
 .include {{ netlist }}
