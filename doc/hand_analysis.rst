@@ -506,10 +506,16 @@ netlist. Each diode gets rs_int=0, every resistor at its well terminal is
 dropped, and the terminal is joined to its net's port (VDD or VSS) through a
 resistor of the diode's own edge. Per um of tap-facing edge that resistor
 is, for p+ in n-well, the on-resistance and Dp's whole tap side of the
-budget above (68.5 and 32.3 Ohm um), and for n+ in p-well the on-resistance
-and Dn's tap contacts (35.4 and 86.5 Ohm um). Dn's wiring from its ring to the VSS
-port is left out of the rewrite, because no zap of the positive mode drives
-Dn forward. The PAD side of every diode stays as Magic extracted it.
+budget above (68.5 and 32.3 Ohm um), and for n+ in p-well the on-resistance,
+Dn's tap contacts and Dn's wiring from its tap fingers to the slot's VSS
+port (35.4, 87.9 and 469.3 Ohm um, from the negative zaps' budget below). The
+PAD side of every diode stays as Magic extracted it. Dn is not forward in
+the positive zaps, so the wiring moves their figures by little. Runs of
+hbm_ps, hbm_pd and hbm_rail at ss and 85 C with the 2 ns rise
+(``probes.zap_waves``) on the same extracted gp_ain_top, before and after Dn's
+wiring joined the rewrite, moved PAD in hbm_ps from 4.5872 to 4.5873 V, PAD in
+hbm_pd from 2.7732 to 2.7732 V and VDD in hbm_rail from 1.8165 to 1.8165 V,
+under 0.01 % each.
 
 Each part of the PAD to VDD path is held to a figure that does not contain
 the rewrite. A DC run of the rewritten gp_ain_top at ss and 85 C, with 1.33 A
@@ -727,6 +733,199 @@ held to the largest simulated current, are listed misses of
 ``tests/test_zap_hand.py``. Only ss_hot and ff_cold with the
 2 ns rise were read for this edge.
 
+The negative zaps
+-----------------
+
+In the negative zaps PAD is pulled below its return, and Dn carries the
+current from VSS through its tap fingers, its junction and its cathode
+strips to PAD. In hbm_ns the return is VSS and VDD floats. In hbm_nd the
+return is VDD and VSS floats, so the current first runs down the VDD rail
+and through the clamp to VSS, as in the zap from VDD to VSS, and then through
+Dn. Their figures are the largest magnitude of PAD below VSS and below VDD.
+``negative_budget`` in ``gasketpad/slot_budget.py`` adds both item by item at
+the 1.33 A peak on the drawn slot, with Dn's junction at 85 C and, for
+hbm_nd, the rail part of the positive zap's budget (the clamp with Ctimer
+12 % low and the model margin at ss and 85 C). ``python3 -m
+gasketpad.slot_budget`` prints each item as negative_zap_ohms and the sums
+as negative_zap_pad_under_vss_v and negative_zap_pad_under_vdd_v.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - Ohm
+     - V at 1.33 A
+   * - Dn's wiring from the VSS port to its tap fingers' met1
+     - 3.911
+     - 5.21
+   * - Dn's 812 tap licons and 756 tap mcons
+     - 0.733
+     - 0.98
+   * - Dn's on-resistance over 120 um of edge
+     - 0.295
+     - 0.39
+   * - Dn's junction
+     -
+     - 0.95
+   * - Dn's PAD side, cathode contacts to PAD
+     - 1.439
+     - 1.92
+   * - PAD below VSS (hbm_ns)
+     -
+     - 9.45
+   * - the rail part, VDD port to VSS (positive budget)
+     -
+     - 2.19
+   * - PAD below VDD (hbm_nd)
+     -
+     - 11.64
+
+Both budgets are far over the 5.0 V of hbm_ns_pad and hbm_nd_pad, and Dn's
+wiring to VSS is the largest item. The build does not stop on them, because
+the negative zaps are open in the pending list, but the pad cell's redraw must
+cut that wiring to a fraction of its 3.9 Ohm.
+
+Dn's wiring
+~~~~~~~~~~~
+
+The tap fingers' met1 runs down into the tap bus, which joins the ring's
+bottom side, and a met1 strap of 1 um at the ring's right corner runs 10 um
+down across gp_ain's VDD rail to its VSS rail, where a via stack of the
+strap's width takes it up to met3. gp_ain's VSS rail (met3, 6 um) runs
+53 um to the 6 um met1 and met2 channel at the slot's left edge, which runs
+76 um down to the clamp's left trunk (met2 and met3, with met4 of the slot
+over it), and the trunk reaches the slot's VSS rail and its port. Each via
+group is counted as drawn, all its cuts in parallel, and each metal by its
+squares, with these rules:
+
+* the fingers and the tap bus are fed evenly along their length, so each
+  counts a third of its run (the bus from the farthest finger to the strap);
+* the strap counts from the rail's top edge to the ring, and its met1 over
+  the via stack a third of the stack's height;
+* the rail counts from the strap's middle to the channel's edge, the channel
+  from the rail to the trunk's top with met1 and met2 in parallel, and the
+  trunk down to the slot's VSS rail with met2, met3 and met4 in parallel;
+* the port is read at the middle of its met5, where Magic places its node,
+  which is node 0 of hbm_ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - budget, Ohm
+     - rc network, Ohm
+   * - tap bus to the strap
+     - 0.329
+     - 0.31
+   * - strap and its via stack
+     - 1.901
+     - 2.11
+   * - gp_ain's VSS rail to the channel
+     - 0.414
+     - 0.50
+   * - channel with its vias
+     - 0.849
+     - 0.83
+   * - trunk and the slot's VSS rail to the port
+     - 0.377
+     - 0.07
+   * - tap fingers' met1 to the port
+     - 3.870
+     - 3.822
+
+The last column comes from a DC run of the VSS net of Magic's rc network of
+gp_ain_top, as Magic wrote it before the sign-off reduced its nodes and
+without the HBM rewrite (``probes.tap_side_probe`` with diode dn), with 1.33
+A shared equally among the seven tap fingers' nodes in the p-well and the
+VSS port at 0 V. The parts are read from the node voltages of the same
+network in a second run that wrote out every node, at the strap's ends, the
+rail's ends and the channel's foot. The whole wiring agrees within 1.3 %,
+but the parts do not. Magic joins the via3 blocks along the trunk's met4 to
+each other through resistors of a few milliohm over up to 70 um, so the
+trunk and the slot's VSS rail read under a fifth of what their sheets give,
+while the strap's stack and the rail read more than the rules give. The
+comparison therefore holds the sum, which the benches see. Each finger's
+resistor in the network is its tap licons counted twice, from the well to
+the tap and from the tap to li (the same as for Dp), its mcons and half its
+met1, 10.62 Ohm. The fingers read 1.396 Ohm in the run against 1.495 Ohm for
+the budget's tap licons taken twice, its tap mcons and the fingers' met1.
+
+Magic writes the strap's run as three resistors from one node on it, to the
+ring, into the tap bus and down into its via stack. With these doubled in a
+copy of the network, as for a strap of half the width, the run reads 5.920
+Ohm, and the budget's 3.870 Ohm is 35 % low. The tests hold the budget
+within 20 % of the drawn network, and they fail it against the narrowed
+strap, with the strap or the channel doubled and with the strap left out.
+
+Dn's PAD side
+~~~~~~~~~~~~~
+
+Dn's PAD side holds the pad, the landing and its vias that Dp's PAD side
+holds, the met2 and via1 of Dn's own strip bus, the strips' met1 and mcons
+and the 348 cathode licons (0.532 Ohm), as Dp's. A DC run of the PAD net of
+Magic's rc network (``probes.cathode_side_probe``, 1.33 A shared equally
+among the six cathode nodes and PAD at 0 V) puts 1.484 Ohm between PAD and
+Dn's cathodes, of which 1.396 Ohm are the strips' own resistors, 8.38 Ohm
+each. Without the term below, Dn's items add up to 0.811 Ohm.
+
+The missing term is the li under Dn's mcons. Dn's strips are 0.59 um wide,
+so they hold two columns of licons and one column of mcons. Magic joins a
+strip's licon area at one node in its middle, but it reads a single column
+of mcons back from the GDS as separate squares, so the li (12.8 Ohm a
+square, 0.51 um wide) carries the strip's current along the strip to them.
+The budget counts this as a ladder from the middle: 9.0 Ohm of li between
+neighbouring mcons and 9.3 Ohm in each mcon, which gives 4.11 Ohm a strip
+against 0.34 Ohm for its 27 mcons in parallel. One Dn strip drawn alone and
+extracted in Magic, once from its own layout and once after a round trip
+through GDS, read 4.84 and 8.56 Ohm from its bus to its cathode, 3.71 Ohm
+more after the round trip, against 3.77 Ohm for the ladder less the mcons.
+The same strip at Dp's 1.27 um, with three mcon columns, read the same both
+ways. The term is therefore one of the extracted network, which the benches
+simulate. In silicon the licons lie along the whole strip and the li carries
+the current only across it.
+
+With the ladder the budget gives Dn's PAD side 1.439 Ohm, 3.1 % under the
+run. The tests hold it within 20 %, and fail it with the ladder left out or
+doubled and with Dp's PAD side in its place.
+
+Dn's junction
+~~~~~~~~~~~~~
+
+Dn's junction is the kit's pw2nd_05v5 card at its area and perimeter. Its
+saturation current is larger than Dp's, and its area part is as large as
+its edge part, so the card's temperature terms matter in full. ngspice
+takes the emission coefficient in the area part's terms and not in the edge
+part's, and ``pad_sizing.junction_v`` now does the same. Single kit diodes
+of Dn's size forced to 1.33 A give 1.0377, 1.0022 and 0.9470 V at -40, 30
+and 85 C against 1.0375, 1.0020 and 0.9468 V from the equation, and the
+same check holds for Dp. The equation with the emission coefficient in
+neither term, which fits Dp because its edge part dominates, puts Dn 23 mV
+low at 85 C. At -40 C Dn's junction is 0.09 V higher, and so is the hbm_ns
+budget, because Magic's resistors do not change with temperature.
+
+Against the benches
+~~~~~~~~~~~~~~~~~~~
+
+The hbm_ns and hbm_nd benches are not in this commit, so neither budget is
+held to a bench point yet. The rewrite joins Dn's wells to VSS through the
+budget's own on-resistance, tap contacts and wiring (4.94 Ohm, 6.59 V at
+1.33 A), so that part must be taken out of both figures before they are
+compared, as for hbm_pd. The rest is Dn's junction and PAD side (2.87 V),
+which the rewrite leaves as Magic extracted it. The wiring itself is held
+by the rc network run above, which holds no rewrite. A DC run of the
+rewritten gp_ain_top at ss and 85 C with 1.33 A pulled out of PAD, VSS at
+0 V and VDD on 1 GOhm (a scratch deck, not a bench of this project) puts PAD
+9.382 V below VSS against the budget's 9.451 V, and 2.797 V against 2.865 V
+(+2.4 %) with the rewrite's part taken out of both. A transient deck of the
+same copy with VDD at 0 V, VSS on 1 GOhm and 1.33 A pulled out of PAD after
+a ramp of 2 ns, read at 50 ns, puts PAD 11.251 V below VDD and VSS 1.868 V
+below it, against 11.435 and 1.984 V for the budget at the deck's corner
+(Ctimer 12 % high and no model margin), and 4.665 against 4.849 V (+3.9 %)
+with the rewrite's part taken out. That deck ran with ngspice's default
+integration. With the HBM benches' gear integration and trtol of 1, the
+same deck and one with the HBM source at -2 kV stopped near 10 ps with a
+timestep too small at one of Dp's well nodes.
+
 Planted faults of the clamp
 ---------------------------
 
@@ -764,7 +963,8 @@ fault removes the plates instead, which leaves the gate on Rtimer.
 What this does not cover
 ------------------------
 
-Dn's path to VSS in the negative zaps is not budgeted yet. Riso's current on
+The negative zaps' budgets are not yet held to a bench point, and both are
+over their limit. Riso's current on
 the positive zap's first edge, while the clamp is still off, has no hand
 figure. The HBM rows hold the locked corners, where slow transistors meet
 high capacitors, and the corner crossings are open (the clamp's budget above

@@ -9,6 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import benches, clamp_sizing, hbm, netlist, ngspice, rewrite, slot_budget, tech
+from .cells import ain_top
 from .ngspice import SimulationError, run
 from .primitives import diode_strip
 from .ringcheck import DRAWN
@@ -763,6 +764,13 @@ def main():
     print(f"glitch_ss_cold_a = {peak_a:.4e}")
     print(f"glitch_floor_a = {glitch_floor_a(gate_v):.4e}")
     print(f"glitch_charge_c = {charge_c:.4e}")
+    slot = ain_top.slot()
+    dn_taps = tap_side_probe(slot, diode="dn")
+    dn_pad = cathode_side_probe(slot)
+    print(f"dn_tap_finger_ohms = {dn_taps.finger_ohms:.4f}")
+    print(f"dn_tap_metal_ohms = {dn_taps.metal_ohms:.4f}")
+    print(f"dn_pad_side_ohms = {dn_pad.ohms:.4f}")
+    print(f"dn_strip_ohms = {dn_pad.strip_ohms:.4f}")
     hand, simulated, ratio = compare_gate()
     print(f"hand_gate_tau_ns = {hand * 1e9:.4f}")
     print(f"ladder_gate_tau_ns = {simulated * 1e9:.4f}")

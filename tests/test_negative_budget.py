@@ -46,21 +46,23 @@ def finger_ohms(negative, licon_count=2):
 
 
 def strap_rect(slot):
-    """Dn's strap with its via stack on gp_ain's VSS rail, in the slot."""
-    pad_cell = slot.pad
-    strap = pad_cell.vss_strap
-    rail = pad_cell.layout.port_rect("VSS")
-    offset = slot_budget.slot_offset(slot, pad_cell.layout.name)
-    return Rect(strap.x0, rail.y0, strap.x1, strap.y1).moved(0, offset)
+    """Dn's strap between gp_ain's VSS rail and the ring, in the slot."""
+    offset = slot_budget.slot_offset(slot, slot.pad.layout.name)
+    return slot.pad.vss_strap.moved(0, offset)
 
 
 def narrowed(network, rect, factor=2.0):
-    """A copy of the network with every resistor inside the rectangle scaled, and how many were."""
+    """A copy of the network with every resistor that has a node inside the rectangle scaled, and how many were.
+
+    Magic writes the strap's run as few long resistors from one node on it,
+    to its ends and into its via stack and the tap bus, so a strap of half
+    the width doubles each of them.
+    """
     def inside(node):
         x, y = (value * network.unit_nm for value in network.points[node])
-        return rect.x0 <= x <= rect.x1 and rect.y0 <= y <= rect.y1
+        return rect.x0 < x < rect.x1 and rect.y0 < y < rect.y1
 
-    scaled = [(first, second, ohms * factor if inside(first) and inside(second) else ohms)
+    scaled = [(first, second, ohms * factor if inside(first) or inside(second) else ohms)
               for first, second, ohms in network.resistors]
     count = sum(1 for old, new in zip(network.resistors, scaled) if old[2] != new[2])
     return dataclasses.replace(network, resistors=scaled), count
