@@ -260,22 +260,16 @@ def mcon_ladder_ohms(layout, strip):
     middle = (area.y0 + area.y1) / 2
 
     def side(positions):
-        """The ladder seen from its cut nearest the middle, and that cut's distance from it."""
-        ohms = None
-        for outer, inner in zip(positions[::-1], positions[::-1][1:] + [None]):
-            ohms = cut_ohms if ohms is None else 1 / (1 / cut_ohms + 1 / (ohms + per_nm * gap))
-            if inner is not None:
-                gap = abs(outer - inner)
-        return ohms, abs(positions[0] - middle)
+        """One side's ladder seen from the middle, its cuts in order from the middle outward."""
+        ohms = cut_ohms
+        for inner, outer in zip(positions[-2::-1], positions[:0:-1]):
+            ohms = 1 / (1 / cut_ohms + 1 / (ohms + per_nm * abs(outer - inner)))
+        return ohms + per_nm * abs(positions[0] - middle)
 
-    conductance = 0.0
     upper = [cut for cut in cuts if cut > middle + 0.5]
     lower = [cut for cut in cuts if cut < middle - 0.5][::-1]
-    conductance += sum(1 / cut_ohms for cut in cuts if abs(cut - middle) <= 0.5)
-    for positions in (upper, lower):
-        if positions:
-            ohms, distance = side(positions)
-            conductance += 1 / (ohms + per_nm * distance)
+    conductance = sum(1 / cut_ohms for cut in cuts if abs(cut - middle) <= 0.5)
+    conductance += sum(1 / side(positions) for positions in (upper, lower) if positions)
     return 1 / conductance
 
 
@@ -307,6 +301,13 @@ def dn_pad_side(pad_cell):
     }
 
 
+def farthest_nm(x_nm, rects):
+    """The largest distance along x from a point to the middle of any of the rectangles."""
+    if not rects:
+        raise clamp_sizing.SizingError("no tap finger to feed the tap bus")
+    return max(abs(x_nm - (rect.x0 + rect.x1) / 2) for rect in rects)
+
+
 def dn_vss_wiring(slot):
     """Dn's metal from its tap fingers to the slot's VSS port, item by item, Ohm.
 
@@ -331,7 +332,7 @@ def dn_vss_wiring(slot):
     trunk = slot.clamp.trunks[0].moved(0, slot_offset(slot, slot.clamp.layout.name))
     port = slot.layout.port_rect("VSS")
     strap_x = (strap.x0 + strap.x1) / 2
-    farthest = max(abs(strap_x - (tap.x0 + tap.x1) / 2) for tap in taps)
+    farthest = farthest_nm(strap_x, taps)
     metal1 = tech.SHEET_OHMS[tech.MET1]
     return {
         "met1 tap fingers": finger_ohms(cell, taps, dn.length_nm),

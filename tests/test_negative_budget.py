@@ -276,6 +276,26 @@ def test_ladder_of_one_column_is_over_its_lumped_mcons():
     assert ladder < tech.CUT_OHMS[tech.MCON]
 
 
+@pytest.mark.parametrize("length_nm", [10000, 9640])
+def test_ladder_with_and_without_a_cut_at_the_middle(length_nm):
+    layout, strip = strip_with(590, length_nm)
+    rows = tech.cut_count(length_nm - 120, tech.MCON)
+    assert rows % 2 == (1 if length_nm == 10000 else 0)
+    ladder = slot_budget.mcon_ladder_ohms(layout, strip)
+    assert tech.CUT_OHMS[tech.MCON] / rows < ladder < tech.CUT_OHMS[tech.MCON]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_tap_bus_runs_to_the_farthest_finger_in_either_order(order):
+    fingers = [Rect(0, 0, 100, 10), Rect(900, 0, 1000, 10)][::order]
+    assert slot_budget.farthest_nm(200, fingers) == 750
+
+
+def test_tap_bus_without_fingers_fails():
+    with pytest.raises(clamp_sizing.SizingError, match="no tap finger"):
+        slot_budget.farthest_nm(200, [])
+
+
 def test_ladder_of_a_strip_without_a_contact_fails():
     layout = Layout("strip")
     strip = layout.paint(tech.NDIODE, Rect(0, 0, 590, 10000))
