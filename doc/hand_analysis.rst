@@ -437,10 +437,13 @@ when the sum is over 5.0 V.
      - 4.99
 
 The junction drop follows the kit card as ngspice applies its temperature
-terms, Is(T) = Is exp((T/Tref - 1) Eg/Vt) (T/Tref)^XTI with the emission
-coefficient in neither term. A single kit diode of Dp's area and perimeter
-forced to 1.33 A in ngspice gives 1.062 V at 30 C and 0.960 V at 85 C,
-against 1.062 V and 0.959 V from the equation.
+terms, Is(T) = Is exp((T/Tref - 1) Eg/(N Vt)) (T/Tref)^(XTI/N) for the area
+part and the same with N = 1 for the edge part. A single kit diode of Dp's
+area and perimeter forced to 1.33 A in ngspice gives 1.062 V at 30 C and
+0.960 V at 85 C, against 1.062 V and 0.960 V from the equation. Dp's edge
+part is most of its saturation current, so Dp's drop hardly depends on how
+the area part is scaled, but Dn's and Dp2's do (the section on the negative
+zaps).
 
 Dp's on-resistance is the edge part of the series resistance in the kit's
 three esd_rf diode cards of each type (100, 200 and 300). Fitted as
@@ -653,8 +656,8 @@ of on-resistance over its 5.0 um of tap-facing edge and its 14 tap licons,
 Note that VDD, and with it the clamp, drops out of Riso's current, which is
 set by Dp and its path against Dp2 and its resistance. At the budget's corner
 (ss and 85 C, Ctimer 12 % low, the clamp with the 1.14 model margin, Riso at
-its low sheet) the equations give VDD 2.190 V, Dp2's junction 0.870 V, CORE
-3.380 V and 7.33 mA in Riso. ``python3 -m gasketpad.slot_budget`` prints them as
+its low sheet) the equations give VDD 2.190 V, Dp2's junction 0.871 V, CORE
+3.381 V and 7.33 mA in Riso. ``python3 -m gasketpad.slot_budget`` prints them as
 zap_vdd_v, zap_dp2_junction_v, zap_core_v and riso_zap_ma, and the bound
 above as riso_bound_ma.
 
@@ -681,8 +684,8 @@ the model margin. The same equations then follow the corner.
      - 1.815
      - ss_hot
    * - CORE, V
-     - 3.380
-     - 3.252
+     - 3.381
+     - 3.241
      - 3.070
      - ff_cold
    * - Riso's current at the zap's peak, mA
@@ -900,7 +903,8 @@ of Dn's size forced to 1.33 A give 1.0377, 1.0022 and 0.9470 V at -40, 30
 and 85 C against 1.0375, 1.0020 and 0.9468 V from the equation, and the
 same check holds for Dp. The equation with the emission coefficient in
 neither term, which fits Dp because its edge part dominates, puts Dn 23 mV
-low at 85 C. At -40 C Dn's junction is 0.09 V higher, and so is the hbm_ns
+low at 85 C and Dp2 10 mV high at -40 C and 7.2 mA, so the hand CORE of the
+positive zap at ff_cold moves from 3.252 to 3.241 V with it. At -40 C Dn's junction is 0.09 V higher, and so is the hbm_ns
 budget, because Magic's resistors do not change with temperature.
 
 Against the benches

@@ -147,6 +147,16 @@ def test_dn_junction_matches_a_single_diode_run(temp_c):
     assert hand == pytest.approx(simulated, abs=0.005)
 
 
+@pytest.mark.parametrize("temp_c", [-40.0, 85.0])
+def test_dp2_junction_matches_a_single_diode_run_at_riso_current(temp_c):
+    # Dp2's area part counts at a few mA, where the edge part no longer dominates
+    dp2 = pad_sizing.pad().dp2
+    current = 0.0072
+    hand = pad_sizing.junction_v(current, dp2.area_um2, dp2.perimeter_um, temp_c)
+    simulated = probes.junction_probe(current, dp2.area_um2, dp2.perimeter_um, temp_c)
+    assert hand == pytest.approx(simulated, abs=0.005)
+
+
 def test_dn_junction_check_catches_the_p_card():
     dn = pad_sizing.pad().dn
     hand = pad_sizing.junction_v(clamp_sizing.HBM_PEAK_A, dn.area_um2, dn.perimeter_um, 85.0)
