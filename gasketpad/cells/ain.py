@@ -32,8 +32,8 @@ class PadCell:
     pad: object
     landing: Rect
     vdd_straps: list
-    vss_strap: Rect = None
-    rings: dict = None
+    vss_strap: Rect
+    rings: dict
 
 
 def stack(layout, rect, low, high):
