@@ -23,6 +23,8 @@ ZAP_RUNS = {
     "hbm_pd_ss_hot": ("hbm_pd", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
     "hbm_rail_ss_hot": ("hbm_rail", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
     "hbm_ps_ff_cold": ("hbm_ps", "ff", -40.0, "low", "low", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_ns_ss_hot": ("hbm_ns", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
+    "hbm_nd_ss_hot": ("hbm_nd", "ss", 85.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
     "hbm_ps_ss_cold": ("hbm_ps", "ss", -40.0, "high", "high", 1.0, hbm.BENCH_REDUCTION),
     "hbm_ps_ss_cold_default_chgtol": ("hbm_ps", "ss", -40.0, "high", "high", 1.0,
                                       zap_reduction.DEFAULT_CHGTOL),

@@ -350,3 +350,83 @@ def test_tap_bus_without_its_join_to_the_ring_fails(slot):
     cell = Layout("bare")
     with pytest.raises(clamp_sizing.SizingError, match="0 met1 joins"):
         slot_budget.tap_comb(cell, slot.pad.diodes["dn"])
+
+
+# the negative zaps' budgets against one bench point each, ss at 85 C, 2 ns rise
+@pytest.fixture(scope="module")
+def negative_zaps(zap_runs):
+    return {bench: zap_runs[f"{bench}_ss_hot"][0] for bench in ("hbm_ns", "hbm_nd")}
+
+
+@pytest.fixture(scope="module")
+def at_bench(slot):
+    return slot_budget.negative_budget(slot, slot_budget.bench_budget(slot, "ss", 85.0, "high"))
+
+
+def injected_v(negative):
+    """What the bench's joins of Dn's wells to VSS drop at the zap's peak, V.
+
+    The HBM benches join each of Dn's wells to VSS through the budget's own
+    on-resistance, tap contacts and wiring, so that part is taken out of
+    both figures, as for hbm_pd.
+    """
+    ohm_um = slot_budget.diode_series_ohm_um()["n"]
+    return negative.current_a * ohm_um / pad_sizing.pad().dn.tap_facing_edge_um
+
+
+def test_injected_part_is_dns_joins_at_the_zap_current(at_bench):
+    assert injected_v(at_bench) == pytest.approx(
+        at_bench.current_a * (at_bench.on_ohms + sum(at_bench.tap_side.values())
+                              + sum(at_bench.vss_wiring.values())), rel=1e-3)
+
+
+def test_pad_below_vss_budget_matches_its_bench(at_bench, negative_zaps):
+    probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
+                 negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vss_check_catches_a_doubled_junction(at_bench, negative_zaps):
+    doubled = dataclasses.replace(at_bench, junction_v=2 * at_bench.junction_v)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(doubled.pad_under_vss_v - injected_v(at_bench),
+                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vss_check_catches_the_pad_side_left_out(at_bench, negative_zaps):
+    bare = dataclasses.replace(at_bench, pad_side={})
+    with pytest.raises(probes.SimulationError):
+        probes.agree(bare.pad_under_vss_v - injected_v(at_bench),
+                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vdd_budget_matches_its_bench(at_bench, negative_zaps):
+    probes.agree(at_bench.pad_under_vdd_v - injected_v(at_bench),
+                 negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "the clamp's 1.84 V is only part of PAD's 4.37 V below VDD less Dn's joins at ss and 85 C, "
+    "and the budget reads 11 % high, so with the clamp halved it reads 10 % low and passes the "
+    "20 % check; the rail's own check catches the halved clamp"))
+def test_pad_below_vdd_check_catches_a_halved_clamp(at_bench, negative_zaps):
+    halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(halved.pad_under_vdd_v - injected_v(at_bench),
+                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vdd_check_catches_the_clamp_left_out(at_bench, negative_zaps):
+    # the zap against VSS's budget read as the zap against VDD's
+    with pytest.raises(probes.SimulationError):
+        probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
+                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_rail_under_the_zap_against_vdd_matches_its_bench(at_bench, negative_zaps):
+    probes.agree(at_bench.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
+
+
+def test_rail_check_under_the_zap_against_vdd_catches_a_halved_clamp(at_bench, negative_zaps):
+    halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
+    with pytest.raises(probes.SimulationError):
+        probes.agree(halved.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
