@@ -145,13 +145,13 @@ Failing cases of the slot
    * - 16
      - The diode fingers carry their strip current from one end, so at 1.33 A Dn's cathode finger is at 13.7 times the metal rule and Dp's anode finger at 4.7 times.
      - high
-     - The metal rule holds for every conductor of every zap path, checked in the build, with a list of the conductors over it that may only shrink.
-     - Open, with the negative zaps. The pending list holds the rows ``unbuilt:metal:*`` that the locked list allows.
+     - The metal rule holds for every conductor of every zap path, checked in the build, with a list of the conductors over it that may only shrink, and a current per cut for every contact and via array on those paths.
+     - ``make build`` runs ``python3 -m gasketpad.metal_rule`` after the layouts, over the five zap modes, and fails on a conductor or cut array over the rule that ``signoff/metal_over_rule.txt`` does not list or whose ratio grew. ``tests/test_metal_rule.py`` holds a conductor at the rule and one grid step narrower, a new entry, a grown and a fallen ratio, garbled lists, the worst picks in both orders, hand figures of Dn's cathode finger (13.72 times the rule), Dp's tap finger, Dn's strap and each layer's current per cut, and the pending rows against the list. The planted fault ``vss_channel_via_one_block`` (the channel's via2 drawn as one block) fails ``make metalcheck`` at 14.67 times the rule. Still open: 18 conductors and cut arrays are over the rule (Dn's strap 46.9 times, Dn's cathode fingers 13.7, Dp's anode fingers 4.7, the channel 3.9), each an ``unbuilt:metal:*`` row in ``signoff/pending`` until the pad cell's redraw; the cut rule is the project's own (the metal rule on a cut's edge), compared with no measurement; a removal of 21 of the clamp's 661 via1 blocks in one window stays within it (0.19 of the rule), because the check judges each array whole.
    * - 17
      - The negative zap against VDD puts PAD 6.01 V below VDD in a square-pulse probe, and the rewrite joins each well straight to its port, so Dn's real way to VSS is never simulated.
      - high
-     - Each well joins the extracted node of its own tap metal, the negative zaps are built and measured, and the pad cell is redrawn where they miss.
-     - Open. The hbm_ns and hbm_nd rows now run at all five corners and stand in ``signoff/pending``.
+     - The negative zaps are built and measured, each diode's wiring from its taps to its port is in its join, and the pad cell is redrawn where they miss. The sign-off netlist has no node of a diode's tap metal to join instead (its reduction keeps the nearest VSS node about 100 um from Dn's wells), so the wiring is counted by hand and held to Magic's unreduced network.
+     - The hbm_ns and hbm_nd benches run at all five corners and both rises in the sign-off run, and hbm_nd_pad_ron2x at its three corners: PAD 8.67 to 9.23 V below VSS and 10.41 to 10.95 V below VDD (11.25 to 11.32 V with the on-resistance doubled), all open in ``signoff/pending`` with the parts of the path that take the volts; hbm_ns_window and hbm_nd_window are met (0.094 and 0.215). ``tests/test_negative_budget.py`` holds Dn's wiring (3.87 against 3.82 Ohm on Magic's network, with a narrowed strap that must fail), its PAD side (1.439 against 1.484 Ohm) and junction against single-diode runs, and each budget against its bench at ss_hot: PAD below VSS and below VDD with Dn's joins taken out of both (+11.8 % and +11.0 %), with a doubled junction, the PAD side and the clamp left out as neighbours that fail; the halved clamp passes that check, a listed miss, and the rail's own check (1.98 against 1.81 V) catches it. The abort rule and the magnitude figures are in ``tests/test_hbm.py``. Still open: the redesign of the pad cell.
    * - 18
      - The slot's PAD capacitance is 313.6 fF against 300 fF, because CORE runs 175 um of met2 past the clamp.
      - high
@@ -166,7 +166,7 @@ Failing cases of the slot
      - The locked rows ask for 61 HBM runs and 25 runs on the slot's full netlist, which at 45 to 58 s a run do not fit 60 minutes on 2 cores.
      - high
      - One HBM run at most 20 s of one core, by stated reduction rules each checked against the unreduced netlist.
-     - Open, with the negative zaps.
+     - A conductance rule at 1e-3 that splits no net, and each run of equal clamp fingers along a row lumped into one instance, take one zap at ss_cold from 65 s of one core (7,882 equations) to 4.7 s (1,321). ``python3 -m gasketpad.zap_reduction`` and ``tests/test_reduction.py`` check each step at hbm_ps_pad's smallest margin (ss_cold, 2 ns) against the copy without it: the rule within 0.1 % of every resistor (a ten times stronger rule is caught), the lumping within 0.5 %, the raised chgtol within 0.1 % of the default; each step also on small fixed networks against a DC solve and a kit-model run, with a weak bridge between two meshes kept. ``doc/ci_budget.rst`` holds the whole CI on two cores.
    * - 21
      - The primitives' tests ran Magic's full DRC and an extraction of their own, a second sign-off beside the sign-off.
      - medium

@@ -485,9 +485,21 @@ VSS in every bench.
      - VSS
      - PAD
      - vdd_peak_v, end_ratio
+   * - hbm_ns
+     - PAD, negative
+     - VSS
+     - VDD
+     - pad_peak_v, end_ratio
+   * - hbm_nd
+     - PAD, negative
+     - VDD
+     - VSS
+     - pad_peak_v, rail_peak_v, end_ratio
 
 The peaks of PAD, VDD and CORE are read against the return, and end_ratio
-is the zapped port's last value over its peak. The section on the other
+is the zapped port's last value over its peak. In the negative zaps the
+source's step is -2 kV, and pad_peak_v and end_ratio read PAD's magnitude
+below its return. The section on the other
 positive zaps explains rail_peak_v. Each bench runs on its own copy of the
 extracted gp_ain_top, in which the kit diodes are rewritten and the weakest
 resistors are dropped, as described below. A run gives no figure unless its
@@ -512,6 +524,12 @@ is, for p+ in n-well, the on-resistance and Dp's whole tap side of the
 budget above (68.5 and 32.3 Ohm um), and for n+ in p-well the on-resistance,
 Dn's tap contacts and Dn's wiring from its tap fingers to the slot's VSS
 port (35.4, 87.9 and 469.3 Ohm um, from the negative zaps' budget below). The
+sign-off netlist holds no node of a diode's tap metal that the join could
+take instead: its reduction of Magic's network keeps the device terminals,
+the ports and about a thousand internal nodes, and the nearest kept VSS node
+to Dn's well terminals lies about 100 um away (read from the points of
+Magic's rc extraction). So the wiring from each diode's taps to its port is
+counted in the join and held to Magic's unreduced network, as below. The
 PAD side of every diode stays as Magic extracted it. Dn is not forward in
 the positive zaps, so the wiring moves their figures by little. Runs of
 hbm_ps, hbm_pd and hbm_rail at ss and 85 C with the 2 ns rise
@@ -587,12 +605,14 @@ opening comments state what each took off.
   strip is not shared, and the 82 between them).
 
 The two steps cut one zap at ss_cold with the 2 ns rise from 65 s of one
-core (7,882 circuit equations, 671 iterations, 41.6 s of them matrix
-factoring) to 4.7 s (1,321 equations, 683 iterations, 1.9 s of
-factoring), measured with ngspice's rusage on this machine with three other
-runs beside it. The conductance rule alone gives 34 s, at 1e-2 it would give
-30 s. The lumping takes out the nfets' internal nodes and the fill that
-their terminals' cliques cause.
+core (7,882 circuit equations, 42,845 resistors, 874 kit devices, 671
+iterations, 41.6 s of them matrix factoring) to 4.7 s (1,321 equations,
+13,061 resistors, 64 kit devices, 683 iterations, 1.9 s of factoring),
+measured with ngspice's rusage on this machine with three other runs beside
+it, on the deck before the charge tolerance and the step's edge below. The
+conductance rule alone gives 34 s, at 1e-2 it would give 30 s. The lumping
+takes out the nfets' internal nodes and the fill that their terminals'
+cliques cause.
 
 Each step is checked at the corner and rise where the met zap rows have
 their smallest margin (hbm_ps_pad at ss_cold, 2 ns) against the copy without
@@ -600,11 +620,13 @@ it (``python3 -m gasketpad.zap_reduction`` and ``tests/test_reduction.py``):
 the conductance rule against the copy with every resistor, within 0.1 %, on
 PAD's peak and end_ratio; the lumping against the rule's copy, within 0.5 %;
 and the charge tolerance below against ngspice's default, within 0.1 %. In
-the test session's runs the rule moves PAD's peak by -0.007 % and end_ratio
-by +0.009 %, and a ten times stronger rule (1e-2) moves PAD by +0.14 %, which
-the check catches. The lumping moves PAD by -0.012 % and end_ratio by
-+0.009 %. VDD's peak, a figure with a wide margin (1.7 V against 5 V), moves
-by -1.0 % under the rule. On a row of eight fingers written as Magic writes
+the run of ``python3 -m gasketpad.zap_reduction`` at db3a011 the rule moves
+PAD's peak by +0.001 % and end_ratio by -0.001 %, the lumping by -0.018 %
+and +0.015 %, and the charge tolerance by -0.009 % and +0.009 %. The test
+session runs a ten times stronger rule (1e-2) too, which the check must
+catch; in a run of the earlier deck (a 10 ps step, the default chgtol) it
+moved PAD by +0.14 %. VDD's peak, a figure with a wide margin (1.7 V against
+5 V), moved by -1.0 % under the rule in that earlier run. On a row of eight fingers written as Magic writes
 the clamp (tests/test_reduction.py), the lumped row draws the current of its
 fingers within 0.001 % in a kit-model run, and the same row with each bulk
 merged into its source draws 57 % more, so the bulk is never merged. The
