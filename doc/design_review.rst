@@ -150,7 +150,7 @@ Failing cases of the slot
    * - 17
      - The negative zap against VDD puts PAD 6.01 V below VDD in a square-pulse probe, and the rewrite joins each well straight to its port, so Dn's real way to VSS is never simulated.
      - high
-     - The negative zaps are built and measured, each diode's wiring from its taps to its port is in its join, and the pad cell is redrawn where they miss. The sign-off netlist has no node of a diode's tap metal to join instead (its reduction keeps the nearest VSS node about 100 um from Dn's wells), so the wiring is counted by hand and held to Magic's unreduced network.
+     - The negative zaps are built and measured, each diode's wiring from its taps to its port is in its join, and the pad cell is redrawn where they miss. The sign-off netlist has no node of a diode's tap metal to join instead (its reduction keeps the nearest VSS node about 100 um from Dn's wells), so the wiring is counted in the hand budget and held to Magic's unreduced network.
      - The hbm_ns and hbm_nd benches run at all five corners and both rises in the sign-off run, and hbm_nd_pad_ron2x at its three corners: PAD 8.67 to 9.23 V below VSS and 10.41 to 10.95 V below VDD (11.25 to 11.32 V with the on-resistance doubled), all open in ``signoff/pending`` with the parts of the path that take the volts; hbm_ns_window and hbm_nd_window are met (0.094 and 0.215). ``tests/test_negative_budget.py`` holds Dn's wiring (3.87 against 3.82 Ohm on Magic's network, with a narrowed strap that must fail), its PAD side (1.439 against 1.484 Ohm) and junction against single-diode runs, and each budget against its bench at ss_hot: PAD below VSS and below VDD with Dn's joins taken out of both (+11.8 % and +11.0 %), with a doubled junction, the PAD side and the clamp left out as neighbours that fail; the halved clamp passes that check, a listed miss, and the rail's own check (1.98 against 1.81 V) catches it. The abort rule and the magnitude figures are in ``tests/test_hbm.py``. Still open: the redesign of the pad cell.
    * - 18
      - The slot's PAD capacitance is 313.6 fF against 300 fF, because CORE runs 175 um of met2 past the clamp.

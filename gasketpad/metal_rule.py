@@ -16,6 +16,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import clamp_sizing, tech
+from .slot_budget import cuts_within
 from .cells import ain_top, clamp
 from .magic import Rect
 
@@ -165,16 +166,6 @@ def section_capacity_a(flat, layers, sections):
             width_nm = sum(end - start for start, end in segments(flat, layer, section))
             total += clamp_sizing.metal_capacity_a_per_um(layer) * width_nm / 1000
     return total
-
-
-def cuts_within(flat, layer, regions):
-    """Cuts that Magic places in the contact areas of a layer lying inside any of the regions."""
-    count = 0
-    for rect in flat.on(layer):
-        if any(region.x0 <= rect.x0 and rect.x1 <= region.x1 and region.y0 <= rect.y0
-               and rect.y1 <= region.y1 for region in regions):
-            count += tech.cut_count(rect.width, layer) * tech.cut_count(rect.height, layer)
-    return count
 
 
 def finger_loads(flat, name, what, rule, zaps, layers, section, currents):
