@@ -207,7 +207,7 @@ The review of the slot also changed the code of the project's own checks in a co
      - ``test_pad_capacitance_is_the_largest_of_the_three_biases``, ``test_bandwidth_sweep_stopped_short_is_refused``, ``test_bandwidth_sweep_at_its_stop_is_accepted``, ``test_window_at_2kv_is_the_floor``, ``test_window_at_4kv_outlasts_the_source_decay``, ``test_stop_time_tolerance``, ``test_gate_just_under_threshold_is_refused``, ``test_gate_just_over_threshold_is_accepted`` and the three new cases of ``test_garbled_log_fails``.
    * - 5
      - Hand figures of the positive zap that nothing simulated: PAD, VDD, CORE and Riso's current, each against an hbm_ps run.
-     - ``test_pad_budget_matches_its_bench``, ``test_vdd_matches_its_bench``, ``test_core_matches_its_bench_at_the_rows_worst_corner`` and ``test_riso_current_matches_its_bench_at_the_zaps_peak`` in ``tests/test_zap_hand.py``, each with neighbours that must fail. Riso's largest current falls on the zap's first 0.15 ns, which no hand figure covers yet, so ``test_riso_current_matches_the_largest_simulated`` and ``test_rating_figure_covers_the_largest_simulated_current`` are listed misses.
+     - ``test_pad_budget_matches_its_bench``, ``test_vdd_matches_its_bench``, ``test_core_matches_its_bench_at_the_rows_worst_corner`` and ``test_riso_current_matches_its_bench_at_the_zaps_peak`` in ``tests/test_zap_hand.py``, each with neighbours that must fail. Riso's largest current falls on the zap's first 0.15 ns, which no hand figure covers yet, so ``test_riso_current_matches_the_largest_simulated`` is a listed miss. ``test_rating_figure_covers_the_largest_simulated_current`` was one too until the source's step rose in 100 ps for the negative zaps: that edge's current fell from 10.38 to 10.02 mA, under the rating check's 10.20 mA bound.
    * - 6
      - The listed misses catch only a failed assert, so a crash no longer shows as the known miss, and the source's short-circuit peak is held to the band of the human-body-model test standard for 2 kV.
      - ``test_source_into_a_short_peaks_within_the_standard_band`` in ``tests/test_hbm.py``. The slot's PAD capacitance left the tests for the pad_cap_top row.

@@ -807,14 +807,20 @@ Dp2 or 0.10 V at 7.2 mA.
 Riso's largest current is not at the zap's peak but on its first edge. For
 the first 0.15 ns the clamp is still off, and the rising current charges VDD
 to 1.65 V and PAD to 3.0 V while the bench's 1 pF on CORE holds CORE near
-0.7 V behind Riso. The clamp then turns on and VDD falls back to 1.27 V. PAD less CORE
-reaches 2.29 V at ff_cold, 10.38 mA at Riso's low sheet and 10.96 mA in the
-kit's 209 Ohm, against 1.59 V at the peak. That is over the 10.20 mA bound,
-which the rating check takes, but under the 11.46 mA rating. No hand figure
-covers this edge yet. The hand current and the rating check's figure, each
-held to the largest simulated current, are listed misses of
-``tests/test_zap_hand.py``. Only ss_hot and ff_cold with the
-2 ns rise were read for this edge.
+0.7 V behind Riso. The clamp then turns on and VDD falls back to 1.27 V. With
+the source's step rising in 10 ps, PAD less CORE reached 2.29 V at ff_cold,
+10.38 mA at Riso's low sheet and 10.96 mA in the kit's 209 Ohm, against
+1.59 V at the peak: over the 10.20 mA bound, which the rating check takes,
+but under the 11.46 mA rating. Since the step rises in 100 ps, which the
+negative zaps need, the same run reads PAD at 3.16 V and VDD at 1.64 V on
+that edge, and PAD less CORE at 2.21 V (0.17 ns), 10.02 mA at Riso low and
+10.57 mA in 209 Ohm, against 1.59 V (7.21 mA) at the peak. The bound now
+covers it with 1.8 % to spare, a margin that rests on how the source's step
+is modelled, so ``test_rating_figure_covers_the_largest_simulated_current``
+passes. No hand figure covers this edge yet, and the hand current held to
+the largest simulated current stays a listed miss of
+``tests/test_zap_hand.py``. Only ss_hot and ff_cold with the 2 ns rise were
+read for this edge.
 
 The negative zaps
 -----------------

@@ -263,18 +263,15 @@ def test_riso_check_catches_a_swapped_sense(hand, zaps):
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "Riso's largest current is on the zap's first 0.15 ns, not at its peak: PAD jumps to 3.0 V "
+    "Riso's largest current is on the zap's first 0.15 ns, not at its peak: PAD jumps to 3.2 V "
     "before the clamp turns on while CORE's 1 pF load holds CORE near 0.7 V, so PAD less CORE "
-    "reaches 2.29 V (10.38 mA over Riso low) against 1.59 V (7.21 mA) at the peak, at ff_cold "
+    "reaches 2.21 V (10.02 mA over Riso low) against 1.59 V (7.21 mA) at the peak, at ff_cold "
     "with the 2 ns rise"))
 def test_riso_current_matches_the_largest_simulated(hand, zaps):
     simulated = probes.largest_difference(zaps["ff_cold"][1]) / pad_sizing.riso_ohms("low")
     assert abs(hand["ff_cold"].riso_a / simulated - 1) <= probes.TOLERANCE
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the rating check takes the bound, 10.20 mA, and the first 0.15 ns of the zap at ff_cold "
-    "with the 2 ns rise puts 2.29 V across Riso, 10.38 mA at Riso low"))
 def test_rating_figure_covers_the_largest_simulated_current(pad_size, design, zaps):
     simulated = probes.largest_difference(zaps["ff_cold"][1]) / pad_sizing.riso_ohms("low")
     assert slot_budget.checked_riso(pad_size, design) >= simulated
