@@ -3,7 +3,7 @@ PYTHON ?= python3
 BUILD := build
 STAMP := $(BUILD)/.setup
 
-.PHONY: all setup build views extract test sweep ringcheck metalcheck signoff clean
+.PHONY: all setup layouts build views extract test sweep ringcheck metalcheck signoff clean
 
 all: signoff
 
@@ -16,9 +16,12 @@ $(STAMP): requirements.txt
 
 setup: $(STAMP)
 
-# the layouts and views, then the HBM metal and cut rule on the drawn zap paths
-build: $(STAMP)
+# the layouts and views
+layouts: $(STAMP)
 	$(PYTHON) -m gasketpad.build $(BUILD)
+
+# the layouts, then the HBM metal and cut rule on the drawn zap paths
+build: layouts
 	$(PYTHON) -m gasketpad.metal_rule > $(BUILD)/metal_rule.txt || { cat $(BUILD)/metal_rule.txt; exit 1; }
 
 # renew the committed schematics from the build
@@ -40,7 +43,7 @@ sweep: $(STAMP)
 RING_GDS := $(BUILD)/gds/gp_clamp.gds $(BUILD)/gds/gp_clamp_fet.gds $(BUILD)/gds/gp_ain.gds \
 	$(BUILD)/gds/gp_ain_top.gds
 
-ringcheck: build
+ringcheck: layouts
 	$(PYTHON) -m gasketpad.ringcheck $(RING_GDS)
 
 # the HBM metal and cut rule on the zap paths, against signoff/metal_over_rule.txt
