@@ -1163,7 +1163,9 @@ rounded up to the hundredth, and each has a row ``unbuilt:metal:NAME`` in
 ``signoff/pending`` with the same ratio. ``python3 -m gasketpad.metal_rule
 --write`` writes both. ``make build`` and ``make metalcheck`` fail on a
 conductor or array over the rule that the list does not hold, or whose ratio
-has grown past the listed one, and print a note for a ratio that fell. The
+has grown past the listed one, and print a note for a ratio that fell
+(``make layouts`` builds without the check, as the planted faults of the
+ring check and of the via2 do before their own command). The
 ratios below are printed by ``python3 -m gasketpad.metal_rule`` on the commit
 that carries this page.
 
