@@ -192,7 +192,8 @@ def test_lumping_keeps_bulk_apart_from_source():
     case = row(sizes=(SIZE,) * 2).replace("B__b", "S__b")
     text, _, _ = rewrite.lumped(case)
     (tokens,) = instances(text)
-    assert tokens[4] != tokens[1] and tokens[4] != tokens[3]
+    drain, _, source, bulk = (token.lower() for token in tokens[1:5])
+    assert bulk != drain and bulk != source
 
 
 def test_lumping_a_netlist_without_the_model_changes_nothing():
