@@ -4,15 +4,13 @@ CI budget
 CI must end within 60 minutes on a 2-core machine, and the project holds it
 to 50 minutes with every locked row that has a bench. The table below is one
 whole ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 6,7``), at the commit where the negative zaps run and the zap
-benches' copies are reduced and lumped (73b4338). It took 1634 s
-(27.2 minutes). Its faults check failed two of its four faults, because
-their builds ran the new metal rule (the ring check's fault) or its command
-printed the fault's name without the fault (the via fault); commit eb866cb
-gives both the layouts alone as their build, and a clean-clone run of that
-commit on six cores passed all four. Phase times are wall times, read from
-the CI log and from the times of the files that each phase wrote. The
-sign-off run's checks give their own seconds in
+(``taskset -c 6,7``), at the commit where the negative zaps run, the zap
+benches' copies are reduced and lumped and the build holds the metal rule
+(2c858a3). It took 1405 s (23.4 minutes) and ended ``SIGNOFF OPEN``. A
+second clean-clone run of the same commit ran at the same time on the
+machine's other six cores (790 s). Phase times are wall times, read from the
+CI log and from the times of the files that each phase wrote. The sign-off
+run's checks give their own seconds in
 ``build/signoff/gasketpad/report.json``.
 
 .. list-table::
@@ -20,23 +18,23 @@ sign-off run's checks give their own seconds in
 
    * - phase
      - wall time, s
-   * - tests: pip check, build and extraction of the four cells, ring check and pytest (911 passed, 5 listed misses, 490 s by pytest's count)
-     - 571
-   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 68 s, lvs 84 s, pex 93 s and spec 927 s by their own counts)
-     - 939
-   * - sign-off: faults (123 s by its own count, two of its faults stopping at their builds)
-     - 124
+   * - tests: pip check, build with the metal rule, extraction of the four cells, ring check and pytest (911 passed, 5 listed misses, 385 s by pytest's count)
+     - 447
+   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 55 s, lvs 56 s, pex 76 s and spec 801 s by their own counts)
+     - 814
+   * - sign-off: faults (143 s by its own count)
+     - 144
    * - whole run
-     - 1634
+     - 1405
 
 The previous version of this page held a run of 3701 s at bbfdcb3, with 38
 HBM runs in spec at 85 s each. Now spec holds 61 HBM runs, and one takes
-6.7 s of wall time on the loaded machine (4.7 s of one core in ngspice's own
-count, 1,321 equations), because the bench's copy drops the resistors under
-1e-3 of the conductance at both nodes and lumps each run of the clamp's
-fingers along a row into one instance (``doc/hand_analysis.rst``, the HBM
-benches). padcap_top and bw_top take the same copy and fall from 16 and
-34 s a run to 4 and 5 s.
+5.7 s of wall time in this run (4.8 s of one core in ngspice's own count on
+an idle core, 1,321 equations), because the bench's copy drops the
+resistors under 1e-3 of the conductance at both nodes and lumps each run of
+the clamp's fingers along a row into one instance (``doc/hand_analysis.rst``,
+the HBM benches). padcap_top and bw_top take the same copy and fall from 16
+and 34 s a run to 3 and 4 s.
 
 Summed over the runs, each on one core, the spec check's benches take:
 
@@ -48,51 +46,55 @@ Summed over the runs, each on one core, the spec check's benches take:
      - one core, s
    * - glitch (5 corners and 10 mismatch samples)
      - 15
-     - 903
+     - 805
    * - powerup
      - 5
-     - 291
+     - 238
    * - hbm_ps (10 rows' runs, 5 at 4 kV and 3 with the on-resistance doubled)
      - 18
-     - 121
+     - 104
    * - hbm_nd (10 rows' runs and 3 with the on-resistance doubled)
      - 13
-     - 83
-   * - hbm_ns
-     - 10
-     - 71
+     - 73
    * - hbm_pd
      - 10
-     - 69
+     - 58
    * - hbm_rail
      - 10
-     - 53
+     - 56
+   * - hbm_ns
+     - 10
+     - 56
    * - bw_top
      - 5
-     - 25
+     - 18
    * - padcap_top
      - 5
-     - 21
+     - 16
    * - padcap and bw on gp_ain
      - 10
-     - 11
+     - 8
    * - total
      - 101
-     - 1648
+     - 1432
 
-Half of that sum is 824 s, against the spec check's 927 s. The sign-off's
-own deck benches on gp_clamp, glitch and powerup, now take 1194 s of the
-1648 s; the HBM runs take 397 s.
+Half of that sum is 716 s, against the spec check's 801 s. The sign-off's
+own deck benches on gp_clamp, glitch and powerup, now take 1043 s of the
+1432 s; the 61 HBM runs take 347 s.
 
 The faults check starts once the spec check has ended. Each fault builds its
 own copy of the project and runs its nested check on one core. In this run
-clamp_width_tenth's and timer_cap_open's nested runs, the build, extraction
-and 10 hbm_ps runs each, took 64 s side by side.
+clamp_width_tenth's nested run (the build, extraction and 10 hbm_ps runs)
+took 72 s and timer_cap_open's 107 s, with guard_ring_deleted's and
+vss_channel_via_one_block's layouts and checks between them.
+
+An earlier two-core run, at 73b4338, took 1634 s; its faults check failed two
+faults whose builds had begun to run the metal rule, which eb866cb mended.
 
 What is left
 ------------
 
 The only locked rows without a bench are leak_pad and leak_vdd, DC runs at
 three temperatures on the slot's reduced copy, a few seconds each; with them
-the run stays near 28 minutes, within the 50 minutes. The crossings are not
+the run stays near 24 minutes, within the 50 minutes. The crossings are not
 in this budget.
