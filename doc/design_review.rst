@@ -136,7 +136,7 @@ Failing cases of the slot
      - The diodes' on-resistance that the HBM benches add (68.5 Ohm um on p+) is a fit that reads the number in each kit ESD diode card's name as um of edge, and the margin of the PAD to VSS zap is gone at about 1.5 times it.
      - high
      - Rows hbm_ps_pad_ron2x and hbm_nd_pad_ron2x repeat the zaps with each diode's on-resistance doubled. The HBM benches read the row's scale, multiply the on-resistance part alone by it and print it. The fit is compared with the kit's cards read from its model files.
-     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at 5.137 to 5.252 V (worst ss_cold, 2 ns). ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
+     - The hbm_ps_pad_ron2x row in the sign-off run, open in ``signoff/pending`` at 5.137 to 5.251 V (worst ss_cold, 2 ns). ``test_doubled_on_resistance_raises_pad_by_one_more_on_resistance_drop`` in ``tests/test_hbm.py`` (one zap at scale 1 and 2, PAD rises by the peak current times Dp's on-resistance within 10 %), with the scale's own cases beside it. ``test_on_resistance_matches_the_kit_cards`` and ``test_on_resistance_check_catches_a_doubled_fit`` in ``tests/test_slot.py``. hbm_nd_pad_ron2x is open with the negative zaps.
    * - 15
      - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
      - medium

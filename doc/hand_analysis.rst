@@ -576,7 +576,7 @@ positive number. At ss and 85 C with the 2 ns rise PAD reads 4.587 V with
 the fitted on-resistance and 5.137 V with twice it. The rise of 0.550 V
 compares with 0.571 V for the budget's 1.333 A times Dp's 0.428 Ohm of
 on-resistance (the test session's zaps of ``tests/test_hbm.py``). Over the
-row's three corners the sign-off run reads 5.137 to 5.252 V, worst at
+row's three corners the sign-off run reads 5.137 to 5.251 V, worst at
 ss_cold, so hbm_ps_pad_ron2x is open.
 
 After the rewrite each bench reduces its copy to shorten the transient, in

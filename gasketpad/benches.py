@@ -31,8 +31,7 @@ def prepared(folder, netlist_path):
     text, _ = rewrite.rs_int_zero(Path(netlist_path).read_text())
     cell, _ = rewrite.subcircuit(text.splitlines())
     if cell == hbm.CELL:
-        text, _, _ = rewrite.reduced(text)
-        text, _, _ = rewrite.lumped(text)
+        text, _ = hbm.reduced_copy(text)
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
     return copy, cell

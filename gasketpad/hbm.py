@@ -177,17 +177,22 @@ class Reduction:
 BENCH_REDUCTION = Reduction()
 
 
-def prepared(text, ron_scale=1.0, reduction=BENCH_REDUCTION):
-    """A bench's copy of a netlist and its notes: the diodes rewritten with the slot's series resistance, then reduced and lumped."""
-    ohm_um = slot_budget.diode_series_ohm_um(ron_scale=ron_scale)
-    text, diodes = rewrite.rewritten(text, ohm_um)
+def reduced_copy(text, reduction=BENCH_REDUCTION):
+    """The slot's netlist under the conductance rule and with its clamp lumped, and what each step took off."""
     text, dropped, resistors = rewrite.reduced(text, reduction.ratio)
     fingers = instances = 0
     if reduction.lumped:
         text, fingers, instances = rewrite.lumped(text)
-    notes = {"diodes": diodes, "dropped": dropped, "resistors": resistors,
-             "ratio": f"{reduction.ratio:g}", "ron_scale": f"{ron_scale:g}",
-             "fingers": fingers, "instances": instances, "model": rewrite.CLAMP_FET,
+    return text, {"dropped": dropped, "resistors": resistors, "ratio": f"{reduction.ratio:g}",
+                  "fingers": fingers, "instances": instances, "model": rewrite.CLAMP_FET}
+
+
+def prepared(text, ron_scale=1.0, reduction=BENCH_REDUCTION):
+    """A bench's copy of a netlist and its notes: the diodes rewritten with the slot's series resistance, then reduced and lumped."""
+    ohm_um = slot_budget.diode_series_ohm_um(ron_scale=ron_scale)
+    text, diodes = rewrite.rewritten(text, ohm_um)
+    text, steps = reduced_copy(text, reduction)
+    notes = {"diodes": diodes, "ron_scale": f"{ron_scale:g}", **steps,
              "ohm_um": {kind: f"{value:.4g}" for kind, value in ohm_um.items()}}
     return text, notes
 

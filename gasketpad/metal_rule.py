@@ -16,9 +16,9 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import clamp_sizing, tech
-from .slot_budget import cuts_within
 from .cells import ain_top, clamp
 from .magic import Rect
+from .slot_budget import cuts_within
 
 ROOT = Path(__file__).resolve().parent.parent
 LIST = ROOT / "signoff" / "metal_over_rule.txt"

@@ -98,6 +98,12 @@ def landing_items(pad_cell):
     }
 
 
+def rail_volts(budget):
+    """VDD over VSS with the budget's current from VDD through the clamp to VSS: the rails and the clamp."""
+    wiring = sum(budget.vdd_side.values()) + sum(budget.vss_side.values())
+    return budget.current_a * wiring + budget.clamp_v
+
+
 @dataclass(frozen=True)
 class ZapBudget:
     current_a: float
@@ -122,8 +128,7 @@ class ZapBudget:
     @property
     def rail_v(self):
         """VDD over VSS when VDD is zapped against VSS: the rails and the clamp."""
-        wiring = sum(self.vdd_side.values()) + sum(self.vss_side.values())
-        return self.current_a * wiring + self.clamp_v
+        return rail_volts(self)
 
     @property
     def pad_v(self):
@@ -380,8 +385,7 @@ class NegativeBudget:
     @property
     def rail_v(self):
         """VDD over VSS when the zap current runs from VDD through the clamp."""
-        wiring = sum(self.vdd_side.values()) + sum(self.vss_side.values())
-        return self.current_a * wiring + self.clamp_v
+        return rail_volts(self)
 
     @property
     def pad_under_vdd_v(self):
@@ -588,7 +592,8 @@ def report():
     ]
     pad_size = pad_sizing.pad()
     anode_ohms, cathode_ohms = pad_sizing.pad_side_ohms(pad_size.dp, pad_size.dn)
-    budget = checked_zap(zap_budget(ain_top.slot()))
+    slot = ain_top.slot()
+    budget = checked_zap(zap_budget(slot))
     zap = pad_zap(budget)
     checked_riso(pad_size, zap)
     lines += [
@@ -619,7 +624,7 @@ def report():
         f"riso_rating_ma = {pad_sizing.riso_rating_a() * 1e3:.2f}",
     ]
     return ("\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
-            + negative_report(negative_budget(ain_top.slot(), budget)))
+            + negative_report(negative_budget(slot, budget)))
 
 
 if __name__ == "__main__":
