@@ -17,7 +17,7 @@ Failing cases of the first plan
      - With PAD at VDD/2 or VDD, leak_pad reads 1.6 to 17 uA at tt and ff, because the kit diode's internal resistance (about 1e-11 Ohm with Magic's um2 areas) leaves rounding error of tens of uA in ngspice's current sums.
      - high
      - Every bench on a cell with diodes is a command bench that sets ``rs_int=0`` on each kit diode in its own copy of the sign-off netlist (31 to 92 pA then).
-     - ``test_unrewritten_pair_loses_its_leakage_to_rounding`` and ``test_rewritten_pair_leaks_as_its_junctions`` in ``tests/test_benches.py``, and the padcap and bw benches rewrite their own copy. The leak rows against Js times area plus Jsw times perimeter at -40, 27 and 85 C are open, with the leak bench.
+     - ``test_unrewritten_pair_loses_its_leakage_to_rounding`` and ``test_rewritten_pair_leaks_as_its_junctions`` in ``tests/test_benches.py``, and the padcap and bw benches rewrite their own copy. The leak bench rewrites its own copy too, and the rows leak_pad and leak_vdd are met in the sign-off run at every corner at -40, 27 and 85 C (191 pA and 95.5 nA at most, ff and 85 C). ``test_hand_figure_matches_the_bench_at_ff_and_85_c`` in ``tests/test_leak.py`` holds the bench's six signed currents within 10 % of Js times area plus Jsw times perimeter from the kit's cards with ngspice's gmin and the clamp's off current (0.13 % apart), with Dn left out, Dn's area doubled, Dp's edge doubled, the biases swapped and one clamp finger as neighbours that fail; ``test_cold_hand_figure_matches_the_bench_where_it_leaks_most`` holds it at ff and -40 C, where gmin carries the figure. ``test_leak_copy_is_within_a_tenth_of_a_percent_of_the_unreduced_netlist`` and ``python3 -m gasketpad.zap_reduction`` hold the bench's copy to the whole netlist. Listed miss: ``test_hand_figure_with_dp_area_doubled_is_caught``, because Dp's area part is 0.2 % of its current.
    * - 2
      - hbm_ps_pad passes only because the diode model has no series resistance (5.05 to 6.03 V at PAD with the kit's ESD diode form or with the anode's licons), and a "c" extraction hides it.
      - high
@@ -52,7 +52,7 @@ Failing cases of the first plan
      - glitch.clamp_peak_ma (0.006 to 0.016 mA) and leak.pad_ua (about 1e-4 uA) are so small that signoff takes them for misprinted units, and about 7 uA of the glitch figure is Vgate/Rtimer.
      - medium
      - as_printed lists the small-current figures, and each bench also prints its current in A under a second name.
-     - ``test_glitch_floor_is_the_timer_current`` in ``tests/test_clamp_cell.py``, and the glitch and power-up rows met in the sign-off run with their figures in ``as_printed``. The leakage test is open, with the pad cell.
+     - ``test_glitch_floor_is_the_timer_current`` in ``tests/test_clamp_cell.py``, and the glitch and power-up rows met in the sign-off run with their figures in ``as_printed``. The leak bench prints pad_ua and vdd_ua with pad_a and vdd_a in A, all in ``as_printed``, and ``test_good_log_gives_each_current_and_the_largest`` and ``test_figures_are_the_largest_magnitudes_of_a_hand_built_log`` in ``tests/test_leak.py`` read them from a log of each sign.
    * - 9
      - The batch runner trusted exit status and printed figures, although ngspice -b exits 0 after an aborted transient, a window past the stop time prints 0, and a failed measure keeps the last value.
      - medium

@@ -8,9 +8,9 @@ path take 2.95 V of the 5.0 V (the positive zap's budget, below), so the
 clamp is given 2.05 V of drain voltage.
 ``gasketpad/clamp_sizing.py`` sets the clamp's fingers, and the primitives set the
 layout geometry around them. Every number below is printed by
-``python3 -m gasketpad.slot_budget`` or ``python3 -m gasketpad.probes`` on the
-commit that carries this page, the second after ``make extract``, or comes
-from the run named beside it.
+``python3 -m gasketpad.slot_budget``, ``python3 -m gasketpad.probes`` or
+``python3 -m gasketpad.leak`` on the commit that carries this page, the second
+after ``make extract``, or comes from the run named beside it.
 
 Gate drive
 ----------
@@ -1016,6 +1016,133 @@ integration. With the HBM benches' gear integration and trtol of 1, the
 same deck and one with the HBM source at -2 kV stopped near 10 ps with a
 timestep too small at one of Dp's well nodes.
 
+Static leakage
+--------------
+
+Powered and idle, the slot leaks through the reverse-biased primaries and
+secondaries and through the clamp, whose gate Rtimer holds at VSS. The leak
+bench (``python3 -m gasketpad.benches leak``) holds VDD at the corner's
+supply and PAD, in turn, at VSS, VDD/2 and VDD by a voltage source. CORE
+carries its 1 pF and nothing else, so at DC it follows PAD through Riso and
+the secondaries see PAD's bias. Each bias is one operating point. The bench
+prints the current into PAD and into VDD at each bias, signed, as
+pad_a_vss, pad_a_half, pad_a_vdd and the same for vdd_a, and the largest
+magnitude of each node as pad_ua and vdd_ua for the rows and as pad_a and
+vdd_a in A. PAD's current is negative where it leaves the slot, at the VSS
+bias through Dp. The rows leak_pad and leak_vdd hold at every corner at
+-40, 27 and 85 C, 15 runs.
+
+The bench runs on the copy of the extracted slot that the other benches on
+the slot take, with rs_int=0 on each kit diode (finding 1 of the design
+review), its weakest resistors dropped and its clamp fingers lumped by row.
+``python3 -m gasketpad.zap_reduction`` runs it at ff and 85 C, where both
+rows are largest, on that copy and on the whole rewritten netlist, and every
+current agrees within 0.0002 % (limit 0.1 %). abstol is 1e-15 A, because the
+currents at -40 C are a few pA and the default abstol is 1 pA.
+
+A run gives no figure unless its log shows that each bias found its own
+operating point. Each op must leave a new plot (op1, op2 and op3, in the
+biases' order), the log must hold no singular matrix, failed gmin or source
+stepping, iteration limit or transient fallback, PAD must sit within 1 uV of
+its bias, and each current must be printed once as a finite number. The
+transient fallback matters, because ngspice then prints figures as if the
+operating point had been found. A cell with a node that has no DC path
+(``tests/cases/leak_no_dc.spice``) gives such a log, and the bench refuses it.
+
+Hand figure
+~~~~~~~~~~~
+
+``python3 -m gasketpad.leak`` adds the currents by hand. Every diode strip
+of the drawn pad cell takes its kit card's saturation current at its area and
+perimeter, Js A and Jsw P with the temperature terms of the section on the
+positive zap's budget, times 1 - exp(-V/(N Vt)) for its reverse bias V. The
+card's js, jsw, n, eg, xti and tref are read from the kit's
+``libs.tech/combined/continuous/models_diodes.spice``, which every corner of
+the model library includes, and they equal the figures in
+``gasketpad/pad_sizing.py``. ngspice places its gmin of 1e-12 S across every
+junction, and neither the kit nor the bench changes it, so each diode also
+carries 1e-12 S times its reverse bias. The clamp's current is its 840
+fingers times the drain current of one nfet_01v8 finger of 7 um by 0.18 um in
+the kit's model at the corner, with its gate, source and bulk at 0 V and its
+drain at VDD. The finger carries its share of a shared drain strip as Magic
+extracts it (1.015 um2 and 7.29 um), so its drain junction and that
+junction's gmin are in the figure.
+
+The table gives the largest magnitude of each row at each process and
+temperature, the bench from the sign-off run of CI_COMMIT and the hand figure
+from ``python3 -m gasketpad.leak`` on the same commit. The cold and hot
+corners of a process share their supply, and the rows set the temperature,
+so each line stands for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process, supply
+     - temperature, C
+     - PAD, bench, pA
+     - PAD, hand, pA
+     - VDD, bench, nA
+     - VDD, hand, nA
+   * - tt, 1.80 V
+     - -40, 27, 85
+     - 16.20, 16.30, 189.5
+     - 16.20, 16.30, 189.5
+     - 1.536, 3.338, 49.80
+     - 1.534, 3.336, 49.80
+   * - ss, 1.62 V
+     - -40, 27, 85
+     - 14.58, 14.68, 187.9
+     - 14.58, 14.68, 187.9
+     - 1.380, 2.394, 32.11
+     - 1.378, 2.392, 32.11
+   * - ff, 1.98 V
+     - -40, 27, 85
+     - 17.82, 17.92, 191.1
+     - 17.82, 17.92, 191.1
+     - 1.699, 5.773, 95.48
+     - 1.697, 5.771, 95.47
+
+Both rows are met with a wide margin, at 191 pA and 95.5 nA (ff and 85 C)
+against 1 uA. At 85 C Dp's edge part carries most of PAD's current (173 pA
+of junction current at the VSS bias, 17.8 pA of gmin), and Dn with Dn2
+gives 84.9 pA at the VDD bias (70.9 pA of junction current, 13.9 pA of
+gmin). VDD's current is the clamp's
+subthreshold current, 95.3 nA at ff. At 27 C and -40 C the junctions give
+0.13 pA and 7 aA, and both benches and hand read ngspice's gmin: 1.98 pA for
+each of the nine p+ diodes at ff, and 1.66 nA across the 840 clamp drains.
+The figures there are an upper bound that the simulator sets, not the
+junctions' leakage. In a scratch copy of the bench's deck at ff and -40 C with
+gmin set to 1e-20 S (not a bench of this project), PAD read 0.52 aA at the
+VSS bias, against 0.34 aA of junction current and 0.18 aA of that gmin, and
+VDD read 17.8 pA, the clamp's own subthreshold current.
+
+``tests/test_leak.py`` holds each of the six signed currents of the bench at
+ff and 85 C within 10 % of the hand figure. They agree within 0.13 %. The
+check fails with Dn left out of the hand figure (PAD's current at the VDD
+bias then reads 11 times too low), with Dn's area doubled (-14.9 % at the
+VDD bias, +16.7 % at VDD/2), with Dp's edge doubled (-61 % at VDD/2), with
+the VSS and VDD biases swapped and with one clamp finger in place of 840.
+Dp's area part is 0.2 % of its reverse current, so doubling Dp's area moves
+PAD by 0.4 % at most, and that case is a listed miss. At -40 C the test
+compares the bias where each node leaks most, PAD at VSS (17.82 pA on both)
+and VDD with PAD at VSS (1.699 against 1.697 nA). There the hand figure's
+junction part is under a millionth of its gmin part, so the comparison holds
+the count of junctions and their bias, not the junctions themselves. What
+limits it beyond gmin is rounding in the metal network. The currents of a few
+pA are differences of node voltages of about 2 V across resistors of a few
+milliohm, and the bench reads PAD at the VDD bias 0.2 pA (1.4 %) above the
+hand figure at ff and -40 C on the reduced copy and on the whole netlist.
+
+The kit's simulator mode matters for the clamp. The same deck at ff and
+85 C run without ``ngbehavior=hsa`` (a scratch run with that line taken out
+of the run's ``.spiceinit``) gave VDD 78.1 nA against 95.5 nA in the kit's
+mode, 18 % less, and PAD's currents unchanged to the printed digits.
+
+The slot's two n-wells, Dp's (555 um2) and Dp2's (36 um2), also form
+junctions with the substrate at VDD. Magic extracts no device for them and
+the kit holds no card for an n-well in p-substrate, so neither the bench nor
+the hand figure holds them.
+
 Planted faults of the clamp
 ---------------------------
 
@@ -1263,4 +1390,6 @@ over their limit. Riso's current on
 the positive zap's first edge, while the clamp is still off, has no hand
 figure. The HBM rows hold the locked corners, where slow transistors meet
 high capacitors, and the corner crossings are open (the clamp's budget above
-assumes the crossing's low Ctimer).
+assumes the crossing's low Ctimer). The leak figures at 27 C and -40 C are
+ngspice's gmin rather than the junctions' leakage, and the n-wells' junctions
+with the substrate are in neither the bench nor the hand figure.

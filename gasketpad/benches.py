@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import clamp_sizing, hbm, netlist, rewrite
+from . import clamp_sizing, hbm, leak, netlist, rewrite
 from .ngspice import SimulationError, run
 from .rewrite import BenchError
 
@@ -22,7 +22,7 @@ def run_deck(text, folder, *figures):
     return run(text, *figures, folder=folder, name="bench")
 
 
-def prepared(folder, netlist_path):
+def prepared(folder, netlist_path, reduction=hbm.BENCH_REDUCTION):
     """This bench's own copy of the netlist, rewritten, and the name of its cell.
 
     On the slot the copy is also reduced and its clamp lumped, as in the
@@ -31,7 +31,7 @@ def prepared(folder, netlist_path):
     text, _ = rewrite.rs_int_zero(Path(netlist_path).read_text())
     cell, _ = rewrite.subcircuit(text.splitlines())
     if cell == hbm.CELL:
-        text, _ = hbm.reduced_copy(text)
+        text, _ = hbm.reduced_copy(text, reduction)
     copy = Path(folder) / "netlist_rs_int_0.spice"
     copy.write_text(text)
     return copy, cell
@@ -59,6 +59,12 @@ def bw(header, netlist_path, vdd, folder):
     return {"bw_mhz": bandwidth}
 
 
+def leakage(header, netlist_path, vdd, folder, reduction=hbm.BENCH_REDUCTION):
+    """Largest PAD and VDD currents over PAD's three biases, uA and A, and each signed current, A."""
+    copy, cell = prepared(folder, netlist_path, reduction)
+    return leak.bench(header, copy, cell, vdd, folder)
+
+
 def zap_bench(bench):
     """An HBM bench on the unpowered cell: its peaks, V, and the zapped node's end over its peak."""
     def zapped(header, netlist_path, vdd, folder):
@@ -69,7 +75,7 @@ def zap_bench(bench):
     return zapped
 
 
-BENCHES = {"padcap": padcap, "bw": bw,
+BENCHES = {"padcap": padcap, "bw": bw, "leak": leakage,
            **{name: zap_bench(name) for name in hbm.MODES}}
 
 

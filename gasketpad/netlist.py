@@ -48,17 +48,23 @@ def bench(name, probe=None):
     return render(f"benches/{name}.spice.j2", probe=probe)
 
 
-def pad(cell):
-    """gp_ain's schematic, each diode strip as drawn."""
+def pad_diodes(cell):
+    """Every diode strip of a pad cell as drawn: name, kind, anode, cathode, area (um2) and perimeter (um)."""
     diodes = []
     for name, (anode, cathode) in PAD_DIODES.items():
         block = cell.diodes[name]
         for index, strip in enumerate(block.strip_rects):
-            area_um2 = strip.width * strip.height / 1e6
-            perimeter_um = 2 * (strip.width + strip.height) / 1000
-            diodes.append({"name": f"{name.upper()}_{index}", "anode": anode, "cathode": cathode,
-                           "device": diode_strip.kit_device(block.kind),
-                           "area": f"{area_um2:.6g}", "perim": f"{perimeter_um:.6g}"})
+            diodes.append({"name": f"{name.upper()}_{index}", "kind": block.kind, "anode": anode,
+                           "cathode": cathode, "area_um2": strip.width * strip.height / 1e6,
+                           "perimeter_um": 2 * (strip.width + strip.height) / 1000})
+    return diodes
+
+
+def pad(cell):
+    """gp_ain's schematic, each diode strip as drawn."""
+    diodes = [{**diode, "device": diode_strip.kit_device(diode["kind"]),
+               "area": f"{diode['area_um2']:.6g}", "perim": f"{diode['perimeter_um']:.6g}"}
+              for diode in pad_diodes(cell)]
     riso = cell.resistor
     return render("gp_ain.spice.j2", diodes=diodes,
                   riso_device=poly_resistor.kit_device(riso.kind, riso.width_nm),

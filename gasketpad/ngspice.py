@@ -124,6 +124,18 @@ def parse(text, figure):
     return values[0]
 
 
+def checked_output(text, folder, name="probe"):
+    """Run one deck in the folder and return its log and console, refused on any failure or another mode."""
+    done = execute(text, folder, name)
+    if done.code != 0:
+        raise SimulationError(f"ngspice exited {done.code}; see {done.log_path}: "
+                              f"{done.console.strip()[-400:]}")
+    written = (done.log or "") + "\n" + done.console
+    failures(written)
+    stated_mode(written)
+    return written
+
+
 def run(text, figure, *more, folder=None, name="probe"):
     """Run one deck and return its figure, or a tuple for several; any failure raises.
 
@@ -133,13 +145,7 @@ def run(text, figure, *more, folder=None, name="probe"):
     if folder is None:
         with tempfile.TemporaryDirectory(prefix="gasketpad-probe-") as scratch:
             return run(text, figure, *more, folder=scratch, name=name)
-    done = execute(text, folder, name)
-    if done.code != 0:
-        raise SimulationError(f"ngspice exited {done.code}; see {done.log_path}: "
-                              f"{done.console.strip()[-400:]}")
-    output = (done.log or "") + "\n" + done.console
-    failures(output)
-    stated_mode(output)
+    output = checked_output(text, folder, name)
     if more:
         return tuple(parse(output, name) for name in (figure,) + more)
     return parse(output, figure)

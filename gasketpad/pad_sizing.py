@@ -232,8 +232,12 @@ JUNCTIONS = {"p": PD2NW, "n": PW2ND}
 BOLTZMANN_V_PER_K = 8.617333e-5
 
 
-def junction_v(current_a, area_um2, perimeter_um, temp_c, model=PD2NW):
-    """Forward drop of a kit diode (the p+ one unless a model is given) at a current, V.
+def thermal_v(temp_c):
+    return BOLTZMANN_V_PER_K * (temp_c + 273.15)
+
+
+def saturation_parts(area_um2, perimeter_um, temp_c, model=PD2NW):
+    """Saturation current of a kit diode's area part and of its edge part at a temperature, A.
 
     The temperature terms are the ones ngspice applies to the kit's card:
     Is(T) = Is exp((T/Tref - 1) Eg/(N Vt)) (T/Tref)^(XTI/N) for the area
@@ -241,16 +245,19 @@ def junction_v(current_a, area_um2, perimeter_um, temp_c, model=PD2NW):
     runs of both kit cards match at -40, 30 and 85 C.
     """
     kelvin = temp_c + 273.15
-    reference = model["tref_c"] + 273.15
-    thermal = BOLTZMANN_V_PER_K * kelvin
-    ratio = kelvin / reference
+    ratio = kelvin / (model["tref_c"] + 273.15)
+    thermal = thermal_v(temp_c)
 
     def scaled(emission):
         return math.exp((ratio - 1) * model["eg"] / (emission * thermal)) * ratio ** (model["xti"] / emission)
 
-    saturation = (model["js"] * area_um2 * scaled(model["n"])
-                  + model["jsw"] * perimeter_um * scaled(1.0))
-    return model["n"] * thermal * math.log(current_a / saturation + 1)
+    return model["js"] * area_um2 * scaled(model["n"]), model["jsw"] * perimeter_um * scaled(1.0)
+
+
+def junction_v(current_a, area_um2, perimeter_um, temp_c, model=PD2NW):
+    """Forward drop of a kit diode (the p+ one unless a model is given) at a current, V."""
+    saturation = sum(saturation_parts(area_um2, perimeter_um, temp_c, model))
+    return model["n"] * thermal_v(temp_c) * math.log(current_a / saturation + 1)
 
 
 def riso_rating_a():

@@ -275,6 +275,16 @@ def zap_waves(bench, folder, rise_s=clamp_sizing.HBM_RISE_NS * 1e-9, netlist_pat
     return figures, ngspice.waveforms(folder / hbm.WAVEFORMS)
 
 
+def leak_bench(folder, process="ff", temp_c=85.0, vdd=1.98, res="low", cap="low",
+               netlist_path=EXTRACTED_SLOT, reduction=hbm.BENCH_REDUCTION):
+    """The leak bench at one corner on the extracted slot, in the given folder: its figures."""
+    source = extracted_file(netlist_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = corner_header(folder, process, temp_c, res, cap)
+    return benches.leakage(header, source, vdd, folder, reduction)
+
+
 def node_difference(waves, high, low):
     """One saved node less another at every time point, V."""
     for name in (high, low):

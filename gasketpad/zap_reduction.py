@@ -1,8 +1,10 @@
-"""The HBM benches' reductions, each checked at one point against the copy without it.
+"""The bench copy's reductions, each checked at one point against the copy without it.
 
 Each step is run at the corner and rise where the zap row that is met has
 its smallest margin, on the copy with and without the step, and its figures
 must agree within the step's tolerance (python3 -m gasketpad.zap_reduction).
+The leak bench's copy is checked whole against the unreduced netlist at the
+corner and temperature where it leaks most.
 """
 
 import math
@@ -13,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import hbm, probes, rewrite
+from . import hbm, leak, probes, rewrite
 from .ngspice import SimulationError
 
 # hbm_ps_pad has the smallest margin of the zap rows that are met: 4.70 V
@@ -47,6 +49,12 @@ STEPS = (
     Step("charge_tolerance", f"chgtol {hbm.CHARGE_TOLERANCE_C:g} C against the default "
          f"{DEFAULT_CHGTOL_C:g} C", DEFAULT_CHGTOL, hbm.BENCH_REDUCTION, 1e-3),
 )
+
+
+# leak_pad and leak_vdd are largest at ff and 85 C in the sign-off run
+LEAK_CORNER = {"process": "ff", "temp_c": 85.0, "vdd": 1.98, "res": "low", "cap": "low"}
+LEAK_FIGURES = tuple(f"{node}_a_{name}" for node in ("pad", "vdd") for name, _ in leak.BIASES)
+LEAK_TOLERANCE = 1e-3
 
 
 def deviation(before, after, names=FIGURES):
@@ -86,6 +94,15 @@ def zap(reduction, folder):
     return figures
 
 
+def leakage(reduction, folder):
+    return probes.leak_bench(folder, reduction=reduction, **LEAK_CORNER)
+
+
+def shown(before, after, changes):
+    return ", ".join(f"{name} {before[name]:.6g} -> {after[name]:.6g} ({change:+.4%})"
+                     for name, change in changes.items())
+
+
 def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m gasketpad.zap_reduction", file=sys.stderr)
@@ -96,8 +113,11 @@ def main(argv):
             ThreadPoolExecutor(max_workers=workers) as pool:
         runs = [pool.submit(zap, reduction, Path(scratch) / f"copy{index}")
                 for index, reduction in enumerate(copies)]
+        leaks = [pool.submit(leakage, reduction, Path(scratch) / f"leak{index}")
+                 for index, reduction in enumerate((WHOLE, hbm.BENCH_REDUCTION))]
         try:
             figures = {reduction: run.result() for reduction, run in zip(copies, runs)}
+            whole, reduced = (run.result() for run in leaks)
         except (SimulationError, rewrite.BenchError, FileNotFoundError) as error:
             print(f"zap_reduction: {error}", file=sys.stderr)
             return 1
@@ -107,11 +127,15 @@ def main(argv):
         changes = deviation(figures[step.before], figures[step.after])
         ok = within(changes, step.tolerance)
         passed &= ok
-        shown = ", ".join(f"{name} {figures[step.before][name]:.6g} -> "
-                          f"{figures[step.after][name]:.6g} ({change:+.4%})"
-                          for name, change in changes.items())
-        print(f"{step.name}: {step.about}: {shown}; within {step.tolerance:.1%}: "
-              f"{'yes' if ok else 'NO'}")
+        print(f"{step.name}: {step.about}: "
+              f"{shown(figures[step.before], figures[step.after], changes)}; "
+              f"within {step.tolerance:.1%}: {'yes' if ok else 'NO'}")
+    changes = deviation(whole, reduced, LEAK_FIGURES)
+    ok = within(changes, LEAK_TOLERANCE)
+    passed &= ok
+    print(f"leak at {LEAK_CORNER['process']} {LEAK_CORNER['temp_c']:g} C: the bench copy against "
+          f"the unreduced netlist: {shown(whole, reduced, changes)}; "
+          f"within {LEAK_TOLERANCE:.1%}: {'yes' if ok else 'NO'}")
     return 0 if passed else 1
 
 

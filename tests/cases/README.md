@@ -53,3 +53,22 @@ The thirteen edited copies were made from sweep_good.txt with sed, one change ea
 | hbm_row_missing.dat | hbm_run.dat without row 99 |
 
 The edited copies were made from hbm_run_log.txt and hbm_run.dat with sed, one change each.
+
+| file | what it is |
+|---|---|
+| leak_good.txt | ngspice 45's log (`ngspice -b -o`) of `python3 -m gasketpad.benches leak` on the extracted gp_ain_top at ff_hot and 85 C (`signoff sim signoff/gasketpad.toml leak`), as written |
+| leak_no_dc.spice | a cell with the leak bench's ports whose CORE has no DC path and is driven by a current source, so that it has no operating point |
+| leak_fallback.spice | the cell of leak_no_dc.spice with ngspice's gmin and source stepping turned off by an `.option` line, so that only the transient fallback is left |
+| leak_singular.txt | ngspice 45's log of `gasketpad.leak.deck` on leak_no_dc.spice at tt and 27 C, 1.8 V, as written: a singular matrix, then dynamic gmin stepping that ngspice reports as completed |
+| leak_fallback.txt | the same on leak_fallback.spice, as written: a singular matrix, then the transient fallback |
+| leak_fallback_only.txt | leak_fallback.txt without its singular-matrix lines, so that the transient fallback alone must refuse it |
+| leak_aborted.txt | leak_good.txt with ngspice's `op simulation(s) aborted` in place of the second bias's row count |
+| leak_no_plot.txt | leak_good.txt with the second bias's plot line made `leak_op half op1`, as where an op makes no plot of its own |
+| leak_missing_op.txt | leak_good.txt without the second bias's plot line |
+| leak_order.txt | leak_good.txt with the names of the second and third biases' plot lines exchanged |
+| leak_missing.txt | leak_good.txt without its pad_a_half line |
+| leak_nan.txt | leak_good.txt with its vdd_a_vdd value made nan |
+| leak_garbled.txt | leak_good.txt with its pad_a_vss value made unreadable |
+| leak_bias.txt | leak_good.txt with its pad_v_half value made 0, a bias that did not reach PAD |
+
+The edited copies were made from leak_good.txt and leak_fallback.txt with sed, grep and awk, one change each.
