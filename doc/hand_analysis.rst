@@ -1052,7 +1052,7 @@ operating point had been found. A cell with a node that has no DC path
 Hand figure
 ~~~~~~~~~~~
 
-``python3 -m gasketpad.leak`` adds the currents by hand. Every diode strip
+``python3 -m gasketpad.leak`` prints the hand figure. Every diode strip
 of the drawn pad cell takes its kit card's saturation current at its area and
 perimeter, Js A and Jsw P with the temperature terms of the section on the
 positive zap's budget, times 1 - exp(-V/(N Vt)) for its reverse bias V. The

@@ -260,8 +260,8 @@ def deviations(hand, bench):
             raise LeakError(f"the bench gives no {name}")
         found = bench[name]
         if not (math.isfinite(expected) and math.isfinite(found) and expected != 0):
-            raise LeakError(f"{name} of {expected!r} A by hand and {found!r} A on the bench "
-                            "gives no relative deviation")
+            raise LeakError(f"{name} of {expected!r} A in the hand figure and {found!r} A on "
+                            "the bench gives no relative deviation")
         changes[name] = found / expected - 1
     return changes
 
