@@ -1069,10 +1069,10 @@ extracts it (1.015 um2 and 7.29 um), so its drain junction and that
 junction's gmin are in the figure.
 
 The table gives the largest magnitude of each row at each process and
-temperature, the bench from the sign-off run of CI_COMMIT and the hand figure
-from ``python3 -m gasketpad.leak`` on the same commit. The cold and hot
-corners of a process share their supply, and the rows set the temperature,
-so each line stands for both.
+temperature, the bench from the sign-off run of the two-core CI at c96c10d
+and the hand figure from ``python3 -m gasketpad.leak`` on the same commit.
+The cold and hot corners of a process share their supply, and the rows set
+the temperature, so each line stands for both.
 
 .. list-table::
    :header-rows: 1

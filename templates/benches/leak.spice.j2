@@ -11,9 +11,9 @@ Xdut pad core vdd 0 {{ cell }}
 Vdd vdd 0 {{ vdd }}
 Vpad pad 0 0
 Ccore core 0 1p
-* Currents of a few fA must settle, far under the default abstol of 1 pA.
-* gmin stays at the default, so each junction also carries gmin times its
-* reverse bias.
+* The currents at -40 C are a few pA, so abstol is far under the default
+* 1 pA. gmin stays at the default, so each junction also carries gmin times
+* its reverse bias.
 .option abstol={{ abstol }}
 .option klu
 .option noinit
