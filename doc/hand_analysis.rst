@@ -1119,7 +1119,7 @@ VDD read 17.8 pA, the clamp's own subthreshold current.
 ``tests/test_leak.py`` holds each of the six signed currents of the bench at
 ff and 85 C within 10 % of the hand figure. They agree within 0.13 %. The
 check fails with Dn left out of the hand figure (PAD's current at the VDD
-bias then reads 11 times too low), with Dn's area doubled (-14.9 % at the
+bias then reads 12 times too low), with Dn's area doubled (-14.9 % at the
 VDD bias, +16.7 % at VDD/2), with Dp's edge doubled (-61 % at VDD/2), with
 the VSS and VDD biases swapped and with one clamp finger in place of 840.
 Dp's area part is 0.2 % of its reverse current, so doubling Dp's area moves
