@@ -84,6 +84,11 @@ def largest_magnitude(values):
     return max(values, key=abs)
 
 
+def largest_a(currents, node):
+    """A node's largest current magnitude over the three biases, A."""
+    return abs(largest_magnitude(currents[f"{node}_a_{name}"] for name, _ in BIASES))
+
+
 def figures(output, vdd):
     """The bench's figures from its log: the largest PAD and VDD currents, uA and A, and each bias's."""
     held = biases(vdd)
@@ -95,8 +100,7 @@ def figures(output, vdd):
             raise SimulationError(f"PAD sits at {pad_v:g} V at the {name} bias, not {bias:g} V")
         for node in ("pad", "vdd"):
             each[f"{node}_a_{name}"] = ngspice.parse(output, f"{node}_a_{name}")
-    pad_a = abs(largest_magnitude(each[f"pad_a_{name}"] for name, _ in held))
-    vdd_a = abs(largest_magnitude(each[f"vdd_a_{name}"] for name, _ in held))
+    pad_a, vdd_a = largest_a(each, "pad"), largest_a(each, "vdd")
     return {"pad_ua": pad_a * 1e6, "vdd_ua": vdd_a * 1e6, "pad_a": pad_a, "vdd_a": vdd_a, **each}
 
 
@@ -174,6 +178,11 @@ def kit_junction(kind, path=None):
     return model
 
 
+def kit_cards():
+    """The saturation terms of both kit diodes, by kind."""
+    return {kind: kit_junction(kind) for kind in ("p", "n")}
+
+
 def reverse_a(model, area_um2, perimeter_um, temp_c, reverse_v):
     """Current of a kit diode reverse-biased by reverse_v, A, its area and edge parts."""
     area_a, edge_a = pad_sizing.saturation_parts(area_um2, perimeter_um, temp_c, model)
@@ -245,7 +254,7 @@ def slot_diodes():
 def hand_figures(process, temp_c, vdd, diodes=None, cards=None):
     """The slot's hand figure at a corner: each bias's currents, A, and their parts."""
     diodes = diodes if diodes is not None else slot_diodes()
-    cards = cards or {kind: kit_junction(kind) for kind in ("p", "n")}
+    cards = cards or kit_cards()
     clamp_a = clamp_sizing.clamp().fingers * finger_off_a(process, temp_c, vdd)
     return hand_currents(diodes, cards, temp_c, vdd, clamp_a)
 
@@ -305,15 +314,14 @@ def points(path=None):
 
 def report_line(point, figures, parts):
     process, vdd, temp_c = point
-    pad = largest_magnitude(figures[f"pad_a_{name}"] for name, _ in BIASES)
-    supply = largest_magnitude(figures[f"vdd_a_{name}"] for name, _ in BIASES)
+    pad, supply = largest_a(figures, "pad"), largest_a(figures, "vdd")
     junction = max(abs(part["junction_pad"]) for part in parts.values())
     shunt = max(abs(part["gmin_pad"]) for part in parts.values())
     clamp_a = next(iter(parts.values()))["clamp_vdd"]
     # the finger probe carries gmin across its drain junction too
     drains = clamp_sizing.clamp().fingers * GMIN_S * vdd
-    return (f"{process} {vdd:g} V {temp_c:g} C: PAD {abs(pad):.4g} A (junctions {junction:.3g} A, "
-            f"gmin {shunt:.3g} A), VDD {abs(supply):.4g} A (clamp {clamp_a:.4g} A, of which gmin "
+    return (f"{process} {vdd:g} V {temp_c:g} C: PAD {pad:.4g} A (junctions {junction:.3g} A, "
+            f"gmin {shunt:.3g} A), VDD {supply:.4g} A (clamp {clamp_a:.4g} A, of which gmin "
             f"across the drains {drains:.3g} A)")
 
 
@@ -323,7 +331,7 @@ def main(argv):
         return 2
     try:
         diodes = slot_diodes()
-        cards = {kind: kit_junction(kind) for kind in ("p", "n")}
+        cards = kit_cards()
         reached = points()
         workers = max(1, min(len(reached), len(os.sched_getaffinity(0))))
         with ThreadPoolExecutor(max_workers=workers) as pool:

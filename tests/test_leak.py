@@ -20,7 +20,7 @@ def diodes():
 
 @pytest.fixture(scope="module")
 def cards():
-    return {kind: leak.kit_junction(kind) for kind in ("p", "n")}
+    return leak.kit_cards()
 
 
 @pytest.fixture(scope="module")
