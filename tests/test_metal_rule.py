@@ -257,6 +257,62 @@ def test_every_zap_mode_has_its_path(drawn):
                      metal_rule.BELOW_VDD, metal_rule.VDD_VSS}
 
 
+# the clamp's part of the walk under PAD below VDD
+CLAMP_PATH = {"vdd_plate", "clamp_drain_strips", "clamp_source_sheets", "clamp_right_trunk"}
+
+
+class WalkWithoutBelowVdd(metal_rule.Walk):
+    """The walk with PAD below VDD left out of the clamp's part."""
+
+    def walk(self):
+        positive_pad = (metal_rule.PAD_VSS, metal_rule.PAD_VDD)
+        through_clamp = (metal_rule.PAD_VSS, metal_rule.VDD_VSS)
+        negative = (metal_rule.BELOW_VSS, metal_rule.BELOW_VDD)
+        self.pad_side("dp", positive_pad)
+        self.tap_side("dp", positive_pad)
+        self.dp_to_vdd(positive_pad)
+        self.vdd_to_clamp(through_clamp)
+        self.clamp_devices(through_clamp)
+        self.clamp_vss(through_clamp)
+        self.vss_to_dn(negative)
+        self.tap_side("dn", negative)
+        self.pad_side("dn", negative)
+        return metal_rule.merged(self.loads)
+
+
+def walked(kind, slot):
+    fet, array, _ = clamp.clamp_fet()
+    walk = kind(slot, fet, array)
+    judged = {load.name: load for load in walk.walk()}
+    return walk.loads, judged
+
+
+def assert_below_vdd_crosses_the_clamp(loads, judged):
+    names = {load.name for load in loads if metal_rule.BELOW_VDD in load.zaps}
+    assert CLAMP_PATH <= names
+    for name in CLAMP_PATH:
+        assert metal_rule.BELOW_VDD in judged[name].zaps, name
+
+    # the sheets carry their whole current to the left end, twice the half at each trunk
+    sheets = [load for load in loads if load.name == "clamp_source_sheets"]
+    below = max(load.current_a for load in sheets if metal_rule.BELOW_VDD in load.zaps)
+    halves = max(load.current_a for load in sheets if metal_rule.BELOW_VDD not in load.zaps)
+    assert below == pytest.approx(2 * halves, rel=1e-9)
+    assert judged["clamp_source_sheets"].current_a == pytest.approx(below, rel=1e-9)
+
+
+def test_pad_below_vdd_walks_the_clamp(slot):
+    assert_below_vdd_crosses_the_clamp(*walked(metal_rule.Walk, slot))
+
+
+def test_a_walk_without_pad_below_vdd_in_the_clamp_fails(slot, drawn):
+    loads, judged = walked(WalkWithoutBelowVdd, slot)
+    with pytest.raises(AssertionError):
+        assert_below_vdd_crosses_the_clamp(loads, judged)
+    assert judged["clamp_source_sheets"].ratio == pytest.approx(
+        drawn["clamp_source_sheets"].ratio / 2, rel=1e-9)
+
+
 def test_dn_cathode_finger_against_a_hand_calculation(drawn):
     # Dn: 6 strips of 0.59 um, two licon columns in 0.51 um (licon.5a each side), met1 0.03 um
     # past the contact area on each side (m1.4), so 0.57 um of 0.36 um met1; each finger
