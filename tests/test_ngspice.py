@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from gasketpad import clamp_sizing, hbm, netlist, ngspice, probes, sweep
+from gasketpad import benches, clamp_sizing, hbm, netlist, ngspice, probes, sweep
 from test_sweep import TT, TWO
 
 CASES = Path(__file__).parent / "cases"
@@ -13,6 +13,9 @@ TEMPLATES = netlist.ROOT / "templates"
 ECHO = 'echo "simulator mode ngbehavior $ngbehavior"'
 GOOD_LOG = ("Note: Compatibility modes selected: hs a\nsimulator mode ngbehavior hsa\n"
             "id_per_um = 3.619004e-04\n")
+MODE_LINE = "simulator mode ngbehavior hsa\n"
+BANDWIDTH_LOG = "bw_mhz = 2.500000e+02\nstop_hz = 1.000000e+10\n"
+PAD_CAP_LOG = "cap_vss = 1.200000e+02\ncap_half = 1.100000e+02\ncap_vdd = 1.000000e+02\n"
 
 
 def kit_spinit():
@@ -152,6 +155,42 @@ def test_sweep_log_without_the_kit_mode_fails(tmp_path, monkeypatch, case, messa
                                                  tmp_path / "seen"))
     with pytest.raises(sweep.SweepError, match=f"corner tt: .*{message}"):
         sweep.sweep(sweep.glitch_study(), [TT], TWO)
+
+
+# a run that reads several figures
+def stored_log(tmp_path, monkeypatch, text):
+    log = tmp_path / "stored.log"
+    log.write_text(text)
+    monkeypatch.setenv("PATH", recording_ngspice(tmp_path / "bin", log, tmp_path / "seen"))
+    return log
+
+
+def test_two_figures_in_the_kit_mode_pass(tmp_path, monkeypatch):
+    stored_log(tmp_path, monkeypatch, MODE_LINE + BANDWIDTH_LOG)
+    assert ngspice.run("* two figures\n", "bw_mhz", "stop_hz") == (250.0, 1e10)
+
+
+def test_two_figures_without_the_mode_fail(tmp_path, monkeypatch):
+    stored_log(tmp_path, monkeypatch, BANDWIDTH_LOG)
+    with pytest.raises(ngspice.SimulationError, match="states no simulator mode"):
+        ngspice.run("* two figures\n", "bw_mhz", "stop_hz")
+
+
+@pytest.mark.parametrize("bench, log, figure, value", [
+    (benches.bw, BANDWIDTH_LOG, "bw_mhz", 250.0),
+    (benches.padcap, PAD_CAP_LOG, "pad_cap_ff", 120.0),
+], ids=["bw", "padcap"])
+def test_a_bench_of_several_figures_without_the_mode_fails(tmp_path, monkeypatch, bench, log,
+                                                          figure, value):
+    monkeypatch.setattr(benches, "prepared",
+                        lambda folder, netlist_path: (tmp_path / "netlist.spice", "gp_ain"))
+    stored = stored_log(tmp_path, monkeypatch, MODE_LINE + log)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    assert bench("header.spice", "netlist.spice", 1.8, folder)[figure] == value
+    stored.write_text(log)
+    with pytest.raises(ngspice.SimulationError, match="states no simulator mode"):
+        bench("header.spice", "netlist.spice", 1.8, folder)
 
 
 # every deck echoes the mode, and only the runner starts ngspice
