@@ -607,63 +607,65 @@ def core_run_af_per_um(tables, width_nm=None):
 
 
 @dataclass(frozen=True)
-class PlannedPad:
-    """What the parts of a planned pad cell read: its blocks, what lies under the plate, CORE's run.
+class PlannedBlock:
+    """What the parts of a planned diode block read.
 
     The diodes lie under the bond pad, a via stack from the plate lands on
-    every strip, and the tap fingers carry stacked met1 to met3 straps, so
-    each block's fingers face their taps on met1 to met3 and no strip bus
-    or landing is drawn. The straps' met3 under the plate is given by net
-    (area um2 and edge um), and CORE's run by its length.
+    every strip, and the tap fingers carry stacked met1 to met3 straps. So
+    each strip faces its taps on li and met1 at the section's gaps and on
+    met2 and met3 at `stack_gap_um`, its met4 lies over part of the straps
+    (`met4_over_strap_um2`, with `strap_edge_um` of strap edges under it),
+    and the plate lies over the rest of the straps (`plate_over_strap_um2`)
+    and over the block's met4 (`met4_um2`, PAD's own).
     """
-    dp: object
-    dn: object
-    dp_section: Section
-    dn_section: Section
-    strap_um2: dict
-    strap_edge_um: dict
-    stack_um2: float
-    core_run_um: float
+    name: str
+    net: str
+    edge_um: float
+    section: Section
+    stack_gap_um: float
+    met4_over_strap_um2: float
+    strap_edge_um: float
+    plate_over_strap_um2: float
+    met4_um2: float
 
 
-def planned_parts(plan, cell_parts, tables=None):
+def planned_parts(blocks, core_run_um, cell_parts, tables=None):
     """The PAD capacitance parts of a planned floorplan.
 
     The secondaries, Riso's heads and CORE's wiring inside the pad cell are
-    kept as they are drawn today (`cell_parts`, drawn_parts of gp_ain).
+    kept as they are drawn today (`cell_parts`, drawn_parts of gp_ain), and
+    CORE's run is charged per um at the narrowest met2 for Riso's rating.
     """
     tables = tables or read_tables()
     plate = bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM
     plate_um2, plate_edge_um = (plate / 1000) ** 2, 4 * plate / 1000
-    step = tables.side_overlap[(PLANES[tech.MET4], PLANES[tech.MET3])]
     parts = []
-    for label, net, block, section in (("Dp's fingers", "VDD", plan.dp, plan.dp_section),
-                                       ("Dn's fingers", "VSS", plan.dn, plan.dn_section)):
-        per_um = finger_af_per_um(tables, section, STACKED) + step
-        parts.append(Part(label, "PAD", net, per_um * block.tap_facing_edge_um / 1000))
-    for net in RAILS:
-        area = plan.strap_um2.get(net, 0.0)
-        edge = plan.strap_edge_um.get(net, 0.0)
-        if area or edge:
-            ff = (area * tables.over(tech.MET5, tech.MET3)
-                  + edge * tables.side_overlap[(PLANES[tech.MET3], PLANES[tech.MET5])]) / 1000
-            parts.append(Part("bond pad over the tap straps", "PAD", net, ff))
-    open_um2 = plate_um2 - plan.stack_um2 - sum(plan.strap_um2.values())
-    if open_um2 < 0:
-        raise CapacitanceError(f"the stacks and straps take {plate_um2 - open_um2:.0f} um2 under a "
-                               f"plate of {plate_um2:.0f} um2")
-    parts.append(Part("bond pad", "PAD", "VSS", (open_um2 * tables.area[PLANES[tech.MET5]]
+    covered = 0.0
+    for block in blocks:
+        per_um = finger_af_per_um(tables, block.section)
+        for layer in STACKED:
+            per_um += tables.side(layer, block.stack_gap_um) + tables.fringe[PLANES[layer]]
+        parts.append(Part(f"{block.name}'s fingers", "PAD", block.net, per_um * block.edge_um / 1000))
+        over = (block.met4_over_strap_um2 * tables.over(tech.MET4, tech.MET3)
+                + block.strap_edge_um * tables.side_overlap[(PLANES[tech.MET3], PLANES[tech.MET4])])
+        parts.append(Part(f"{block.name}'s met4 over its tap straps", "PAD", block.net, over / 1000))
+        parts.append(Part(f"bond pad over {block.name}'s tap straps", "PAD", block.net,
+                          block.plate_over_strap_um2 * tables.over(tech.MET5, tech.MET3) / 1000))
+        covered += block.met4_um2 + block.plate_over_strap_um2
+    if covered > plate_um2:
+        raise CapacitanceError(f"the blocks take {covered:.0f} um2 under a plate of {plate_um2:.0f} um2")
+    parts.append(Part("bond pad", "PAD", "VSS", ((plate_um2 - covered) * tables.area[PLANES[tech.MET5]]
                                                  + plate_edge_um * tables.fringe[PLANES[tech.MET5]]) / 1000))
     kept = [part for part in cell_parts if part.side == "CORE" and part.name != "CORE's run"]
     kept += [part for part in cell_parts if part.name == "Riso's PAD head"]
     if not kept:
         raise CapacitanceError("no drawn CORE part to keep")
     parts += kept
-    parts.append(Part("CORE's run", "CORE", "VSS", core_run_af_per_um(tables) * plan.core_run_um / 1000))
+    parts.append(Part("CORE's run", "CORE", "VSS", core_run_af_per_um(tables) * core_run_um / 1000))
     return parts
 
 
-def planned_junctions(plan, pad_cell):
+def planned_junctions(dp, dn, pad_cell):
+    """The junctions of planned primaries (diode_strip geometries) with today's secondaries."""
     drawn = drawn_junctions(pad_cell)
-    return Junctions((plan.dp.area_um2, plan.dp.perimeter_um), (plan.dn.area_um2, plan.dn.perimeter_um),
-                     drawn.dp2, drawn.dn2)
+    return Junctions((dp.area_um2, dp.perimeter_um), (dn.area_um2, dn.perimeter_um), drawn.dp2, drawn.dn2)

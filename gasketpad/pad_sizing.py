@@ -8,27 +8,22 @@ import math
 from dataclasses import dataclass
 
 from . import clamp_sizing, tech
-from .magic import Layout
-from .primitives import bond_pad, diode_strip, guard_ring, poly_resistor
+from .primitives import diode_strip, guard_ring, poly_resistor
 
 # pad: primary diode edge at 20 mA per um of tap-facing edge, a factor of 2.5
 # under the edge current that survived 8 kV in the distributed-amplifier
 # co-design paper (sections III and IV)
 DIODE_EDGE_A_PER_UM = 0.020
 PAD_CAP_LIMIT_FF = 300.0
-# share of the limit kept for extraction and model error
-PAD_CAP_MARGIN = 1.05
-# PAD wiring outside the diodes and the pad's met5: the extracted gp_ain put
-# 115 fF between PAD and the rails, of which the pad's met5 is 37 fF
-PAD_WIRING_FF = 78.0
 PAD_CAP_FREQUENCY_HZ = 1e9
-# primaries as strips of one length, their width (contact columns) and count
-# chosen by the search; secondaries at the widest of those widths
+# primaries as strips of one length; the first floorplan's strip counts and
+# widths (contact columns) were chosen by a search over the PAD capacitance
+# with the wiring held at one figure, 78 fF, and are kept as drawn
 DIODE_LENGTH_NM = 10000
 MAX_CONTACT_COLUMNS = 5
-MAX_STRIPS = 24
 CONTACT_PITCH_NM = tech.RULES["licon.1"] + tech.RULES["licon.2"]
 DIODE_STRIP_NM = 250 + (MAX_CONTACT_COLUMNS - 1) * CONTACT_PITCH_NM
+FIRST_FLOORPLAN = {"dp_strips": 8, "dp_columns": 4, "dn_strips": 6, "dn_columns": 2}
 # slot room kept beside the primaries for Riso, the slot's edges and the gaps
 PRIMARY_SIDE_NM = 14000
 PRIMARY_GAP_NM = 1000
@@ -53,8 +48,6 @@ SECONDARY_DROP_V = 0.7
 # the bandwidth bench: a 50 Ohm source and 1 pF on CORE
 SOURCE_OHMS = 50.0
 CORE_LOAD_PF = 1.0
-# CORE wiring, 18 fF to the rails in the extracted gp_ain
-CORE_WIRING_FF = 18.0
 BANDWIDTH_LIMIT_MHZ = 100.0
 
 # junction and well part of a diode's on-resistance, Ohm times um of
@@ -123,29 +116,8 @@ class Pad:
     dn_strips: int
     dp_width_nm: int
     dn_width_nm: int
-    pad_ff: float
-    cap_ff: dict
     riso_ohms: dict
-    bandwidth_mhz: dict
     riso_peak_a: float
-
-    @property
-    def worst_cap_ff(self):
-        return max(self.cap_ff.values())
-
-
-def pad_capacitance(dp, dn, dp2, dn2, pad_ff, vdd=PAD_CORNER["vdd"], temp_c=PAD_CORNER["temp_c"]):
-    """PAD capacitance by PAD bias (0, VDD/2, VDD), fF: primaries, pad, wiring, and secondaries through Riso."""
-    riso = riso_ohms("high")
-    found = {}
-    for name, pad_v in (("vss", 0.0), ("half", vdd / 2), ("vdd", vdd)):
-        primaries = (junction_ff("p", dp.area_um2, dp.perimeter_um, vdd - pad_v, temp_c)
-                     + junction_ff("n", dn.area_um2, dn.perimeter_um, pad_v, temp_c))
-        secondaries = (junction_ff("p", dp2.area_um2, dp2.perimeter_um, vdd - pad_v, temp_c)
-                       + junction_ff("n", dn2.area_um2, dn2.perimeter_um, pad_v, temp_c)
-                       + CORE_WIRING_FF)
-        found[name] = primaries + pad_ff + PAD_WIRING_FF + through(secondaries, riso)
-    return found
 
 
 def bandwidth_mhz(riso, core_ff):
@@ -174,55 +146,34 @@ def primary_blocks_nm(dp, dn):
             + dn.width_nm + ring)
 
 
-def pad(pad_ff=None):
-    """Primary diodes with the least PAD-side contact resistance that the capacitance budget allows.
+def strip_width_nm(columns):
+    """Width of a diode strip with this many contact columns."""
+    return diode_strip.MIN_WIDTH_NM + (columns - 1) * CONTACT_PITCH_NM
+
+
+def pad(sizes=None):
+    """The primaries and secondaries of the first floorplan, with Riso's values and its zap bound.
 
     Each primary has at least the tap-facing edge for the HBM peak, and the
-    two fit the slot beside Riso. Over strip widths (contact columns) and
-    counts, the pick has the least of the larger of the two PAD-side
-    contact resistances, with the worst PAD capacitance, times the margin,
-    within the limit.
+    two fit the slot beside Riso.
     """
-    if pad_ff is None:
-        pad_ff = bond_pad.metal5_substrate_ff(bond_pad.draw(Layout("pad"), 0, 0))
+    sizes = sizes or FIRST_FLOORPLAN
     edge_um = clamp_sizing.HBM_PEAK_A / DIODE_EDGE_A_PER_UM
     dp2 = diode_strip.geometry("p", 1, SECONDARY_LENGTH_NM, DIODE_STRIP_NM)
     dn2 = diode_strip.geometry("n", 1, SECONDARY_LENGTH_NM, DIODE_STRIP_NM)
-    room_nm = clamp_sizing.SLOT_WIDTH_NM - PRIMARY_SIDE_NM
-    options = {}
-    for kind in ("p", "n"):
-        options[kind] = []
-        for columns in range(1, MAX_CONTACT_COLUMNS + 1):
-            width = diode_strip.MIN_WIDTH_NM + (columns - 1) * CONTACT_PITCH_NM
-            for strips in range(1, MAX_STRIPS + 1):
-                shape = diode_strip.geometry(kind, strips, DIODE_LENGTH_NM, width,
-                                             DIODE_TAP_NM[kind])
-                if shape.tap_facing_edge_um >= edge_um and shape.width_nm <= room_nm:
-                    options[kind].append((strips, width, shape))
-    best = None
-    for dp_strips, dp_width, dp in options["p"]:
-        for dn_strips, dn_width, dn in options["n"]:
-            if primary_blocks_nm(dp, dn) > room_nm:
-                continue
-            caps = pad_capacitance(dp, dn, dp2, dn2, pad_ff)
-            if not all(math.isfinite(value) for value in caps.values()):
-                raise clamp_sizing.SizingError(f"PAD capacitance of {caps} fF")
-            worst = max(caps.values())
-            if not worst * PAD_CAP_MARGIN <= PAD_CAP_LIMIT_FF:
-                continue
-            score = (max(pad_side_ohms(dp, dn)), worst, dp_strips, dn_strips, dp_width, dn_width)
-            if best is None or score < best[0]:
-                best = (score, dp, dn, dp_strips, dn_strips, dp_width, dn_width, caps)
-    if best is None:
-        raise clamp_sizing.SizingError("no primary diodes meet the HBM edge inside the PAD capacitance limit")
-    _, dp, dn, dp_strips, dn_strips, dp_width, dn_width, caps = best
+    dp_width, dn_width = strip_width_nm(sizes["dp_columns"]), strip_width_nm(sizes["dn_columns"])
+    dp = diode_strip.geometry("p", sizes["dp_strips"], DIODE_LENGTH_NM, dp_width, DIODE_TAP_NM["p"])
+    dn = diode_strip.geometry("n", sizes["dn_strips"], DIODE_LENGTH_NM, dn_width, DIODE_TAP_NM["n"])
+    for name, shape in (("Dp", dp), ("Dn", dn)):
+        if shape.tap_facing_edge_um < edge_um:
+            raise clamp_sizing.SizingError(f"{name}'s tap-facing edge of {shape.tap_facing_edge_um} um "
+                                           f"is under the {edge_um:.1f} um of the HBM peak")
+    if primary_blocks_nm(dp, dn) > clamp_sizing.SLOT_WIDTH_NM - PRIMARY_SIDE_NM:
+        raise clamp_sizing.SizingError("the primaries do not fit the slot beside Riso")
     riso = {corner: riso_ohms(corner) for corner in ("low", "nom", "high")}
-    core_ff = (junction_ff("p", dp2.area_um2, dp2.perimeter_um, 0.0)
-               + junction_ff("n", dn2.area_um2, dn2.perimeter_um, 0.0) + CORE_WIRING_FF)
-    bandwidth = {corner: bandwidth_mhz(ohms, core_ff) for corner, ohms in riso.items()}
     peak_a = (clamp_sizing.PAD_LIMIT_V - clamp_sizing.CLAMP_SHARE_V - SECONDARY_DROP_V) / riso["low"]
-    return Pad(dp, dn, dp2, dn2, dp_strips, dn_strips, dp_width, dn_width, pad_ff, caps, riso,
-               bandwidth, peak_a)
+    return Pad(dp, dn, dp2, dn2, sizes["dp_strips"], sizes["dn_strips"], dp_width, dn_width, riso,
+               peak_a)
 
 
 # the kit's pd2nw_05v5 and pw2nd_05v5 junctions (js per um2, jsw per um of edge, about tref 30 C)

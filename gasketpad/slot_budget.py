@@ -8,7 +8,7 @@ gasketpad/pad_sizing.py.
 import math
 from dataclasses import dataclass, replace
 
-from . import clamp_sizing, pad_sizing, tech
+from . import clamp_sizing, pad_cap, pad_sizing, tech
 from .cells import ain_top
 from .magic import Rect
 from .primitives import diode_strip
@@ -611,19 +611,15 @@ def report():
         f"dn_cathode_contact_ohms = {cathode_ohms:.3f}",
         f"dp_zap_ohms = {pad_sizing.zap_ohms('p', pad_size.dp):.3f}",
         f"dn_zap_ohms = {pad_sizing.zap_ohms('n', pad_size.dn):.3f}",
-        f"pad_metal5_ff = {pad_size.pad_ff:.2f}",
-        f"pad_cap_ff_at_vss = {pad_size.cap_ff['vss']:.1f}",
-        f"pad_cap_ff_at_half = {pad_size.cap_ff['half']:.1f}",
-        f"pad_cap_ff_at_vdd = {pad_size.cap_ff['vdd']:.1f}",
         f"riso_ohms_low = {pad_size.riso_ohms['low']:.1f}",
         f"riso_ohms_nominal = {pad_size.riso_ohms['nom']:.1f}",
         f"riso_ohms_high = {pad_size.riso_ohms['high']:.1f}",
-        f"bandwidth_mhz_high_riso = {pad_size.bandwidth_mhz['high']:.1f}",
         f"riso_zap_ma = {zap.riso_a * 1e3:.2f}",
         f"riso_bound_ma = {pad_size.riso_peak_a * 1e3:.2f}",
         f"riso_rating_ma = {pad_sizing.riso_rating_a() * 1e3:.2f}",
     ]
-    return ("\n".join(lines) + "\n" + zap_report(budget) + pad_zap_report(zap)
+    return ("\n".join(lines) + "\n" + pad_cap.report(slot.pad, slot) + zap_report(budget)
+            + pad_zap_report(zap)
             + negative_report(negative_budget(slot, budget)))
 
 

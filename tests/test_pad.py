@@ -3,7 +3,8 @@ import math
 
 import pytest
 
-from gasketpad import benches, clamp_sizing, ngspice, pad_sizing, probes
+from gasketpad import benches, clamp_sizing, ngspice, pad_cap, pad_sizing, probes
+from gasketpad.cells import ain
 
 
 @pytest.fixture(scope="module")
@@ -26,56 +27,33 @@ def test_primaries_carry_the_hbm_peak_on_their_tap_facing_edge(pad):
     assert pad.dn.tap_facing_edge_um >= edge
 
 
-def test_pad_capacitance_is_within_the_limit_with_its_margin(pad):
-    assert pad.worst_cap_ff * pad_sizing.PAD_CAP_MARGIN <= pad_sizing.PAD_CAP_LIMIT_FF
+def test_first_floorplan_sizes_are_the_drawn_ones(pad):
+    assert (pad.dp_strips, pad.dp_width_nm, pad.dn_strips, pad.dn_width_nm) == (8, 1270, 6, 590)
 
 
-@pytest.mark.parametrize("caps", [{"vss": 1.0, "vdd": 2.0}, {"vdd": 2.0, "vss": 1.0}])
-def test_worst_capacitance_in_either_order(pad, caps):
-    assert dataclasses.replace(pad, cap_ff=caps).worst_cap_ff == 2.0
-
-
-def test_limit_just_under_the_pick_takes_a_smaller_pad(pad, monkeypatch):
-    monkeypatch.setattr(pad_sizing, "PAD_CAP_LIMIT_FF", pad.worst_cap_ff * pad_sizing.PAD_CAP_MARGIN - 0.01)
-    smaller = pad_sizing.pad()
-    assert smaller.worst_cap_ff < pad.worst_cap_ff
-    assert max(pad_sizing.pad_side_ohms(smaller.dp, smaller.dn)) >= max(pad_sizing.pad_side_ohms(pad.dp, pad.dn))
-
-
-def test_limit_at_the_pick_keeps_it(pad, monkeypatch):
-    monkeypatch.setattr(pad_sizing, "PAD_CAP_LIMIT_FF", pad.worst_cap_ff * pad_sizing.PAD_CAP_MARGIN)
-    assert pad_sizing.pad() == pad
-
-
-def test_no_primaries_inside_a_tiny_limit_fails(monkeypatch):
-    monkeypatch.setattr(pad_sizing, "PAD_CAP_LIMIT_FF", 100.0)
-    with pytest.raises(clamp_sizing.SizingError, match="PAD capacitance"):
-        pad_sizing.pad()
-
-
-def test_nan_pad_capacitance_fails(monkeypatch):
-    monkeypatch.setattr(pad_sizing, "junction_ff", lambda *values, **options: math.nan)
-    with pytest.raises(clamp_sizing.SizingError, match="PAD capacitance"):
-        pad_sizing.pad()
+def test_primaries_short_of_the_hbm_edge_fail():
+    with pytest.raises(clamp_sizing.SizingError, match="tap-facing edge"):
+        pad_sizing.pad({"dp_strips": 2, "dp_columns": 4, "dn_strips": 6, "dn_columns": 2})
 
 
 def test_riso_zap_current_is_within_its_rating(pad):
     assert pad.riso_peak_a <= pad_sizing.RISO_RATING_A_PER_UM * pad_sizing.RISO_WIDTH_NM / 1000
 
 
-def test_bandwidth_meets_the_limit_at_every_resistor_corner(pad):
-    assert min(pad.bandwidth_mhz.values()) >= pad_sizing.BANDWIDTH_LIMIT_MHZ
-    assert pad.bandwidth_mhz["high"] < pad.bandwidth_mhz["low"]
+@pytest.fixture(scope="module")
+def bandwidth():
+    pad_cell = ain.pad_cell()
+    return pad_cap.bandwidth_mhz(pad_cap.drawn_parts(pad_cell), pad_cap.drawn_junctions(pad_cell))
 
 
-def test_pad_capacitance_matches_the_hand_budget(pad):
-    figures = probes.pad_bench("padcap")
-    probes.agree(pad.worst_cap_ff, figures["pad_cap_ff"])
+def test_bandwidth_meets_the_limit_at_every_resistor_corner(bandwidth):
+    assert min(bandwidth.values()) >= pad_sizing.BANDWIDTH_LIMIT_MHZ
+    assert bandwidth["high"] < bandwidth["low"]
 
 
-def test_bandwidth_matches_the_hand_figure(pad):
+def test_bandwidth_matches_the_hand_figure(pad, bandwidth):
     figures = probes.pad_bench("bw", process="tt", temp_c=27.0, vdd=1.8, res=None, cap=None)
-    hand = pad.bandwidth_mhz["nom"]
+    hand = bandwidth["nom"]
     assert hand == pytest.approx(
         1 / (2 * 3.141592653589793 * (50 + pad.riso_ohms["nom"]) * 1.0e-12) / 1e6, rel=0.1)
     probes.agree(hand, figures["bw_mhz"])
