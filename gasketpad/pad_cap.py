@@ -615,8 +615,9 @@ class PlannedBlock:
     each strip faces its taps on li and met1 at the section's gaps and on
     met2 and met3 at `stack_gap_um`, its met4 lies over part of the straps
     (`met4_over_strap_um2`, with `strap_edge_um` of strap edges under it),
-    and the plate lies over the rest of the straps (`plate_over_strap_um2`)
-    and over the block's met4 (`met4_um2`, PAD's own).
+    and the plate lies over the rest of the straps (`plate_over_strap_um2`,
+    with `plate_strap_edge_um` of their edges) and over the block's met4
+    (`met4_um2`, PAD's own).
     """
     name: str
     net: str
@@ -626,6 +627,7 @@ class PlannedBlock:
     met4_over_strap_um2: float
     strap_edge_um: float
     plate_over_strap_um2: float
+    plate_strap_edge_um: float
     met4_um2: float
 
 
@@ -642,15 +644,17 @@ def planned_parts(blocks, core_run_um, cell_parts, tables=None):
     parts = []
     covered = 0.0
     for block in blocks:
+        # the stack stands on its strip's wider met1, which takes its fringe
         per_um = finger_af_per_um(tables, block.section)
         for layer in STACKED:
-            per_um += tables.side(layer, block.stack_gap_um) + tables.fringe[PLANES[layer]]
+            per_um += tables.side(layer, block.stack_gap_um)
         parts.append(Part(f"{block.name}'s fingers", "PAD", block.net, per_um * block.edge_um / 1000))
         over = (block.met4_over_strap_um2 * tables.over(tech.MET4, tech.MET3)
                 + block.strap_edge_um * tables.side_overlap[(PLANES[tech.MET3], PLANES[tech.MET4])])
         parts.append(Part(f"{block.name}'s met4 over its tap straps", "PAD", block.net, over / 1000))
-        parts.append(Part(f"bond pad over {block.name}'s tap straps", "PAD", block.net,
-                          block.plate_over_strap_um2 * tables.over(tech.MET5, tech.MET3) / 1000))
+        plate_over = (block.plate_over_strap_um2 * tables.over(tech.MET5, tech.MET3)
+                      + block.plate_strap_edge_um * tables.side_overlap[(PLANES[tech.MET3], PLANES[tech.MET5])])
+        parts.append(Part(f"bond pad over {block.name}'s tap straps", "PAD", block.net, plate_over / 1000))
         covered += block.met4_um2 + block.plate_over_strap_um2
     if covered > plate_um2:
         raise CapacitanceError(f"the blocks take {covered:.0f} um2 under a plate of {plate_um2:.0f} um2")

@@ -111,13 +111,27 @@ class Block:
     tap_cuts: dict
 
 
+def least_width(*layers):
+    """The narrowest metal that holds one column of each of these cuts, nm."""
+    return max(2 * tech.CUTS[layer][0] + tech.CUTS[layer][1] for layer in layers)
+
+
+# a stack holds one column of via1 to via3 on met2 and met3, and met4 one of via4
+STACK_NM = max(least_width(tech.VIA1, tech.VIA2, tech.VIA3), RULES["m3.1"])
+TOP_NM = least_width(tech.VIA3, tech.VIA4)
+# the least mcon columns on a finger for Magic to join its contact area at
+# one node, with no li ladder along it
+LEAST_MCON_COLUMNS = 2
+
+
 def block(plan, key):
     """Dp or Dn of the plan: its ringed outline and the metal and cuts of its fingers.
 
-    A finger's stack is its pitch less the tap strap and met3's spacing wide
-    on met2 and met3. Met4 under the plate is PAD only, so each stack's met4
-    takes its whole pitch, over the straps' met3: kept clear of them, via4
-    would not fit under strips of 1.06 um. Every stack runs the finger's length.
+    Each strip's stack is as narrow as one column of via1 to via3 allows on
+    met2 and met3, and its met4 as narrow as one column of via4, both
+    centred on the strip and run along its length, so that the stack stays
+    as far as it can from the tap straps beside it. Every finger, strip or
+    tap, must hold two mcon columns, so that no finger has an li ladder.
     """
     kind = {"dp": "p", "dn": "n"}[key]
     strips, length = getattr(plan, f"{key}_strips"), getattr(plan, f"{key}_length_nm")
@@ -132,12 +146,17 @@ def block(plan, key):
     finger = contact_nm + 2 * RULES["m1.4"]
     strap = tap_contact_nm + 2 * RULES["m1.4"]
     pitch = tap + width + 2 * diode_strip.SPACING_NM
-    stack = pitch - strap - 2 * RULES["m3.2"]
-    if max(stack, strap) > tech.WIDE_METAL:
-        stack = pitch - strap - 2 * RULES["m3.3d"]
-    top = pitch - RULES["m4.2"]
-    if top > tech.WIDE_METAL:
-        top = pitch - RULES["m4.5a"]
+    for what, nm in (("strip", contact_nm), ("tap", tap_contact_nm)):
+        if tech.cut_count(nm, tech.MCON) < LEAST_MCON_COLUMNS:
+            raise PlanError(f"a {what} finger of {key.title()} {nm} nm wide holds fewer than "
+                            f"{LEAST_MCON_COLUMNS} mcon columns")
+    stack, top = STACK_NM, TOP_NM
+    spacing = RULES["m3.3d"] if strap > tech.WIDE_METAL else RULES["m3.2"]
+    if (pitch - strap - stack) / 2 < spacing:
+        raise PlanError(f"a stack of {stack} nm and a strap of {strap} nm leave under {spacing} nm "
+                        f"between them at a pitch of {pitch} nm")
+    if pitch - top < RULES["m4.2"]:
+        raise PlanError(f"met4 of {top} nm at a pitch of {pitch} nm is under met4's spacing")
     diode_contact, tap_contact = CONTACTS[kind]
     strip_cuts = {tech.VIA4: cuts(top, length, tech.VIA4),
                   tech.VIA3: cuts(min(stack, top), length, tech.VIA3),
@@ -212,15 +231,25 @@ def slot_area_um2(plan):
     return SLOT_NM * (pad + height + GAP_NM) / 1e6
 
 
+def ctimer_pf(rows):
+    """Ctimer that keeps today's coupling at a row count, because the gate's load grows with the width."""
+    return clamp_sizing.CTIMER_PF * rows / clamp_sizing.clamp().rows
+
+
 def clamp_share_v(plan):
     """The clamp's drop at the zap's peak with the model margin, as zap_budget takes it.
 
-    Ss and 85 C, the gate at the weakest coupling of the clamp's width with Ctimer 12 % low.
+    Ss and 85 C, the gate at the weakest coupling of the clamp's width with
+    Ctimer following the rows and 12 % low. The clamp's height is that of
+    the cell drawn at the planned rows with today's Ctimer; the larger
+    Ctimer is taken to fit over the larger array at today's density.
     """
     size = clamp_size(plan.clamp_rows)
     placed = replace(size, process=ZAP_CORNER[0], temp_c=ZAP_CORNER[1])
+    capacitors = [ctimer_pf(plan.clamp_rows) * (1 + shift)
+                  for shift in (-clamp_sizing.CTIMER_SPREAD, clamp_sizing.CTIMER_SPREAD)]
     return clamp_sizing.clamp_drop_v(placed, clamp_sizing.HBM_PEAK_A * clamp_sizing.MODEL_MARGIN,
-                                     clamp_sizing.weakest_coupling(size.width_um))
+                                     clamp_sizing.weakest_coupling(size.width_um, capacitors=capacitors))
 
 
 def clamp_parts(plan):

@@ -5,8 +5,8 @@ import pytest
 from gasketpad import plan, slot_budget
 from gasketpad.cells import ain_top
 
-# the lead's first point: Dp 10 strips of 10 um at two columns, Dn 6 at three, taps at five
-LEAD = dict(dp_strips=10, dp_length_nm=10000, dp_columns=2, dn_strips=6, dn_length_nm=10000,
+# the lead's first point: Dp 10 strips of 10 um at three columns, Dn 6 at three, taps at five
+LEAD = dict(dp_strips=10, dp_length_nm=10000, dp_columns=3, dn_strips=6, dn_length_nm=10000,
             dn_columns=3, dp_tap_columns=5, dn_tap_columns=5, clamp_rows=10, trunk_nm=6000,
             order="own_slot")
 # metal rule: 1.33 A over 20 um of 0.845 um metal, A per um2
@@ -42,7 +42,7 @@ def test_budgets_refuse_a_garbled_scale():
 
 
 # geometry
-def dp_outer_nm(strips, columns=2, taps=5):
+def dp_outer_nm(strips, columns=3, taps=5):
     """Dp in its n+ ring and well: taps of 0.41 um and strips of 0.25 um, 0.34 um a column, 0.27 um apart."""
     strip, tap = 250 + (columns - 1) * 340, 410 + (taps - 1) * 340
     return (strips + 1) * tap + strips * (strip + 540) + 2 * (300 + 410 + 180)
@@ -74,16 +74,16 @@ def test_blocks_fit_the_plate_just_up_to_its_height(key, ring_nm):
 
 
 def test_one_stack_of_via1_and_the_anode_licons_against_their_arithmetic():
-    # Dp at two columns: contacts 0.51 um wide, met1 0.57 um; its stack clears a 1.59 um strap
-    # on a 2.9 um pitch by 0.3 um each side, so via1 lands on the 0.57 um met1: one column
+    # Dp at three columns: contacts 0.85 um wide, met1 0.91 um; its stack is the 0.32 um that one
+    # column of via3 needs, so via1 lands on 0.32 um of met2: one column
     # (0.055 um border, 0.15 um cuts, 0.17 um apart) of (10 - 0.11 - 0.15) / 0.32 + 1 rows
     via1_per_finger = 1 * (int((10000 - 110 - 150) / 320) + 1)
     assert via1_per_finger == 31
     found = plan.budgets(point())
     assert found.dp.pad_side["via1 onto the fingers"] == pytest.approx(4.5 / (10 * via1_per_finger),
                                                                      rel=1e-12)
-    # two licon columns of (10 - 0.12 - 0.17) / 0.34 + 1 rows on each strip, 585 Ohm a cut
-    assert found.dp.pad_side["licon on the strips"] == pytest.approx(585 / (10 * 2 * 29), rel=1e-12)
+    # three licon columns of (10 - 0.12 - 0.17) / 0.34 + 1 rows on each strip, 585 Ohm a cut
+    assert found.dp.pad_side["licon on the strips"] == pytest.approx(585 / (10 * 3 * 29), rel=1e-12)
 
 
 def test_strap_area_under_the_pad_against_its_arithmetic():
