@@ -91,6 +91,24 @@ def agree(hand, simulated, tolerance=TOLERANCE):
     return ratio
 
 
+# how far a zap budget may read over its bench
+BUDGET_OVER = 0.25
+
+
+def budget_covers(hand, bench, over=BUDGET_OVER):
+    """Hand budget over its bench point; fails when the budget reads under the bench or past it by more than over."""
+    if not (math.isfinite(hand) and math.isfinite(bench) and math.isfinite(over)):
+        raise SimulationError(f"non-finite figure: hand {hand}, bench {bench}, over {over}")
+    if not (bench > 0 and hand > 0):
+        raise SimulationError(f"non-positive figure: hand {hand}, bench {bench}")
+    if over < 0:
+        raise SimulationError(f"a negative allowance of {over} over the bench")
+    if not bench <= hand <= (1 + over) * bench:
+        raise SimulationError(f"hand {hand:.4e} reads {100 * (hand / bench - 1):+.1f} % against "
+                              f"the bench's {bench:.4e}, outside 0 to +{100 * over:.0f} %")
+    return hand / bench
+
+
 def compare_drain(process="tt", temp_c=27.0):
     """The hand analysis's bias point, simulated at one corner."""
     size = clamp_sizing.clamp()

@@ -381,52 +381,59 @@ def test_injected_part_is_dns_joins_at_the_zap_current(at_bench):
 
 
 def test_pad_below_vss_budget_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
-                 negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+    probes.budget_covers(at_bench.pad_under_vss_v - injected_v(at_bench),
+                         negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vss_check_catches_a_doubled_junction(at_bench, negative_zaps):
+    # +13.7 % on the whole figures, inside their 25 % cap
     doubled = dataclasses.replace(at_bench, junction_v=2 * at_bench.junction_v)
     with pytest.raises(probes.SimulationError):
-        probes.agree(doubled.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(doubled.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vss_check_catches_the_pad_side_left_out(at_bench, negative_zaps):
     bare = dataclasses.replace(at_bench, pad_side={})
     with pytest.raises(probes.SimulationError):
-        probes.agree(bare.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(bare.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vss_check_catches_the_cathode_licons_left_out(at_bench, negative_zaps):
+    # 16 % under the bench, inside a two-sided 20 %
+    pad_side = {name: ohms for name, ohms in at_bench.pad_side.items()
+                if name != "licon on the cathodes"}
+    without = dataclasses.replace(at_bench, pad_side=pad_side)
+    with pytest.raises(probes.SimulationError):
+        probes.budget_covers(without.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vdd_budget_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.pad_under_vdd_v - injected_v(at_bench),
-                 negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+    probes.budget_covers(at_bench.pad_under_vdd_v - injected_v(at_bench),
+                         negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "the clamp's 1.84 V is only part of PAD's 4.37 V below VDD less Dn's joins at ss and 85 C, "
-    "and the budget reads 11 % high, so with the clamp halved it reads 10 % low and passes the "
-    "20 % check; the rail's own check catches the halved clamp"))
 def test_pad_below_vdd_check_catches_a_halved_clamp(at_bench, negative_zaps):
     halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
     with pytest.raises(probes.SimulationError):
-        probes.agree(halved.pad_under_vdd_v - injected_v(at_bench),
-                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(halved.pad_under_vdd_v - injected_v(at_bench),
+                             negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vdd_check_catches_the_clamp_left_out(at_bench, negative_zaps):
     # the zap against VSS's budget read as the zap against VDD's
     with pytest.raises(probes.SimulationError):
-        probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(at_bench.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_rail_under_the_zap_against_vdd_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
+    probes.budget_covers(at_bench.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
 
 
 def test_rail_check_under_the_zap_against_vdd_catches_a_halved_clamp(at_bench, negative_zaps):
     halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
     with pytest.raises(probes.SimulationError):
-        probes.agree(halved.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
+        probes.budget_covers(halved.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])

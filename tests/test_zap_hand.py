@@ -202,31 +202,67 @@ def test_difference_of_no_points_fails():
         probes.largest_difference(waves([], [], []))
 
 
+# the one-sided check of a zap budget against its bench
+@pytest.mark.parametrize("hand", [4.0, 5.0])
+def test_budget_at_either_end_passes(hand):
+    assert probes.budget_covers(hand, 4.0) == hand / 4.0
+
+
+@pytest.mark.parametrize("hand", [4.0 * (1 - 1e-6), 5.0 * (1 + 1e-6)])
+def test_budget_just_past_either_end_fails(hand):
+    with pytest.raises(probes.SimulationError, match="outside 0 to \\+25 %"):
+        probes.budget_covers(hand, 4.0)
+
+
+@pytest.mark.parametrize("hand, bench", [(math.nan, 4.0), (4.0, math.nan), (4.0, math.inf)])
+def test_budget_check_refuses_nan(hand, bench):
+    with pytest.raises(probes.SimulationError, match="non-finite"):
+        probes.budget_covers(hand, bench)
+
+
+@pytest.mark.parametrize("bench", [0.0, -4.0])
+def test_budget_check_refuses_a_bench_that_is_not_positive(bench):
+    with pytest.raises(probes.SimulationError, match="non-positive"):
+        probes.budget_covers(4.0, bench)
+
+
+def test_budget_check_refuses_a_negative_allowance():
+    with pytest.raises(probes.SimulationError, match="negative allowance"):
+        probes.budget_covers(4.0, 4.0, over=-0.1)
+
+
 # the hand figures against hbm_ps at ss_hot and ff_cold, 2 ns rise
 def test_pad_budget_matches_its_bench(budget, zaps):
-    probes.agree(budget.pad_v, zaps["ss_hot"][0]["pad_peak_v"])
+    probes.budget_covers(budget.pad_v, zaps["ss_hot"][0]["pad_peak_v"])
 
 
 def test_pad_check_catches_the_rail_left_out(budget, zaps):
     with pytest.raises(probes.SimulationError):
-        probes.agree(budget.pad_over_vdd_v, zaps["ss_hot"][0]["pad_peak_v"])
+        probes.budget_covers(budget.pad_over_vdd_v, zaps["ss_hot"][0]["pad_peak_v"])
 
 
 def test_pad_check_catches_a_doubled_clamp(budget, zaps):
     doubled = dataclasses.replace(budget, clamp_v=2 * budget.clamp_v)
     with pytest.raises(probes.SimulationError):
-        probes.agree(doubled.pad_v, zaps["ss_hot"][0]["pad_peak_v"])
+        probes.budget_covers(doubled.pad_v, zaps["ss_hot"][0]["pad_peak_v"])
+
+
+def test_pad_check_catches_dps_junction_left_out(budget, zaps):
+    # 12 % under the bench, inside a two-sided 20 %
+    without = dataclasses.replace(budget, junction_v=0.0)
+    with pytest.raises(probes.SimulationError):
+        probes.budget_covers(without.pad_v, zaps["ss_hot"][0]["pad_peak_v"])
 
 
 def test_vdd_matches_its_bench(hand, zaps):
-    probes.agree(hand["ss_hot"].vdd_v, zaps["ss_hot"][0]["vdd_peak_v"])
+    probes.budget_covers(hand["ss_hot"].vdd_v, zaps["ss_hot"][0]["vdd_peak_v"])
 
 
 def test_vdd_check_catches_a_halved_clamp(bench_budgets, zaps):
     budget = bench_budgets["ss_hot"]
     halved = slot_budget.pad_zap(dataclasses.replace(budget, clamp_v=budget.clamp_v / 2))
     with pytest.raises(probes.SimulationError):
-        probes.agree(halved.vdd_v, zaps["ss_hot"][0]["vdd_peak_v"])
+        probes.budget_covers(halved.vdd_v, zaps["ss_hot"][0]["vdd_peak_v"])
 
 
 def test_core_matches_its_bench_at_the_rows_worst_corner(hand, zaps):
