@@ -8,6 +8,8 @@ from gasketpad.magic import Layout, Rect
 
 # each part of Dn's path against Magic's rc network, without the HBM rewrite
 TOLERANCE = 0.20
+# Dn's VSS wiring, as tight as Dp's path
+WIRING_TOLERANCE = 0.10
 TAP_LICON = "licon on the tap fingers"
 FINGER_METAL = "met1 tap fingers"
 STRAP = "met1 strap to gp_ain's VSS rail"
@@ -175,7 +177,7 @@ def test_negative_budget_takes_dns_junction_at_its_temperature(slot, budget, neg
 
 # Dn's wiring to VSS against Magic's rc network
 def test_vss_wiring_matches_the_rc_network(negative, tap_side):
-    probes.agree(metal_ohms(negative.vss_wiring), tap_side.metal_ohms, TOLERANCE)
+    probes.agree(metal_ohms(negative.vss_wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_vss_wiring_check_catches_a_narrowed_strap(slot, negative, vss_net):
@@ -184,20 +186,20 @@ def test_vss_wiring_check_catches_a_narrowed_strap(slot, negative, vss_net):
     wider = probes.tap_side(slot, network, "dn")
     assert wider.metal_ohms > 1.2 * probes.tap_side(slot, vss_net, "dn").metal_ohms
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(negative.vss_wiring), wider.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(negative.vss_wiring), wider.metal_ohms, WIRING_TOLERANCE)
 
 
-@pytest.mark.parametrize("name", [STRAP, "met1 and met2 channel"])
+@pytest.mark.parametrize("name", [STRAP, "met1 and met2 channel", "met3 VSS rail to the channel"])
 def test_vss_wiring_check_catches_a_doubled_term(negative, tap_side, name):
     wiring = dict(negative.vss_wiring, **{name: 2 * negative.vss_wiring[name]})
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_vss_wiring_check_catches_the_strap_left_out(negative, tap_side):
     wiring = {name: ohms for name, ohms in negative.vss_wiring.items() if name != STRAP}
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_dn_tap_fingers_match_the_rc_network(negative, tap_side):
