@@ -8,6 +8,8 @@ from gasketpad.magic import Layout, Rect
 
 # each part of Dn's path against Magic's rc network, without the HBM rewrite
 TOLERANCE = 0.20
+# Dn's VSS wiring, as tight as Dp's path
+WIRING_TOLERANCE = 0.10
 TAP_LICON = "licon on the tap fingers"
 FINGER_METAL = "met1 tap fingers"
 STRAP = "met1 strap to gp_ain's VSS rail"
@@ -175,7 +177,7 @@ def test_negative_budget_takes_dns_junction_at_its_temperature(slot, budget, neg
 
 # Dn's wiring to VSS against Magic's rc network
 def test_vss_wiring_matches_the_rc_network(negative, tap_side):
-    probes.agree(metal_ohms(negative.vss_wiring), tap_side.metal_ohms, TOLERANCE)
+    probes.agree(metal_ohms(negative.vss_wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_vss_wiring_check_catches_a_narrowed_strap(slot, negative, vss_net):
@@ -184,20 +186,20 @@ def test_vss_wiring_check_catches_a_narrowed_strap(slot, negative, vss_net):
     wider = probes.tap_side(slot, network, "dn")
     assert wider.metal_ohms > 1.2 * probes.tap_side(slot, vss_net, "dn").metal_ohms
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(negative.vss_wiring), wider.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(negative.vss_wiring), wider.metal_ohms, WIRING_TOLERANCE)
 
 
-@pytest.mark.parametrize("name", [STRAP, "met1 and met2 channel"])
+@pytest.mark.parametrize("name", [STRAP, "met1 and met2 channel", "met3 VSS rail to the channel"])
 def test_vss_wiring_check_catches_a_doubled_term(negative, tap_side, name):
     wiring = dict(negative.vss_wiring, **{name: 2 * negative.vss_wiring[name]})
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_vss_wiring_check_catches_the_strap_left_out(negative, tap_side):
     wiring = {name: ohms for name, ohms in negative.vss_wiring.items() if name != STRAP}
     with pytest.raises(probes.SimulationError):
-        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, TOLERANCE)
+        probes.agree(metal_ohms(wiring), tap_side.metal_ohms, WIRING_TOLERANCE)
 
 
 def test_dn_tap_fingers_match_the_rc_network(negative, tap_side):
@@ -381,52 +383,59 @@ def test_injected_part_is_dns_joins_at_the_zap_current(at_bench):
 
 
 def test_pad_below_vss_budget_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
-                 negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+    probes.budget_covers(at_bench.pad_under_vss_v - injected_v(at_bench),
+                         negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vss_check_catches_a_doubled_junction(at_bench, negative_zaps):
+    # +13.7 % on the whole figures, inside their 25 % cap
     doubled = dataclasses.replace(at_bench, junction_v=2 * at_bench.junction_v)
     with pytest.raises(probes.SimulationError):
-        probes.agree(doubled.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(doubled.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vss_check_catches_the_pad_side_left_out(at_bench, negative_zaps):
     bare = dataclasses.replace(at_bench, pad_side={})
     with pytest.raises(probes.SimulationError):
-        probes.agree(bare.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(bare.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
+
+
+def test_pad_below_vss_check_catches_the_cathode_licons_left_out(at_bench, negative_zaps):
+    # 16 % under the bench, inside a two-sided 20 %
+    pad_side = {name: ohms for name, ohms in at_bench.pad_side.items()
+                if name != "licon on the cathodes"}
+    without = dataclasses.replace(at_bench, pad_side=pad_side)
+    with pytest.raises(probes.SimulationError):
+        probes.budget_covers(without.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_ns"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vdd_budget_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.pad_under_vdd_v - injected_v(at_bench),
-                 negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+    probes.budget_covers(at_bench.pad_under_vdd_v - injected_v(at_bench),
+                         negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
-@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
-    "the clamp's 1.84 V is only part of PAD's 4.37 V below VDD less Dn's joins at ss and 85 C, "
-    "and the budget reads 11 % high, so with the clamp halved it reads 10 % low and passes the "
-    "20 % check; the rail's own check catches the halved clamp"))
 def test_pad_below_vdd_check_catches_a_halved_clamp(at_bench, negative_zaps):
     halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
     with pytest.raises(probes.SimulationError):
-        probes.agree(halved.pad_under_vdd_v - injected_v(at_bench),
-                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(halved.pad_under_vdd_v - injected_v(at_bench),
+                             negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_pad_below_vdd_check_catches_the_clamp_left_out(at_bench, negative_zaps):
     # the zap against VSS's budget read as the zap against VDD's
     with pytest.raises(probes.SimulationError):
-        probes.agree(at_bench.pad_under_vss_v - injected_v(at_bench),
-                     negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
+        probes.budget_covers(at_bench.pad_under_vss_v - injected_v(at_bench),
+                             negative_zaps["hbm_nd"]["pad_peak_v"] - injected_v(at_bench))
 
 
 def test_rail_under_the_zap_against_vdd_matches_its_bench(at_bench, negative_zaps):
-    probes.agree(at_bench.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
+    probes.budget_covers(at_bench.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
 
 
 def test_rail_check_under_the_zap_against_vdd_catches_a_halved_clamp(at_bench, negative_zaps):
     halved = dataclasses.replace(at_bench, clamp_v=at_bench.clamp_v / 2)
     with pytest.raises(probes.SimulationError):
-        probes.agree(halved.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
+        probes.budget_covers(halved.rail_v, negative_zaps["hbm_nd"]["rail_peak_v"])
