@@ -368,12 +368,29 @@ def head_ff(tables, rect):
             + 2 * (rect.width + rect.height) / 1e3 * tables.fringe["poly"]) / 1000
 
 
+def flat_shapes(top, cells):
+    """The shapes of a cell and of every cell it places, by layer, and each cell's offset."""
+    named = {layout.name: layout for layout in cells}
+    shapes, offsets = {}, {}
+
+    def add(layout, dx, dy):
+        offsets[layout.name] = (dx, dy)
+        for layer, rect in layout.shapes:
+            shapes.setdefault(layer, []).append(rect.moved(dx, dy))
+        for instance in layout.instances:
+            if instance.cell not in named:
+                raise CapacitanceError(f"{layout.name} places {instance.cell}, which is not given")
+            add(named[instance.cell], dx + instance.x, dy + instance.y)
+
+    add(top, 0, 0)
+    return shapes, offsets
+
+
 def drawn_parts(pad_cell, slot=None, tables=None, fet=None, others=None):
     """The parts of gp_ain's PAD capacitance, or of the slot's when a slot is given.
 
     `others` names further nets of the drawing by a seed each, (layer, rectangle).
     """
-    from . import metal_rule
     from .cells import clamp
 
     tables = tables or read_tables()
@@ -382,9 +399,9 @@ def drawn_parts(pad_cell, slot=None, tables=None, fet=None, others=None):
     else:
         fet = fet or clamp.clamp_fet()[0]
         top, cells = slot.layout, [slot.pad.layout, slot.clamp.layout, fet]
-    flat = metal_rule.Flat(top, cells)
-    dy = flat.offsets[pad_cell.layout.name][1]
-    layers = regions(flat.shapes)
+    shapes, offsets = flat_shapes(top, cells)
+    dy = offsets[pad_cell.layout.name][1]
+    layers = regions(shapes)
 
     def placed(rect):
         return rect.moved(0, dy)

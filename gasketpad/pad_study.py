@@ -12,7 +12,6 @@ written by `python3 -m gasketpad.pad_study`.
 import argparse
 import itertools
 import math
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -447,11 +446,24 @@ def binding(points):
     return max(counts, key=counts.get)
 
 
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if done.returncode != 0 or not done.stdout.strip():
-        raise StudyError("the study page needs the commit it was made at, and git gave none")
-    return done.stdout.strip()
+def commit(root=ROOT):
+    """The short hash of the checked-out commit, read from the repository's files."""
+    git = root / ".git"
+    try:
+        head = (git / "HEAD").read_text().strip()
+        if head.startswith("ref: "):
+            ref = head[5:]
+            loose = git / ref
+            if loose.is_file():
+                head = loose.read_text().strip()
+            else:
+                packed = (git / "packed-refs").read_text().splitlines()
+                head = next(line.split()[0] for line in packed if line.endswith(" " + ref))
+    except (OSError, StopIteration):
+        raise StudyError(f"the study page needs the commit it was made at, and {git} gave none") from None
+    if len(head) < 7 or any(char not in "0123456789abcdef" for char in head):
+        raise StudyError(f"the commit {head!r} read from {git} is no hash")
+    return head[:7]
 
 
 def today_rows(slot_figures, slot_cap_ff):

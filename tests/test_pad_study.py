@@ -168,3 +168,28 @@ def test_search_takes_the_fit_and_the_rule_of_the_whole_point(whole):
     point = whole[0]
     assert point.fits == plan.fits(point.plan)
     assert sorted(load.name for load in point.over) == sorted(load.name for load in plan.over_rule(point.plan))
+
+
+# the commit that the page names
+def test_commit_from_a_loose_ref(tmp_path):
+    (tmp_path / ".git" / "refs" / "heads").mkdir(parents=True)
+    (tmp_path / ".git" / "HEAD").write_text("ref: refs/heads/main\n")
+    (tmp_path / ".git" / "refs" / "heads" / "main").write_text("0123456789abcdef0123456789abcdef01234567\n")
+    assert pad_study.commit(tmp_path) == "0123456"
+
+
+def test_commit_from_packed_refs(tmp_path):
+    (tmp_path / ".git").mkdir()
+    (tmp_path / ".git" / "HEAD").write_text("ref: refs/heads/main\n")
+    (tmp_path / ".git" / "packed-refs").write_text(
+        "# pack-refs with: peeled\nabcdef0123456789abcdef0123456789abcdef01 refs/heads/main\n")
+    assert pad_study.commit(tmp_path) == "abcdef0"
+
+
+@pytest.mark.parametrize("head", [None, "ref: refs/heads/gone\n", "not a hash\n"])
+def test_commit_that_cannot_be_read_fails(tmp_path, head):
+    (tmp_path / ".git").mkdir()
+    if head:
+        (tmp_path / ".git" / "HEAD").write_text(head)
+    with pytest.raises(pad_study.StudyError):
+        pad_study.commit(tmp_path)
