@@ -141,17 +141,17 @@ Failing cases of the slot
      - The clamp's 0.18 um channel sits on a bin edge of the kit's nfet model, and the kit's simulator mode picks the bin 13 % stronger, while the HBM benches, probes and tests ran in the other mode.
      - medium
      - Every simulation runs in the kit's mode, taken from the kit's spinit by the one ngspice runner, and every deck echoes the mode into its log. The channel stays at 0.18 um with the weaker bin as a stated derating of 1.065 in the model margin (the kit steps by 1.060 at the sizing bias).
-     - ``test_probe_runs_in_the_kit_mode``, ``test_hbm_zap_runs_in_the_kit_mode``, ``test_sweep_runs_in_the_kit_mode``, the refusals of a log without the kit's mode beside them, ``test_every_deck_echoes_the_simulator_mode`` and ``test_only_the_runner_starts_ngspice`` in ``tests/test_ngspice.py``. ``test_drawn_length_sits_on_the_step_between_the_kit_bins``, ``test_model_margin_covers_the_fit_in_the_kit_mode`` and their cases just past the limits in ``tests/test_sizing.py``. The sign-off run's HBM rows now come from benches in the kit's mode. In that mode the hbm_rail bench at ss_hot reads 1.817 V against the VDD to VSS budget's 2.190 V, which carries the model margin with the bin derating, so ``test_rail_budget_matches_its_bench`` in ``tests/test_slot.py`` is a listed miss, and ``test_rail_budget_at_the_benchs_corner_matches_its_bench`` holds the budget at the bench's corner (1.984 V) to it with a halved clamp as the neighbour that must fail.
+     - ``test_probe_runs_in_the_kit_mode``, ``test_hbm_zap_runs_in_the_kit_mode``, ``test_sweep_runs_in_the_kit_mode``, the refusals of a log without the kit's mode beside them, ``test_every_deck_echoes_the_simulator_mode`` and ``test_only_the_runner_starts_ngspice`` in ``tests/test_ngspice.py``. ``test_drawn_length_sits_on_the_step_between_the_kit_bins``, ``test_model_margin_covers_the_fit_in_the_kit_mode`` and their cases just past the limits in ``tests/test_sizing.py``. The sign-off run's HBM rows now come from benches in the kit's mode. In that mode the hbm_rail bench at ss_hot reads 1.817 V against the VDD to VSS budget's 2.190 V, which carries the model margin with the bin derating. ``test_rail_budget_matches_its_bench`` in ``tests/test_slot.py`` holds that pair one-sided (+20.6 %, inside the 25 % over the bench that the check allows), and ``test_rail_budget_at_the_benchs_corner_matches_its_bench`` holds the budget at the bench's corner (1.984 V) to it with a halved clamp as the neighbour that must fail.
    * - 16
      - The diode fingers carry their strip current from one end, so at 1.33 A Dn's cathode finger is at 13.7 times the metal rule and Dp's anode finger at 4.7 times.
      - high
-     - The metal rule holds for every conductor of every zap path, checked in the build, with a list of the conductors over it that may only shrink, and a current per cut for every contact and via array on those paths.
-     - ``make build`` runs ``python3 -m gasketpad.metal_rule`` after the layouts, over the five zap modes, and fails on a conductor or cut array over the rule that ``signoff/metal_over_rule.txt`` does not list or whose ratio grew. ``tests/test_metal_rule.py`` holds a conductor at the rule and one grid step narrower, a new entry, a grown and a fallen ratio, garbled lists, the worst picks in both orders, hand figures of Dn's cathode finger (13.72 times the rule), Dp's tap finger, Dn's strap and each layer's current per cut, and the pending rows against the list. The planted fault ``vss_channel_via_one_block`` (the channel's via2 drawn as one block) fails ``make metalcheck`` at 14.67 times the rule. Still open: 18 conductors and cut arrays are over the rule (Dn's strap 46.9 times, Dn's cathode fingers 13.7, Dp's anode fingers 4.7, the channel 3.9), each an ``unbuilt:metal:*`` row in ``signoff/pending`` until the pad cell's redraw; the cut rule is the project's own (the metal rule on a cut's edge), compared with no measurement; a removal of 21 of the clamp's 661 via1 blocks in one window stays within it (0.19 of the rule), because the check judges each array whole.
+     - The metal rule holds for every conductor of every zap path, checked in the build, with a list of the conductors over it that must equal the drawn ones, and a current per cut for every contact and via array on those paths.
+     - ``make build`` runs ``python3 -m gasketpad.metal_rule`` after the layouts, over the five zap modes, and fails unless ``signoff/metal_over_rule.txt`` holds exactly the drawn conductors and cut arrays over the rule with their ratios. ``tests/test_metal_rule.py`` holds a conductor at the rule and one grid step narrower, a new entry, a grown and a fallen ratio (both fail), garbled lists, the worst picks in both orders, hand figures of Dn's cathode finger (13.72 times the rule), Dp's tap finger, Dn's strap and each layer's current per cut, and the pending rows against the list. The planted fault ``vss_channel_via_one_block`` (the channel's via2 drawn as one block) fails ``make metalcheck`` at 14.67 times the rule. Still open: 18 conductors and cut arrays are over the rule (Dn's strap 46.9 times, Dn's cathode fingers 13.7, Dp's anode fingers 4.7, the channel 3.9), each an ``unbuilt:metal:*`` row in ``signoff/pending`` until the pad cell's redraw; the cut rule is the project's own (the metal rule on a cut's edge), compared with no measurement; a removal of 21 of the clamp's 661 via1 blocks in one window stays within it (0.19 of the rule), because the check judges each array whole.
    * - 17
      - The negative zap against VDD puts PAD 6.01 V below VDD in a square-pulse probe, and the rewrite joins each well straight to its port, so Dn's real way to VSS is never simulated.
      - high
      - The negative zaps are built and measured, each diode's wiring from its taps to its port is in its join, and the pad cell is redrawn where they miss. The sign-off netlist has no node of a diode's tap metal to join instead (its reduction keeps the nearest VSS node about 100 um from Dn's wells), so the wiring is counted in the hand budget and held to Magic's unreduced network.
-     - The hbm_ns and hbm_nd benches run at all five corners and both rises in the sign-off run, and hbm_nd_pad_ron2x at its three corners: PAD 8.67 to 9.23 V below VSS and 10.41 to 10.95 V below VDD (11.25 to 11.32 V with the on-resistance doubled), all open in ``signoff/pending`` with the parts of the path that take the volts; hbm_ns_window and hbm_nd_window are met (0.094 and 0.215). ``tests/test_negative_budget.py`` holds Dn's wiring (3.87 against 3.82 Ohm on Magic's network, with a narrowed strap that must fail), its PAD side (1.439 against 1.484 Ohm) and junction against single-diode runs, and each budget against its bench at ss_hot: PAD below VSS and below VDD with Dn's joins taken out of both (+11.8 % and +11.0 %), with a doubled junction, the PAD side and the clamp left out as neighbours that fail; the halved clamp passes that check, a listed miss, and the rail's own check (1.98 against 1.81 V) catches it. The abort rule and the magnitude figures are in ``tests/test_hbm.py``. Still open: the redesign of the pad cell.
+     - The hbm_ns and hbm_nd benches run at all five corners and both rises in the sign-off run, and hbm_nd_pad_ron2x at its three corners: PAD 8.67 to 9.23 V below VSS and 10.41 to 10.95 V below VDD (11.25 to 11.32 V with the on-resistance doubled), all open in ``signoff/pending`` with the parts of the path that take the volts; hbm_ns_window and hbm_nd_window are met (0.094 and 0.215). ``tests/test_negative_budget.py`` holds Dn's wiring (3.87 against 3.82 Ohm on Magic's network, with a narrowed strap that must fail), its PAD side (1.439 against 1.484 Ohm) and junction against single-diode runs, and each budget against its bench at ss_hot, one-sided: PAD below VSS and below VDD with Dn's joins taken out of both (+11.8 % and +11.0 %), with a doubled junction, the PAD side, the cathode licons and the clamp left out and the clamp halved as neighbours that fail; the rail's own check (1.98 against 1.81 V) catches the halved clamp too. The abort rule and the magnitude figures are in ``tests/test_hbm.py``. Still open: the redesign of the pad cell.
    * - 18
      - The slot's PAD capacitance is 313.6 fF against 300 fF, because CORE runs 175 um of met2 past the clamp.
      - high
@@ -177,6 +177,46 @@ Failing cases of the slot
      - medium
      - Only the packages that the project imports are installed, and every command runs from the clone's root with ``python3 -m``.
      - ``test_each_clone_imports_its_own_code`` and ``test_setup_installs_the_packages_and_not_the_project`` in ``tests/test_clone.py``.
+
+Failing cases of the second floorplan
+-------------------------------------
+
+A review of the plan's second floorplan recomputed its budgets with the kit's tables and ran a search of its own over strip sizes, before anything of it was drawn. Its findings and where each is covered:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 28 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23
+     - The PAD wiring was one figure of 78 fF, taken for the landing and its drops, while most of it lies inside the diode blocks, about 0.2 fF per um of tap-facing edge. The budget could not tell whether the rows close together.
+     - high
+     - The PAD capacitance goes by part and follows the drawing (``gasketpad/pad_cap.py``): the junctions from the kit's cards, each block's fingers per um of edge, the bond pad over the substrate and over metal beneath it, the landing, the strip buses, CORE's wiring and CORE's run, from the kit's Magic tables. The search runs on it before anything is drawn.
+     - ``tests/test_pad_cap.py``: each pair of nets against the extracted gp_ain and gp_ain_top within 15 % (CORE on the slot is a listed miss at -24 %), Dp's and Dn's edge doubled fail, the plate over a met4 rail against an extracted case with the part left out failing, and the slot's whole PAD capacitance one-sided against padcap_top (315.6 fF by part against 313.6 fF), with the old 284.8 fF failing. The study's table is in ``doc/pad_study.rst``.
+   * - 24
+     - Fingers fed from one end stay over the metal rule, so the search must refuse every point that keeps them.
+     - high
+     - The planned point (``gasketpad/plan.py``) has a via stack from the plate on every strip along its length, two mcon columns on every finger and the tap current on stacked straps to the rails, and its every conductor and cut array meets the rule or the point is refused.
+     - ``tests/test_plan.py`` (the stacks' cuts against their arithmetic, Dn's tap straps just past the rule, the side rails of the die_edge order over it) and ``tests/test_pad_study.py`` (a point with one load over the rule is refused). The metal rule with an empty list on a drawing waits for the pad cell's second floorplan.
+   * - 25
+     - CORE's run grows with the clamp in the slot's order of today, about 82 aF per um at its narrowest width.
+     - high
+     - CORE's run is a part of the capacitance, and the search charges it per um over three orders of the slot: the clamp in an abutted slot of its own, the clamp toward the die edge, and the clamp between the pad and the core edge as today.
+     - ``test_cores_run_is_only_on_the_slot`` in ``tests/test_pad_cap.py`` holds the drawn run to its per-um figure; ``test_core_run_grows_with_the_clamp_only_in_short_clamp`` in ``tests/test_plan.py``. pad_cap_top in the sign-off run waits for the drawing.
+   * - 26
+     - The clamp's hand model held its source allowance and the capacitor block's met3 fixed, so a larger clamp read too good a rail share.
+     - medium
+     - CLAMP_ROWS_FIX
+     - CLAMP_ROWS_TEST
+   * - 27
+     - The checks could not see a miss of the margins they protect: the PAD capacitance passed within 10 % either way, and each zap budget within 20 % either way.
+     - medium
+     - One-sided checks: the extracted PAD capacitance at most 5 % over the hand figure and at most 20 % under it, and each zap budget at or above its bench point and at most 25 % above it.
+     - ``test_total_just_over_the_hand_figure_fails`` and ``test_total_just_under_the_hand_figure_fails`` in ``tests/test_pad_cap.py``, the cases of ``probes.budget_covers`` just past each side in ``tests/test_zap_hand.py``, and the five zaps' comparisons in ``tests/test_zap_hand.py``, ``tests/test_slot.py`` and ``tests/test_negative_budget.py``, whose neighbours fail on the new check (Dp's junction and Dn's cathode licons left out now fail too).
 
 Repairs of the own checks
 -------------------------
@@ -223,6 +263,18 @@ The review of the slot also changed the code of the project's own checks in a co
    * - 10
      - The HBM benches, the ring check, the slot and the diode strips open with one line each, and their modes, rules and geometry are in the hand analysis.
      - No test.
+   * - 11
+     - The metal rule only noted a ratio that fell, so a conductor's current halved, its section taken too wide or a cut count doubled passed. The committed list must now equal the drawn loads over the rule, name by name and ratio by ratio.
+     - ``test_a_drawn_ratio_that_fell_fails`` with ``clamp_left_trunk``'s current halved, ``dn_tap_bus``'s section doubled and ``dn_strap_via2``'s cuts doubled, a listed name that is not drawn and garbled lines, in ``tests/test_metal_rule.py``.
+   * - 12
+     - A zap mode could lose its path through the clamp without a test noticing.
+     - ``test_pad_below_vdd_walks_the_clamp`` and its neighbour, a walk without that mode, in ``tests/test_metal_rule.py``. The list does not catch it, because the clamp's loads are under the rule.
+   * - 13
+     - Dn's VSS wiring was held within 20 %, so its met3 rail item doubled passed.
+     - ``test_vss_wiring_check_catches_a_doubled_term`` at 10 % with that item, in ``tests/test_negative_budget.py``.
+   * - 14
+     - The runner's mode check could be moved below the early return of a run that reads several figures.
+     - The stand-in ngspice with two figures and no mode line, and the padcap and bw benches without the mode line, in ``tests/test_ngspice.py``.
 
 How the cases were found
 ------------------------

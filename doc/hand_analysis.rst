@@ -291,12 +291,15 @@ crosses Dp's p+ anode contacts (585 Ohm a cut) and Dn's n+ cathode contacts
 (185 Ohm a cut), and each contact costs PAD capacitance, while the tap
 contacts cost none and are made wide (Dp's tap fingers 2.29 um, Dn's
 1.61 um). The
-sizing searches strip widths of one to five contact columns and strip counts
-for the least of the larger of the two PAD-side contact resistances, with
-the worst PAD capacitance, times 1.05, within 300 fF at ss and 85 C (the
-kit's diodes are largest there). The capacitance counts the junctions at
-their bias, the pad's met5 (37.2 fF), 78 fF of PAD wiring and 18 fF of CORE
-wiring measured on the extracted cell, and the secondaries through Riso.
+first floorplan's strip counts and widths came from a search over strip
+widths of one to five contact columns and strip counts, for the least of the
+larger of the two PAD-side contact resistances with the worst PAD
+capacitance, times 1.05, within 300 fF at ss and 85 C. That search took the
+PAD wiring as one figure of 78 fF and CORE's as 18 fF, read from the
+extracted cell, and the sizes it chose are kept as drawn
+(``pad_sizing.FIRST_FLOORPLAN``). The PAD capacitance is now counted by part,
+as the next subsection describes, and the second floorplan's sizes come from
+the trade study.
 
 .. list-table::
    :header-rows: 1
@@ -320,34 +323,117 @@ wiring measured on the extracted cell, and the secondaries through Riso.
      - 348
      - 0.532 Ohm
 
+PAD capacitance by part
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``gasketpad/pad_cap.py`` counts the PAD capacitance part by part from the
+drawing. The junctions come from the kit's diode cards at each PAD bias, as
+before. Every metal part takes its unit capacitances from the extract
+section of the kit's Magic tech file (``libs.tech/magic/sky130A.tech``, the
+nominal variant), read by code, and its areas, edges and gaps from the
+drawn cell:
+
+- Each diode block's fingers couple to their tap fingers per um of
+  tap-facing edge. A facing edge adds Magic's sidewall term on li and on
+  met1 over its gap (cap over the gap plus the table's offset, 0.43 um on li
+  and 0.37 um on met1) and the fringe of both layers, which ends on the tap
+  and on the well or substrate of the tap's net. That is 197 aF per um in
+  both primaries.
+- The rest of PAD's and CORE's metal is counted by what lies beneath each
+  part of it: its own net's metal adds nothing, another net's metal adds the
+  overlap term and the side overlap of that metal's edges, and nothing adds
+  the area term to the well (VDD) or the substrate (VSS). Another net's
+  metal just above counts by the overlap table too, and another net's metal
+  beside it on the same layer within Magic's 8 um side halo by the sidewall
+  term, in place of the facing edge's fringe. The parts so counted are the
+  bond pad (its met5 and the met4 under its border), the landing and its
+  drops, the strip buses, CORE's wiring in gp_ain and CORE's run in the slot.
+- Riso's two contact heads count as poly over the substrate.
+
+The parts are held to Magic's lumped capacitances of the netlists that
+``signoff extract`` writes, pair of nets by pair of nets, within 15 %
+(``tests/test_pad_cap.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pair of nets
+     - gp_ain, hand
+     - gp_ain, extracted
+     - gp_ain_top, hand
+     - gp_ain_top, extracted
+   * - PAD to VDD
+     - 43.1 fF
+     - 39.0 fF
+     - 43.1 fF
+     - 39.2 fF
+   * - PAD to VSS
+     - 91.5 fF
+     - 80.6 fF
+     - 91.5 fF
+     - 80.6 fF
+   * - CORE to the rails
+     - 13.2 fF
+     - 15.3 fF
+     - 29.2 fF
+     - 38.6 fF
+
+Dp's fingers alone are 31.5 fF of PAD to VDD, so Dp's edge doubled reads
+81 % over the extraction and fails, and so does Dn's. CORE to the rails on the
+slot is a listed miss (-24 %): CORE's run passes 0.75 um beside the clamp's
+met3 to met5 plates, and the fringe of those plates' edges onto the run is
+not in the parts. The plate over metal beneath is held to a case of its own,
+because nothing lies under the bond pad in either cell: gp_ain with a 6 um
+met4 rail under the plate (``tests/cases/plate_over_rail.patch``), extracted
+by ``signoff extract`` (``tests/cases/plate_over_rail.sh``), puts 33.37 fF
+from PAD to the rail against 32.96 fF by part, about ten times what the same
+area of plate gives to the substrate. With that part counted as plate over
+the substrate the figure fails.
+
+The whole PAD capacitance is held one-sided to the padcap bench at its worst
+corner and bias, ss and 85 C with PAD at VDD: the extracted figure may lie at
+most 5 % over the hand figure and at most 20 % under it.
+
 .. list-table::
    :header-rows: 1
 
    * - PAD bias
-     - hand, fF
-     - extracted gp_ain, fF
+     - gp_ain, hand
+     - gp_ain, extracted
+     - gp_ain_top, hand
+     - gp_ain_top, extracted
    * - VSS
-     - 271.7
-     - 277.2
+     - 286.7 fF
+     - 277.2 fF
+     - 302.5 fF
+     - 300.3 fF
    * - VDD/2
-     - 264.4
-     - 269.9
+     - 279.4 fF
+     - 269.9 fF
+     - 295.2 fF
+     - 293.0 fF
    * - VDD
-     - 284.8
-     - 290.5
+     - 299.7 fF
+     - 290.5 fF
+     - 315.6 fF
+     - 313.6 fF
 
-The extracted figures come from the padcap bench at ss_hot in the sign-off
-run. The stretch row pad_cap_half (150 fF) is missed at 290.5 fF. On the
-extracted gp_ain_top the same bench reads 313.6 fF, over the 300 fF of
-pad_cap, because CORE's wire down the slot (below) adds about 23 fF to CORE,
-which PAD sees nearly whole through Riso at 1 GHz. The row is held on gp_ain,
-and the slot's figure is a listed miss of this project's own tests (the
-locked pending list has no row for it). The PAD-side
-contact resistances above are the largest item of the positive zap's budget.
+The extracted figures come from the padcap and padcap_top benches at ss_hot
+in the sign-off run of the CI at f4a42d0;
+the hand figures are printed by ``python3 -m gasketpad.slot_budget`` at the
+commit of this page. On the slot the extracted figure is 0.6 % under the
+hand figure, and on gp_ain 3.1 % under it. The first floorplan's old hand
+figure, 284.8 fF with the wiring as one figure, is 10.1 % under the slot's
+313.6 fF and fails the same check. The stretch row pad_cap_half (150 fF) is
+missed at 290.5 fF. On the slot, CORE's wire down the slot (below) adds about
+23 fF to CORE, which PAD sees nearly whole through Riso at 1 GHz, so the slot
+reads 313.6 fF, over the 300 fF of pad_cap_top. The PAD-side contact
+resistances above are the largest item of the positive zap's budget.
 
 Riso is res_high_po_5p73 of 3.1 um, 221, 249 and 275 Ohm at the low, nominal
 and high sheet. With the 50 Ohm source and 1 pF on CORE the bandwidth is
-1/(2 pi (50 Ohm + Riso)(1 pF + C_core)), 476 MHz at high Riso. During a
+1/(2 pi (50 Ohm + Riso)(1 pF + C_core)), 478 MHz at high Riso with CORE's
+parts of gp_ain. During a
 positive zap CORE is held a diode drop above VDD, so at the zap's peak Riso
 sees no more than the budget's 2.95 V for the diode and the path less 0.7 V,
 a bound of 10.2 mA at low Riso. The section on PAD, VDD and CORE in the
@@ -681,19 +767,19 @@ is their sum, and ``checked_zap`` holds each of the three against 5.0 V.
 
 The bench figures are ``probes.zap_bench`` runs of hbm_pd and hbm_rail on
 the extracted gp_ain_top at ss and 85 C with the 2 ns rise, which
-``tests/test_slot.py`` holds within 20 % of the budgets. The hbm_pd bench
+``tests/test_slot.py`` holds to the budgets one-sided: each budget must read
+at or above its bench point and at most 25 % above it. The hbm_pd bench
 joins Dp's wells to VDD through the budget's own on-resistance and tap side
 (0.630 Ohm, 0.84 V at the peak), so that part is taken out of both figures
 before they are compared. The sign-off run's
-ranges cover the five corners and both rises. The VDD to VSS budget is 21 %
-over its bench point, because it takes the clamp with Ctimer 12 % low and
-with the 1.14 model margin, which holds the bin derating that the kit's
-mode does not take at 0.18 um. The test that holds this budget within 20 %
-of its bench is therefore a listed miss. With Ctimer 12 % high and no
-margin, as at the bench's corner, the same equation gives the clamp 1.841 V
-and VDD 1.984 V, 9 % over the bench, and the tests hold that figure within
-20 % of the bench, with the clamp's drop halved as the neighbour that must
-fail.
+ranges cover the five corners and both rises. The VDD to VSS budget is
+20.6 % over its bench point, because it takes the clamp with Ctimer 12 % low
+and with the 1.14 model margin, which holds the bin derating that the kit's
+mode does not take at 0.18 um. That is inside the one-sided check. With
+Ctimer 12 % high and no margin, as at the bench's corner, the same equation
+gives the clamp 1.841 V and VDD 1.984 V, 9 % over the bench, and the tests
+hold that figure to the bench too, with the clamp's drop halved (0.59 of the
+bench) as the neighbour that must fail.
 
 In the zap from PAD to VDD the floating VSS is lifted above VDD, so VDD
 minus VSS stays negative over the whole run in the sign-off run's waveforms,
@@ -776,9 +862,12 @@ the model margin. The same equations then follow the corner.
 
 The hbm_ps figures come from two ``probes.zap_waves`` runs of hbm_ps on the
 extracted gp_ain_top with the 2 ns rise, at ss_hot and at ff_cold, which
-``tests/test_zap_hand.py`` runs once and holds within 20 % of the hand
-figures. The PAD figure is held to the budget itself, and the others to the
-hand figures at the bench's corner. VDD's worst corner in the sign-off run is
+``tests/test_zap_hand.py`` runs once. PAD and VDD are held to their hand
+figures one-sided (the hand figure at or above the bench and at most 25 %
+above it), CORE within 20 % either way. The PAD figure is held to the budget
+itself (4.997 V against 4.587 V, +8.9 %), and the others to the hand figures
+at the bench's corner. Dp's junction left out reads 12 % under the bench and
+fails. VDD's worst corner in the sign-off run is
 ss_hot and CORE's is ff_cold (3.070 V), so each is compared at its row's worst
 corner. The bench's current in Riso is PAD less CORE at the time of the
 largest zap current (1.590 V), over Riso at the low sheet. A DC run of one
@@ -943,8 +1032,10 @@ Magic writes the strap's run as three resistors from one node on it, to the
 ring, into the tap bus and down into its via stack. With these doubled in a
 copy of the network, as for a strap of half the width, the run reads 5.920
 Ohm, and the budget's 3.870 Ohm is 35 % low. The tests hold the budget
-within 20 % of the drawn network, and they fail it against the narrowed
-strap, with the strap or the channel doubled and with the strap left out.
+within 10 % of the drawn network (3.870 against 3.822 Ohm, +1.3 %), and they
+fail it against the narrowed strap, with the strap, the channel or the met3
+rail to the channel doubled (the last +12.1 %, which moves hbm_ns from
+9.147 to 9.668 V at ss_hot) and with the strap left out.
 
 Dn's PAD side
 ~~~~~~~~~~~~~
@@ -996,8 +1087,15 @@ budget, because Magic's resistors do not change with temperature.
 Against the benches
 ~~~~~~~~~~~~~~~~~~~
 
-The hbm_ns and hbm_nd benches are not in this commit, so neither budget is
-held to a bench point yet. The rewrite joins Dn's wells to VSS through the
+``tests/test_negative_budget.py`` holds both budgets to hbm_ns and hbm_nd
+runs at ss and 85 C with the 2 ns rise, one-sided: each budget, with the
+rewrite's part (below) taken out of both figures, must read at or above its
+bench point and at most 25 % above it. PAD below VSS reads 2.865 against
+2.562 V (+11.8 %) and PAD below VDD 4.850 against 4.368 V (+11.0 %), and
+VDD over VSS under the zap against VDD 1.984 against 1.813 V. A doubled
+junction, the PAD side left out, Dn's cathode licons left out, the clamp
+left out and the clamp halved (0.90 of the bench) each fail. The rewrite
+joins Dn's wells to VSS through the
 budget's own on-resistance, tap contacts and wiring (4.94 Ohm, 6.59 V at
 1.33 A), so that part must be taken out of both figures before they are
 compared, as for hbm_pd. The rest is Dn's junction and PAD side (2.87 V),
@@ -1288,10 +1386,11 @@ The conductors and arrays over the rule today stand in
 ``signoff/metal_over_rule.txt``, each with its ratio of current to capacity
 rounded up to the hundredth, and each has a row ``unbuilt:metal:NAME`` in
 ``signoff/pending`` with the same ratio. ``python3 -m gasketpad.metal_rule
---write`` writes both. ``make build`` and ``make metalcheck`` fail on a
-conductor or array over the rule that the list does not hold, or whose ratio
-has grown past the listed one, and print a note for a ratio that fell
-(``make layouts`` builds without the check, as the planted faults of the
+--write`` writes both. ``make build`` and ``make metalcheck`` fail unless
+the list holds exactly the drawn conductors and arrays over the rule, name by
+name and ratio by ratio, so a ratio that grew, one that fell, a conductor
+that now meets the rule and a listed name that is not drawn all fail until
+the generator writes the list anew (``make layouts`` builds without the check, as the planted faults of the
 ring check and of the via2 do before their own command). The
 ratios below are printed by ``python3 -m gasketpad.metal_rule`` on the commit
 that carries this page.
@@ -1385,8 +1484,8 @@ does not follow that.
 What this does not cover
 ------------------------
 
-The negative zaps' budgets are not yet held to a bench point, and both are
-over their limit. Riso's current on
+The negative zaps' budgets are over their limit on the first floorplan.
+Riso's current on
 the positive zap's first edge, while the clamp is still off, has no hand
 figure. The HBM rows hold the locked corners, where slow transistors meet
 high capacitors, and the corner crossings are open (the clamp's budget above

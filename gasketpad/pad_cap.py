@@ -531,8 +531,7 @@ def report(pad_cell=None, slot=None):
             lines.append(f"pad_cap_part_ff[{cell}][{part.side}][{part.name}][{part.net}] = {part.ff:.2f}")
         for bias, value in capacitance_ff(parts, junctions).items():
             lines.append(f"pad_cap_ff[{cell}][{bias}] = {value:.1f}")
-    bandwidth = bandwidth_mhz(drawn_parts(pad_cell, slot), junctions)
-    lines.append(f"bandwidth_mhz_high_riso = {bandwidth['high']:.1f}")
+        lines.append(f"bandwidth_mhz_high_riso[{cell}] = {bandwidth_mhz(parts, junctions)['high']:.1f}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,3 @@
-import dataclasses
-import math
-
 import pytest
 
 from gasketpad import benches, clamp_sizing, ngspice, pad_cap, pad_sizing, probes

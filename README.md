@@ -13,7 +13,7 @@ make signoff    # builds every layout and netlist, then runs the sign-off
 make test       # builds, extracts the cells, runs the ring check and the tests
 ```
 
-`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, renders the schematics into `build/cells/` and the benches into `build/benches/`. It then holds every conductor and cut array of the zap paths to the HBM metal rule and fails unless `signoff/metal_over_rule.txt` lists exactly the ones over the rule, each at its drawn ratio as printed, so a ratio that grew or fell fails until `python3 -m gasketpad.metal_rule --write` writes the list anew (`make metalcheck` runs that check alone, `make layouts` the layouts and views without it). `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.slot_budget` prints the hand analysis, with the positive zap's PAD to VSS budget on the drawn slot, and `python3 -m gasketpad.probes` compares it with the kit model and, after `make extract`, with the extracted clamp cells. `make ringcheck` checks on the GDS that every diode and the clamp transistor sit in a closed guard ring of the right type, contacted along its length and tied to its rail; `make test` runs it too. `make sweep` runs the glitch study over Rtimer, Ctimer and the corners with the batch runner `gasketpad/sweep.py` and writes `doc/glitch_study.rst`. Every simulation of the project, bench, probe or study, goes through `gasketpad/ngspice.py`, which writes the kit's own ngspice settings (its spinit, with `ngbehavior=hsa`) into the run's folder and refuses a log that does not state that mode, because each deck echoes it.
+`make build` alone writes the Tcl of each cell to `build/tcl/`, runs Magic in batch to write `build/gds/` and `build/mag/`, renders the schematics into `build/cells/` and the benches into `build/benches/`. It then holds every conductor and cut array of the zap paths to the HBM metal rule and fails unless `signoff/metal_over_rule.txt` lists exactly the ones over the rule, each at its drawn ratio as printed, so a ratio that grew or fell fails until `python3 -m gasketpad.metal_rule --write` writes the list anew (`make metalcheck` runs that check alone, `make layouts` the layouts and views without it). `make views` copies them into `cells/`, where they are committed, and the sign-off run holds the two equal. `python3 -m gasketpad.slot_budget` prints the hand analysis, with the positive zap's PAD to VSS budget on the drawn slot and the PAD capacitance part by part (`gasketpad/pad_cap.py`, from the kit's diode cards and Magic's tables), and `python3 -m gasketpad.probes` compares it with the kit model and, after `make extract`, with the extracted clamp cells. `make ringcheck` checks on the GDS that every diode and the clamp transistor sit in a closed guard ring of the right type, contacted along its length and tied to its rail; `make test` runs it too. `python3 -m gasketpad.pad_study` runs the pad cell's trade study, a search of the second floorplan's sizes over the hand figures of `gasketpad/plan.py`, and writes `doc/pad_study.rst`; it exits 1 when no point is accepted, after writing the page with the nearest points. `make sweep` runs the glitch study over Rtimer, Ctimer and the corners with the batch runner `gasketpad/sweep.py` and writes `doc/glitch_study.rst`. Every simulation of the project, bench, probe or study, goes through `gasketpad/ngspice.py`, which writes the kit's own ngspice settings (its spinit, with `ngbehavior=hsa`) into the run's folder and refuses a log that does not state that mode, because each deck echoes it.
 
 ## What the project needs
 
@@ -35,5 +35,5 @@ make test       # builds, extracts the cells, runs the ring check and the tests
 | `templates/` | Jinja2 templates of schematics, benches, probes and studies |
 | `cells/` | rendered schematics, committed with a generated-by line |
 | `signoff/` | the sign-off configuration, the copied specification and the pending list |
-| `doc/` | design review, hand analysis, glitch study and CI budget notes |
+| `doc/` | design review, hand analysis, glitch study, the pad cell's trade study and CI budget notes |
 | `tests/` | pytest; `cases/` holds own inputs, `fixtures/` files taken from elsewhere |

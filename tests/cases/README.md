@@ -72,3 +72,9 @@ The edited copies were made from hbm_run_log.txt and hbm_run.dat with sed, one c
 | leak_bias.txt | leak_good.txt with its pad_v_half value made 0, a bias that did not reach PAD |
 
 The edited copies were made from leak_good.txt and leak_fallback.txt with sed, grep and awk, one change each.
+
+| file | what it is |
+|---|---|
+| plate_over_rail.patch | a patch to `gasketpad/cells/ain.py` that draws a 6 um met4 rail, a net of its own labelled RAIL, under gp_ain's bond pad; a case of the PAD capacitance by part, never applied to the product |
+| plate_over_rail.sh | the generator of plate_over_rail_lumped.txt: it applies the patch in a scratch clone of the commit checked out, builds the layouts, runs `signoff extract signoff/gasketpad.toml gp_ain` and prints the netlist's lumped capacitances by pair of nets with `pad_cap.lumped_ff` |
+| plate_over_rail_lumped.txt | what plate_over_rail.sh wrote, with the commit it ran at in its first line |
