@@ -149,10 +149,21 @@ lie between the sources and the rail that the gate voltage is counted from.
 Their drop takes gate drive away, so the clamp current solves
 I = W f(Vg - I Rs), with f the current per um above. Rs is the source strips'
 contacts (20 licon and 19 mcon on each, 0.023 Ohm for the whole clamp), their
-met1 (0.003 Ohm) and an allowance of 0.12 Ohm for the VSS rail, trunks and
-source sheets with the port at the rail. The drain side has the same contacts
-and an allowance of 0.03 Ohm for the met3 plate and drain buses, which only
-lowers the drain voltage and must leave the device in saturation.
+met1 (0.003 Ohm) and an allowance for the VSS rail, trunks and source sheets
+with the port at the rail, 0.12 Ohm for the drawn array. The drain side has
+the same contacts and an allowance of 0.03 Ohm for the met3 plate and drain
+buses, which only lowers the drain voltage and must leave the device in
+saturation.
+
+Both allowances follow the array's height. Each source sheet's met2 counts a
+twelfth of its run between the trunks, weighted by the square of the sheet's
+share of the current. Each stretch of the two met2 and met3 trunks counts its
+squares weighted by the square of the share that it carries down to the
+bottom sheet, which lies along the rail. These parts are 0.076 Ohm of the
+0.12 Ohm at 10 rows and 0.162 Ohm at 20 rows, so the allowance at 20 rows is
+0.206 Ohm, or 0.126 Ohm with trunks twice as wide. The zap budget moves the
+drain allowance in the same way with the met3 plate, from its top edge down to
+the drain buses (0.040 Ohm at 10 rows and 0.076 Ohm at 20).
 
 The clamp needs 5880 um, drawn as 10 rows of 84 fingers of 7 um by 0.18 um.
 Without the resistance 3805 um would carry 1.33 A at the same gate voltage.

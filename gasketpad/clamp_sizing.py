@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from . import tech
 from .magic import block_spans
-from .primitives import clamp_nmos, poly_resistor
+from .primitives import clamp_nmos, guard_ring, poly_resistor
 
 # HBM stress
 HBM_KV = 2.0
@@ -62,6 +62,16 @@ SATURATION_CHANNEL_SHARE = 2.0 / 3.0
 # in the kit's shorter bin, which the probes took before they ran in the kit's mode)
 SOURCE_WIRING_OHMS = 0.12
 DRAIN_WIRING_OHMS = 0.03
+# Both allowances hold for the array that they were last checked on, 10 rows
+# of 84 fingers with 6 um VSS trunks. Any other array moves the source
+# allowance by the change in its source sheets and trunks, and the zap budget
+# moves the drain allowance by the change in its drain plate.
+FITTED_ROWS = 10
+FITTED_FINGERS_PER_ROW = 84
+FITTED_TRUNK_NM = 6000
+
+# VSS trunks of gp_clamp_fet, met2 and met3 on both sides of the ring
+VSS_TRUNK_NM = 6000
 
 # margin on the hand current for its error against the kit model in the
 # kit's own mode (4.8 % at ss, 85 C at the sizing bias), for the kit's
@@ -168,13 +178,25 @@ def coupling(ctimer_pf, width_um, length_nm=FINGER_L_NM):
     return lifting / (lifting + load.source_pf)
 
 
-def timer_capacitors():
-    """Ctimer at both ends of its spread."""
-    return [CTIMER_PF * (1.0 - CTIMER_SPREAD), CTIMER_PF * (1.0 + CTIMER_SPREAD)]
+def timer_capacitors(ctimer_pf=None):
+    """Ctimer at both ends of its spread, today's Ctimer by default."""
+    ctimer_pf = CTIMER_PF if ctimer_pf is None else ctimer_pf
+    return [ctimer_pf * (1.0 - CTIMER_SPREAD), ctimer_pf * (1.0 + CTIMER_SPREAD)]
 
 
 def weakest_coupling(width_um, length_nm=FINGER_L_NM, capacitors=None):
     return min(coupling(ctimer, width_um, length_nm) for ctimer in capacitors or timer_capacitors())
+
+
+def ctimer_for_coupling(coupling_value, width_um, length_nm=FINGER_L_NM):
+    """Nominal Ctimer, pF, whose low end of the spread couples the given share onto this clamp's gate."""
+    if not 0 < coupling_value < 1:
+        raise SizingError(f"a coupling of {coupling_value} is not between 0 and 1")
+    load = gate_load(width_um, length_nm)
+    low_pf = coupling_value / (1 - coupling_value) * load.source_pf - load.drain_pf
+    if not low_pf > 0:
+        raise SizingError(f"the gate's own drain side couples more than {coupling_value}")
+    return low_pf / (1.0 - CTIMER_SPREAD)
 
 
 def weakest_corner(vgs, corners):
@@ -201,6 +223,7 @@ class Clamp:
     finger_l_nm: int
     process: str = "ss"
     temp_c: float = 85.0
+    trunk_nm: int = VSS_TRUNK_NM
 
     @property
     def fingers(self):
@@ -283,16 +306,138 @@ def clamp_path(size):
                      strip_ohms / sources, strip_um, bar, gate_pf, bar * gate_pf * 1e-3 / 8)
 
 
-def clamp_current(size, vd, vg, process=None, temp_c=None):
+def sheet_shares(sheets):
+    """Each source sheet's share of the clamp current: the end sheets serve one row, the others two."""
+    if len(sheets) < 2:
+        raise SizingError(f"{len(sheets)} source sheets; the array has at least two")
+    floor = -math.inf
+    for y0, y1 in sheets:
+        if not floor <= y0 < y1:
+            raise SizingError("the source sheets are not apart and in order from the bottom up")
+        floor = y1
+    weights = [1] + [2] * (len(sheets) - 2) + [1]
+    return [weight / sum(weights) for weight in weights]
+
+
+def source_sheet_ohms(sheets, run_nm):
+    """The source sheets' met2 from the buses across each row to the trunks at both ends, Ohm.
+
+    A sheet takes its current evenly along the run between the trunks and
+    gives it up at both ends, which counts a twelfth of its end-to-end
+    resistance. The sheets add by the square of their shares of the current.
+    """
+    if not run_nm > 0:
+        raise SizingError(f"a run of {run_nm} nm between the VSS trunks")
+    shares = sheet_shares(sheets)
+    return sum(share ** 2 * tech.SHEET_OHMS[tech.MET2] * run_nm / (12 * (y1 - y0))
+               for share, (y0, y1) in zip(shares, sheets))
+
+
+def trunk_ohms(sheets, trunk_nm):
+    """Both VSS trunks, met2 and met3, from each source sheet down to the bottom one, Ohm.
+
+    The bottom sheet lies along the VSS rail. Every other sheet's current
+    enters the trunks at its middle and runs down both of them, so a stretch
+    of trunk carries the shares of the sheets above it and counts by the
+    square of that share.
+    """
+    if not trunk_nm > 0:
+        raise SizingError(f"VSS trunks {trunk_nm} nm wide")
+    shares = sheet_shares(sheets)
+    level = sheets[0][1]
+    above = 1.0 - shares[0]
+    squares_carried = 0.0
+    for share, (y0, y1) in zip(shares[1:], sheets[1:]):
+        middle = (y0 + y1) / 2
+        squares_carried += above ** 2 * (middle - level) / (2 * trunk_nm)
+        above -= share
+        level = middle
+    sheet = 1 / (1 / tech.SHEET_OHMS[tech.MET2] + 1 / tech.SHEET_OHMS[tech.MET3])
+    return sheet * squares_carried
+
+
+def source_wiring_parts(sheets, run_nm, trunk_nm):
+    """The parts of the source allowance that follow the drawing, Ohm, by name."""
+    return {"source sheets": source_sheet_ohms(sheets, run_nm),
+            "VSS trunks": trunk_ohms(sheets, trunk_nm)}
+
+
+def planned_source_run(finger_w_nm, finger_l_nm, fingers_per_row, rows):
+    """The source sheets, (y0, y1) from the bottom up, and the run between the VSS trunks, nm, of the array that clamp_nmos draws."""
+    side = (clamp_nmos.TAP_NM + clamp_nmos.BAR_GAP_NM + clamp_nmos.BAR_NM
+            + clamp_nmos.FINGER_EXTENSION_NM)
+    pair = 2 * finger_w_nm + clamp_nmos.DRAIN_ZONE_NM + 2 * side - clamp_nmos.TAP_NM
+    spacing = tech.RULES["m2.3b"]
+    buses = [(side + index * pair + finger_w_nm + clamp_nmos.BUS_CLEARANCE_NM,
+              side + index * pair + finger_w_nm + clamp_nmos.DRAIN_ZONE_NM
+              - clamp_nmos.BUS_CLEARANCE_NM) for index in range(rows // 2)]
+    top = side + (rows // 2 - 1) * pair + 2 * finger_w_nm + clamp_nmos.DRAIN_ZONE_NM + side
+    floors = [0] + [y1 + spacing for _, y1 in buses]
+    ceilings = [y0 - spacing for y0, _ in buses] + [top]
+    row_nm = fingers_per_row * finger_pitch_nm(finger_l_nm) + clamp_nmos.SD_NM
+    run = row_nm + 2 * clamp_nmos.GATE_OVERHANG_NM + 2 * guard_ring.CLEARANCE_NM
+    return list(zip(floors, ceilings)), run
+
+
+def fitted_source_parts():
+    sheets, run_nm = planned_source_run(FINGER_W_NM, FINGER_L_NM, FITTED_FINGERS_PER_ROW,
+                                        FITTED_ROWS)
+    return source_wiring_parts(sheets, run_nm, FITTED_TRUNK_NM)
+
+
+def source_allowance_ohms(sheets, run_nm, trunk_nm):
+    """The source allowance of an array with these sheets, run and trunks, Ohm.
+
+    It is the fitted allowance moved by the change in the sheets and trunks
+    from the fitted array, so the rail and the hand model's own error stay as
+    fitted.
+    """
+    parts = source_wiring_parts(sheets, run_nm, trunk_nm)
+    return SOURCE_WIRING_OHMS + sum(parts.values()) - sum(fitted_source_parts().values())
+
+
+def planned_source_allowance(size):
+    """The source allowance of a clamp record, its array laid out by the primitive."""
+    sheets, run_nm = planned_source_run(size.finger_w_nm, size.finger_l_nm, size.fingers_per_row,
+                                        size.rows)
+    return source_allowance_ohms(sheets, run_nm, size.trunk_nm)
+
+
+def drain_plate_ohms(top_nm, buses, width_nm):
+    """The met3 VDD plate from its top edge down to the drain buses, Ohm.
+
+    The current enters along the plate's top edge and leaves evenly into the
+    buses, (y0, y1) each, through their via2 along their whole length. A
+    stretch of plate carries the shares of the buses below it.
+    """
+    if not buses or not width_nm > 0:
+        raise SizingError(f"{len(buses)} drain buses under a plate {width_nm} nm wide")
+    middles = sorted(((y0 + y1) / 2 for y0, y1 in buses), reverse=True)
+    if not top_nm >= middles[0]:
+        raise SizingError(f"the plate's top at {top_nm} nm lies under a drain bus")
+    level = top_nm
+    below = 1.0
+    squares_carried = 0.0
+    for middle in middles:
+        squares_carried += below ** 2 * (level - middle) / width_nm
+        below -= 1.0 / len(middles)
+        level = middle
+    return tech.SHEET_OHMS[tech.MET3] * squares_carried
+
+
+def clamp_current(size, vd, vg, process=None, temp_c=None, source_ohms=None):
     """Whole clamp current with its drawn source and drain resistance, A.
 
     Solves I = W f(Vg - I Rs) by bisection, f being the saturated current per
-    um, and refuses a bias that leaves the device out of saturation.
+    um, and refuses a bias that leaves the device out of saturation. The
+    source allowance is the one of the record's array unless `source_ohms`
+    gives it, as read from a drawing.
     """
     process = size.process if process is None else process
     temp_c = size.temp_c if temp_c is None else temp_c
     path = clamp_path(size)
-    source = path.source_contact_ohms + path.source_metal_ohms + SOURCE_WIRING_OHMS
+    allowance = planned_source_allowance(size) if source_ohms is None else source_ohms
+    source = path.source_contact_ohms + path.source_metal_ohms + allowance
     drain = path.drain_contact_ohms + path.drain_metal_ohms + DRAIN_WIRING_OHMS
     low, high = 0.0, size.width_um * drain_current_per_um(vg, temp_c, process)
     for _ in range(60):
@@ -312,10 +457,12 @@ def widest_row():
     return (SLOT_WIDTH_NM - 2 * ARRAY_MARGIN_NM) // finger_pitch_nm()
 
 
-def sized(rows, fingers_per_row):
+def sized(rows, fingers_per_row, trunk_nm=VSS_TRUNK_NM, ctimer_pf=None):
     """The clamp record of one candidate, biased at its own weakest coupling and corner."""
+    if not (trunk_nm > 0 and trunk_nm % tech.GRID == 0):
+        raise SizingError(f"VSS trunks of {trunk_nm} nm are not a positive width on the grid")
     width_um = rows * fingers_per_row * FINGER_W_NM / 1000
-    coupling_low = weakest_coupling(width_um)
+    coupling_low = weakest_coupling(width_um, capacitors=timer_capacitors(ctimer_pf))
     vds = CLAMP_SHARE_V
     vgs = coupling_low * vds
     process, temp_c = weakest_corner(vgs, SIZING_CORNERS)
@@ -324,7 +471,7 @@ def sized(rows, fingers_per_row):
         raise SizingError(f"{rows} rows of {fingers_per_row} fingers couple only {vgs:.3f} V "
                           f"onto the gate, under the threshold")
     return Clamp(vds, vgs, coupling_low, per_um, HBM_PEAK_A / per_um, rows, fingers_per_row,
-                 FINGER_W_NM, FINGER_L_NM, process, temp_c)
+                 FINGER_W_NM, FINGER_L_NM, process, temp_c, trunk_nm)
 
 
 def fewest_fingers(rows, start):
@@ -393,17 +540,18 @@ def lowest_rtimer_ohms(length_nm, segments, corners):
     return min(rtimer_ohms(length_nm, segments, corner, temp_c) for corner, temp_c in corners)
 
 
-def timer(size=None):
+def timer(size=None, ctimer_pf=None):
     """Rtimer, the shortest grid length whose time constant at low R and low C meets the limit with its margin.
 
     The low-resistor corners pair low capacitors, and the limit is met at
     the one where the resistor is lowest. The nominal and high figures are
-    at 25 C.
+    at 25 C. Ctimer is today's unless given.
     """
     size = size or clamp()
+    ctimer_pf = CTIMER_PF if ctimer_pf is None else ctimer_pf
     load = gate_load(size.width_um, size.finger_l_nm)
     gate_pf = load.drain_pf + load.source_pf
-    low_pf = CTIMER_PF * (1.0 - CTIMER_SPREAD)
+    low_pf = ctimer_pf * (1.0 - CTIMER_SPREAD)
     needed_us = TIMER_LIMIT_US * TIMER_MARGIN
     step = 2 * tech.GRID
     length = step
@@ -420,18 +568,18 @@ def timer(size=None):
     ohms = {"low": lowest_rtimer_ohms(length, segments, TIMER_CORNERS),
             "nom": rtimer_ohms(length, segments, "nom"),
             "high": rtimer_ohms(length, segments, "high")}
-    capacitors = {"low": low_pf, "nom": CTIMER_PF, "high": CTIMER_PF * (1.0 + CTIMER_SPREAD)}
+    capacitors = {"low": low_pf, "nom": ctimer_pf, "high": ctimer_pf * (1.0 + CTIMER_SPREAD)}
     constants = {corner: timer_constant_us(ohms[corner], capacitors[corner], gate_pf)
                  for corner in ohms}
-    return Timer(CTIMER_PF, gate_pf, length, segments, ohms, constants)
+    return Timer(ctimer_pf, gate_pf, length, segments, ohms, constants)
 
 
-def clamp_drop_v(size, current_a, coupling_value):
+def clamp_drop_v(size, current_a, coupling_value, source_ohms=None):
     """The clamp's VDD to VSS voltage that carries a current with its gate coupled from VDD, V."""
     low, high = 0.0, 10.0
     for _ in range(60):
         vg = (low + high) / 2
-        if clamp_current(size, vg / coupling_value, vg) < current_a:
+        if clamp_current(size, vg / coupling_value, vg, source_ohms=source_ohms) < current_a:
             low = vg
         else:
             high = vg

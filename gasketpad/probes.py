@@ -2,6 +2,8 @@
 
 import math
 import re
+import shutil
+import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +11,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import benches, clamp_sizing, hbm, netlist, ngspice, rewrite, slot_budget, tech
-from .cells import ain_top
+from .build import write_cell
+from .cells import ain_top, clamp
 from .ngspice import SimulationError, run
 from .primitives import diode_strip
 from .ringcheck import DRAWN
@@ -147,6 +150,37 @@ def compare_extracted(probe, size=None):
     size = size or clamp_sizing.clamp()
     hand = clamp_sizing.clamp_current(size, size.vds, size.vgs)
     return hand, probe.extracted_a, agree(hand, probe.extracted_a)
+
+
+def signoff_binary():
+    found = shutil.which("signoff")
+    if not found:
+        raise FileNotFoundError("signoff is not on PATH; it extracts the copy")
+    return found
+
+
+def row_copy(rows, folder, fingers_per_row=None):
+    """gp_clamp_fet at another row count, laid out and extracted by signoff in a copy of the project.
+
+    The copy in `folder` holds the sign-off configuration, the cell's GDS and
+    its schematic at that size, and nothing else of the project. Returns the
+    extracted netlist and the clamp record it was drawn from.
+    """
+    found = signoff_binary()
+    size = clamp_sizing.sized(rows, fingers_per_row or clamp_sizing.clamp().fingers_per_row)
+    folder = Path(folder)
+    shutil.copytree(netlist.ROOT / "signoff", folder / "signoff")
+    (folder / "cells").mkdir(parents=True)
+    (folder / "cells" / "gp_clamp_fet.spice").write_text(netlist.clamp_fet(size))
+    layout, _, _ = clamp.clamp_fet(size)
+    write_cell(layout, folder / "build")
+    done = subprocess.run([found, "extract", "signoff/gasketpad.toml", "gp_clamp_fet"], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    extracted = folder / "build" / "extracted" / "gp_clamp_fet.spice"
+    if done.returncode != 0 or not extracted.is_file():
+        raise SimulationError(f"signoff extract of {rows} rows exited {done.returncode}: "
+                              f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return extracted, size
 
 
 def compare_coupling(probe, size=None):

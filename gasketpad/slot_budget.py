@@ -5,11 +5,12 @@ equations it uses are those of gasketpad/clamp_sizing.py and
 gasketpad/pad_sizing.py.
 """
 
+import functools
 import math
 from dataclasses import dataclass, replace
 
 from . import clamp_sizing, pad_sizing, tech
-from .cells import ain_top
+from .cells import ain_top, clamp
 from .magic import Rect
 from .primitives import diode_strip
 
@@ -185,32 +186,21 @@ def zap_budget(slot, size=None, current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CO
     rail = slot.vdd_rail
     band = slot.band
     clamp_dy = slot_offset(slot, clamp_cell.layout.name)
-    clamp_vdd = clamp_cell.layout.port_rect("VDD")
-    top_y0 = clamp_vdd.y0 + clamp_dy
     clamp_top = clamp_cell.layout.bbox().y1 + clamp_dy
-    island = clamp_cell.gate
-    left, right = clamp_cell.trunks
-    wide = tech.RULES["m3.3d"]
-    pillars_nm = (island.x0 - wide - (left.x1 + wide)) + (right.x0 - wide - (island.x1 + wide))
     sheet_4_5 = 1 / (1 / tech.SHEET_OHMS[tech.MET4] + 1 / tech.SHEET_OHMS[tech.MET5])
-    path = clamp_sizing.clamp_path(size)
     vdd_side = {
         "met4 and met5 down to the band": sheet_4_5 * squares(pad_vdd.y0 - band.y1, rail.width),
         "via3 into the band": through_cuts(slot.layout, tech.VIA3,
                                            [Rect(band.x0, rail.y0, band.x1, band.y1)]),
         "met3 band": tech.SHEET_OHMS[tech.MET3]
         * squares((band.y1 - clamp_top) // 2, band.width),
-        "met3 of the capacitor block": tech.SHEET_OHMS[tech.MET3]
-        * squares(clamp_top - top_y0, clamp_vdd.width),
-        "met3 beside the gate island": tech.SHEET_OHMS[tech.MET3]
-        * squares(island.height + 2 * wide, pillars_nm),
-        "drain plate, buses and contacts": clamp_sizing.DRAIN_WIRING_OHMS + path.drain_contact_ohms
-        + path.drain_metal_ohms,
+        **clamp_cell_items(clamp_cell, size),
     }
 
     coupling_low = clamp_sizing.weakest_coupling(size.width_um)
     placed = replace(size, process=process, temp_c=temp_c)
-    clamp_v = clamp_sizing.clamp_drop_v(placed, current_a * clamp_sizing.MODEL_MARGIN, coupling_low)
+    clamp_v = clamp_sizing.clamp_drop_v(placed, current_a * clamp_sizing.MODEL_MARGIN, coupling_low,
+                                        drawn_source_allowance(clamp_cell))
 
     trunks = [trunk.moved(0, clamp_dy) for trunk in clamp_cell.trunks]
     vss_side = {
@@ -219,6 +209,116 @@ def zap_budget(slot, size=None, current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CO
     }
     return ZapBudget(current_a, pad_side, junction, on_ohms, tap_side, vdd_side, clamp_v,
                      vss_side)
+
+
+def drawn_source_allowance(clamp_cell):
+    """The clamp's source allowance, Ohm, from its drawn source sheets and VSS trunks."""
+    left, right = clamp_cell.trunks
+    sheets = [(sheet.y0, sheet.y1) for sheet in clamp_cell.source_sheets]
+    return clamp_sizing.source_allowance_ohms(sheets, right.x0 - left.x1, left.width)
+
+
+def plate_ohms(clamp_cell):
+    """The drawn met3 plate over the clamp from its top, under the gate island, down to the drain buses."""
+    plate = clamp_cell.plate
+    buses = [(bus.y0, bus.y1) for bus in clamp_cell.drain_buses]
+    return clamp_sizing.drain_plate_ohms(plate.y1, buses, plate.width)
+
+
+@functools.lru_cache(maxsize=None)
+def fitted_plate_ohms():
+    """The plate of the array that the drain allowance holds for, laid out by the cell."""
+    size = clamp_sizing.sized(clamp_sizing.FITTED_ROWS, clamp_sizing.FITTED_FINGERS_PER_ROW,
+                              clamp_sizing.FITTED_TRUNK_NM)
+    return plate_ohms(clamp.clamp_cell(size))
+
+
+def clamp_cell_items(clamp_cell, size):
+    """The clamp cell's own part of the VDD side of the zap, item by item, Ohm, read from its drawing.
+
+    The current comes down the capacitor block's met3 from the cell's VDD
+    port, past the gate island and down the plate over the array into the
+    drain buses. The drain allowance moves with the plate's squares from the
+    fitted array.
+    """
+    clamp_vdd = clamp_cell.layout.port_rect("VDD")
+    clamp_top = clamp_cell.layout.bbox().y1
+    island = clamp_cell.gate
+    left, right = clamp_cell.trunks
+    wide = tech.RULES["m3.3d"]
+    pillars_nm = (island.x0 - wide - (left.x1 + wide)) + (right.x0 - wide - (island.x1 + wide))
+    path = clamp_sizing.clamp_path(size)
+    drain = clamp_sizing.DRAIN_WIRING_OHMS + plate_ohms(clamp_cell) - fitted_plate_ohms()
+    return {
+        "met3 of the capacitor block": tech.SHEET_OHMS[tech.MET3]
+        * squares(clamp_top - clamp_vdd.y0, clamp_vdd.width),
+        "met3 beside the gate island": tech.SHEET_OHMS[tech.MET3]
+        * squares(island.height + 2 * wide, pillars_nm),
+        "drain plate, buses and contacts": drain + path.drain_contact_ohms + path.drain_metal_ohms,
+    }
+
+
+@dataclass(frozen=True)
+class PlannedClamp:
+    """Hand figures of a clamp candidate laid out by the cell generators."""
+    size: clamp_sizing.Clamp
+    ctimer_pf: float
+    vd: float
+    vg: float
+    current_a: float
+    source_parts: dict
+    source_ohms: float
+    cell_items: dict
+    zap_current_a: float
+    clamp_v: float
+
+    @property
+    def cell_wiring_ohms(self):
+        return sum(self.cell_items.values())
+
+    @property
+    def rail_share_v(self):
+        """VDD over VSS across the clamp cell alone at the zap current: its drop and its own VDD side."""
+        return self.clamp_v + self.zap_current_a * self.cell_wiring_ohms
+
+
+def planned_clamp(rows, fingers_per_row, trunk_nm, ctimer_pf=None, vd=None, vg=None,
+                  zap_current_a=clamp_sizing.HBM_PEAK_A, corner=ZAP_CORNER):
+    """Hand current and rail share of a clamp that is not drawn, from its rows and trunks.
+
+    rows: finger rows of gp_clamp_fet, even. fingers_per_row: fingers of
+    7 um by 0.18 um in each row, even. trunk_nm: width of each of the two VSS
+    trunks beside the ring, nm (6000 today). ctimer_pf: nominal Ctimer, pF,
+    today's 32 pF if None; Rtimer is sized for it as clamp_sizing.timer does.
+    vd, vg: drain and gate bias of the current, V, by default the candidate's
+    sizing bias (2.05 V with the gate at its coupling with Ctimer low).
+    zap_current_a and corner: the zap current and the (process, temp_c) of
+    the current and the rail share, 1.33 A at ss and 85 C by default.
+
+    gp_clamp is laid out in Python by the cells' own code, without Magic,
+    and read as zap_budget reads the drawn slot. The record holds the hand
+    current at (vd, vg), the source allowance and its parts that follow the
+    drawing, the clamp cell's own VDD side item by item, and the clamp's
+    drop at the zap current times the model margin with Ctimer low, as in
+    zap_budget. Its rail_share_v adds the VDD side at the zap current, and
+    leaves out the slot's rails above and below the cell.
+    """
+    size = clamp_sizing.sized(rows, fingers_per_row, trunk_nm, ctimer_pf)
+    ctimer_pf = clamp_sizing.CTIMER_PF if ctimer_pf is None else ctimer_pf
+    cell = clamp.clamp_cell(size, clamp_sizing.timer(size, ctimer_pf))
+    left, right = cell.trunks
+    sheets = [(sheet.y0, sheet.y1) for sheet in cell.source_sheets]
+    allowance = drawn_source_allowance(cell)
+    process, temp_c = corner
+    placed = replace(size, process=process, temp_c=temp_c)
+    vd = size.vds if vd is None else vd
+    vg = size.vgs if vg is None else vg
+    current = clamp_sizing.clamp_current(placed, vd, vg, source_ohms=allowance)
+    clamp_v = clamp_sizing.clamp_drop_v(placed, zap_current_a * clamp_sizing.MODEL_MARGIN,
+                                        size.coupling_low, allowance)
+    return PlannedClamp(size, ctimer_pf, vd, vg, current,
+                        clamp_sizing.source_wiring_parts(sheets, right.x0 - left.x1, left.width),
+                        allowance, clamp_cell_items(cell, size), zap_current_a, clamp_v)
 
 
 def parallel_sheet(*layers):
@@ -487,7 +587,8 @@ def bench_budget(slot, process, temp_c, cap, size=None):
     budget = zap_budget(slot, size, corner=(process, temp_c))
     placed = replace(size, process=process, temp_c=temp_c)
     drive = clamp_sizing.coupling(clamp_sizing.corner_ctimer_pf(cap), size.width_um, size.finger_l_nm)
-    return replace(budget, clamp_v=clamp_sizing.clamp_drop_v(placed, budget.current_a, drive))
+    return replace(budget, clamp_v=clamp_sizing.clamp_drop_v(placed, budget.current_a, drive,
+                                                             drawn_source_allowance(slot.clamp)))
 
 
 @dataclass(frozen=True)

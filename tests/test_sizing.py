@@ -175,7 +175,7 @@ def test_source_resistance_lowers_the_current():
     # I = W f(Vg - I Rs): with Rs the current sits below W f(Vg) and above W f(Vg - W f(Vg) Rs)
     size = clamp_sizing.clamp()
     path = clamp_sizing.clamp_path(size)
-    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.SOURCE_WIRING_OHMS
+    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.planned_source_allowance(size)
     ideal = size.width_um * clamp_sizing.drain_current_per_um(size.vgs, 85.0, "ss")
     floor = size.width_um * clamp_sizing.drain_current_per_um(size.vgs - ideal * source, 85.0, "ss")
     assert floor < clamp_sizing.clamp_current(size, size.vds, size.vgs) < ideal
@@ -183,7 +183,7 @@ def test_source_resistance_lowers_the_current():
 
 def saturation_edge_v(size):
     path = clamp_sizing.clamp_path(size)
-    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.SOURCE_WIRING_OHMS
+    source = path.source_contact_ohms + path.source_metal_ohms + clamp_sizing.planned_source_allowance(size)
     drain = path.drain_contact_ohms + path.drain_metal_ohms + clamp_sizing.DRAIN_WIRING_OHMS
     current = clamp_sizing.clamp_current(size, size.vds, size.vgs)
     return size.vgs - clamp_sizing.threshold(size.temp_c, size.process) + current * drain
@@ -337,6 +337,54 @@ def test_coupling_with_the_sides_swapped_or_ctimer_halved_is_caught(extracted, m
     monkeypatch.setattr(clamp_sizing, function, planted)
     with pytest.raises(probes.SimulationError, match="differ by"):
         probes.compare_coupling(extracted, size)
+
+
+@pytest.fixture(scope="module")
+def twice_the_rows(tmp_path_factory):
+    """gp_clamp_fet at 20 rows of today's fingers, extracted in a copy of the project, and its probe."""
+    netlist_path, size = probes.row_copy(20, tmp_path_factory.mktemp("rows") / "copy")
+    return netlist_path, size, probes.probe_extracted(netlist_path, size)
+
+
+def test_copy_at_twice_the_rows_holds_its_fingers(twice_the_rows):
+    netlist_path, size, _ = twice_the_rows
+    devices = [line for line in netlist_path.read_text().splitlines() if line.startswith("X")]
+    assert size.rows == 20 and len(devices) == 20 * clamp_sizing.clamp().fingers_per_row
+
+
+@pytest.mark.xfail(strict=True, raises=probes.SimulationError, reason=(
+    "at 20 rows of 84 fingers the hand model gives 1.540 A with its source allowance of "
+    "0.206 Ohm against 1.986 A from the extracted copy (-22.5 %), at 2.05 V and 1.434 V, ss and "
+    "85 C; Magic's rc network of the cell gives its met2 and met3 VSS trunks almost no resistance "
+    "along their length, so the extracted source wiring falls from 10 to 20 rows while the drawn "
+    "metal's rises by about 0.09 Ohm"))
+def test_extracted_clamp_at_twice_the_rows_matches_hand_current(twice_the_rows):
+    _, size, probe = twice_the_rows
+    probes.compare_extracted(probe, size)
+
+
+@pytest.mark.xfail(strict=True, raises=pytest.fail.Exception, reason=(
+    "the source allowance held at 0.12 Ohm puts the hand current at 20 rows at 1.882 A against "
+    "1.986 A extracted (-5.3 %), inside the 20 % check, because the extracted trunks do not "
+    "grow with the rows"))
+def test_fixed_source_allowance_at_twice_the_rows_is_caught(twice_the_rows, monkeypatch):
+    _, size, probe = twice_the_rows
+    monkeypatch.setattr(clamp_sizing, "planned_source_allowance",
+                        lambda size: clamp_sizing.SOURCE_WIRING_OHMS)
+    with pytest.raises(probes.SimulationError, match="differ by"):
+        probes.compare_extracted(probe, size)
+
+
+def test_row_copy_without_signoff_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(probes.shutil, "which", lambda name: None)
+    with pytest.raises(FileNotFoundError, match="signoff"):
+        probes.row_copy(20, tmp_path / "copy")
+
+
+def test_row_copy_whose_extraction_fails_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setattr(probes, "signoff_binary", lambda: "/bin/false")
+    with pytest.raises(probes.SimulationError, match="exited 1"):
+        probes.row_copy(4, tmp_path / "copy")
 
 
 def test_missing_extracted_netlist_fails(tmp_path):

@@ -7,7 +7,6 @@ from .. import clamp_sizing, tech
 from ..magic import Layout, Rect
 from ..primitives import clamp_nmos, guard_ring, mim_array, poly_resistor
 
-TRUNK_NM = 6000
 RING_VIA_INSET_NM = 75
 VIA_INSET_NM = clamp_nmos.VIA_INSET_NM
 VIA_BLOCK_NM = clamp_nmos.VIA_BLOCK_NM
@@ -52,9 +51,10 @@ def clamp_fet(size=None, name="gp_clamp_fet"):
     bottom, _, left, right = ring.sides()
 
     # VSS trunks, rail and ring ties
-    extra = TRUNK_NM - guard_ring.RING_NM
-    vss_left = Rect(left.x1 - TRUNK_NM, ring.outer.y0 - extra, left.x1, ring.outer.y1)
-    vss_right = Rect(right.x0, ring.outer.y0 - extra, right.x0 + TRUNK_NM, ring.outer.y1)
+    trunk = size.trunk_nm
+    extra = trunk - guard_ring.RING_NM
+    vss_left = Rect(left.x1 - trunk, ring.outer.y0 - extra, left.x1, ring.outer.y1)
+    vss_right = Rect(right.x0, ring.outer.y0 - extra, right.x0 + trunk, ring.outer.y1)
     rail = Rect(vss_left.x0, vss_left.y0, vss_right.x1, array.source_sheets[0].y0)
     for piece in (vss_left, vss_right, rail):
         via2_stack(layout, piece)
@@ -85,6 +85,9 @@ class ClampCell:
     trunks: list
     stacked: list
     vdd_strip: Rect
+    source_sheets: list
+    drain_buses: list
+    plate: Rect
 
 
 def gate_island(layout, center_x, y0):
@@ -206,4 +209,6 @@ def clamp_cell(size=None, timer_size=None, name="gp_clamp"):
     layout.label("GATE", tech.MET4, island)
     trunks = [Rect(rail.x0, rail.y0, trunk_left_x1, outer.y1),
               Rect(trunk_right_x0, rail.y0, rail.x1, outer.y1)]
-    return ClampCell(layout, mim.plates, resistor, island, trunks, mim.stacked, vdd_strip)
+    return ClampCell(layout, mim.plates, resistor, island, trunks, mim.stacked, vdd_strip,
+                     [moved(sheet) for sheet in array.source_sheets],
+                     [moved(bus) for bus in array.drain_buses], over)
