@@ -210,8 +210,8 @@ A review of the plan's second floorplan recomputed its budgets with the kit's ta
    * - 26
      - The clamp's hand model held its source allowance and the capacitor block's met3 fixed, so a larger clamp read too good a rail share.
      - medium
-     - CLAMP_ROWS_FIX
-     - CLAMP_ROWS_TEST
+     - The source allowance follows the drawn array: the source sheets' run between the trunks and the trunks' squares, each weighted by its share of the current, over and above their figure on the fitted array. The capacitor block's met3 and the drain plate are read from the drawing, and ``slot_budget.planned_clamp`` lays out a clamp of any rows and trunks in Python for the search, with Ctimer following the rows.
+     - ``tests/test_clamp_rows.py`` (the trunks', sheets' and plate's hand figures, the drawn allowance equal to the planned one at 10 and 20 rows and at 12 um trunks, today's budget unchanged). In ``tests/test_sizing.py`` the hand current meets the extracted gp_clamp_fet at 10 rows (1.525 against 1.552 A), and a copy at 20 rows is built and extracted with ``signoff extract`` in the test. There the hand current reads 22.5 % under the extraction (1.540 against 1.986 A), a listed miss, and the allowance left fixed at 0.12 Ohm reads 5.3 % under it and passes, a listed miss too. Magic's rc network puts 0.062 Ohm along the left trunk, whose met2 and met3 give at least 0.27 Ohm, so the extraction does not grow with the trunks. KLayout's resistance extraction of the trunk in a scratch run gave 0.553 Ohm against the hand model's 0.542 Ohm. With Ctimer following the rows, the clamp cell's share of the rail levels off near 1.95 V at 20 rows with today's trunks and near 1.82 V with trunks twice as wide.
    * - 27
      - The checks could not see a miss of the margins they protect: the PAD capacitance passed within 10 % either way, and each zap budget within 20 % either way.
      - medium

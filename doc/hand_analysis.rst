@@ -149,10 +149,21 @@ lie between the sources and the rail that the gate voltage is counted from.
 Their drop takes gate drive away, so the clamp current solves
 I = W f(Vg - I Rs), with f the current per um above. Rs is the source strips'
 contacts (20 licon and 19 mcon on each, 0.023 Ohm for the whole clamp), their
-met1 (0.003 Ohm) and an allowance of 0.12 Ohm for the VSS rail, trunks and
-source sheets with the port at the rail. The drain side has the same contacts
-and an allowance of 0.03 Ohm for the met3 plate and drain buses, which only
-lowers the drain voltage and must leave the device in saturation.
+met1 (0.003 Ohm) and an allowance for the VSS rail, trunks and source sheets
+with the port at the rail, 0.12 Ohm for the drawn array. The drain side has
+the same contacts and an allowance of 0.03 Ohm for the met3 plate and drain
+buses, which only lowers the drain voltage and must leave the device in
+saturation.
+
+Both allowances follow the array's height. Each source sheet's met2 counts a
+twelfth of its run between the trunks, weighted by the square of the sheet's
+share of the current. Each stretch of the two met2 and met3 trunks counts its
+squares weighted by the square of the share that it carries down to the
+bottom sheet, which lies along the rail. These parts are 0.076 Ohm of the
+0.12 Ohm at 10 rows and 0.162 Ohm at 20 rows, so the allowance at 20 rows is
+0.206 Ohm, or 0.126 Ohm with trunks twice as wide. The zap budget moves the
+drain allowance in the same way with the met3 plate, from its top edge down to
+the drain buses (0.040 Ohm at 10 rows and 0.076 Ohm at 20).
 
 The clamp needs 5880 um, drawn as 10 rows of 84 fingers of 7 um by 0.18 um.
 Without the resistance 3805 um would carry 1.33 A at the same gate voltage.
@@ -1480,6 +1491,47 @@ gp_clamp_fet's 661 blocks left), the 81 cuts left on that bus are at 0.19 of
 the rule, so the check passes it. The current that the missing blocks would
 have carried then runs along the bus to the cuts that remain, and the rule
 does not follow that.
+
+The second floorplan's trade study
+----------------------------------
+
+``gasketpad/plan.py`` holds the hand model of a planned point of the second
+floorplan, which is not drawn: Dp and Dn side by side in their rings wholly
+under the bond pad, a via stack from the plate on every strip along its
+length (one column of via1 to via3 on 0.32 um of met2 and met3, one of via4
+on 1.18 um of met4), two mcon columns on every finger, the tap fingers on
+stacked met1 to met3 straps straight out to the slot's rails, and the clamp
+in one of three orders (in an abutted slot of its own, toward the die edge
+with rails beside the pad, or between the pad and the core edge as today).
+It gives each zap item by item at ss and 85 C with 1.33 A, the on-resistance
+scale at which every zap reaches 5.0 V, and the metal and cut rule on every
+conductor and cut array of the planned paths. The clamp comes from
+``slot_budget.planned_clamp``, laid out at the planned rows and trunks with
+Ctimer following the rows, so its coupling stays at today's, and its source
+allowance scaled with the drawn array. ``pad_cap.planned_parts`` gives the
+planned PAD capacitance by part: the fingers' coupling with the stacks'
+sidewall terms beside the straps on met2 and met3, the plate over the straps
+and over the substrate, CORE's run per um at the narrowest met2 for Riso's
+rating (82.6 aF per um), and today's secondaries and CORE wiring.
+
+``python3 -m gasketpad.pad_study`` searches that model over the strip counts,
+lengths and contact columns of both primaries, their tap fingers' contact
+columns, the clamp's rows and trunks and the three orders, and writes
+``doc/pad_study.rst`` with the commit it ran at. A point is accepted when
+every zap stays at or below 4.8 V, the PAD capacitance at or below 285 fF,
+every conductor and cut array within the rule, and both blocks fit under the
+plate. No point is accepted. Of the points that meet every zap at 4.8 V, the
+rule and the fit, the least PAD capacitance is 387.0 fF (Dp 8 strips of
+10 um at four columns, Dn 6 of 10 um at four, 20 rows with 12 um trunks, the
+clamp between the pad and the core edge), and those that also reach twice
+the on-resistance start at 431.4 fF. With PAD at VSS, where that point is
+worst, the junctions take 195 fF of it (Dn's alone 129 fF), the fingers with
+their stacks 84 fF, the plate over the straps and the substrate 52 fF, and
+CORE's run past the taller clamp 30 fF. The
+abutted slot keeps CORE's run at 16.6 um but puts 0.3 to 0.4 V more on the
+rail, and the rails beside the pad in the die-edge order are 1.67 times the
+metal rule. The study page lists the nearest points and each row that the
+nearest one meets and misses in its hand figures.
 
 What this does not cover
 ------------------------

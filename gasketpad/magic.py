@@ -211,3 +211,18 @@ def run_batch(script, workdir, log, done_marker=None):
     if done_marker and done_marker not in text.splitlines():
         raise RuntimeError(f"magic did not finish the script; see {log}")
     return text
+
+
+def signoff_extract(folder, cell, config="signoff/gasketpad.toml"):
+    """Extract one cell with `signoff extract` in a folder that holds a copy of the project's configuration."""
+    binary = shutil.which("signoff")
+    if not binary:
+        raise FileNotFoundError("signoff is not on PATH; it extracts the copy")
+    folder = Path(folder)
+    done = subprocess.run([binary, "extract", config, cell], cwd=folder, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True)
+    extracted = folder / "build" / "extracted" / f"{cell}.spice"
+    if done.returncode != 0 or not extracted.is_file():
+        raise RuntimeError(f"signoff extract of {cell} exited {done.returncode}: "
+                           f"{(done.stdout + done.stderr).strip()[-400:]}")
+    return extracted

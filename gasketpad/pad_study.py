@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import clamp_sizing, pad_cap, pad_sizing, plan, tech
-from .cells import ain, clamp
+from .cells import ain
 from .primitives import bond_pad, diode_strip
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,7 +37,7 @@ LENGTHS_NM = (10000, 15000, 20000, 25000, 30000)
 COLUMNS = (3, 4, 5)
 TAP_COLUMNS = (2, 3, 4, 5, 6)
 ROWS = (10, 14, 20, 24, 28)
-TRUNKS_NM = (clamp.TRUNK_NM, 2 * clamp.TRUNK_NM)
+TRUNKS_NM = (clamp_sizing.VSS_TRUNK_NM, 2 * clamp_sizing.VSS_TRUNK_NM)
 
 
 class StudyError(RuntimeError):
@@ -156,24 +156,23 @@ class Config:
 
 
 def rows_hold(rows):
-    """The glitch, power-up, leakage and timer rows at a row count, scaled from today's clamp.
+    """The glitch, power-up, leakage and timer rows at a row count, from today's clamp.
 
-    The clamp's off and subthreshold currents grow with its width, so the
-    sign-off run's figures are scaled by the rows; the timer constant at
-    the low corners grows with Ctimer and the gate's load together.
+    The clamp's off and subthreshold currents grow with its width, and the
+    glitch's floor (the gate's voltage over Rtimer) with Rtimer's
+    conductance, so the sign-off run's figures times the width's ratio,
+    plus Rtimer's for the glitch, bound them. The timer constant is
+    clamp_sizing.timer's for the larger Ctimer, at the low corners.
     """
-    today = clamp_sizing.clamp().rows
-    timer_size = clamp_sizing.timer()
+    today = clamp_sizing.clamp()
     size = plan.clamp_size(rows)
-    load = clamp_sizing.gate_load(size.width_um)
-    low = clamp_sizing.timer_constant_us(timer_size.rtimer_ohms["low"],
-                                         plan.ctimer_pf(rows) * (1 - clamp_sizing.CTIMER_SPREAD),
-                                         load.drain_pf + load.source_pf)
-    scale = rows / today
-    return {"leak_vdd_ua": SIGNOFF_FIGURES["leak_vdd_ua"] * scale,
-            "powerup_clamp_ua": SIGNOFF_FIGURES["powerup_clamp_ua"] * scale,
-            "glitch_clamp_ma": SIGNOFF_FIGURES["glitch_clamp_ma"] * scale,
-            "timer_us_low": low}
+    timer_size = clamp_sizing.timer(size, plan.ctimer_pf(rows))
+    width = size.width_um / today.width_um
+    conductance = clamp_sizing.timer().rtimer_ohms["low"] / timer_size.rtimer_ohms["low"]
+    return {"leak_vdd_ua": SIGNOFF_FIGURES["leak_vdd_ua"] * width,
+            "powerup_clamp_ua": SIGNOFF_FIGURES["powerup_clamp_ua"] * width,
+            "glitch_clamp_ma": SIGNOFF_FIGURES["glitch_clamp_ma"] * (width + conductance),
+            "timer_us_low": timer_size.constant_us["low"]}
 
 
 # the worst figures of the clamp's rows in the sign-off run of the CI at f4a42d0
@@ -436,7 +435,7 @@ def held_rows(point, config):
     cap = point.worst_cap_ff
     rows.append(["pad_cap_top", f"{cap:.1f} fF", "at most 300 fF (285 fF for the hand figure)",
                  "met" if cap <= ACCEPT_CAP_FF else "missed"])
-    rows.append(["slot_area", f"{point.area_um2:.0f} um2", "at most 15000 um2",
+    rows.append(["slot_area (a stretch row)", f"{point.area_um2:.0f} um2", "at most 15000 um2",
                  "met" if point.area_um2 <= 15000 else "missed"])
     for name, value in config.rows_hold.items():
         sense, bound = ROW_LIMITS[name]
@@ -486,6 +485,25 @@ def today_rows(slot_figures, slot_cap_ff):
             ["hbm_nd", f"{negative.pad_under_vdd_v:.2f} V"], ["PAD capacitance", f"{slot_cap_ff:.1f} fF"]]
 
 
+def reach_lines(points):
+    """What the front reaches against the accept rule's PAD capacitance, as a paragraph."""
+    if not points:
+        return ["No point meets every zap at 4.8 V, the metal rule and the fit, whatever its capacitance.", ""]
+    least = min(points, key=lambda item: item.worst_cap_ff)
+    text = (f"Of the points that meet every zap at {ACCEPT_V} V, the metal rule and the fit, the least PAD "
+            f"capacitance is {least.worst_cap_ff:.1f} fF, against {ACCEPT_CAP_FF:g} fF, at an on-resistance "
+            f"scale of {least.scale:.2f}.")
+    twice = [item for item in points if item.scale >= 2]
+    if twice:
+        best = min(twice, key=lambda item: item.worst_cap_ff)
+        text += (f" Those that also reach twice the on-resistance at {SCALE_LIMIT_V} V start at "
+                 f"{best.worst_cap_ff:.1f} fF.")
+    if least.worst_cap_ff > ACCEPT_CAP_FF:
+        text += (" So on this floorplan pad_cap_top does not close in the hand figures together with the zaps, and the "
+                 "twice-on-resistance rows close only further from it.")
+    return [text, ""]
+
+
 def front_table(points):
     rows = [[item.plan.order, str(item.plan.clamp_rows), f"{item.plan.trunk_nm / 1000:g} um",
              f"{item.plan.dp_strips} x {item.plan.dp_length_nm / 1000:g}, "
@@ -507,7 +525,7 @@ def page(result, pad_cell_parts, junctions, tables, made_at, today, refused):
              "contact columns, the clamp's rows and trunk width, and the slot's order. Ctimer follows the",
              "clamp's rows, so the coupling stays at today's.", "",
              "A point is accepted when, at ss and 85 C with 1.33 A and Ctimer 12 % low, every zap stays at",
-             f"or below {ACCEPT_V} V by hand at the fitted on-resistance, the PAD capacitance by part stays at",
+             f"or below {ACCEPT_V} V in the hand figures at the fitted on-resistance, the PAD capacitance by part stays at",
              f"or below {ACCEPT_CAP_FF:g} fF at ss and 85 C, every conductor and cut array meets the metal and",
              "cut rule, and both blocks fit under the plate. Among accepted points the study takes the",
              f"largest on-resistance scale at which every zap stays at or below {SCALE_LIMIT_V} V, then the",
@@ -538,12 +556,13 @@ def page(result, pad_cell_parts, junctions, tables, made_at, today, refused):
                              f"{near.worst_cap_ff:.1f} fF", f"{near.scale:.2f}",
                              ", ".join(f"{load.name} {load.ratio:.2f}" for load in near.over) or "none"]
                             for near in result.nearest], (40, 10, 10, 12, 8, 20)))
+        lines += reach_lines(result.front)
         lines += [f"The figures below are those of the nearest point, {label(point.plan)}.", ""]
     config = next(config for config in result.configs if (config.rows, config.trunk_nm, config.order)
                   == (point.plan.clamp_rows, point.plan.trunk_nm, point.plan.order))
     lines += ["Its hand figures against the specification's rows, with the first floorplan's hand figures",
               "on the drawn slot beside them:", "",
-              table(["row", "hand figure", "limit", "by hand"], held_rows(point, config), (25, 30, 30, 15)),
+              table(["row", "hand figure", "limit", "the hand figure"], held_rows(point, config), (25, 30, 30, 15)),
               table(["first floorplan", "hand figure"], today, (40, 60))]
     budget = plan.budgets(point.plan)
     lines += ["Its zap budget, item by item, at 1.33 A:", "",

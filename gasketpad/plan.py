@@ -10,10 +10,10 @@ only to read its height and met3. Each simplification is stated where it is made
 
 import functools
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from typing import NamedTuple
 
-from . import clamp_sizing, metal_rule, pad_sizing, tech
+from . import clamp_sizing, metal_rule, pad_sizing, slot_budget, tech
 from .cells import clamp
 from .primitives import bond_pad, diode_strip, guard_ring
 from .slot_budget import PAD_SPREAD_SQUARES, ZAP_CORNER, cuts_within, parallel_sheet
@@ -197,20 +197,26 @@ def strap_area_under_pad_um2(plan):
 
 
 @functools.lru_cache(maxsize=None)
-def clamp_size(rows):
+def planned_clamp(rows, trunk_nm):
+    """The clamp at the planned rows and trunks, laid out with Ctimer following the rows (slot_budget.planned_clamp)."""
+    return slot_budget.planned_clamp(rows, clamp_sizing.clamp().fingers_per_row, trunk_nm, ctimer_pf(rows))
+
+
+def clamp_size(rows, trunk_nm=clamp_sizing.VSS_TRUNK_NM):
     """Today's row at the planned rows; the row leaves room for Rtimer's column and CORE's channel."""
-    return clamp_sizing.sized(rows, clamp_sizing.clamp().fingers_per_row)
+    return planned_clamp(rows, trunk_nm).size
 
 
 @functools.lru_cache(maxsize=None)
-def clamp_cell(rows):
-    """gp_clamp drawn at the planned rows, with today's Ctimer and trunks."""
-    return clamp.clamp_cell(clamp_size(rows))
+def clamp_cell(rows, trunk_nm=clamp_sizing.VSS_TRUNK_NM):
+    """gp_clamp drawn at the planned rows and trunks, with Ctimer following the rows."""
+    size = clamp_size(rows, trunk_nm)
+    return clamp.clamp_cell(size, clamp_sizing.timer(size, ctimer_pf(rows)))
 
 
 def clamp_height_um(plan):
-    """The clamp cell's height as drawn; the capacitor block shrinks as more of Ctimer fits over the rows."""
-    return clamp_cell(plan.clamp_rows).layout.bbox().height / 1000
+    """The clamp cell's height as drawn at the planned rows, trunks and Ctimer."""
+    return clamp_cell(plan.clamp_rows, plan.trunk_nm).layout.bbox().height / 1000
 
 
 def core_run_um(plan):
@@ -239,29 +245,18 @@ def ctimer_pf(rows):
 def clamp_share_v(plan):
     """The clamp's drop at the zap's peak with the model margin, as zap_budget takes it.
 
-    Ss and 85 C, the gate at the weakest coupling of the clamp's width with
-    Ctimer following the rows and 12 % low. The clamp's height is that of
-    the cell drawn at the planned rows with today's Ctimer; the larger
-    Ctimer is taken to fit over the larger array at today's density.
+    Ss and 85 C, the gate at the weakest coupling with Ctimer following the
+    rows and 12 % low, the source allowance scaled with the drawn array and
+    trunks.
     """
-    size = clamp_size(plan.clamp_rows)
-    placed = replace(size, process=ZAP_CORNER[0], temp_c=ZAP_CORNER[1])
-    capacitors = [ctimer_pf(plan.clamp_rows) * (1 + shift)
-                  for shift in (-clamp_sizing.CTIMER_SPREAD, clamp_sizing.CTIMER_SPREAD)]
-    return clamp_sizing.clamp_drop_v(placed, clamp_sizing.HBM_PEAK_A * clamp_sizing.MODEL_MARGIN,
-                                     clamp_sizing.weakest_coupling(size.width_um, capacitors=capacitors))
+    return planned_clamp(plan.clamp_rows, plan.trunk_nm).clamp_v
 
 
 def clamp_parts(plan):
-    """The planned clamp cell's fet and block heights, its VDD strip's via3 and its met3, Ohm."""
-    cell = clamp_cell(plan.clamp_rows)
-    top, vdd, island = cell.layout.bbox().y1, cell.layout.port_rect("VDD"), cell.gate
-    left, right = cell.trunks
-    wide = RULES["m3.3d"]
-    pillars_nm = (island.x0 - wide - (left.x1 + wide)) + (right.x0 - wide - (island.x1 + wide))
-    metal3 = tech.SHEET_OHMS[tech.MET3]
-    return (left.height, top - left.y1, cuts_within(cell.layout, tech.VIA3, [cell.vdd_strip]),
-            metal3 * (top - vdd.y0) / vdd.width, metal3 * (island.height + 2 * wide) / pillars_nm)
+    """The planned clamp cell's capacitor block height and its VDD strip's via3."""
+    cell = clamp_cell(plan.clamp_rows, plan.trunk_nm)
+    return (cell.layout.bbox().y1 - cell.trunks[0].y1,
+            cuts_within(cell.layout, tech.VIA3, [cell.vdd_strip]))
 
 
 def trunk_via3(plan):
@@ -297,24 +292,23 @@ def run_items(plan, rail):
 def rail_items(plan):
     """VDD over VSS beside the clamp's own drop, Ohm: the rails and the clamp's wiring.
 
-    Today's clamp cell at the planned rows turns its head (the VDD strip over
-    the capacitor block) to the rails. Both trunks, widened outward to
-    trunk_nm on met2 to met4, carry the sources up past the block (narrowed
-    for them) to the VSS rail, the fet's part at half its height because the
-    sheets feed them along it; the wider cell's fit in the slot is not checked.
+    The clamp cell at the planned rows turns its head (the VDD strip over
+    the capacitor block) to the rails. Its own VDD side is read from its
+    drawing as zap_budget reads today's (slot_budget.clamp_cell_items). Both
+    trunks, widened outward to trunk_nm on met2 to met4, carry the sources
+    up past the block (narrowed for them) to the VSS rail; their run beside
+    the array is in the clamp's scaled source allowance, and the wider
+    cell's fit in the slot is not checked.
     """
-    fet_nm, block_nm, strip_via3, block_ohms, pillar_ohms = clamp_parts(plan)
-    path = clamp_sizing.clamp_path(clamp_size(plan.clamp_rows))
+    block_nm, strip_via3 = clamp_parts(plan)
+    cell = clamp_cell(plan.clamp_rows, plan.trunk_nm)
     vdd_side = {
         **run_items(plan, "VDD"),
         "via3 into the clamp's VDD strip": tech.CUT_OHMS[tech.VIA3] / strip_via3,
-        "met3 of the capacitor block": block_ohms,
-        "met3 beside the gate island": pillar_ohms,
-        "drain plate, buses and contacts": clamp_sizing.DRAIN_WIRING_OHMS + path.drain_contact_ohms
-        + path.drain_metal_ohms,
+        **slot_budget.clamp_cell_items(cell, clamp_size(plan.clamp_rows, plan.trunk_nm)),
     }
     vss_side = {
-        "met2 to met4 trunks": parallel_sheet(*TRUNK_LAYERS) * (block_nm + fet_nm / 2)
+        "met2 to met4 trunks past the capacitor block": parallel_sheet(*TRUNK_LAYERS) * block_nm
         / (2 * plan.trunk_nm),
         "via3 from the trunks into the VSS rail": tech.CUT_OHMS[tech.VIA3] / trunk_via3(plan),
         **run_items(plan, "VSS"),
@@ -515,7 +509,7 @@ def loads(plan):
         half = (SLOT_NM - 2 * SLOT_EDGE_NM - GAP_NM) / 2
         found += [Load(f"{rail}_over_inner_band", current, capacity_a(half, RAIL_LAYERS))
                   for rail in ("vdd", "vss")]
-    strip_via3 = clamp_parts(plan)[2]
+    strip_via3 = clamp_parts(plan)[1]
     found += [Load("clamp_strip_via3", current, strip_via3 * metal_rule.cut_capacity_a(tech.VIA3)),
               Load("clamp_trunks", current / 2, capacity_a(plan.trunk_nm, TRUNK_LAYERS)),
               Load("trunk_via3", current, trunk_via3(plan) * metal_rule.cut_capacity_a(tech.VIA3))]

@@ -2,6 +2,7 @@
 
 import math
 import re
+import shutil
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import benches, clamp_sizing, hbm, netlist, ngspice, rewrite, slot_budget, tech
-from .cells import ain_top
+from .build import write_cell
+from .magic import signoff_extract
+from .cells import ain_top, clamp
 from .ngspice import SimulationError, run
 from .primitives import diode_strip
 from .ringcheck import DRAWN
@@ -165,6 +168,27 @@ def compare_extracted(probe, size=None):
     size = size or clamp_sizing.clamp()
     hand = clamp_sizing.clamp_current(size, size.vds, size.vgs)
     return hand, probe.extracted_a, agree(hand, probe.extracted_a)
+
+
+def row_copy(rows, folder, fingers_per_row=None):
+    """gp_clamp_fet at another row count, laid out and extracted by signoff in a copy of the project.
+
+    The copy in `folder` holds the sign-off configuration, the cell's GDS and
+    its schematic at that size, and nothing else of the project. Returns the
+    extracted netlist and the clamp record it was drawn from.
+    """
+    size = clamp_sizing.sized(rows, fingers_per_row or clamp_sizing.clamp().fingers_per_row)
+    folder = Path(folder)
+    shutil.copytree(netlist.ROOT / "signoff", folder / "signoff")
+    (folder / "cells").mkdir(parents=True)
+    (folder / "cells" / "gp_clamp_fet.spice").write_text(netlist.clamp_fet(size))
+    layout, _, _ = clamp.clamp_fet(size)
+    write_cell(layout, folder / "build")
+    try:
+        extracted = signoff_extract(folder, "gp_clamp_fet")
+    except RuntimeError as problem:
+        raise SimulationError(f"the copy at {rows} rows: {problem}") from None
+    return extracted, size
 
 
 def compare_coupling(probe, size=None):

@@ -94,10 +94,18 @@ def test_strap_area_under_the_pad_against_its_arithmetic():
 
 
 def test_clamp_grows_by_its_row_pitch():
-    # above 20 rows the capacitor block is at its least plate, so two rows add
-    # two 7 um fingers, a 3 um drain zone and a 1.96 um source zone
-    taller = plan.clamp_height_um(point(clamp_rows=30)) - plan.clamp_height_um(point(clamp_rows=20))
-    assert taller == pytest.approx(5 * (2 * 7 + 3 + 1.96), abs=1e-9)
+    # two rows add two 7 um fingers, a 3 um drain zone and a 1.96 um source zone to the array
+    def fet_um(rows):
+        return plan.clamp_cell(rows).trunks[0].height / 1000
+    assert fet_um(30) - fet_um(20) == pytest.approx(5 * (2 * 7 + 3 + 1.96), abs=1e-9)
+
+
+def test_clamp_block_grows_with_ctimer():
+    # Ctimer follows the rows, and what does not fit over the array goes in the block above it
+    def block_um(rows):
+        return plan.clamp_parts(point(clamp_rows=rows))[0] / 1000
+    assert block_um(30) > block_um(20) > 0
+    assert plan.ctimer_pf(30) == pytest.approx(3 * plan.ctimer_pf(10))
 
 
 def test_core_run_grows_with_the_clamp_only_in_short_clamp():
@@ -132,8 +140,12 @@ def test_clamp_share_at_todays_rows_is_todays_clamp():
 
 def test_wider_trunks_lower_only_the_rail():
     narrow, wide = plan.budgets(point()), plan.budgets(point(trunk_nm=12000))
-    assert wide.vss_side["met2 to met4 trunks"] == pytest.approx(
-        narrow.vss_side["met2 to met4 trunks"] / 2, rel=1e-12)
+    name = "met2 to met4 trunks past the capacitor block"
+    for chosen, found in ((point(), narrow), (point(trunk_nm=12000), wide)):
+        block_nm = plan.clamp_parts(chosen)[0]
+        sheet = 1 / (1 / 0.125 + 1 / 0.047 + 1 / 0.047)
+        assert found.vss_side[name] == pytest.approx(sheet * block_nm / (2 * chosen.trunk_nm), rel=1e-12)
+    assert wide.vss_side[name] < narrow.vss_side[name]
     assert wide.rail_v < narrow.rail_v
     assert wide.pad_over_vdd_v == narrow.pad_over_vdd_v
 
