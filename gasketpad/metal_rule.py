@@ -557,9 +557,12 @@ class Walk:
                        "are left out", zaps, whole, [tech.MET1],
                        [along(strap.x0 - 1, ring.y0, bus.y1)])
 
+    # the zap modes whose current runs through the clamp
+    THROUGH_CLAMP = (PAD_VSS, VDD_VSS, BELOW_VDD)
+
     def walk(self):
         positive_pad = (PAD_VSS, PAD_VDD)
-        through_clamp = (PAD_VSS, VDD_VSS, BELOW_VDD)
+        through_clamp = self.THROUGH_CLAMP
         negative = (BELOW_VSS, BELOW_VDD)
         self.pad_side("dp", positive_pad)
         self.tap_side("dp", positive_pad)

@@ -263,21 +263,7 @@ CLAMP_PATH = {"vdd_plate", "clamp_drain_strips", "clamp_source_sheets", "clamp_r
 
 class WalkWithoutBelowVdd(metal_rule.Walk):
     """The walk with PAD below VDD left out of the clamp's part."""
-
-    def walk(self):
-        positive_pad = (metal_rule.PAD_VSS, metal_rule.PAD_VDD)
-        through_clamp = (metal_rule.PAD_VSS, metal_rule.VDD_VSS)
-        negative = (metal_rule.BELOW_VSS, metal_rule.BELOW_VDD)
-        self.pad_side("dp", positive_pad)
-        self.tap_side("dp", positive_pad)
-        self.dp_to_vdd(positive_pad)
-        self.vdd_to_clamp(through_clamp)
-        self.clamp_devices(through_clamp)
-        self.clamp_vss(through_clamp)
-        self.vss_to_dn(negative)
-        self.tap_side("dn", negative)
-        self.pad_side("dn", negative)
-        return metal_rule.merged(self.loads)
+    THROUGH_CLAMP = (metal_rule.PAD_VSS, metal_rule.VDD_VSS)
 
 
 def walked(kind, slot):
