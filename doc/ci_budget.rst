@@ -4,26 +4,36 @@ CI budget
 CI must end within 60 minutes on a 2-core machine, and the project holds it
 to 50 minutes with every locked row that has a bench. The table below is one
 whole ``.ci/run`` on a clean clone with an empty HOME, pinned to two cores
-(``taskset -c 6,7``), at the commit where the leak bench runs (c96c10d). It
-took 1695 s (28.3 minutes) and ended ``SIGNOFF OPEN``. A second clean-clone
-run of the same commit ran at the same time on the machine's other six cores
-(1030 s). Phase times are wall times, read from the CI log and from the
-times of the files that each phase wrote. The sign-off run's checks give
-their own seconds in ``build/signoff/gasketpad/report.json``.
+(``taskset -c 6,7``), at the commit of the trade study's page (4758ac5). It
+took 1872 s (31.2 minutes) and ended ``SIGNOFF OPEN``, with every sign-off
+figure equal to that of the previous run of this page. Phase times are wall
+times, read from the CI log and from the times of the files that each phase
+wrote. The sign-off run's checks give their own seconds in
+``build/signoff/gasketpad/report.json``.
 
 .. list-table::
    :header-rows: 1
 
    * - phase
      - wall time, s
-   * - tests: pip check, build with the metal rule, extraction of the four cells, ring check and pytest (977 passed, 6 listed misses, 483 s by pytest's count)
-     - 554
-   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 46 s, lvs 63 s, pex 76 s and spec 1035 s by their own counts)
-     - 1034
-   * - sign-off: faults (106 s by its own count)
-     - 107
+   * - tests: pip check, build with the metal rule, extraction of the four cells, ring check and pytest (1164 passed, 7 listed misses, 702 s by pytest's count)
+     - 780
+   * - sign-off: lock, drc, lvs, pex and spec, to the end of spec (drc 36 s, lvs 44 s, pex 64 s and spec 973 s by their own counts)
+     - 973
+   * - sign-off: faults (120 s by its own count)
+     - 119
    * - whole run
-     - 1695
+     - 1872
+
+The tests grew by 219 s of pytest's count against the run at c96c10d. One
+new part is the clamp at 20 rows, which the tests lay out and extract with
+``signoff extract`` in a copy (34 s on one core) and probe (32 s). In a run
+on eight cores the tests of the PAD capacitance by part took 23 s and those
+of the planned point and the study 3 s. The rest of the rise was not
+measured test by test.
+
+The bench table below is from the run at c96c10d (1695 s), because no bench
+changed since.
 
 Summed over the runs, each on one core, the spec check's benches take the
 times below, read from the first and last file that each run's folder holds:
