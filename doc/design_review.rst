@@ -196,7 +196,7 @@ A review of the plan's second floorplan recomputed its budgets with the kit's ta
      - The PAD wiring was one figure of 78 fF, taken for the landing and its drops, while most of it lies inside the diode blocks, about 0.2 fF per um of tap-facing edge. The budget could not tell whether the rows close together.
      - high
      - The PAD capacitance goes by part and follows the drawing (``gasketpad/pad_cap.py``): the junctions from the kit's cards, each block's fingers per um of edge, the bond pad over the substrate and over metal beneath it, the landing, the strip buses, CORE's wiring and CORE's run, from the kit's Magic tables. The search runs on it before anything is drawn.
-     - ``tests/test_pad_cap.py``: each pair of nets against the extracted gp_ain and gp_ain_top within 15 % (CORE on the slot is a listed miss at -24 %), Dp's and Dn's edge doubled fail, the plate over a met4 rail against an extracted case with the part left out failing, and the slot's whole PAD capacitance one-sided against padcap_top (315.6 fF by part against 313.6 fF), with the old 284.8 fF failing. The study's table is in ``doc/pad_study.rst``.
+     - ``tests/test_pad_cap.py``: each pair of nets against the extracted gp_ain and gp_ain_top within 15 % (CORE on the slot at -24 % and PAD to CORE at -23 % are listed misses), Dp's and Dn's edge doubled fail, the plate over a met4 rail against an extracted case with the part left out failing, and the slot's whole PAD capacitance one-sided against padcap_top (315.4 fF by part against 313.6 fF), with the old 284.8 fF failing. The study's table is in ``doc/pad_study.rst``.
    * - 24
      - Fingers fed from one end stay over the metal rule, so the search must refuse every point that keeps them.
      - high

@@ -346,9 +346,9 @@ drawn cell:
 
 - Each diode block's fingers couple to their tap fingers per um of
   tap-facing edge. A facing edge adds Magic's sidewall term on li and on
-  met1 over its gap (cap over the gap plus the table's offset, 0.43 um on li
-  and 0.37 um on met1) and the fringe of both layers, which ends on the tap
-  and on the well or substrate of the tap's net. That is 197 aF per um in
+  met1, the table's figure over the gap plus the table's offset (the gaps
+  are 0.43 um on li and 0.37 um on met1), and the fringe of both layers,
+  which ends on the tap and on the well or substrate of the tap's net. That is 197 aF per um in
   both primaries.
 - The rest of PAD's and CORE's metal is counted by what lies beneath each
   part of it: its own net's metal adds nothing, another net's metal adds the
@@ -388,13 +388,21 @@ The parts are held to Magic's lumped capacitances of the netlists that
      - 15.3 fF
      - 29.2 fF
      - 38.6 fF
+   * - PAD to CORE
+     - 0.16 fF
+     - 0.21 fF
+     - 0.16 fF
+     - 0.21 fF
 
 Dp's fingers alone are 31.5 fF of PAD to VDD, so Dp's edge doubled reads
-81 % over the extraction and fails, and so does Dn's. CORE to the rails on the
+91 % over the extraction and fails, and so does Dn's. CORE to the rails on the
 slot is a listed miss (-24 %): CORE's run passes 0.75 um beside the clamp's
 met3 to met5 plates, and the fringe of those plates' edges onto the run is
-not in the parts. The plate over metal beneath is held to a case of its own,
-because nothing lies under the bond pad in either cell: gp_ain with a 6 um
+not in the parts. PAD to CORE is a listed miss too (-23 %), and the 0.05 fF
+that the parts miss there were not traced to a shape. PAD's parts hold that
+coupling and CORE's leave it out, so it is counted once. The plate over
+metal beneath is held to a case of its own, because nothing lies under the
+bond pad in either cell: gp_ain with a 6 um
 met4 rail under the plate (``tests/cases/plate_over_rail.patch``), extracted
 by ``signoff extract`` (``tests/cases/plate_over_rail.sh``), puts 33.37 fF
 from PAD to the rail against 32.96 fF by part, about ten times what the same
@@ -414,26 +422,26 @@ most 5 % over the hand figure and at most 20 % under it.
      - gp_ain_top, hand
      - gp_ain_top, extracted
    * - VSS
-     - 286.7 fF
+     - 286.5 fF
      - 277.2 fF
-     - 302.5 fF
+     - 302.3 fF
      - 300.3 fF
    * - VDD/2
-     - 279.4 fF
+     - 279.2 fF
      - 269.9 fF
-     - 295.2 fF
+     - 295.0 fF
      - 293.0 fF
    * - VDD
-     - 299.7 fF
+     - 299.6 fF
      - 290.5 fF
-     - 315.6 fF
+     - 315.4 fF
      - 313.6 fF
 
 The extracted figures come from the padcap and padcap_top benches at ss_hot
 in the sign-off run of the CI at f4a42d0;
 the hand figures are printed by ``python3 -m gasketpad.slot_budget`` at the
 commit of this page. On the slot the extracted figure is 0.6 % under the
-hand figure, and on gp_ain 3.1 % under it. The first floorplan's old hand
+hand figure, and on gp_ain 3.0 % under it. The first floorplan's old hand
 figure, 284.8 fF with the wiring as one figure, is 10.1 % under the slot's
 313.6 fF and fails the same check. The stretch row pad_cap_half (150 fF) is
 missed at 290.5 fF. On the slot, CORE's wire down the slot (below) adds about

@@ -440,7 +440,8 @@ def drawn_parts(pad_cell, slot=None, tables=None, fet=None, others=None):
     )
     for side, label, only in groups:
         for net, ff in sorted(beneath_ff(tables, layers, found, side, only).items()):
-            if ff > 0:
+            # PAD's own parts hold what lies between PAD and CORE
+            if ff > 0 and not (side == "CORE" and net == "PAD"):
                 parts.append(Part(label, side, net, ff))
 
     core_end, pad_end = pad_cell.resistor.ends

@@ -122,6 +122,21 @@ def test_pad_to_each_rail_matches_the_extraction(cell, rail, cell_parts, slot_pa
     agree(pair(parts, "PAD", rail), extracted[cell][("PAD", rail)])
 
 
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "PAD to CORE is 0.16 fF by part against 0.21 fF in the extraction of both cells (-23 %). "
+    "The 0.05 fF that the parts miss were not traced to a shape"))
+@pytest.mark.parametrize("cell", ["gp_ain", "gp_ain_top"])
+def test_pad_to_core_matches_the_extraction(cell, cell_parts, slot_parts, extracted):
+    parts = cell_parts if cell == "gp_ain" else slot_parts
+    agree(pair(parts, "PAD", "CORE"), extracted[cell][("CORE", "PAD")])
+
+
+def test_pad_to_core_is_counted_once(cell_parts):
+    # PAD's parts hold the coupling between the two, and CORE's leave it out
+    assert [part.name for part in cell_parts if part.side == "CORE" and part.net == "PAD"] == []
+    assert pair(cell_parts, "PAD", "CORE") > 0
+
+
 def test_core_to_the_rails_matches_the_extraction_of_gp_ain(cell_parts, extracted):
     hand = pair(cell_parts, "CORE", "VDD") + pair(cell_parts, "CORE", "VSS")
     agree(hand, extracted["gp_ain"][("CORE", "VDD")] + extracted["gp_ain"][("CORE", "VSS")])
