@@ -1529,10 +1529,10 @@ columns, the clamp's rows and trunks and the three orders, and writes
 every zap stays at or below 4.8 V, the PAD capacitance at or below 285 fF,
 every conductor and cut array within the rule, and both blocks fit under the
 plate. No point is accepted. Of the points that meet every zap at 4.8 V, the
-rule and the fit, the least PAD capacitance is 387.0 fF (Dp 8 strips of
+rule and the fit, the least PAD capacitance is 386.8 fF (Dp 8 strips of
 10 um at four columns, Dn 6 of 10 um at four, 20 rows with 12 um trunks, the
 clamp between the pad and the core edge), and those that also reach twice
-the on-resistance start at 431.4 fF. With PAD at VSS, where that point is
+the on-resistance start at 431.2 fF. With PAD at VSS, where that point is
 worst, the junctions take 195 fF of it (Dn's alone 129 fF), the fingers with
 their stacks 84 fF, the plate over the straps and the substrate 52 fF, and
 CORE's run past the taller clamp 30 fF. The

@@ -12,6 +12,7 @@ written by `python3 -m gasketpad.pad_study`.
 import argparse
 import itertools
 import math
+import re
 import sys
 from collections import Counter
 from dataclasses import dataclass
@@ -267,9 +268,8 @@ def sides(key, tables, strips=STRIPS, lengths=LENGTHS_NM, columns=COLUMNS, taps=
 
 
 def refusal(reason):
-    """A plan's refusal without its figures, so that equal reasons count together."""
-    words = [word for word in reason.split() if not any(char.isdigit() for char in word)]
-    return " ".join(words)
+    """A plan's refusal with its figures as N, so that equal reasons count together."""
+    return re.sub(r"\d+(\.\d+)?", "N", reason)
 
 
 def fixed_ff(config, pad_cell_parts, junctions, tables):
@@ -425,7 +425,7 @@ def held_rows(point, config):
     """The specification's rows that the point's hand figures meet and miss."""
     limit = clamp_sizing.PAD_LIMIT_V
     rows = []
-    for name, zap in (("hbm_ps_pad", "hbm_ps"), ("hbm_pd_pad", "hbm_pd"), ("hbm_rail_vdd", "hbm_rail"),
+    for name, zap in (("hbm_ps_pad", "hbm_ps"), ("hbm_pd_pad", "hbm_pd"), ("hbm_rail", "hbm_rail"),
                       ("hbm_ns_pad", "hbm_ns"), ("hbm_nd_pad", "hbm_nd")):
         volts = point.zaps[zap]
         rows.append([name, f"{volts:.2f} V", f"at most {limit:.1f} V", "met" if volts <= limit else "missed"])

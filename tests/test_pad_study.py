@@ -193,3 +193,10 @@ def test_commit_that_cannot_be_read_fails(tmp_path, head):
         (tmp_path / ".git" / "HEAD").write_text(head)
     with pytest.raises(pad_study.StudyError):
         pad_study.commit(tmp_path)
+
+
+@pytest.mark.parametrize("first, second", [("a tap finger of Dn 750 nm wide holds fewer than 2 mcon columns",
+                                            "a tap finger of Dn 410 nm wide holds fewer than 2 mcon columns")])
+def test_refusals_of_one_kind_count_together(first, second):
+    assert pad_study.refusal(first) == pad_study.refusal(second) == \
+        "a tap finger of Dn N nm wide holds fewer than N mcon columns"
