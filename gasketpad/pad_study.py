@@ -31,6 +31,7 @@ ACCEPT_V = 4.8
 SCALE_LIMIT_V = clamp_sizing.PAD_LIMIT_V
 ACCEPT_CAP_FF = 285.0
 ZAPS = ("hbm_ps", "hbm_pd", "hbm_rail", "hbm_ns", "hbm_nd")
+BIAS_NAMES = {"vss": "VSS", "half": "VDD/2", "vdd": "VDD"}
 
 # the grid
 STRIPS = tuple(range(4, 25, 2))
@@ -170,16 +171,17 @@ def rows_hold(rows):
     timer_size = clamp_sizing.timer(size, plan.ctimer_pf(rows))
     width = size.width_um / today.width_um
     conductance = clamp_sizing.timer().rtimer_ohms["low"] / timer_size.rtimer_ohms["low"]
-    return {"leak_vdd_ua": SIGNOFF_FIGURES["leak_vdd_ua"] * width,
-            "powerup_clamp_ua": SIGNOFF_FIGURES["powerup_clamp_ua"] * width,
-            "glitch_clamp_ma": SIGNOFF_FIGURES["glitch_clamp_ma"] * (width + conductance),
-            "timer_us_low": timer_size.constant_us["low"]}
+    return {"leak_vdd": SIGNOFF_FIGURES["leak_vdd"] * width,
+            "powerup_clamp": SIGNOFF_FIGURES["powerup_clamp"] * width,
+            "glitch_clamp": SIGNOFF_FIGURES["glitch_clamp"] * (width + conductance),
+            "timer at low R and C": timer_size.constant_us["low"]}
 
 
 # the worst figures of the clamp's rows in the sign-off run of the CI at f4a42d0
-SIGNOFF_FIGURES = {"leak_vdd_ua": 0.0955, "powerup_clamp_ua": 0.1674, "glitch_clamp_ma": 0.0499}
-ROW_LIMITS = {"leak_vdd_ua": ("max", 1.0), "powerup_clamp_ua": ("max", 10.0),
-              "glitch_clamp_ma": ("max", 1.0), "timer_us_low": ("min", clamp_sizing.TIMER_LIMIT_US)}
+SIGNOFF_FIGURES = {"leak_vdd": 0.0955, "powerup_clamp": 0.1674, "glitch_clamp": 0.0499}
+ROW_UNITS = {"leak_vdd": "uA", "powerup_clamp": "uA", "glitch_clamp": "mA", "timer at low R and C": "us"}
+ROW_LIMITS = {"leak_vdd": ("max", 1.0), "powerup_clamp": ("max", 10.0),
+              "glitch_clamp": ("max", 1.0), "timer at low R and C": ("min", clamp_sizing.TIMER_LIMIT_US)}
 
 
 def configs(rows=ROWS, trunks=TRUNKS_NM, orders=plan.ORDERS):
@@ -439,8 +441,9 @@ def held_rows(point, config):
                  "met" if point.area_um2 <= 15000 else "missed"])
     for name, value in config.rows_hold.items():
         sense, bound = ROW_LIMITS[name]
+        unit = ROW_UNITS[name]
         met = value <= bound if sense == "max" else value >= bound
-        rows.append([name, f"{value:.4g}", f"{'at most' if sense == 'max' else 'at least'} {bound:g}",
+        rows.append([name, f"{value:.4g} {unit}", f"{'at most' if sense == 'max' else 'at least'} {bound:g} {unit}",
                      "met" if met else "missed"])
     return rows
 
@@ -576,7 +579,7 @@ def page(result, pad_cell_parts, junctions, tables, made_at, today, refused):
               table(["part", "side", "far net", "fF"],
                     [[part.name, part.side, part.net, f"{part.ff:.2f}"] for part in parts], (50, 15, 15, 20)),
               "With the junctions at each PAD bias the totals are " + ", ".join(
-                  f"{value:.1f} fF with PAD at {bias}" for bias, value in totals.items()) + ".", ""]
+                  f"{value:.1f} fF with PAD at {BIAS_NAMES[bias]}" for bias, value in totals.items()) + ".", ""]
 
     lines += ["The front", "---------", "",
               "The points that meet every zap at 4.8 V, the metal rule and the fit, and that no other such",
@@ -594,7 +597,7 @@ def page(result, pad_cell_parts, junctions, tables, made_at, today, refused):
     rows = [[config.order, str(config.rows), f"{config.trunk_nm / 1000:g} um", f"{config.rail_v:.3f} V",
              ", ".join(f"{load.name} {load.ratio:.2f}" for load in config.over) or "none",
              f"{config.core_run_um:.1f} um", f"{config.area_um2:.0f}",
-             f"{config.rows_hold['timer_us_low']:.2f} us"] for config in result.configs]
+             f"{config.rows_hold['timer at low R and C']:.2f} us"] for config in result.configs]
     lines.append(table(["order", "rows", "trunk", "rail share", "over the rule", "CORE's run", "area um2",
                         "timer at low R and C"], rows, (12, 6, 8, 10, 24, 10, 10, 10)))
     return "\n".join(lines)
