@@ -5,8 +5,8 @@ import pytest
 from gasketpad import plan, slot_budget
 from gasketpad.cells import ain_top
 
-# the lead's first point: Dp 10 strips of 10 um at three columns, Dn 6 at three, taps at five
-LEAD = dict(dp_strips=10, dp_length_nm=10000, dp_columns=3, dn_strips=6, dn_length_nm=10000,
+# a reference point: Dp 10 strips of 10 um at three columns, Dn 6 at three, taps at five
+REFERENCE = dict(dp_strips=10, dp_length_nm=10000, dp_columns=3, dn_strips=6, dn_length_nm=10000,
             dn_columns=3, dp_tap_columns=5, dn_tap_columns=5, clamp_rows=10, trunk_nm=6000,
             order="own_slot")
 # metal rule: 1.33 A over 20 um of 0.845 um metal, A per um2
@@ -14,7 +14,7 @@ RULE_A_PER_UM2 = (2000 / 1500) / (20 * 0.845)
 
 
 def point(**changes):
-    return plan.Plan(**{**LEAD, **changes})
+    return plan.Plan(**{**REFERENCE, **changes})
 
 
 # inputs
@@ -29,7 +29,7 @@ def test_plan_refuses_garbled_inputs(changes):
 
 
 def test_plan_refuses_a_missing_input():
-    fields = dict(LEAD)
+    fields = dict(REFERENCE)
     del fields["trunk_nm"]
     with pytest.raises(TypeError):
         plan.Plan(**fields)
