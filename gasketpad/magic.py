@@ -184,6 +184,32 @@ class Layout:
         return "\n".join(lines) + "\n"
 
 
+class Flat:
+    """The shapes of a cell and of every cell under it, in the top cell's coordinates."""
+
+    def __init__(self, top, cells):
+        self.cells = {layout.name: layout for layout in cells}
+        self.shapes = {}
+        self.offsets = {}
+        self.add(top, 0, 0)
+
+    def add(self, layout, dx, dy):
+        self.offsets[layout.name] = (dx, dy)
+        for layer, rect in layout.shapes:
+            self.shapes.setdefault(layer, []).append(rect.moved(dx, dy))
+        for instance in layout.instances:
+            if instance.cell not in self.cells:
+                raise LayoutError(f"{layout.name} places {instance.cell}, which is not given")
+            self.add(self.cells[instance.cell], dx + instance.x, dy + instance.y)
+
+    def on(self, layer):
+        return self.shapes.get(layer, [])
+
+    def moved(self, cell_name, rect):
+        dx, dy = self.offsets[cell_name]
+        return rect.moved(dx, dy)
+
+
 def magic_binary():
     path = shutil.which("magic")
     if not path:

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from . import clamp_sizing, tech
 from .cells import ain_top, clamp
-from .magic import Rect
+from .magic import Flat, Rect
 from .slot_budget import cuts_within
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,32 +96,6 @@ def merged(loads):
     for load in loads:
         by_name.setdefault(load.name, []).append(load)
     return [worst(group) for group in by_name.values()]
-
-
-class Flat:
-    """The shapes of a cell and of every cell under it, in the top cell's coordinates."""
-
-    def __init__(self, top, cells):
-        self.cells = {layout.name: layout for layout in cells}
-        self.shapes = {}
-        self.offsets = {}
-        self.add(top, 0, 0)
-
-    def add(self, layout, dx, dy):
-        self.offsets[layout.name] = (dx, dy)
-        for layer, rect in layout.shapes:
-            self.shapes.setdefault(layer, []).append(rect.moved(dx, dy))
-        for instance in layout.instances:
-            if instance.cell not in self.cells:
-                raise MetalRuleError(f"{layout.name} places {instance.cell}, which is not given")
-            self.add(self.cells[instance.cell], dx + instance.x, dy + instance.y)
-
-    def on(self, layer):
-        return self.shapes.get(layer, [])
-
-    def moved(self, cell_name, rect):
-        dx, dy = self.offsets[cell_name]
-        return rect.moved(dx, dy)
 
 
 @dataclass(frozen=True)

@@ -15,6 +15,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import clamp_sizing, pad_sizing, tech
+from .magic import Flat
 from .primitives import bond_pad, diode_strip
 
 # the nominal extract style of libs.tech/magic/sky130A.tech
@@ -368,24 +369,6 @@ def head_ff(tables, rect):
             + 2 * (rect.width + rect.height) / 1e3 * tables.fringe["poly"]) / 1000
 
 
-def flat_shapes(top, cells):
-    """The shapes of a cell and of every cell it places, by layer, and each cell's offset."""
-    named = {layout.name: layout for layout in cells}
-    shapes, offsets = {}, {}
-
-    def add(layout, dx, dy):
-        offsets[layout.name] = (dx, dy)
-        for layer, rect in layout.shapes:
-            shapes.setdefault(layer, []).append(rect.moved(dx, dy))
-        for instance in layout.instances:
-            if instance.cell not in named:
-                raise CapacitanceError(f"{layout.name} places {instance.cell}, which is not given")
-            add(named[instance.cell], dx + instance.x, dy + instance.y)
-
-    add(top, 0, 0)
-    return shapes, offsets
-
-
 def drawn_parts(pad_cell, slot=None, tables=None, fet=None, others=None):
     """The parts of gp_ain's PAD capacitance, or of the slot's when a slot is given.
 
@@ -399,9 +382,9 @@ def drawn_parts(pad_cell, slot=None, tables=None, fet=None, others=None):
     else:
         fet = fet or clamp.clamp_fet()[0]
         top, cells = slot.layout, [slot.pad.layout, slot.clamp.layout, fet]
-    shapes, offsets = flat_shapes(top, cells)
-    dy = offsets[pad_cell.layout.name][1]
-    layers = regions(shapes)
+    flat = Flat(top, cells)
+    dy = flat.offsets[pad_cell.layout.name][1]
+    layers = regions(flat.shapes)
 
     def placed(rect):
         return rect.moved(0, dy)
@@ -477,6 +460,21 @@ def drawn_junctions(pad_cell):
     return Junctions(**found)
 
 
+def bias_volts(vdd=pad_sizing.PAD_CORNER["vdd"]):
+    """PAD's bias at each of the padcap bench's points, V."""
+    return dict(zip(BIASES, (0.0, vdd / 2, vdd)))
+
+
+def junction_at(kind, shape, pad_v, vdd=pad_sizing.PAD_CORNER["vdd"], temp_c=pad_sizing.PAD_CORNER["temp_c"]):
+    """A diode's junction on PAD or CORE at a bias, fF: p+ to VDD is reversed by VDD less the bias, n+ to VSS by it."""
+    reverse = vdd - pad_v if kind == "p" else pad_v
+    return pad_sizing.junction_ff(kind, *shape, reverse, temp_c)
+
+
+def secondaries_ff(junctions, pad_v, vdd=pad_sizing.PAD_CORNER["vdd"], temp_c=pad_sizing.PAD_CORNER["temp_c"]):
+    return junction_at("p", junctions.dp2, pad_v, vdd, temp_c) + junction_at("n", junctions.dn2, pad_v, vdd, temp_c)
+
+
 def capacitance_ff(parts, junctions, vdd=pad_sizing.PAD_CORNER["vdd"],
                    temp_c=pad_sizing.PAD_CORNER["temp_c"], riso_ohms=None):
     """PAD capacitance at each PAD bias (VSS, VDD/2, VDD), fF, and the parts' sums at the worst.
@@ -494,11 +492,10 @@ def capacitance_ff(parts, junctions, vdd=pad_sizing.PAD_CORNER["vdd"],
     pad = sum(part.ff for part in parts if part.side == "PAD")
     core = sum(part.ff for part in parts if part.side == "CORE")
     found = {}
-    for bias, pad_v in zip(BIASES, (0.0, vdd / 2, vdd)):
-        primaries = (pad_sizing.junction_ff("p", *junctions.dp, vdd - pad_v, temp_c)
-                     + pad_sizing.junction_ff("n", *junctions.dn, pad_v, temp_c))
-        secondaries = (pad_sizing.junction_ff("p", *junctions.dp2, vdd - pad_v, temp_c)
-                       + pad_sizing.junction_ff("n", *junctions.dn2, pad_v, temp_c))
+    for bias, pad_v in bias_volts(vdd).items():
+        primaries = (junction_at("p", junctions.dp, pad_v, vdd, temp_c)
+                     + junction_at("n", junctions.dn, pad_v, vdd, temp_c))
+        secondaries = secondaries_ff(junctions, pad_v, vdd, temp_c)
         found[bias] = primaries + pad + pad_sizing.through(secondaries + core, riso)
     for bias, value in found.items():
         if not math.isfinite(value):
@@ -507,7 +504,7 @@ def capacitance_ff(parts, junctions, vdd=pad_sizing.PAD_CORNER["vdd"],
 
 
 def core_load_ff(parts, junctions):
-    """CORE's own capacitance with PAD at VSS, as the bandwidth bench loads it, fF."""
+    """CORE's own capacitance as the bandwidth bench loads it, fF, with both secondaries at zero bias, their largest."""
     return (pad_sizing.junction_ff("p", *junctions.dp2, 0.0) + pad_sizing.junction_ff("n", *junctions.dn2, 0.0)
             + sum(part.ff for part in parts if part.side == "CORE"))
 
@@ -648,6 +645,13 @@ class PlannedBlock:
     met4_um2: float
 
 
+def plate_ff(tables):
+    """The bond pad's met5 over the substrate with nothing beneath it: its area and its edge's fringe, fF."""
+    plate_um = (bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM) / 1000
+    plane = PLANES[tech.MET5]
+    return (plate_um ** 2 * tables.area[plane] + 4 * plate_um * tables.fringe[plane]) / 1000
+
+
 def planned_parts(blocks, core_run_um, cell_parts, tables=None):
     """The PAD capacitance parts of a planned floorplan.
 
@@ -656,8 +660,7 @@ def planned_parts(blocks, core_run_um, cell_parts, tables=None):
     CORE's run is charged per um at the narrowest met2 for Riso's rating.
     """
     tables = tables or read_tables()
-    plate = bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM
-    plate_um2, plate_edge_um = (plate / 1000) ** 2, 4 * plate / 1000
+    plate_um2 = ((bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM) / 1000) ** 2
     parts = []
     covered = 0.0
     for block in blocks:
@@ -675,8 +678,8 @@ def planned_parts(blocks, core_run_um, cell_parts, tables=None):
         covered += block.met4_um2 + block.plate_over_strap_um2
     if covered > plate_um2:
         raise CapacitanceError(f"the blocks take {covered:.0f} um2 under a plate of {plate_um2:.0f} um2")
-    parts.append(Part("bond pad", "PAD", "VSS", ((plate_um2 - covered) * tables.area[PLANES[tech.MET5]]
-                                                 + plate_edge_um * tables.fringe[PLANES[tech.MET5]]) / 1000))
+    parts.append(Part("bond pad", "PAD", "VSS",
+                      plate_ff(tables) - covered * tables.area[PLANES[tech.MET5]] / 1000))
     kept = [part for part in cell_parts if part.side == "CORE" and part.name != "CORE's run"]
     kept += [part for part in cell_parts if part.name == "Riso's PAD head"]
     if not kept:

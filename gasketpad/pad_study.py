@@ -18,9 +18,9 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import clamp_sizing, pad_cap, pad_sizing, plan, tech
+from . import clamp_sizing, pad_cap, pad_sizing, plan
 from .cells import ain
-from .primitives import bond_pad, diode_strip
+from .primitives import diode_strip
 
 ROOT = Path(__file__).resolve().parent.parent
 PAGE = ROOT / "doc" / "pad_study.rst"
@@ -225,13 +225,7 @@ def block_terms(key, block, planned_point):
 def block_ff(terms, tables):
     """A block's metal parts less the plate's area that it covers, fF: its share of the PAD parts."""
     parts = pad_cap.planned_parts([terms], 0.0, [pad_cap.Part("kept", "CORE", "VSS", 0.0)], tables)
-    return sum(part.ff for part in parts if part.side == "PAD") - plate_ff(tables)
-
-
-def plate_ff(tables):
-    plate = bond_pad.OPENING_NM + 2 * bond_pad.ENCLOSURE_NM
-    return ((plate / 1000) ** 2 * tables.area[pad_cap.PLANES[tech.MET5]]
-            + 4 * plate / 1000 * tables.fringe[pad_cap.PLANES[tech.MET5]]) / 1000
+    return sum(part.ff for part in parts if part.side == "PAD") - pad_cap.plate_ff(tables)
 
 
 def sides(key, tables, strips=STRIPS, lengths=LENGTHS_NM, columns=COLUMNS, taps=TAP_COLUMNS, refused=None):
@@ -253,16 +247,12 @@ def sides(key, tables, strips=STRIPS, lengths=LENGTHS_NM, columns=COLUMNS, taps=
             continue
         if key == "dp":
             zap_v, slope_v = budget.pad_over_vdd_v, budget.current_a * budget.dp.on_ohms
-            junction = ("p", (block.shape.area_um2, block.shape.perimeter_um))
         else:
             zap_v, slope_v = budget.pad_under_vss_v, budget.current_a * budget.dn.on_ohms
-            junction = ("n", (block.shape.area_um2, block.shape.perimeter_um))
         metal = block_ff(block_terms(key, block, point), tables)
-        vdd, temp_c = pad_sizing.PAD_CORNER["vdd"], pad_sizing.PAD_CORNER["temp_c"]
-        caps = []
-        for pad_v in (0.0, vdd / 2, vdd):
-            reverse = vdd - pad_v if junction[0] == "p" else pad_v
-            caps.append(pad_sizing.junction_ff(junction[0], *junction[1], reverse, temp_c) + metal)
+        shape = (block.shape.area_um2, block.shape.perimeter_um)
+        caps = [pad_cap.junction_at(block.kind, shape, pad_v) + metal
+                for pad_v in pad_cap.bias_volts().values()]
         over = tuple(load for load in plan.over_rule(point) if load.name.startswith(key + "_"))
         found.append(Side(key, *size, zap_v, slope_v, tuple(caps), block.outer_width_nm,
                           block.outer_height_nm, over))
@@ -279,14 +269,10 @@ def fixed_ff(config, pad_cell_parts, junctions, tables):
     kept = [part for part in pad_cell_parts if part.side == "CORE" and part.name != "CORE's run"]
     head = sum(part.ff for part in pad_cell_parts if part.name == "Riso's PAD head")
     core = sum(part.ff for part in kept) + pad_cap.core_run_af_per_um(tables) * config.core_run_um / 1000
-    vdd, temp_c = pad_sizing.PAD_CORNER["vdd"], pad_sizing.PAD_CORNER["temp_c"]
     riso = pad_sizing.riso_ohms("high")
-    found = []
-    for pad_v in (0.0, vdd / 2, vdd):
-        secondaries = (pad_sizing.junction_ff("p", *junctions.dp2, vdd - pad_v, temp_c)
-                       + pad_sizing.junction_ff("n", *junctions.dn2, pad_v, temp_c))
-        found.append(plate_ff(tables) + head + pad_sizing.through(secondaries + core, riso))
-    return tuple(found)
+    return tuple(pad_cap.plate_ff(tables) + head
+                 + pad_sizing.through(pad_cap.secondaries_ff(junctions, pad_v) + core, riso)
+                 for pad_v in pad_cap.bias_volts().values())
 
 
 def front(items, better):
@@ -304,13 +290,15 @@ def front(items, better):
     return [item for _, item in kept]
 
 
+def fit(dp, dn):
+    """Both ringed blocks side by side under the plate, as plan.fits puts them."""
+    return (dp.width_nm + pad_sizing.PRIMARY_GAP_NM + dn.width_nm <= plan.PLATE_NM
+            and max(dp.height_nm, dn.height_nm) <= plan.PLATE_NM)
+
+
 def scale_reached(rail_v, dp, dn):
     """The largest on-resistance scale at which every zap stays at or below SCALE_LIMIT_V; 0 if one is over at 1."""
-    zaps = (dp.zap_v, rail_v + dp.zap_v, rail_v, dn.zap_v, rail_v + dn.zap_v)
-    if max(zaps) > SCALE_LIMIT_V:
-        return 0.0
-    return min(1 + (SCALE_LIMIT_V - rail_v - dp.zap_v) / dp.slope_v,
-               1 + (SCALE_LIMIT_V - rail_v - dn.zap_v) / dn.slope_v)
+    return plan.scale_at_limit(dp.zap_v, dn.zap_v, rail_v, dp.slope_v, dn.slope_v, SCALE_LIMIT_V)
 
 
 def kept_sides(options, config):
@@ -334,10 +322,8 @@ def point_of(config, dp, dn, fixed):
             "hbm_ns": dn.zap_v, "hbm_nd": dn.zap_v + config.rail_v}
     caps = {bias: dp.cap_ff[index] + dn.cap_ff[index] + fixed[index]
             for index, bias in enumerate(pad_cap.BIASES)}
-    fits = (dp.width_nm + pad_sizing.PRIMARY_GAP_NM + dn.width_nm <= plan.PLATE_NM
-            and max(dp.height_nm, dn.height_nm) <= plan.PLATE_NM)
     return Point(point_plan, zaps, caps, scale_reached(config.rail_v, dp, dn),
-                 dp.over + dn.over + config.over, fits, config.area_um2)
+                 dp.over + dn.over + config.over, fit(dp, dn), config.area_um2)
 
 
 @dataclass(frozen=True)
@@ -364,8 +350,7 @@ def search(config_list, dp_sides, dn_sides, pad_cell_parts, junctions, tables, k
         for dp, dn in itertools.product(kept_sides(dp_sides, config), kept_sides(dn_sides, config)):
             cap = max(dp.cap_ff[index] + dn.cap_ff[index] + fixed[index] for index in range(3))
             zap = max(dp.zap_v, dn.zap_v) + config.rail_v
-            fits = (dp.width_nm + pad_sizing.PRIMARY_GAP_NM + dn.width_nm <= plan.PLATE_NM
-                    and max(dp.height_nm, dn.height_nm) <= plan.PLATE_NM)
+            fits = fit(dp, dn)
             over = len(dp.over) + len(dn.over) + len(config.over)
             if zap <= ACCEPT_V and fits and not over:
                 meeting.append((cap, -scale_reached(config.rail_v, dp, dn), dp, dn))

@@ -440,12 +440,21 @@ def ron_scale_reached(plan, limit_v=clamp_sizing.PAD_LIMIT_V):
     found = budgets(plan)
     if not all(math.isfinite(volts) for volts in found.zaps().values()):
         raise PlanError(f"a zap of the plan is not finite: {found.zaps()}")
-    if max(found.zaps().values()) > limit_v:
+    return scale_at_limit(found.pad_over_vdd_v, found.pad_under_vss_v, found.rail_v,
+                          found.current_a * found.dp.on_ohms, found.current_a * found.dn.on_ohms, limit_v)
+
+
+def scale_at_limit(dp_v, dn_v, rail_v, dp_slope_v, dn_slope_v, limit_v):
+    """The on-resistance scale at which the first zap reaches limit_v, from Dp's and Dn's parts and the rail.
+
+    PAD over VDD and below VSS are each diode's part, and the zaps against
+    the other rail add the rail to them; each diode's part grows by its
+    slope for each unit of scale. 0.0 when a zap is over the limit at 1.
+    """
+    zaps = (dp_v, dp_v + rail_v, rail_v, dn_v, dn_v + rail_v)
+    if max(zaps) > limit_v:
         return 0.0
-    dp_slope = found.current_a * found.dp.on_ohms
-    dn_slope = found.current_a * found.dn.on_ohms
-    pairs = ((found.pad_over_vdd_v, dp_slope), (found.pad_v, dp_slope),
-             (found.pad_under_vss_v, dn_slope), (found.pad_under_vdd_v, dn_slope))
+    pairs = ((dp_v, dp_slope_v), (dp_v + rail_v, dp_slope_v), (dn_v, dn_slope_v), (dn_v + rail_v, dn_slope_v))
     return min(1.0 + (limit_v - volts) / slope for volts, slope in pairs)
 
 
