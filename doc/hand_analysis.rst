@@ -337,6 +337,10 @@ the trade study.
 PAD capacitance by part
 ~~~~~~~~~~~~~~~~~~~~~~~
 
+The rows pad_cap (gp_ain) and pad_cap_top (gp_ain_top) measure PAD with
+CORE open, as the padcap bench leaves it, and the parts below are counted the
+same way. A load on CORE adds to the PAD capacitance through Riso.
+
 ``gasketpad/pad_cap.py`` counts the PAD capacitance part by part from the
 drawing. The junctions come from the kit's diode cards at each PAD bias, as
 before. Every metal part takes its unit capacitances from the extract

@@ -2,7 +2,7 @@
 
 gasketpad is an ESD-protected analog input pad with its RC-triggered rail clamp for the sky130A process, on the 1.8 V core supply. Its layouts are drawn by a Python library of layout primitives that writes Magic Tcl, and its schematics and benches are rendered from Jinja2 templates.
 
-The rail clamp `gp_clamp` (VDD, VSS) is built. It holds `gp_clamp_fet`, the clamp's multi-finger nfet_01v8 array inside a closed p+ guard ring tied to VSS, with the timer capacitor Ctimer (cap_mim_m3_1 plates with cap_mim_m3_2 plates stacked on them, over the array, beside it and above it) from VDD to the gate, and the timer resistor Rtimer (res_xhigh_po_0p69) from the gate to VSS. Its sizes come from the hand analysis in `gasketpad/clamp_sizing.py`, described in `doc/hand_analysis.rst`. The benches `powerup` and `glitch` hold it in the sign-off run. The pad cell `gp_ain` (PAD, CORE, VDD, VSS) holds the bond pad, the primary diodes from PAD to both rails, the isolation resistor Riso (res_high_po_5p73) to CORE and the secondary diodes at CORE, every diode in its guard ring. The benches `padcap` and `bw` hold it; they are command benches (`python3 -m gasketpad.benches`) that rewrite their own copy of the sign-off netlist. The same two scripts run again on the slot as `padcap_top` and `bw_top`, because a chip places the pad there. The slot `gp_ain_top` (PAD, CORE, VDD, VSS) places gp_ain and gp_clamp in one 75 um wide slot with the VDD and VSS rails on met4 and met5 across its full width. The command bench `leak` holds the powered slot's PAD at VSS, VDD/2 and VDD and prints the largest PAD and VDD currents, and `python3 -m gasketpad.leak` prints their hand figure from the kit's diode cards and one clamp finger. The command benches `hbm_ps`, `hbm_pd` and `hbm_rail` zap its PAD against VSS, its PAD against VDD and its VDD against VSS, and `hbm_ns` and `hbm_nd` pull its PAD negative against VSS and against VDD (100 pF at 2 kV through 1.5 kOhm, with the inductance for a 2 ns or 10 ns rise), each on a rewritten, reduced and lumped copy of its rc netlist with the third port floating; `python3 -m gasketpad.zap_reduction` checks each reduction against the copy without it, and the leak bench's copy against the whole netlist. They read the on-resistance scale of a row (`diode_ron_scale`, 1 unless a row sets it), multiply the diodes' on-resistance by it and print it, so two rows hold the zaps again with that resistance doubled. The sign-off run plants four faults, each a patch in `tests/faults/` applied to a copy of the project: the clamp's guard ring deleted, the clamp cut to a tenth of its fingers, Ctimer's MIM plates removed so that no part of Ctimer reaches the gate, and the via2 of the VSS channel at the slot's left edge drawn as one block, which the metal and cut rule of the build must catch.
+The rail clamp `gp_clamp` (VDD, VSS) is built. It holds `gp_clamp_fet`, the clamp's multi-finger nfet_01v8 array inside a closed p+ guard ring tied to VSS, with the timer capacitor Ctimer (cap_mim_m3_1 plates with cap_mim_m3_2 plates stacked on them, over the array, beside it and above it) from VDD to the gate, and the timer resistor Rtimer (res_xhigh_po_0p69) from the gate to VSS. Its sizes come from the hand analysis in `gasketpad/clamp_sizing.py`, described in `doc/hand_analysis.rst`. The benches `powerup` and `glitch` hold it in the sign-off run. The pad cell `gp_ain` (PAD, CORE, VDD, VSS) holds the bond pad, the primary diodes from PAD to both rails, the isolation resistor Riso (res_high_po_5p73) to CORE and the secondary diodes at CORE, every diode in its guard ring. The benches `padcap` and `bw` hold it; they are command benches (`python3 -m gasketpad.benches`) that rewrite their own copy of the sign-off netlist. The padcap bench measures PAD with CORE open. A load on CORE adds to the PAD capacitance through Riso. The same two scripts run again on the slot as `padcap_top` and `bw_top`, because a chip places the pad there. The slot `gp_ain_top` (PAD, CORE, VDD, VSS) places gp_ain and gp_clamp in one 75 um wide slot with the VDD and VSS rails on met4 and met5 across its full width. The command bench `leak` holds the powered slot's PAD at VSS, VDD/2 and VDD and prints the largest PAD and VDD currents, and `python3 -m gasketpad.leak` prints their hand figure from the kit's diode cards and one clamp finger. The command benches `hbm_ps`, `hbm_pd` and `hbm_rail` zap its PAD against VSS, its PAD against VDD and its VDD against VSS, and `hbm_ns` and `hbm_nd` pull its PAD negative against VSS and against VDD (100 pF at 2 kV through 1.5 kOhm, with the inductance for a 2 ns or 10 ns rise), each on a rewritten, reduced and lumped copy of its rc netlist with the third port floating; `python3 -m gasketpad.zap_reduction` checks each reduction against the copy without it, and the leak bench's copy against the whole netlist. They read the on-resistance scale of a row (`diode_ron_scale`, 1 unless a row sets it), multiply the diodes' on-resistance by it and print it, so two rows hold the zaps again with that resistance doubled. The sign-off run plants four faults, each a patch in `tests/faults/` applied to a copy of the project: the clamp's guard ring deleted, the clamp cut to a tenth of its fingers, Ctimer's MIM plates removed so that no part of Ctimer reaches the gate, and the via2 of the VSS channel at the slot's left edge drawn as one block, which the metal and cut rule of the build must catch.
 
 ## Use
 
