@@ -27,7 +27,7 @@ Failing cases of the first plan
      - At ff and -40 C a timer under 0.4 us lets the clamp go at about 1 us while 1.5 mA still flows, so PAD creeps from 3.63 V to 5.05 V, and a 400 ns window passes the failing row.
      - high
      - The timer constant is at least 1 us at the low-resistor corner, and every HBM deck runs until the zap current is under 1 mA and prints end_ratio, held by a window row.
-     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_ps_window rows in the sign-off run, and the bench's refusals of a run that stopped short or whose zap current is still over 1 mA, and end_ratio on a climbing and a decaying waveform, in ``tests/test_hbm.py``. The hbm_pd_window and hbm_rail_window rows in the sign-off run too. The negative zaps' window rows and the runs at the crossings are open.
+     - ``test_timer_meets_its_limit_at_low_r_and_low_c`` and ``test_timer_one_grid_step_shorter_misses_its_limit`` in ``tests/test_sizing.py``, and ``test_clamp_matches_its_hand_timer`` in ``tests/test_clamp_cell.py``. The hbm_ps_window rows in the sign-off run, and the bench's refusals of a run that stopped short or whose zap current is still over 1 mA, and end_ratio on a climbing and a decaying waveform, in ``tests/test_hbm.py``. The hbm_pd_window, hbm_rail_window, hbm_ns_window and hbm_nd_window rows in the sign-off run too. The runs at the crossings are open, and hbm_rail_window misses at one of them, as the pending row for the crossings states.
    * - 4
      - The CI budget sums to 63 minutes on 2 cores, because signoff shares runs only between equal conditions, loads the kit for every run and gives a fault's nested run one core.
      - medium
